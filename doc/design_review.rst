@@ -1,0 +1,188 @@
+Design review table
+===================
+
+The triplet core and its primitives are built to the plan "tisane-tiles
+architecture". The plan was checked in "Design review of the architecture",
+which reports ten findings. This table gives each finding as a failing case,
+with its severity, the fix in the plan and the test or run that covers it.
+
+Only these parts of the plan exist today:
+
+* the SKY130 kit adapter, which calls Magic's device generator
+* placement and wiring in klayout.db
+* the SKY130 guard ring primitive
+* the ratioed differential pair primitive (A:1 with A = 8, and 1:1, at three
+  sizes each)
+
+The pair writes every unit finger as its own SPICE instance, with no m=
+factor. Both primitives are signed off for DRC and LVS by the ``signoff``
+command in CI, with the configuration ``signoff/primitives_sky130.toml``. The
+sizing study, the schematics, the benches, the core and the faults are not
+built yet. For that reason most rows below have no covering test yet. Each such
+row names its pending key in ``signoff/pending``, of the form
+``triplet_KIT:review:finding_N``, and the row stays there until its test runs.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 24 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Pending key
+   * - 1
+     - With the SKY130 starting sizes, 40 Monte Carlo samples of the pairs
+       alone give an offset sigma of about 4 mV, twice the 2.0 mV row. The
+       subthreshold-offset (voff) term outweighs the threshold term, and 1 %
+       of I1 against I3 adds 1.7 mV.
+     - high
+     - Offset is the first constraint of the sizing study. The narrow halves
+       (M1B, M3A) and the inner pair are enlarged, both mismatch terms enter
+       the budget, and the target is 1.6 mV. Each finger group is its own
+       instance, so that the SG13G2 mismatch model averages as the layout
+       does.
+     - Built: the pair's netlist has one instance for each unit finger, and
+       the pair is signed off for DRC and LVS in CI. Not built yet: the offset
+       budget of the sizing study, the 40-sample offset bench and the
+       offset_sigma row after extraction. The offset figures themselves do
+       not exist yet.
+     - ``triplet_sky130:review:finding_1``
+   * - 2
+     - With a one-finger reference diode, a lost I1 output finger moves
+       I1 + I3 by only 2.5 %. That is inside the 5 % window, and a lower
+       current cannot fail the supply maximum, so the fault passes.
+     - high
+     - Every reference diode has at least two unit fingers. One fault removes
+       a diode finger, which doubles I1 and I3. A second fault removes one I1
+       output finger and must fail offset_systematic.
+     - Faults tail_finger_lvs, tail_finger_current and tail_output_finger.
+       Not built yet.
+     - ``triplet_sky130:review:finding_2``
+   * - 3
+     - At ss_hot_low the SKY130 starting sizes give gm(0) of 4.95 mS, under
+       the 5.0 mS row. The tails at k = 7 need 3.8 mA against a budget of
+       3.7 mA.
+     - high
+     - A new SKY130 point (Wu about 160 um, W2 about 120 um, I1 about
+       1.45 mA, I2 about 0.4 mA) gives about 6.2 mS and an expansion of about
+       1.12 at ss_hot_low with 3.7 mA of tails. Sizing starts at 125 C.
+     - Sizing study at ss_hot_low, and the dc bench at the five corners.
+       Not built yet.
+     - ``triplet_sky130:review:finding_3``
+   * - 4
+     - The first SG13G2 targets were wrong. The stated point gives 10.1 mS,
+       an expansion of 1.064 and 5.8 dB of tuning at tt. Wider devices reach
+       the expansion, but gate-drain feedthrough then ends the gm band between
+       1.8 and 2.5 GHz.
+     - high
+     - The targets are corrected, with W2 at least Wu. Two cross-coupled
+       neutralising devices cancel the net feedthrough. The sizing study finds
+       a point that meets every row or reports the best one.
+     - SG13G2 sizing study, and the ac bench with and without the
+       neutralising devices. Not built yet.
+     - ``triplet_sg13g2:review:finding_4``
+   * - 5
+     - With the SG13G2 input common mode at 0.65 V, the source nodes sit only
+       0.09 to 0.13 V above VSS at ss_cold_low, and a 1.5 mA tail mirror runs
+       14 to 27 % low.
+     - high
+     - The SG13G2 input common mode is 0.8 V. In both kits the source nodes
+       must stay at least 0.15 V above VSS at Vin = 0 and +-40 mV.
+     - source_min_v of the dc bench, and the tail rows at ss_cold_low.
+       Not built yet.
+     - ``triplet_sg13g2:review:finding_5``
+   * - 6
+     - At a large input (+500 mV) the source nodes sit 0.11 to 0.21 V higher
+       than at zero input. A tail measured there passes even if it falls into
+       triode near the edge of the expansion region.
+     - medium
+     - Each tail is measured at Vin = -40, 0 and +40 mV with the other
+       reference off, and the error of largest magnitude is judged.
+     - Rows tail13_error and tail2_error, and a unit test of the worst-of-three
+       pick in both orders. Not built yet.
+     - ``triplet_sky130:review:finding_6``
+   * - 7
+     - A two-tone transient of the bare SKY130 core takes about 80 s and a
+       model load about 13 s. The 70 transients of the first plan cost about
+       93 CPU-minutes for each kit, past the 60-minute limit on 2 cores.
+     - high
+     - Tuning uses two codes and a 200 ns window. The laser row runs at tt
+       with the stored best code, each fault is rerun with the fewest runs
+       that show it, and the primitive libraries are signed off once. The
+       budget is counted as runs times measured time per run.
+     - CI time table in the README, renewed by every change that adds runs.
+       Not built yet.
+     - ``triplet_sky130:review:finding_7``
+   * - 8
+     - At tt, gm(0) falls from 9.6 mS at k = 0 to 3.2 mS at k = 7, so a gm row
+       over all codes cannot hold. Over the codes that keep 5 mS, IMD3 moves
+       only 6.9 dB.
+     - medium
+     - gm_zero is judged at the default code, which is the operating point.
+       gm at k = 7 is printed as the stretch row gm_zero_top_code, so the gap
+       stays in view.
+     - gm0 at every code in the dc bench, and the stretch row
+       gm_zero_top_code. Not built yet.
+     - ``triplet_sky130:review:finding_8``
+   * - 9
+     - A 50 fF load behind a 0 V ammeter to an ideal source carries no
+       current. A .noise analysis at a pinned output returns 0/0.
+     - low
+     - The load capacitor is dropped from the operating conditions. The noise
+       bench turns the output current into a voltage with a current-controlled
+       voltage source.
+     - Noise bench, compared with a hand estimate of 4kT gamma over gm.
+       Not built yet.
+     - ``triplet_sky130:review:finding_9``
+   * - 10
+     - At the pins, the SKY130 gm leaves the +-3 dB band at 5.4 GHz by a rise
+       from feedthrough. Referred to the source, the response is flat to
+       20 GHz.
+     - low
+     - The neutralising devices of finding 4 remove the feedthrough. A rise
+       past +3 dB still ends the band, as a fall does.
+     - ac bench. Not built yet.
+     - ``triplet_sky130:review:finding_10``
+
+Second review of the plan
+-------------------------
+
+A second review adds two cases against the plan. Both were found by reading the plan,
+and nothing was simulated. Each case gives the rule that the part must follow
+when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 36 10 14
+
+   * - Failing case
+     - Rule
+     - Status
+     - Pending key
+   * - The plan ("tisane-tiles architecture", section Benches) places the
+       third-order products of the 700 and 705 MHz tones at 692.5 and
+       707.5 MHz. They lie at 2 x 700 - 705 = 695 MHz and
+       2 x 705 - 700 = 710 MHz, which are bins 139 and 142 of the 200 ns
+       window (5 MHz bins). Read at 692.5 and 707.5 MHz, the post script
+       picks up tone leakage, or after rounding bins 138 and 142. Bin 138
+       (690 MHz) holds a fifth-order product, so IMD3 reads up to 6 dB low.
+     - The two-tone bench and the laser bench both read the products at 695
+       and 710 MHz (bins 139 and 142). The post script is tested on a
+       synthetic cubic with a known IMD3.
+     - Not built yet.
+     - ``triplet_sky130:review:twotone_products`` and ``triplet_sg13g2:review:twotone_products``
+   * - Offset is judged only at the default code k = 3, but the input-referred
+       offset grows at high I2 codes. In the first sizes gm(0) falls from
+       about 5.5 mS at k = 3 to about 3.2 mS at k = 7. The I1 against I3 part
+       of the offset therefore grows by about 1.7 times, and the share of the
+       inner pair grows more.
+     - The offset bench and the dc bench measure offset_mv at k = 7 as well,
+       against the same limits, and print the default-code value beside it.
+       The sizing study budgets the offset at k = 7.
+     - Not built yet.
+     - ``triplet_sky130:review:offset_top_code`` and ``triplet_sg13g2:review:offset_top_code``

@@ -1,0 +1,1 @@
+# Analog layout primitives on open process kits

@@ -1,0 +1,38 @@
+# Build the layouts and netlists of a kit
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kits import KitError, get_kit
+from .primitives import library
+
+
+def build_primitives(kit_name, build_dir="build"):
+    """Draw every primitive of the library and write its GDS, netlist and placement."""
+    kit = get_kit(kit_name, build_dir)
+    out_dir = Path(build_dir) / kit_name
+    names = []
+    for cell in library(kit):
+        print(f"build: {kit_name} {cell.name}", flush=True)
+        names.append(cell.build(out_dir))
+    return names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tisane-tiles")
+    parser.add_argument("target", choices=["primitives"])
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    try:
+        names = build_primitives(args.kit, args.build)
+    except KitError as error:
+        print(f"tisane-tiles: {error}", file=sys.stderr)
+        return 2
+    print(f"build: {len(names)} cells in {args.build}/{args.kit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# Placement and wiring on a klayout.db cell
+
+import json
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+
+def snap_up(value, grid):
+    """Round a length up to the manufacturing grid."""
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+class Canvas:
+    """A top cell that unit devices, straps, vias and labels go into."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.grid = kit.rules["grid"]
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.placements = []
+        self.labels = []
+
+    def snap(self, value):
+        return round(value / self.grid) * self.grid
+
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*self.kit.layers[layer]))
+
+    def rect(self, layer, left, bottom, right, top):
+        """Draw one rectangle, in um, snapped to the grid."""
+        box = db.DBox(self.snap(left), self.snap(bottom), self.snap(right), self.snap(top))
+        if box.empty() or box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"empty {layer} rectangle {box} in {self.name}")
+        self.shapes(layer).insert(box)
+        return box
+
+    def place(self, unit, x, y, name, nets):
+        """Place a unit device with its origin at (x, y) and record its nets."""
+        cell = unit.load_into(self.layout)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(self.snap(x), self.snap(y))))
+        shift = db.DTrans(self.snap(x), self.snap(y))
+        pins = {kind: [shift * box for box in boxes] for kind, boxes in unit.pins.items()}
+        self.placements.append({
+            "name": name, "device": unit.device, "model": unit.model,
+            "w": unit.w, "l": unit.l, "nf": unit.nf, "x": self.snap(x), "y": self.snap(y),
+            "nets": nets,
+        })
+        return {"pins": pins, "diff": shift * unit.diff, "bbox": shift * unit.bbox}
+
+    def via(self, x, y, lower="met1", upper="met2", cut="via1"):
+        """Drop one via centred at (x, y) with end-enclosed pads in y on both metals."""
+        rules = self.kit.rules
+        half = rules["via"] / 2
+        side = half + rules["via_enclosure"]
+        end = half + rules["via_enclosure_end"]
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        self.rect(lower, x - side, y - end, x + side, y + end)
+        self.rect(upper, x - side, y - end, x + side, y + end)
+
+    def via_pad_height(self):
+        rules = self.kit.rules
+        return rules["via"] + 2 * rules["via_enclosure_end"]
+
+    def label(self, net, metal, box):
+        """Label a port on metal in the top cell, with a pin shape under the text."""
+        centre = box.center()
+        self.shapes(f"{metal}.label").insert(db.DText(net, db.DTrans(centre.x, centre.y)))
+        self.shapes(f"{metal}.pin").insert(box)
+        self.labels.append({"net": net, "metal": metal, "x": centre.x, "y": centre.y})
+
+    def bbox(self):
+        return self.top.dbbox()
+
+    def write(self, gds_path, record_path=None):
+        """Write the GDS and, on request, the placement record."""
+        gds_path = Path(gds_path)
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(gds_path))
+        if record_path is not None:
+            record_path = Path(record_path)
+            record_path.parent.mkdir(parents=True, exist_ok=True)
+            box = self.bbox()
+            record = {
+                "cell": self.name, "kit": self.kit.name,
+                "bbox_um": [box.left, box.bottom, box.right, box.top],
+                "devices": self.placements, "labels": self.labels,
+            }
+            record_path.write_text(json.dumps(record, indent=1) + "\n")

@@ -1,0 +1,60 @@
+# Rows of unit devices and their straps
+
+import klayout.db as db
+
+from .canvas import snap_up
+
+
+def row_pitch(kit, unit):
+    """Return the unit pitch of a row of separate diffusions."""
+    return snap_up(unit.diff.width() + kit.rules["diff_space"], kit.rules["grid"])
+
+
+def place_row(canvas, unit, names, nets, x0=0.0, y0=0.0, pitch=None):
+    """Place one unit for each name, left to right, and fill their implants."""
+    pitch = pitch or row_pitch(canvas.kit, unit)
+    placed = []
+    for i, name in enumerate(names):
+        placed.append(canvas.place(unit, x0 + i * pitch, y0, name, nets[i]))
+
+    # Fill implants and wells across the row so neighbours never leave a notch
+    for layer in canvas.kit.row_fill[unit.device]:
+        if layer in unit.boxes:
+            box = unit.boxes[layer]
+            canvas.rect(layer, x0 + box.left, y0 + box.bottom,
+                        x0 + (len(names) - 1) * pitch + box.right, y0 + box.top)
+    return placed
+
+
+class StrapStack:
+    """Horizontal straps on the upper metal, stacked away from a row edge."""
+
+    def __init__(self, canvas, nets, edge, direction, left, right, height=0.5, space=0.3,
+                 clearance=0.6, layer="met2"):
+        self.canvas = canvas
+        self.layer = layer
+        self.height = height
+        self.left = left
+        self.right = right
+        self.y = {}
+        self.boxes = {}
+        step = height + space
+        for i, net in enumerate(nets):
+            centre = edge + direction * (clearance + height / 2 + i * step)
+            self.y[net] = canvas.snap(centre)
+            self.boxes[net] = canvas.rect(layer, left, self.y[net] - height / 2,
+                                          right, self.y[net] + height / 2)
+        self.outer = max(self.y.values()) + height / 2 if direction > 0 else min(self.y.values()) - height / 2
+
+    def connect(self, pin, net):
+        """Run a lower-metal stripe from a pin to the strap of its net and drop a via."""
+        canvas = self.canvas
+        y = self.y[net]
+        x = pin.center().x
+        pad = canvas.via_pad_height() / 2
+        if y > pin.top:
+            canvas.rect("met1", pin.left, pin.bottom, pin.right, y + pad)
+        else:
+            canvas.rect("met1", pin.left, y - pad, pin.right, pin.top)
+        canvas.via(x, y)
+        return db.DPoint(x, y)

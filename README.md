@@ -1,0 +1,77 @@
+# tisane-tiles
+
+tisane-tiles is a Python library of analog layout primitives for SKY130 and SG13G2, and the tuneable third-order distortion generator built from them, the triplet-core multi-tanh transconductor of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.3.3). The generator predistorts the drive of a directly modulated laser in a radio-over-fibre remote unit.
+
+Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair. The current mirrors, the SG13G2 adapter and the triplet core are not built yet. What is missing is listed in `signoff/pending`.
+
+## Commands
+
+You need two commands.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the package, builds every primitive on the default kit (SKY130) and runs `signoff run signoff/primitives_sky130.toml` |
+| `make test` | installs the package, runs the unit tests, builds every SKY130 primitive at three sizes and signs the library off with `signoff` |
+
+`make KIT=...` picks another kit once its adapter exists. A kit that is not on this machine is refused with a clear error.
+
+## Tools
+
+The project needs these tools on the PATH, with the kits under `PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches; only a last line of `SIGNOFF PASS` is signed off |
+| Magic | SKY130 device generator, called in batch by the kit adapter |
+| KLayout (Python module `klayout`) | placement, wiring and GDS output |
+| ngspice, Netgen | run by `signoff` |
+
+Python 3.11 with numpy, sympy, klayout and pytest is installed by `make`.
+
+## Primitives
+
+Every primitive is a Python class that takes a kit and a size. Its `build()` writes the GDS to `build/KIT/gds/`, the SPICE subcircuit to `build/KIT/spice/` and a placement record (units, positions, nets and labels, as JSON) to `build/KIT/place/`. The subcircuit is written from the parameters, never from the layout, so LVS compares two independent views. Each unit finger is its own instance, and no instance carries `m=`.
+
+Unit devices come from the kit's own generator. On SKY130 the adapter runs Magic's device generator once for each distinct unit and caches the GDS in `build/sky130/units/`. A width of zero or less, a width or length under the kit's minimum, a size off the 5 nm grid or a finger count that is not a whole number is refused before anything is written.
+
+### Ratioed differential pair
+
+Two NMOS devices with a width ratio A:1 share the source S. The units are placed in one row in a mirror-symmetric order, so both devices have one centroid, with one dummy at each end. Drains and source are strapped on metal 2 above the row, gates below. A p-tap guard ring to VSS closes around the pair.
+
+| Port | Function |
+|---|---|
+| GA, DA | gate and drain of the wide device (A units) |
+| GB, DB | gate and drain of the narrow device (1 unit) |
+| S | common source |
+| VSS | guard ring, body and dummies |
+
+| Cell | Ratio | Finger width | Units (A, B, dummies) |
+|---|---|---|---|
+| pair_r8_small | 8:1 | 1.0 um | 8, 1, 2 |
+| pair_r8_medium | 8:1 | 2.5 um | 16, 2, 2 |
+| pair_r8_large | 8:1 | 5.0 um | 32, 4, 2 |
+| pair_r1_small | 1:1 | 1.0 um | 2, 2, 2 |
+| pair_r1_medium | 1:1 | 2.5 um | 4, 4, 2 |
+| pair_r1_large | 1:1 | 5.0 um | 8, 8, 2 |
+
+Every pair has L = 0.15 um. The pair bench (`benches/pair_ratio.sp`) holds each pair's drain current ratio within 1 % of A:1 on the extracted netlist with wiring resistance, at every corner.
+
+### Guard ring
+
+A closed p-tap ring to VSS and, in the `_nw` cells, an n-well ring to VDD outside it. The stand-alone cells enclose one NMOS unit (W = 1 um, ports D, G, S), whose body reaches VSS only through the substrate and the ring, so LVS checks the tie.
+
+| Cell | Opening | Rings |
+|---|---|---|
+| guard_ring_small, guard_ring_nw_small | 4 x 4 um | p-tap; p-tap and n-well |
+| guard_ring_medium, guard_ring_nw_medium | 12 x 8 um | p-tap; p-tap and n-well |
+| guard_ring_large, guard_ring_nw_large | 30 x 16 um | p-tap; p-tap and n-well |
+
+## Sign-off
+
+Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
+
+`.ci/run` installs what it uses, runs `make test` and then `signoff run` on every other configuration, and prints the pending list.
+
+| Configuration | Runs | Wall time |
+|---|---|---|
+| primitives_sky130 | DRC, LVS and extraction of 12 cells, one pair bench at 5 corners | 8 s on 8 cores, in `make test` |
