@@ -1,12 +1,27 @@
 # Kit adapter tests
 
+import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from tisane_tiles.kits import KitError, SizeError, get_kit
 from tisane_tiles.kits import sky130 as sky130_module
+from tisane_tiles.kits.base import read_layer_map
+
+CASES = Path(__file__).parent / "cases"
+
+
+def fake_kit(root, layer_file):
+    """Lay out a kit folder with an empty Magic setup and the given layer map."""
+    magic = root / "sky130A" / "libs.tech" / "magic"
+    tech = root / "sky130A" / "libs.tech" / "klayout" / "tech"
+    magic.mkdir(parents=True)
+    tech.mkdir(parents=True)
+    (magic / "sky130A.magicrc").write_text("")
+    shutil.copy(layer_file, tech / "sky130A.lyp")
 
 
 def test_unknown_kit_is_refused(tmp_path):
@@ -14,6 +29,46 @@ def test_unknown_kit_is_refused(tmp_path):
     with pytest.raises(KitError, match="nokit.*not on this machine"):
         get_kit("nokit", tmp_path)
     assert not any(tmp_path.iterdir())
+
+
+def test_kit_without_adapter_is_refused(tmp_path):
+    print("checking that a kit with no adapter yet says so")
+    with pytest.raises(KitError, match="no adapter"):
+        get_kit("sg13g2", tmp_path)
+
+
+def test_layer_map_is_read_from_the_kit(sky130):
+    print("checking the kit's layer map against the SKY130 layer numbers")
+    assert sky130.layers["met1"] == (68, 20)
+    assert sky130.layers["via1"] == (68, 44)
+    assert sky130.layers["met2.label"] == (69, 5)
+    assert sky130.layers["licon"] == (66, 44)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layers_garbled.lyp", "cannot be read"),
+    ("layers_without_via.lyp", "lacks .*via.drawing"),
+])
+def test_bad_layer_map_is_refused(tmp_path, monkeypatch, case, message):
+    print(f"checking that the layer map {case} is refused")
+    fake_kit(tmp_path / "pdk", CASES / case)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(KitError, match=message):
+        get_kit("sky130", tmp_path / "build")
+
+
+def test_missing_layer_map_is_refused(tmp_path, monkeypatch):
+    print("checking that a kit without its layer map is refused")
+    fake_kit(tmp_path / "pdk", CASES / "layers_without_via.lyp")
+    (tmp_path / "pdk" / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(KitError, match="cannot be read"):
+        get_kit("sky130", tmp_path / "build")
+
+
+def test_layer_map_keeps_only_wanted_names():
+    layers = read_layer_map(CASES / "layers_without_via.lyp", {"metal": "met1.drawing"})
+    assert layers == {"metal": (68, 20)}
 
 
 def test_missing_pdk_is_refused(tmp_path, monkeypatch):
@@ -108,7 +163,7 @@ def test_unit_without_metal_fails(tmp_path):
     layout = db.Layout()
     cell = layout.create_cell("tt_nfet_01v8_w1_l0p15_nf1")
     for name in ("diff", "poly", "licon"):
-        cell.shapes(layout.layer(*sky130_module.LAYERS[name])).insert(db.Box(0, 0, 1000, 1000))
+        cell.shapes(layout.layer(*kit.layers[name])).insert(db.Box(0, 0, 1000, 1000))
     layout.write(str(kit.unit_dir / "tt_nfet_01v8_w1_l0p15_nf1.gds"))
     with pytest.raises(KitError, match="met1"):
         kit.unit("nmos", 1.0, 0.15, 1)

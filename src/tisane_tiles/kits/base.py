@@ -1,5 +1,7 @@
 # Kit adapter basics
 
+import re
+import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -70,3 +72,23 @@ def check_size(w, l, nf, l_min, w_min, grid):
 def size_tag(value):
     """Spell a size in um for a cell name, as 5p00 for 5 um."""
     return f"{value:.3f}".rstrip("0").replace(".", "p").rstrip("p") or "0"
+
+
+def read_layer_map(path, wanted):
+    """Map the library's layer names to (layer, datatype) from a KLayout .lyp file."""
+    path = Path(path)
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"layer map {path} cannot be read: {error}") from None
+
+    # Collect every 'name - layer/datatype' entry of the kit
+    found = {}
+    for element in tree.iter("name"):
+        match = re.fullmatch(r"\s*(\S+) - (\d+)/(\d+)\s*", element.text or "")
+        if match:
+            found[match.group(1)] = (int(match.group(2)), int(match.group(3)))
+    missing = sorted(kit_name for kit_name in wanted.values() if kit_name not in found)
+    if missing:
+        raise KitError(f"layer map {path} lacks {', '.join(missing)}")
+    return {name: found[kit_name] for name, kit_name in wanted.items()}

@@ -8,35 +8,36 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .base import KitError, UnitDevice, check_size, size_tag
+from .base import KitError, UnitDevice, check_size, read_layer_map, size_tag
 
 MODELS = {
     "nmos": "sky130_fd_pr__nfet_01v8",
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "met1.label": (68, 5),
-    "met1.pin": (68, 16),
-    "met2.label": (69, 5),
-    "met2.pin": (69, 16),
-    "met3.label": (70, 5),
-    "met3.pin": (70, 16),
+# Library layer names and the kit's own names for them in its KLayout layer map
+LAYER_NAMES = {
+    "nwell": "nwell.drawing",
+    "diff": "diff.drawing",
+    "tap": "tap.drawing",
+    "poly": "poly.drawing",
+    "licon": "licon1.drawing",
+    "li": "li1.drawing",
+    "mcon": "mcon.drawing",
+    "met1": "met1.drawing",
+    "via1": "via.drawing",
+    "met2": "met2.drawing",
+    "via2": "via2.drawing",
+    "met3": "met3.drawing",
+    "nsdm": "nsdm.drawing",
+    "psdm": "psdm.drawing",
+    "npc": "npc.drawing",
+    "met1.label": "met1.label",
+    "met1.pin": "met1.pin",
+    "met2.label": "met2.label",
+    "met2.pin": "met2.pin",
+    "met3.label": "met3.label",
+    "met3.pin": "met3.pin",
 }
 
 # Rule values in um, from the SKY130 periphery rules
@@ -45,28 +46,15 @@ RULES = {
     "l_min": 0.15,
     "w_min": 0.42,
     "diff_space": 0.27,
-    "tap_width": 0.41,
     "implant_enclosure": 0.125,
-    "implant_space": 0.38,
-    "contact": 0.17,
-    "contact_space": 0.17,
-    "li_width": 0.33,
-    "mcon": 0.17,
-    "mcon_space": 0.19,
-    "met1_ring_width": 0.29,
     "via": 0.15,
-    "via_space": 0.17,
     "via_enclosure": 0.055,
     "via_enclosure_end": 0.085,
-    "metal_space": 0.14,
-    "metal_width": 0.14,
-    "nwell_width": 0.84,
-    "nwell_tap_enclosure": 0.18,
-    "nwell_space_ptap": 0.13,
-    "nwell_space_ndiff": 0.34,
 }
 
-# Guard ring stack, as frames of (layer, width) and cuts of (layer, size, space)
+# Guard ring stack, as frames of (layer, width) and cuts of (layer, size, space).
+# The tap is 0.41 um so that a 0.17 um contact has 0.12 um of tap on each side,
+# and the well is 0.91 um so that it clears the tap by more than 0.18 um.
 RING = {
     "frames": (("tap", 0.41), ("li", 0.33), ("met1", 0.29)),
     "cuts": (("licon", 0.17, 0.17), ("mcon", 0.17, 0.19)),
@@ -91,7 +79,6 @@ def pdk_root():
 
 class Sky130:
     name = "sky130"
-    layers = LAYERS
     rules = RULES
     models = MODELS
     row_fill = ROW_FILL
@@ -102,9 +89,7 @@ class Sky130:
         self.root = pdk_root()
         self.magicrc = self.root / "libs.tech" / "magic" / "sky130A.magicrc"
         self.unit_dir = Path(build_dir) / "sky130" / "units"
-
-    def layer(self, name):
-        return LAYERS[name]
+        self.layers = read_layer_map(self.root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp", LAYER_NAMES)
 
     def unit(self, device, w, l, nf=1):
         """Return a unit device, drawing it with Magic on the first call."""
@@ -163,9 +148,9 @@ class Sky130:
         dbu = layout.dbu
 
         def region(name):
-            index = layout.find_layer(*LAYERS[name])
+            index = layout.find_layer(*self.layers[name])
             if index is None:
-                raise KitError(f"{gds} has no {name} layer {LAYERS[name]}")
+                raise KitError(f"{gds} has no {name} layer {self.layers[name]}")
             return db.Region(cell.begin_shapes_rec(index)).merged()
 
         diff = region("diff")
@@ -182,7 +167,7 @@ class Sky130:
                            f"gate pads, expected {nf + 1} and {nf}")
         # Keep the outline of every drawn layer for fills around rows
         boxes = {}
-        for name, pair in LAYERS.items():
+        for name, pair in self.layers.items():
             index = layout.find_layer(*pair)
             if index is not None and not cell.bbox(index).empty():
                 boxes[name] = cell.dbbox(index)
