@@ -1,11 +1,10 @@
 # Ratioed differential pair primitive
 
-from pathlib import Path
-
 import klayout.db as db
 
 from ..layout.canvas import Canvas
 from ..layout.rows import StrapStack, place_row
+from .base import Primitive
 from .guard_ring import guard_ring, label_ring
 
 # Finger width in um and unit count of the narrow side, by ratio and size
@@ -36,12 +35,12 @@ def centroid_order(count_a, count_b):
     return half + odd + half[::-1]
 
 
-class RatioedPair:
+class RatioedPair(Primitive):
     """Two NMOS devices with a width ratio A:1 and a common source."""
 
     ports = ("GA", "GB", "DA", "DB", "S", "VSS")
 
-    def __init__(self, kit, ratio, size, device="nmos"):
+    def __init__(self, kit, ratio, size):
         if ratio not in SIZES:
             raise ValueError(f"pair ratio {ratio!r} is not one of {sorted(SIZES)}")
         if size not in SIZES[ratio]:
@@ -49,7 +48,6 @@ class RatioedPair:
         self.kit = kit
         self.ratio = ratio
         self.size = size
-        self.device = device
         self.w, self.count_b = SIZES[ratio][size]
         self.count_a = ratio * self.count_b
         self.l = kit.rules["l_min"]
@@ -61,7 +59,7 @@ class RatioedPair:
     def layout(self):
         kit = self.kit
         canvas = Canvas(kit, self.name)
-        unit = kit.unit(self.device, self.w, self.l, 1)
+        unit = kit.unit("nmos", self.w, self.l, 1)
 
         # Name each unit and give it its nets
         nets_of = {
@@ -108,7 +106,7 @@ class RatioedPair:
 
     def netlist(self):
         """Write the subcircuit from the parameters alone, one instance per unit finger."""
-        model = self.kit.models[self.device]
+        model = self.kit.models["nmos"]
         size = f"w={self.w:g} l={self.l:g}"
         lines = [f"* Ratioed pair {self.name}, written by tisane_tiles from its parameters",
                  f".subckt {self.name} {' '.join(self.ports)}"]
@@ -120,11 +118,3 @@ class RatioedPair:
             lines.append(f"XD{i + 1} VSS VSS VSS VSS {model} {size}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
-
-    def build(self, out_dir):
-        out_dir = Path(out_dir)
-        self.layout().write(out_dir / "gds" / f"{self.name}.gds", out_dir / "place" / f"{self.name}.json")
-        spice = out_dir / "spice" / f"{self.name}.spice"
-        spice.parent.mkdir(parents=True, exist_ok=True)
-        spice.write_text(self.netlist())
-        return self.name

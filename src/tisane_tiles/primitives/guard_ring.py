@@ -1,10 +1,9 @@
 # Guard ring primitive
 
-from pathlib import Path
-
 import klayout.db as db
 
 from ..layout.canvas import Canvas
+from .base import Primitive
 
 # Inner opening of the stand-alone ring, in um
 SIZES = {"small": (4.0, 4.0), "medium": (12.0, 8.0), "large": (30.0, 16.0)}
@@ -86,7 +85,7 @@ def label_ring(canvas, net, centre, length=1.0):
     canvas.label(net, metal, box)
 
 
-class GuardRing:
+class GuardRing(Primitive):
     """A stand-alone guard ring around one NMOS unit.
 
     The unit is there so that LVS sees a body terminal: its bulk reaches VSS only
@@ -132,11 +131,3 @@ class GuardRing:
                 f".subckt {self.name} {' '.join(self.ports)}\n"
                 f"XW1 D G S VSS {model} w={self.w:g} l={self.l:g}\n"
                 ".ends\n")
-
-    def build(self, out_dir):
-        out_dir = Path(out_dir)
-        self.layout().write(out_dir / "gds" / f"{self.name}.gds", out_dir / "place" / f"{self.name}.json")
-        spice = out_dir / "spice" / f"{self.name}.spice"
-        spice.parent.mkdir(parents=True, exist_ok=True)
-        spice.write_text(self.netlist())
-        return self.name

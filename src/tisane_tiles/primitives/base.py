@@ -1,0 +1,24 @@
+# Primitive base class
+
+from pathlib import Path
+
+
+class Primitive:
+    """A cell that draws its layout and, apart from it, writes its subcircuit."""
+
+    name = ""
+
+    def layout(self):
+        raise NotImplementedError
+
+    def netlist(self):
+        raise NotImplementedError
+
+    def build(self, out_dir):
+        """Write the GDS, the placement record and the SPICE subcircuit."""
+        out_dir = Path(out_dir)
+        self.layout().write(out_dir / "gds" / f"{self.name}.gds", out_dir / "place" / f"{self.name}.json")
+        spice = out_dir / "spice" / f"{self.name}.spice"
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(self.netlist())
+        return self.name
