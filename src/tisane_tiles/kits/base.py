@@ -70,7 +70,7 @@ def check_size(w, l, nf, l_min, w_min, grid):
 
 
 def size_tag(value):
-    """Spell a size in um for a cell name, as 5p00 for 5 um."""
+    """Spell a size in um for a cell name, as 2p5 for 2.5 um and 5 for 5 um."""
     return f"{value:.3f}".rstrip("0").replace(".", "p").rstrip("p") or "0"
 
 
