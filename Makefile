@@ -4,7 +4,7 @@ KIT ?= sky130
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all install primitives signoff test lock clean
+.PHONY: all install primitives signoff sizing test lock clean
 
 # Build the default kit's library and sign it off
 all: install primitives signoff
@@ -17,6 +17,10 @@ primitives:
 
 signoff: primitives
 	signoff run signoff/primitives_$(KIT).toml
+
+# Size the triplet core of one kit; writes design/triplet_$(KIT).toml and its part of doc/sizing.md
+sizing: install
+	$(PYTHON) -m tisane_tiles.sizing --kit $(KIT) --build $(BUILD)
 
 test: install
 	$(PYTHON) -m pytest -v

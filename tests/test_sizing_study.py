@@ -1,0 +1,184 @@
+# Sizing study tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tisane_tiles.sizing import report, search, sweep, verify
+from tisane_tiles.sizing.fitted import CornerModel, Lookup
+from tisane_tiles.sizing.kitdata import StudyError, study_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def small_sweep(path, rows=None, header=None):
+    """Write a sweep file of 5 gate by 4 source points with a square-law current."""
+    vg = 0.99 + np.arange(5) * sweep.STEP
+    vs = np.arange(4) * sweep.STEP
+    header = header or (f"# sweep kit=sky130 l=0.15 corner=tt vg={vg[0]:.4f}:5 vs={vs[0]:.4f}:4 step={sweep.STEP} "
+                        "perturbation=none delta=0")
+    if rows is None:
+        rows = [f"{g:.6f} {s:.6f} {1e-4 * (g - s - 0.5) ** 2:.9e}" for s in vs for g in vg]
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_sweep_file_reads_back(tmp_path):
+    print("reading a small sweep file")
+    finger = sweep.read(small_sweep(tmp_path / "good.txt"))
+    assert finger.current.shape == (5, 4)
+    assert finger(1.0, 0.005) == pytest.approx(1e-4 * (1.0 - 0.005 - 0.5) ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "missing"),
+    ("header", "no header"),
+    ("garbled", "not three numbers"),
+    ("short", "not 20 finite rows"),
+    ("nan", "not 20 finite rows"),
+    ("grid", "header"),
+])
+def test_bad_sweep_file_fails(tmp_path, damage, message):
+    print(f"checking that a {damage} sweep file is refused")
+    path = small_sweep(tmp_path / "sweep.txt")
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "header":
+        path.write_text("\n".join(lines[1:]))
+    elif damage == "garbled":
+        path.write_text("\n".join(lines[:5] + ["0.99 0.0 one"] + lines[6:]))
+    elif damage == "short":
+        path.write_text("\n".join(lines[:-1]))
+    elif damage == "nan":
+        path.write_text("\n".join(lines[:3] + ["1.0 0.0 nan"] + lines[4:]))
+    elif damage == "grid":
+        path.write_text("\n".join([lines[0].replace("vg=0.9900", "vg=0.9000")] + lines[1:]))
+    with pytest.raises(StudyError, match=message):
+        sweep.read(path)
+
+
+@pytest.mark.parametrize("sense, values, expected", [
+    ("min", {"tt": 6.0, "ss_hot_low": 5.2}, ("ss_hot_low", 5.2)),
+    ("min", {"ss_hot_low": 5.2, "tt": 6.0}, ("ss_hot_low", 5.2)),
+    ("max", {"tt": 3.1, "ff_cold_high": 3.6}, ("ff_cold_high", 3.6)),
+    ("max", {"ff_cold_high": 3.6, "tt": 3.1}, ("ff_cold_high", 3.6)),
+])
+def test_worst_corner_pick_in_both_orders(sense, values, expected):
+    print(f"picking the {sense} of {values}")
+    value, corner = search.worst(values, sense)
+    assert (corner, value) == expected
+
+
+def test_worst_corner_refuses_missing_values():
+    print("checking that a missing or NaN corner value fails")
+    with pytest.raises(StudyError):
+        search.worst({}, "min")
+    with pytest.raises(StudyError, match="ss_hot_low"):
+        search.worst({"tt": 6.0, "ss_hot_low": float("nan")}, "min")
+
+
+@pytest.mark.parametrize("name", list(search.TARGETS))
+def test_case_just_past_each_target_fails(name):
+    sense, bound = search.TARGETS[name]
+    past = bound * (1 - 1e-4) if sense == "min" else bound * (1 + 1e-4)
+    print(f"checking {name} at {bound} and just past it at {past}")
+    assert search.meets(bound, search.TARGETS[name])
+    assert not search.meets(past, search.TARGETS[name])
+    assert search.margin(past, search.TARGETS[name]) < 0 < search.margin(bound * 1.01 if sense == "min" else bound * 0.99,
+                                                                         search.TARGETS[name])
+    assert not search.meets(float("nan"), search.TARGETS[name])
+
+
+def test_codes_step_evenly():
+    print("checking the I2 codes")
+    codes = search.code_currents(0.4e-3, 0.1e-3)
+    assert codes[search.DEFAULT_CODE] == pytest.approx(0.4e-3)
+    assert np.allclose(np.diff(codes), 0.1e-3)
+    assert len(codes) == 8
+
+
+def test_density_outside_the_table_fails():
+    print("checking that a tail density off the table is refused")
+    with pytest.raises(StudyError, match="outside the table"):
+        Lookup(np.array([1.0]))
+
+
+class FlatTables:
+    """Stand-in functionals whose tables do not depend on the tail density."""
+
+    def __init__(self, outer, inner):
+        self.outer = outer
+        self.inner = inner
+
+    def at(self, part, name, lookup):
+        value = (self.outer if part == "outer" else self.inner)[name]
+        return np.full(lookup.index.shape, value)
+
+
+def test_offset_budget_against_hand_calculation():
+    print("comparing the offset budget with a hand calculation")
+    # Outer devices 2 mS wide and 0.5 mS narrow per Wu unit, inner 1 mS a finger, 1 mV^2 a finger
+    outer = {"gm0": 1e-3, "gp40": 0, "gm40": 0, "a1": 1e-3, "a3": 0.1, "source": 0.3, "g_wide": 2e-3, "g_narrow": 0.5e-3,
+             "offset_var": 1e-6}
+    inner = {"gm0": 0.0, "gp40": 0, "gm40": 0, "a1": 0.0, "a3": 0, "source": 0.3, "g_finger": 1e-3, "offset_var": 1e-6}
+    design = search.Design(np.array([1]), np.array([4]), np.array([1e-5]), [np.array([1e-5])] * 8, ratio=4)
+    parts = search.offset(FlatTables(outer, inner), design, 3, tail_sigma_rel=0.01)
+
+    # Hand: gm0 = 1 mS; each outer pair 2 g1 g2/(g1+g2) = 0.8 mS with 1/4 + 1 finger variances
+    outer_hand = np.sqrt(2 * 0.8e-3**2 * 1e-6 * (1 / 4 + 1)) / 1e-3
+    inner_hand = np.sqrt((4e-3) ** 2 * 1e-6 * (2 / 4)) / 1e-3
+    tail_hand = (1.5 / 2.5) * np.sqrt(2) * 0.01 * 1e-5 / 1e-3
+    assert parts["outer_mv"][0] == pytest.approx(outer_hand * 1e3)
+    assert parts["inner_mv"][0] == pytest.approx(inner_hand * 1e3)
+    assert parts["tail13_mv"][0] == pytest.approx(tail_hand * 1e3)
+    assert parts["total_mv"][0] == pytest.approx(1e3 * np.sqrt(outer_hand**2 + inner_hand**2 + tail_hand**2))
+
+
+def test_band_edge_of_a_pole_and_of_a_rise():
+    print("finding the band edge of a single pole and of a rising response")
+    frequency = np.logspace(6, 11, 2001)
+    pole = 1 / (1 + 1j * frequency / 2e9)
+    edge, how = verify.band_edge(frequency, pole)
+    assert how == "fall" and edge == pytest.approx(2e9, rel=0.01)
+    rise = 1 + 1j * frequency / 3e9
+    edge, how = verify.band_edge(frequency, rise)
+    assert how == "rise" and edge == pytest.approx(3e9, rel=0.01)
+
+
+def test_zero_crossing():
+    print("finding the zero of a line and refusing a curve with two")
+    vin = np.linspace(-0.01, 0.01, 101)
+    assert verify.zero_crossing(vin, 2e-3 * (vin - 1.3e-3), "a line") == pytest.approx(1.3e-3)
+    with pytest.raises(StudyError, match="2 times"):
+        verify.zero_crossing(vin, vin**2 - 1e-5, "a parabola")
+
+
+def test_garbled_simulation_output_fails(tmp_path):
+    print("checking that a short or garbled ngspice output is refused")
+    (tmp_path / "bad.txt").write_text("1 2 3\n4 5 x\n")
+    with pytest.raises(StudyError):
+        verify.read_columns(tmp_path / "bad.txt", 2)
+    with pytest.raises(StudyError):
+        verify.read_columns(tmp_path / "missing.txt", 2)
+
+
+def test_unknown_kit_is_refused():
+    print("checking that the study refuses the made-up kit nokit")
+    with pytest.raises(StudyError, match="nokit"):
+        study_kit("nokit")
+    done = subprocess.run([sys.executable, "-m", "tisane_tiles.sizing", "--kit", "nokit"], capture_output=True, text=True)
+    assert done.returncode == 2 and "nokit" in done.stderr
+
+
+def test_parameter_file_missing_a_size_fails(tmp_path):
+    print("checking that a parameter file without Wu is refused")
+    text = (ROOT / "design" / "triplet_sky130.toml").read_text()
+    (tmp_path / "cut.toml").write_text(text.replace("wu_fingers", "wu_count"))
+    with pytest.raises(StudyError, match="pairs.wu_fingers"):
+        report.read_design(tmp_path / "cut.toml")
+    with pytest.raises(StudyError, match="cannot be read"):
+        report.read_design(tmp_path / "none.toml")
