@@ -13,12 +13,14 @@ Only these parts of the plan exist today:
 * the SKY130 guard ring primitive
 * the ratioed differential pair primitive (A:1 with A = 8, and 1:1, at three
   sizes each)
+* the sizing study of the core on both kits (``make sizing KIT=sky130`` and
+  ``make sizing KIT=sg13g2``), its parameter files ``design/triplet_KIT.toml``
+  and its guide ``doc/sizing.md``
 
 The pair writes every unit finger as its own SPICE instance, with no m=
 factor. Both primitives are signed off for DRC and LVS by the ``signoff``
 command in CI, with the configuration ``signoff/primitives_sky130.toml``. The
-sizing study, the schematics, the benches, the core and the faults are not
-built yet. For that reason most rows below have no covering test yet. Each such
+schematics, the benches, the core and the faults are not built yet. For that reason most rows below have no covering test yet. Each such
 row names its pending key in ``signoff/pending``, of the form
 ``triplet_KIT:review:finding_N``, and the row stays there until its test runs.
 
@@ -47,10 +49,12 @@ Findings of the design review
        instance, so that the SG13G2 mismatch model averages as the layout
        does.
      - Built: the pair's netlist has one instance for each unit finger, and
-       the pair is signed off for DRC and LVS in CI. Not built yet: the offset
-       budget of the sizing study, the 40-sample offset bench and the
-       offset_sigma row after extraction. The offset figures themselves do
-       not exist yet.
+       the pair is signed off for DRC and LVS in CI. The offset budget of the
+       sizing study, with both SKY130 terms and its 40-sample Monte Carlo of
+       the pairs, is made by ``make sizing KIT=sky130`` and tabled in
+       ``doc/sizing.md``. ``tests/test_sizing_study.py`` compares its
+       arithmetic with a hand calculation. Not built yet: the 40-sample offset
+       bench and the offset_sigma row after extraction.
      - ``triplet_sky130:review:finding_1``
    * - 2
      - With a one-finger reference diode, a lost I1 output finger moves
@@ -71,8 +75,10 @@ Findings of the design review
      - A new SKY130 point (Wu about 160 um, W2 about 120 um, I1 about
        1.45 mA, I2 about 0.4 mA) gives about 6.2 mS and an expansion of about
        1.12 at ss_hot_low with 3.7 mA of tails. Sizing starts at 125 C.
-     - Sizing study at ss_hot_low, and the dc bench at the five corners.
-       Not built yet.
+     - Run: ``make sizing KIT=sky130``, whose tables in ``doc/sizing.md`` give
+       gm(0), expansion and supply at the five corners with ideal tails, from
+       the fitted curves and from direct ngspice sweeps. Not built yet: the dc
+       bench at the five corners.
      - ``triplet_sky130:review:finding_3``
    * - 4
      - The first SG13G2 targets were wrong. The stated point gives 10.1 mS,
@@ -83,8 +89,9 @@ Findings of the design review
      - The targets are corrected, with W2 at least Wu. Two cross-coupled
        neutralising devices cancel the net feedthrough. The sizing study finds
        a point that meets every row or reports the best one.
-     - SG13G2 sizing study, and the ac bench with and without the
-       neutralising devices. Not built yet.
+     - Run: ``make sizing KIT=sg13g2``, which sizes the core and the
+       neutralising devices and prints the gm band of the core at tt with and
+       without them (``doc/sizing.md``). Not built yet: the ac bench.
      - ``triplet_sg13g2:review:finding_4``
    * - 5
      - With the SG13G2 input common mode at 0.65 V, the source nodes sit only
@@ -93,8 +100,10 @@ Findings of the design review
      - high
      - The SG13G2 input common mode is 0.8 V. In both kits the source nodes
        must stay at least 0.15 V above VSS at Vin = 0 and +-40 mV.
-     - source_min_v of the dc bench, and the tail rows at ss_cold_low.
-       Not built yet.
+     - Run: ``make sizing KIT=sg13g2`` and ``make sizing KIT=sky130`` hold the
+       source nodes to 0.15 V at every corner and code and check the tail
+       mirrors at each corner's lowest source voltage (``doc/sizing.md``).
+       Not built yet: source_min_v of the dc bench and the tail rows.
      - ``triplet_sg13g2:review:finding_5``
    * - 6
      - At a large input (+500 mV) the source nodes sit 0.11 to 0.21 V higher
@@ -126,8 +135,9 @@ Findings of the design review
      - gm_zero is judged at the default code, which is the operating point.
        gm at k = 7 is printed as the stretch row gm_zero_top_code, so the gap
        stays in view.
-     - gm0 at every code in the dc bench, and the stretch row
-       gm_zero_top_code. Not built yet.
+     - Run: ``make sizing KIT=sky130`` and ``make sizing KIT=sg13g2`` table
+       gm(0) at every code and corner (``doc/sizing.md``). Not built yet: gm0
+       at every code in the dc bench and the stretch row gm_zero_top_code.
      - ``triplet_sky130:review:finding_8``
    * - 9
      - A 50 fF load behind a 0 V ammeter to an ideal source carries no
@@ -184,5 +194,6 @@ when it is built.
      - The offset bench and the dc bench measure offset_mv at k = 7 as well,
        against the same limits, and print the default-code value beside it.
        The sizing study budgets the offset at k = 7.
-     - Not built yet.
+     - The sizing study's budget at k = 7 is built (``make sizing``,
+       ``doc/sizing.md``). The benches are not built yet.
      - ``triplet_sky130:review:offset_top_code`` and ``triplet_sg13g2:review:offset_top_code``

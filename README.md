@@ -2,7 +2,7 @@
 
 tisane-tiles is a Python library of analog layout primitives for SKY130 and SG13G2, and the tuneable third-order distortion generator built from them, the triplet-core multi-tanh transconductor of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.3.3). The generator predistorts the drive of a directly modulated laser in a radio-over-fibre remote unit.
 
-Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair. The current mirrors, the SG13G2 adapter and the triplet core are not built yet. What is missing is listed in `signoff/pending`.
+Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair, and the sizing study that sizes the triplet core on both kits. The current mirrors, the SG13G2 adapter and the core's schematic and layout are not built yet. What is missing is listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,6 +14,8 @@ You need two commands.
 | `make test` | installs the package, runs the unit tests, builds every SKY130 primitive at three sizes and signs the library off with `signoff` |
 
 `make KIT=...` picks another kit once its adapter exists. A kit that is not on this machine is refused with a clear error.
+
+`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It takes about ten minutes on 8 cores, so CI does not run it. The tests check the committed parameter files against ngspice instead.
 
 ## Tools
 
