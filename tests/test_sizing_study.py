@@ -182,3 +182,17 @@ def test_parameter_file_missing_a_size_fails(tmp_path):
         report.read_design(tmp_path / "cut.toml")
     with pytest.raises(StudyError, match="cannot be read"):
         report.read_design(tmp_path / "none.toml")
+
+
+def test_judge_keeps_a_missing_corner_as_a_miss():
+    print("checking that a corner without a figure fails the point in the search")
+    table = {"gm0": 1e-2, "gp40": 1.2e-2, "gm40": 1.2e-2, "a1": 1e-2, "a3": 1.0, "source": 0.3, "g_wide": 2e-3,
+             "g_narrow": 0.5e-3, "g_finger": 1e-3, "offset_var": 1e-8}
+    broken = dict(table, source=float("nan"))
+    design = search.Design(np.array([10]), np.array([10]), np.array([1e-4]),
+                           [np.array([1e-5 * (k + 1)]) for k in range(8)], ratio=8)
+    inner = dict(table, gm0=0.5e-2, gp40=0.4e-2, gm40=0.4e-2, a1=0.5e-2, a3=0.5)
+    good = search.judge({"tt": FlatTables(table, inner)}, design, (0.01, 1e-5), 4e-5)
+    bad = search.judge({"tt": FlatTables(table, inner), "ss_hot_low": FlatTables(broken, inner)}, design, (0.01, 1e-5), 4e-5)
+    assert np.isfinite(good["source_min_v"][0])
+    assert np.isnan(bad["source_min_v"][0]) and bad["score"][0] == -np.inf

@@ -258,12 +258,13 @@ def judge(functionals, design, tail, reference_a, crossed=True):
             "source_min_v": np.minimum(np.minimum(default["source_min_v"], top["source_min_v"]), low["source_min_v"]),
             "gm0_k7_ms": top["gm0_ms"],
         }
+        # Take the worst corner; a figure that is not a number at any corner stays so
         for name, value in values.items():
             sense = TARGETS.get(name, ("min",))[0]
             if name not in figures:
                 figures[name] = value
             else:
-                figures[name] = np.fmin(figures[name], value) if sense == "min" else np.fmax(figures[name], value)
+                figures[name] = np.minimum(figures[name], value) if sense == "min" else np.maximum(figures[name], value)
 
     # Add supply and offset, which the ideal tails make corner-free or tt-only
     figures["supply_ma"] = (2 * design.i1 + design.i2[TOP_CODE] + reference_a) * 1e3
