@@ -76,6 +76,6 @@ Each library and block has its configuration in `signoff/`. It includes a locked
 
 | Configuration | Runs | Wall time |
 |---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 12 cells, one pair bench at 5 corners | 6 s on 8 cores, in `make test` |
+| primitives_sky130 | DRC, LVS and extraction of 12 cells, one pair bench at 5 corners | 5 s on 8 cores, in `make test` |
 
-The whole of `make test` (117 tests, the sizing tests' ngspice runs among them) took 72 s on 8 cores, and `.ci/run` on a fresh clone 84 s, in the CI run of the sizing study's change.
+The whole of `make test` (118 tests, the sizing tests' ngspice runs among them) took 68 s on 8 cores, and `.ci/run` on a fresh clone 79 s, in the CI run of the sizing study's change.
