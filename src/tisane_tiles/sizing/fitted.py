@@ -33,7 +33,6 @@ class PairTable:
     """Output current and source voltage of one pair over tail density and input."""
 
     def __init__(self, finger, vcm, ratio):
-        self.ratio = ratio
         vg_wide = vcm + VIN[None, :] / 2
         vg_narrow = vcm - VIN[None, :] / 2
         density = DENSITY[:, None]
@@ -44,7 +43,6 @@ class PairTable:
 
         # Keep the devices' small-signal terms at zero input for the offset budget
         s0 = self.source[:, ZERO]
-        self.i_wide = wide[:, ZERO]
         self.i_narrow = narrow[:, ZERO]
         self.g_wide = ratio * finger.gm(vcm, s0)
         self.g_narrow = finger.gm(vcm, s0)

@@ -28,8 +28,6 @@ class StudyKit:
     out_drop: float
     finger_w: float
     lengths: tuple
-    l_min: float
-    grid: float
 
     @property
     def limits_file(self):
@@ -85,9 +83,9 @@ def pdk_root():
 
 KITS = {
     "sky130": StudyKit("sky130", "sky130_fd_pr__nfet_01v8", vcm=1.0, out_drop=0.5, finger_w=5.0,
-                       lengths=(0.15, 0.18, 0.25, 0.35), l_min=0.15, grid=0.005),
+                       lengths=(0.15, 0.18, 0.25, 0.35)),
     "sg13g2": StudyKit("sg13g2", "sg13_lv_nmos", vcm=0.8, out_drop=0.4, finger_w=5.0,
-                       lengths=(0.13, 0.15, 0.2, 0.3), l_min=0.13, grid=0.005),
+                       lengths=(0.13, 0.15, 0.2, 0.3)),
 }
 
 

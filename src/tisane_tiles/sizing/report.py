@@ -109,6 +109,7 @@ def fmt(value, digits=2):
 def tables(kit, summary):
     """The kit's part of the sizing guide, as markdown."""
     from .search import TARGETS, worst
+    from .tails import MIRROR_TARGET
 
     command = f"`make sizing KIT={kit.name}`"
     values, model, direct = summary["values"], summary["model"], summary["direct"]
@@ -159,6 +160,10 @@ def tables(kit, summary):
             value, where = worst({c: row[source] for c, row in model.items()}, target[0])
         met = "met" if (value >= target[1] if target[0] == "min" else value <= target[1]) else "**not met**"
         rows.append([names[name], f"{target[0]} {target[1]:g}", fmt(value, 3), where, met])
+    errors = {corner: max(summary["mirror13_pct"][corner], summary["mirror2_pct"][corner], key=abs) for corner in model}
+    where = max(errors, key=lambda corner: abs(errors[corner]))
+    met = "met" if abs(errors[where]) <= MIRROR_TARGET else "**not met**"
+    rows.append(["tail mirror error, either tail (%)", f"magnitude {MIRROR_TARGET:g}", fmt(errors[where], 3), where, met])
     out += ["", f"Design targets against the worst corner, from the fitted curves ({command}):", ""]
     out.append(table(["Figure", "Target", "Worst", "Corner", "Status"], rows))
 

@@ -75,7 +75,6 @@ class Functionals:
         self.outer["source"] = np.min(model.outer.source[:, index], axis=1)
         self.inner["source"] = np.min(model.inner.source[:, index], axis=1)
         self.outer["g_wide"], self.outer["g_narrow"] = model.outer.g_wide, model.outer.g_narrow
-        self.outer["i_wide"], self.outer["i_narrow"] = model.outer.i_wide, model.outer.i_narrow
         self.inner["g_finger"] = model.inner.g_narrow
         self.outer["bias"], self.inner["bias"] = model.outer.bias, model.inner.bias
         self.model = model

@@ -154,7 +154,9 @@ def model_name(log, inner):
     if not match:
         raise StudyError(f"ngspice did not name the model of {inner}")
     value = re.search(r"^\s*voff\s+(\S+)", log, re.M)
-    return match.group(1), float(value.group(1)) if value else None
+    if not value:
+        raise StudyError(f"ngspice listed no voff for {match.group(1)}")
+    return match.group(1), float(value.group(1))
 
 
 def run_sweeps(kit, folder, lengths=None, perturb_corner="tt"):
@@ -184,8 +186,6 @@ def run_sweeps(kit, folder, lengths=None, perturb_corner="tt"):
             if kit.name == "sky130":
                 log = logs[lengths.index(l) * len(corners) + corners.index(corner)]
                 model, voff = model_name(log, INNER[kit.name])
-                if voff is None:
-                    raise StudyError(f"ngspice listed no voff for {model}")
                 lines = [f"altermod {model} voff = {voff + step:.9g}"]
             else:
                 nominal = {"l": l * 1e-6, "w": kit.finger_w * 1e-6, "factuo": 1.0}[parameter]

@@ -134,6 +134,7 @@ def scan(kit, folder, drains):
         result[f"{w:g}/{l:g}"] = max(errors.values(), key=abs)
         if chosen is None and l >= TAIL[kit.name]["l"] and abs(result[f"{w:g}/{l:g}"]) <= MIRROR_TARGET:
             chosen = tail
+    # Fall back to the longest finger; the guide's target table then shows the miss
     if chosen is None:
         w, l = CANDIDATES[-1]
         chosen = {"w": w, "l": l, "unit_ua": TAIL[kit.name]["unit_ua"]}

@@ -29,6 +29,7 @@ The search meets the specification's rows with the margins of the architecture's
 | Supply at k = 7, tails and both reference branches | 3.8 mA or less |
 | Source nodes at Vin = 0 and +-40 mV, every code | 0.15 V or more |
 | Offset sigma at k = 7 | 1.6 mV or less |
+| Tail mirror error at each corner's lowest source voltage | 4.5 % or less in magnitude |
 
 The tuning figure is a static estimate. The odd fit a1 v + a3 v^3 over +-50 mV gives the IMD3 of two 20 mV tones as 3/4 a3 A^3 against a1 A + 9/4 a3 A^3. The two-tone bench will measure it later.
 
@@ -57,7 +58,7 @@ The budget is checked by a Monte Carlo of the pairs alone with ideal tails, 40 s
 
 Each input drives the gate-drain capacitance of (A + 1) Wu fingers into the output on its own side and of W2 fingers into the other. The study measures that coupling for one finger of each kind at its operating point at 1 GHz and tt, and for one neutraliser finger (gate on an input, drain and source on the opposite output, off). The neutraliser count is the one that leaves the least net coupling. The AC response of the core at tt is printed with and without the neutralisers.
 
-Every tail and reference diode is built from one unit finger at 10 uA. Each reference diode has two fingers, so that a lost diode finger doubles its tails. The reference currents at k = 7 are therefore 20 uA each. A simple mirror whose output sits at the source node voltage (about 0.25 V) and whose diode sits near 0.6 V loses several percent to drain-induced barrier lowering, so the tail finger is long. The run checks each mirror at the lowest source voltage of every corner against the 5 % of the tail rows, and prints the worst error of shorter fingers beside it.
+Every tail and reference diode is built from one unit finger at 10 uA. Each reference diode has two fingers, so that a lost diode finger doubles its tails. The reference currents at k = 7 are therefore 20 uA each. A simple mirror whose output sits at the source node voltage (about 0.25 V) and whose diode sits near 0.6 V loses several percent to drain-induced barrier lowering, so the tail finger is long. The run checks each candidate finger at the lowest source voltage of every corner and takes the shortest, from 4 um up, whose worst error stays within 4.5 %, inside the 5 % of the tail rows. It prints the worst error of every candidate beside it. When no candidate holds 4.5 %, the longest is taken and the target table shows the miss.
 
 ## Square law and the paper's series
 
