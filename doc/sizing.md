@@ -121,6 +121,7 @@ Design targets against the worst corner, from the fitted curves (`make sizing KI
 | supply, k = 7 (mA) | max 3.8 | 2.615 | all | met |
 | source nodes (V) | min 0.15 | 0.265 | ss_cold_low | met |
 | offset sigma budget, k = 7 (mV) | max 1.6 | 1.553 | tt | met |
+| tail mirror error, either tail (%) | magnitude 4.5 | -3.898 | ss_cold_low | met |
 
 Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg13g2`):
 
@@ -268,6 +269,7 @@ Design targets against the worst corner, from the fitted curves (`make sizing KI
 | supply, k = 7 (mA) | max 3.8 | 3.710 | all | met |
 | source nodes (V) | min 0.15 | 0.226 | ss_cold_low | met |
 | offset sigma budget, k = 7 (mV) | max 1.6 | 1.582 | tt | met |
+| tail mirror error, either tail (%) | magnitude 4.5 | -3.625 | ss_cold_low | met |
 
 Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sky130`):
 
