@@ -4,7 +4,7 @@ KIT ?= sky130
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all install primitives signoff sizing test lock clean
+.PHONY: all install primitives netlists signoff sizing variants test lock clean
 
 # Build the default kit's library and sign it off
 all: install primitives signoff
@@ -15,12 +15,20 @@ install:
 primitives:
 	$(PYTHON) -m tisane_tiles.build primitives --kit $(KIT) --build $(BUILD)
 
+# Netlist the core schematic from its parameter file; the copy's own sources, so a fault's copy builds its own
+netlists:
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.build netlists --kit $(KIT) --build $(BUILD)
+
 signoff: primitives
 	signoff run signoff/primitives_$(KIT).toml
 
 # Size the triplet core of one kit; writes design/triplet_$(KIT).toml and its part of doc/sizing.md
 sizing: install
 	$(PYTHON) -m tisane_tiles.sizing --kit $(KIT) --build $(BUILD)
+
+# Compare the gm band and the tail errors of core variants; writes the kit's table in doc/benches.md
+variants: install
+	$(PYTHON) -m tisane_tiles.variants --kit $(KIT) --build $(BUILD)
 
 test: install
 	$(PYTHON) -m pytest -v

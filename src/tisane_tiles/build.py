@@ -6,6 +6,8 @@ from pathlib import Path
 
 from .kits import KitError, get_kit
 from .primitives import library
+from .primitives.schematics import build_schematics, primitive_kits
+from .schematic import SchematicError, build_core
 
 
 def build_primitives(kit_name, build_dir="build"):
@@ -21,13 +23,18 @@ def build_primitives(kit_name, build_dir="build"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tisane-tiles")
-    parser.add_argument("target", choices=["primitives"])
+    parser.add_argument("target", choices=["primitives", "netlists"])
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     try:
+        if args.target == "netlists":
+            build_core(args.kit, args.build)
+            if args.kit in primitive_kits():
+                build_schematics(args.kit, args.build)
+            return 0
         names = build_primitives(args.kit, args.build)
-    except KitError as error:
+    except (KitError, SchematicError) as error:
         print(f"tisane-tiles: {error}", file=sys.stderr)
         return 2
     print(f"build: {len(names)} cells in {args.build}/{args.kit}")
