@@ -3,7 +3,7 @@ Design review table
 
 The triplet core and its primitives are built to the plan "tisane-tiles
 architecture". The plan was checked in "Design review of the architecture",
-which reports ten findings. This table gives each finding as a failing case,
+which reports ten findings, and two more from a second reading. This table gives each finding as a failing case,
 with its severity, the fix in the plan and the test or run that covers it.
 
 Only these parts of the plan exist today:
@@ -16,13 +16,16 @@ Only these parts of the plan exist today:
 * the sizing study of the core on both kits (``make sizing KIT=sky130`` and
   ``make sizing KIT=sg13g2``), its parameter files ``design/triplet_KIT.toml``
   and its guide ``doc/sizing.md``
+* the xschem schematics of the core on both kits and of the SKY130
+  primitives, netlisted by ``make netlists KIT=...``
+* the dc, ramp, ac and offset benches, judged at schematic level by
+  ``signoff run signoff/triplet_sky130.toml`` and
+  ``signoff run signoff/triplet_sg13g2.toml`` in CI (guide:
+  ``doc/benches.md``), and the fault outer_ratio_one
 
-The pair writes every unit finger as its own SPICE instance, with no m=
-factor. Both primitives are signed off for DRC and LVS by the ``signoff``
-command in CI, with the configuration ``signoff/primitives_sky130.toml``. The
-schematics, the benches, the core and the faults are not built yet. For that reason most rows below have no covering test yet. Each such
-row names its pending key in ``signoff/pending``, of the form
-``triplet_KIT:review:finding_N``, and the row stays there until its test runs.
+The core has no layout yet, so every row of the core is judged on the
+schematic only. A row whose test or run is not built yet, or that misses,
+names its key in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -53,9 +56,13 @@ Findings of the design review
        sizing study, with both SKY130 terms and its 40-sample Monte Carlo of
        the pairs, is made by ``make sizing KIT=sky130`` and tabled in
        ``doc/sizing.md``. ``tests/test_sizing_study.py`` compares its
-       arithmetic with a hand calculation. Not built yet: the 40-sample offset
-       bench and the offset_sigma row after extraction.
-     - ``triplet_sky130:review:finding_1``
+       arithmetic with a hand calculation. The offset bench runs 40 mismatch
+       samples at tt in CI on both kits, at the default code and at k = 7.
+       On SKY130 signoff draws the threshold term only, so the per-bin Monte
+       Carlo of the sizing study stands in. Not built yet: the row after
+       extraction.
+     - ``triplet_KIT:spec:offset_sigma`` (no layout; on SKY130 also a
+       'tool:' row)
    * - 2
      - With a one-finger reference diode, a lost I1 output finger moves
        I1 + I3 by only 2.5 %. That is inside the 5 % window, and a lower
@@ -65,8 +72,9 @@ Findings of the design review
        a diode finger, which doubles I1 and I3. A second fault removes one I1
        output finger and must fail offset_systematic.
      - Faults tail_finger_lvs, tail_finger_current and tail_output_finger.
-       Not built yet.
-     - ``triplet_sky130:review:finding_2``
+       Not built yet, because they patch the layout. Both reference diodes
+       have two fingers in the schematic.
+     - ``fault:tail_finger_lvs``, ``fault:tail_finger_current``
    * - 3
      - At ss_hot_low the SKY130 starting sizes give gm(0) of 4.95 mS, under
        the 5.0 mS row. The tails at k = 7 need 3.8 mA against a budget of
@@ -77,9 +85,10 @@ Findings of the design review
        1.12 at ss_hot_low with 3.7 mA of tails. Sizing starts at 125 C.
      - Run: ``make sizing KIT=sky130``, whose tables in ``doc/sizing.md`` give
        gm(0), expansion and supply at the five corners with ideal tails, from
-       the fitted curves and from direct ngspice sweeps. Not built yet: the dc
-       bench at the five corners.
-     - ``triplet_sky130:review:finding_3``
+       the fitted curves and from direct ngspice sweeps. The dc bench holds
+       gm_zero and supply_current at the five corners on both kits in CI, with
+       the real tail mirrors (worst 8.25 mS and 3.64 mA on SKY130).
+     - ``triplet_KIT:spec:gm_zero`` and ``supply_current`` (no layout)
    * - 4
      - The first SG13G2 targets were wrong. The stated point gives 10.1 mS,
        an expansion of 1.064 and 5.8 dB of tuning at tt. Wider devices reach
@@ -91,8 +100,13 @@ Findings of the design review
        a point that meets every row or reports the best one.
      - Run: ``make sizing KIT=sg13g2``, which sizes the core and the
        neutralising devices and prints the gm band of the core at tt with and
-       without them (``doc/sizing.md``). Not built yet: the ac bench.
-     - ``triplet_sg13g2:review:finding_4``
+       without them (``doc/sizing.md``). The ac bench judges the band in CI,
+       and ``make variants KIT=...`` runs it with and without the
+       neutralisers (``doc/benches.md``). With the real tail mirrors the band
+       misses on both kits (1.08 GHz on SG13G2 against 2.5 GHz, 0.43 GHz on
+       SKY130 against 1.0 GHz), because the mirrors' drain capacitance on the
+       source nodes makes gm rise. The neutralisers are not the cause.
+     - ``triplet_KIT:spec:gm_bandwidth``, missed
    * - 5
      - With the SG13G2 input common mode at 0.65 V, the source nodes sit only
        0.09 to 0.13 V above VSS at ss_cold_low, and a 1.5 mA tail mirror runs
@@ -103,8 +117,10 @@ Findings of the design review
      - Run: ``make sizing KIT=sg13g2`` and ``make sizing KIT=sky130`` hold the
        source nodes to 0.15 V at every corner and code and check the tail
        mirrors at each corner's lowest source voltage (``doc/sizing.md``).
-       Not built yet: source_min_v of the dc bench and the tail rows.
-     - ``triplet_sg13g2:review:finding_5``
+       The dc bench prints source_min_v and judges both tail rows at every
+       corner in CI. SG13G2's I2 tail reads +5.10 % at ff_cold_high, just
+       past the row, where its output sits higher than its diode.
+     - ``triplet_sg13g2:spec:tail2_error``, missed
    * - 6
      - At a large input (+500 mV) the source nodes sit 0.11 to 0.21 V higher
        than at zero input. A tail measured there passes even if it falls into
@@ -112,9 +128,12 @@ Findings of the design review
      - medium
      - Each tail is measured at Vin = -40, 0 and +40 mV with the other
        reference off, and the error of largest magnitude is judged.
-     - Rows tail13_error and tail2_error, and a unit test of the worst-of-three
-       pick in both orders. Not built yet.
-     - ``triplet_sky130:review:finding_6``
+     - Rows tail13_error and tail2_error of the dc bench, and
+       ``tests/test_post.py``, which tests the worst-of-three pick in both
+       orders. Each tail is the drop in output current when its own
+       reference is turned off, so that the leakage of a tail that is off is
+       not counted in the other one (``doc/benches.md``).
+     - none
    * - 7
      - A two-tone transient of the bare SKY130 core takes about 80 s and a
        model load about 13 s. The 70 transients of the first plan cost about
@@ -125,8 +144,7 @@ Findings of the design review
        that show it, and the primitive libraries are signed off once. The
        budget is counted as runs times measured time per run.
      - CI time table in the README, renewed by every change that adds runs.
-       Not built yet.
-     - ``triplet_sky130:review:finding_7``
+     - none
    * - 8
      - At tt, gm(0) falls from 9.6 mS at k = 0 to 3.2 mS at k = 7, so a gm row
        over all codes cannot hold. Over the codes that keep 5 mS, IMD3 moves
@@ -136,9 +154,10 @@ Findings of the design review
        gm at k = 7 is printed as the stretch row gm_zero_top_code, so the gap
        stays in view.
      - Run: ``make sizing KIT=sky130`` and ``make sizing KIT=sg13g2`` table
-       gm(0) at every code and corner (``doc/sizing.md``). Not built yet: gm0
-       at every code in the dc bench and the stretch row gm_zero_top_code.
-     - ``triplet_sky130:review:finding_8``
+       gm(0) at every code and corner (``doc/sizing.md``). The dc bench prints
+       gm0 at every code, and signoff prints the stretch row gm_zero_top_code
+       (worst 5.50 mS on SKY130, and 4.77 mS on SG13G2, which misses).
+     - none
    * - 9
      - A 50 fF load behind a 0 V ammeter to an ideal source carries no
        current. A .noise analysis at a pinned output returns 0/0.
@@ -148,7 +167,7 @@ Findings of the design review
        voltage source.
      - Noise bench, compared with a hand estimate of 4kT gamma over gm.
        Not built yet.
-     - ``triplet_sky130:review:finding_9``
+     - ``triplet_KIT:goals:noise.vn_nv_rthz``
    * - 10
      - At the pins, the SKY130 gm leaves the +-3 dB band at 5.4 GHz by a rise
        from feedthrough. Referred to the source, the response is flat to
@@ -156,8 +175,10 @@ Findings of the design review
      - low
      - The neutralising devices of finding 4 remove the feedthrough. A rise
        past +3 dB still ends the band, as a fall does.
-     - ac bench. Not built yet.
-     - ``triplet_sky130:review:finding_10``
+     - ac bench, whose band ends by a rise or a fall.
+       ``tests/test_post.py`` checks the edge against a hand calculation on an
+       ideal transconductor with a known feedthrough capacitor.
+     - ``triplet_KIT:spec:gm_bandwidth``, missed
 
 Second review of the plan
 -------------------------
@@ -185,7 +206,7 @@ when it is built.
        and 710 MHz (bins 139 and 142). The post script is tested on a
        synthetic cubic with a known IMD3.
      - Not built yet.
-     - ``triplet_sky130:review:twotone_products`` and ``triplet_sg13g2:review:twotone_products``
+     - ``triplet_KIT:spec:tuning``
    * - Offset is judged only at the default code k = 3, but the input-referred
        offset grows at high I2 codes. In the first sizes gm(0) falls from
        about 5.5 mS at k = 3 to about 3.2 mS at k = 7. The I1 against I3 part
@@ -195,5 +216,6 @@ when it is built.
        against the same limits, and print the default-code value beside it.
        The sizing study budgets the offset at k = 7.
      - The sizing study's budget at k = 7 is built (``make sizing``,
-       ``doc/sizing.md``). The benches are not built yet.
-     - ``triplet_sky130:review:offset_top_code`` and ``triplet_sg13g2:review:offset_top_code``
+       ``doc/sizing.md``). The dc bench judges offset_systematic_top_code and
+       the offset bench offset_sigma_top_code in CI on both kits.
+     - ``triplet_KIT:spec:offset_sigma_top_code`` (no layout)

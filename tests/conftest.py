@@ -14,3 +14,37 @@ def unit_build(tmp_path_factory):
 @pytest.fixture(scope="session")
 def sky130(unit_build):
     return get_kit("sky130", unit_build)
+
+
+# Run the dc and ramp benches of the committed core at tt, once a session for each kit
+@pytest.fixture(scope="session")
+def bench_runs(tmp_path_factory):
+    from pathlib import Path
+
+    from tisane_tiles.post import dc_figures, ramp_figures
+    from tisane_tiles.schematic import build_core
+    from tisane_tiles.sizing.kitdata import study_kit
+    from tisane_tiles.sizing.ngspice import run_all
+
+    root = Path(__file__).resolve().parents[1]
+    done = {}
+
+    def runs(kit_name):
+        if kit_name in done:
+            return done[kit_name]
+        kit = study_kit(kit_name)
+        build = tmp_path_factory.mktemp(f"benches_{kit_name}")
+        netlist, conditions = build_core(kit_name, build, root / "design", root / "xschem")
+        corner = kit.corner("tt")
+        header = [f"* {kit_name} at tt", *kit.models(corner.process), f".temp {corner.temp}",
+                  f".param vdd={corner.vdd}", f".include {conditions}", f".include {netlist}"]
+        jobs = []
+        for bench in ("dc", "ramp"):
+            body = (root / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+            jobs.append(("\n".join(header) + "\n" + body, build / bench))
+        print(f"\nrunning the dc and ramp benches of {kit_name} at tt", flush=True)
+        run_all(kit, jobs, workers=2)
+        done[kit_name] = {"folder": build, "dc": dc_figures(build / "dc"), "ramp": ramp_figures(build / "ramp")}
+        return done[kit_name]
+
+    return runs

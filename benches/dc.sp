@@ -1,0 +1,95 @@
+* DC bench of the triplet core
+* The input is driven differentially around the input common mode through 50 ohm on each side, both
+* outputs are held at VDD - vout_drop through 0 V ammeters, and ideal references feed IB13 and IB2
+* from VDD. vcm, vout_drop, the codes and the mirror ratios come from the kit's bench conditions.
+* The deck writes its sweeps into data files; the post script (tisane_tiles.post) turns them into figures.
+
+.param code={code_default}
+.param ib13_on=1
+.param ib2_on=1
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcm cm 0 {vcm}
+vdif dif 0 dc 0
+ep sp cm dif 0 0.5
+en sn cm dif 0 -0.5
+rsp sp inp 50
+rsn sn inn 50
+vout vo 0 {vdd - vout_drop}
+vap vo outp 0
+van vo outn 0
+vref13 vdd r13 0
+iib13 r13 ib13 {ib13_on * ib13_nom}
+vref2 vdd r2 0
+iib2 r2 ib2 {ib2_on * (ib2_min + code * ib2_step)}
+xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
+
+* Carry the mirror ratios and the default code into the results as node voltages
+vratio13 pr13 0 {ratio13}
+vratio2 pr2 0 {ratio2}
+vcode pcode 0 {code_default}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Keep the default code, read from its probe, as a variable
+op
+let kd = v(pcode)
+set kdef = "$&kd"
+
+* Sweep the input at the default code in 1 mV steps
+dc vdif -0.2 0.2 0.001
+let vpin = v(inp) - v(inn)
+let iout = i(vap) - i(van)
+wrdata dc_sweep vpin iout
+
+* Sweep +-5 mV around zero at every code, for gm(0) and the systematic offset
+foreach k 0 1 2 3 4 5 6 7
+  alterparam code = $k
+  reset
+  dc vdif -0.005 0.005 0.001
+  let vpin = v(inp) - v(inn)
+  let iout = i(vap) - i(van)
+  wrdata dc_code_$k vpin iout
+end
+
+* Read the supply current at the top code and zero input
+alterparam code = 7
+reset
+op
+let supply_ma = i(vground) * 1e3
+echo "supply_ma = $&supply_ma"
+
+* Read the source nodes at -40, 0 and +40 mV, at the top code and at the default code
+dc vdif -0.04 0.04 0.04
+wrdata dc_sources_top v(xdut.s1) v(xdut.s2) v(xdut.s3)
+alterparam code = $kdef
+reset
+dc vdif -0.04 0.04 0.04
+wrdata dc_sources_default v(xdut.s1) v(xdut.s2) v(xdut.s3)
+
+* Read the output current at -40, 0 and +40 mV with both references on, with IB2 off and with IB13 off.
+* Each tail is the drop that its own reference's turn-off gives, so the drain leakage of the tails that
+* are turned off (tens of uA at ff_hot_low) is never counted as the other tail's current.
+dc vdif -0.04 0.04 0.04
+let total = i(vap) + i(van)
+let iref13 = i(vref13)
+let iref2 = i(vref2)
+let ratio13 = v(pr13)
+let ratio2 = v(pr2)
+wrdata dc_tails_on total iref13 iref2 ratio13 ratio2
+alterparam ib2_on = 0
+reset
+dc vdif -0.04 0.04 0.04
+let total = i(vap) + i(van)
+wrdata dc_tails_ib2_off total
+alterparam ib2_on = 1
+alterparam ib13_on = 0
+reset
+dc vdif -0.04 0.04 0.04
+let total = i(vap) + i(van)
+wrdata dc_tails_ib13_off total
+.endc
+.end

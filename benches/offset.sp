@@ -1,0 +1,40 @@
+* Offset bench of the triplet core
+* The input voltage at which the differential output current is zero, at the default code and at the
+* top code, found by a DC sweep of +-20 mV in 0.5 mV steps and ngspice's crossing measure. signoff runs
+* it once for each mismatch sample; the conditions are those of the dc bench.
+
+.param code={code_default}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcm cm 0 {vcm}
+vdif dif 0 dc 0
+ep sp cm dif 0 0.5
+en sn cm dif 0 -0.5
+rsp sp inp 50
+rsn sn inn 50
+vout vo 0 {vdd - vout_drop}
+vap vo outp 0
+van vo outn 0
+iib13 vdd ib13 {ib13_nom}
+iib2 vdd ib2 {ib2_min + code * ib2_step}
+xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
+
+.control
+* Find the zero of the output current at the default code
+dc vdif -0.02 0.02 0.0005
+let iout = i(vap) - i(van)
+meas dc vos when iout=0
+let offset_mv = vos * 1e3
+echo "offset_mv = $&offset_mv"
+
+* Find it again at the top code
+alterparam code = 7
+reset
+dc vdif -0.02 0.02 0.0005
+let iout = i(vap) - i(van)
+meas dc vos_top when iout=0
+let offset_k7_mv = vos_top * 1e3
+echo "offset_k7_mv = $&offset_k7_mv"
+.endc
+.end

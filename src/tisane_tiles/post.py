@@ -1,0 +1,261 @@
+# Figures from what the bench decks wrote
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Half width of the window that a derivative is taken over, in volts of differential input
+HALF_WINDOW_V = 0.001
+
+# Input points of the expansion figures and the odd fit's reach, in volts
+EXPANSION_V = 0.04
+FIT_REACH_V = 0.05
+
+# Reference frequency of the gm band and the band's half height
+BAND_REFERENCE_HZ = 10e6
+BAND_DB = 3.0
+
+
+class PostError(RuntimeError):
+    """A data file that is missing, garbled or too short to give a figure."""
+
+
+def read_table(path, min_rows=1):
+    """Read a file of ngspice's wrdata with vector names; a name given twice is a complex vector."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise PostError(f"{path.name}: cannot be read: {error}") from None
+    if not lines or not lines[0].split():
+        raise PostError(f"{path.name}: no header of vector names")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise PostError(f"{path.name}:{number}: {len(fields)} values under {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"{path.name}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PostError(f"{path.name}:{number}: a value is not finite in {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise PostError(f"{path.name}: {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    table, column = {}, 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def need(table, path, *names):
+    """The named vectors of a table, or an error naming the one that is missing."""
+    for name in names:
+        if name not in table:
+            raise PostError(f"{Path(path).name}: no vector {name}")
+    return [table[name] for name in names]
+
+
+def central_slope(v, i, at, half=HALF_WINDOW_V):
+    """dI/dV at one input from the two swept points half a window either side of it."""
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    if at - half < v[0] - 1e-9 or at + half > v[-1] + 1e-9:
+        raise PostError(f"the sweep from {v[0]:g} to {v[-1]:g} V does not reach {at:g} +- {half:g} V")
+    upper, lower = np.interp(at + half, v, i), np.interp(at - half, v, i)
+    return (upper - lower) / (2 * half)
+
+
+def fitted_slope(v, i, at, half=HALF_WINDOW_V, min_points=5):
+    """dI/dV at one input from a straight line fitted to every point within half a window of it."""
+    inside = np.abs(v - at) <= half
+    if inside.sum() < min_points:
+        raise PostError(f"{inside.sum()} ramp points within {half:g} V of {at:g} V, {min_points} needed")
+    slope, _ = np.polyfit(v[inside], i[inside], 1)
+    return slope
+
+
+def zero_crossing(v, i):
+    """The input at which the output current crosses zero, by linear interpolation."""
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    for k in range(len(v) - 1):
+        if i[k] == 0:
+            return v[k]
+        if i[k] * i[k + 1] < 0:
+            return v[k] - i[k] * (v[k + 1] - v[k]) / (i[k + 1] - i[k])
+    if i[-1] == 0:
+        return v[-1]
+    raise PostError(f"the output current does not cross zero between {v[0]:g} and {v[-1]:g} V")
+
+
+def odd_fit(v, i, reach=FIT_REACH_V):
+    """a1 and a3 of the odd part of I(V), fitted by least squares over |V| <= reach."""
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    points = v[(v > 1e-9) & (v <= reach + 1e-9)]
+    if len(points) < 3 or v[0] > -reach + 1e-9 or v[-1] < reach - 1e-9:
+        raise PostError(f"the sweep from {v[0]:g} to {v[-1]:g} V does not cover +-{reach:g} V for the odd fit")
+    odd = (np.interp(points, v, i) - np.interp(-points, v, i)) / 2
+    basis = np.column_stack([points, points**3])
+    (a1, a3), *_ = np.linalg.lstsq(basis, odd, rcond=None)
+    return a1, a3
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign; the first such one on a tie."""
+    if len(errors) == 0:
+        raise PostError("no tail errors to pick from")
+    return max(errors, key=abs)
+
+
+def tail_error(measured, expected):
+    """Worst error in percent of a measured tail current against the mirror ratio times the reference."""
+    measured, expected = np.asarray(measured), np.asarray(expected)
+    if len(measured) != len(expected) or len(measured) == 0:
+        raise PostError(f"{len(measured)} tail currents against {len(expected)} expected ones")
+    if np.any(expected <= 0):
+        raise PostError("an expected tail current is not positive")
+    return worst([float(e) for e in 100 * (measured / expected - 1)])
+
+
+def tail_errors(folder):
+    """I1 + I3 and I2, each the drop in output current when its own reference is turned off."""
+    folder = Path(folder)
+    names = ("dc_tails_on", "dc_tails_ib2_off", "dc_tails_ib13_off")
+    tables = {name: read_table(folder / name, 3) for name in names}
+    inputs = [need(tables[name], folder / name, "v-sweep")[0] for name in names]
+    if any(len(v) != len(inputs[0]) or np.any(np.abs(v - inputs[0]) > 1e-9) for v in inputs):
+        raise PostError("the three tail sweeps do not share their input points")
+    on = tables["dc_tails_on"]
+    total, iref13, iref2, ratio13, ratio2 = need(on, folder / "dc_tails_on", "total", "iref13", "iref2",
+                                                 "ratio13", "ratio2")
+    without2 = need(tables["dc_tails_ib2_off"], folder / "dc_tails_ib2_off", "total")[0]
+    without13 = need(tables["dc_tails_ib13_off"], folder / "dc_tails_ib13_off", "total")[0]
+    return (tail_error(total - without13, ratio13 * iref13),
+            tail_error(total - without2, ratio2 * iref2))
+
+
+def dc_figures(folder):
+    """Figures of the dc bench from its data files."""
+    folder = Path(folder)
+    figures = {}
+
+    # Take gm, the expansion and the odd fit from the default code's sweep
+    path = folder / "dc_sweep"
+    vpin, iout = need(read_table(path, 3), path, "vpin", "iout")
+    gm0 = central_slope(vpin, iout, 0.0)
+    if gm0 <= 0:
+        raise PostError(f"gm(0) of {gm0:g} S is not positive")
+    figures["gm0_ms"] = gm0 * 1e3
+    figures["expansion_p40"] = central_slope(vpin, iout, EXPANSION_V) / gm0
+    figures["expansion_m40"] = central_slope(vpin, iout, -EXPANSION_V) / gm0
+    figures["offset_mv"] = zero_crossing(vpin, iout) * 1e3
+    a1, a3 = odd_fit(vpin, iout)
+    figures["a1_ms"] = a1 * 1e3
+    figures["a3"] = a3
+
+    # Take gm(0) at every code, and the top code's offset
+    for code in range(8):
+        path = folder / f"dc_code_{code}"
+        vpin, iout = need(read_table(path, 3), path, "vpin", "iout")
+        figures[f"gm0_k{code}_ms"] = central_slope(vpin, iout, 0.0) * 1e3
+        if code == 7:
+            figures["offset_k7_mv"] = zero_crossing(vpin, iout) * 1e3
+
+    # Pick the worst tail error of the three inputs
+    figures["tail13_error_pct"], figures["tail2_error_pct"] = tail_errors(folder)
+
+    # Take the lowest source node over both codes and the three inputs
+    lowest = []
+    for name in ("dc_sources_default", "dc_sources_top"):
+        path = folder / name
+        nodes = need(read_table(path, 3), path, "v(xdut.s1)", "v(xdut.s2)", "v(xdut.s3)")
+        lowest.append(min(float(node.min()) for node in nodes))
+    figures["source_min_v"] = min(lowest)
+    return figures
+
+
+def ramp_figures(folder):
+    """Figures of the ramp bench: gm from the ramp's derivative."""
+    path = Path(folder) / "ramp"
+    vpin, iout = need(read_table(path, 10), path, "vpin", "iout")
+    gm0 = fitted_slope(vpin, iout, 0.0)
+    if gm0 <= 0:
+        raise PostError(f"gm(0) of {gm0:g} S from the ramp is not positive")
+    return {
+        "gm0_ms": gm0 * 1e3,
+        "expansion_p40": fitted_slope(vpin, iout, EXPANSION_V) / gm0,
+        "expansion_m40": fitted_slope(vpin, iout, -EXPANSION_V) / gm0,
+    }
+
+
+def band_edge(freq, gain):
+    """The lowest frequency at which |gain| leaves +-3 dB of its value at the first point, and how."""
+    if not abs(gain[0]) > 0:
+        raise PostError("the gain is zero at the first point, so it sets no band")
+    level = 20 * np.log10(np.abs(gain) / abs(gain[0]))
+    for k in range(1, len(freq)):
+        if abs(level[k]) > BAND_DB:
+            bound = BAND_DB if level[k] > 0 else -BAND_DB
+            lo, hi = math.log10(freq[k - 1]), math.log10(freq[k])
+            part = (bound - level[k - 1]) / (level[k] - level[k - 1])
+            return 10 ** (lo + part * (hi - lo)), "rise" if bound > 0 else "fall"
+    return float(freq[-1]), "none"
+
+
+def ac_figures(folder):
+    """Figures of the ac bench: the gm band and the input capacitance."""
+    path = Path(folder) / "ac"
+    freq, gm, yin = need(read_table(path, 2), path, "frequency", "gm", "yin")
+    freq = np.real(freq)
+    if abs(freq[0] - BAND_REFERENCE_HZ) > 1e-6 * BAND_REFERENCE_HZ:
+        raise PostError(f"{path.name}: the sweep starts at {freq[0]:g} Hz, not {BAND_REFERENCE_HZ:g} Hz")
+    if not (np.iscomplexobj(gm) and np.iscomplexobj(yin)):
+        raise PostError(f"{path.name}: gm and yin must be complex vectors")
+    edge, how = band_edge(freq, gm)
+    if how == "none":
+        print(f"note: |gm| stays within {BAND_DB:g} dB up to the sweep's end, {edge:g} Hz", file=sys.stderr)
+    return {
+        "gm_10mhz_ms": abs(gm[0]) * 1e3,
+        "gm_bw_ghz": edge / 1e9,
+        "gm_bw_rise": 1.0 if how == "rise" else 0.0,
+        "cin_ff": float(np.imag(yin[0])) / (2 * math.pi * freq[0]) * 1e15,
+    }
+
+
+BENCHES = {"dc": dc_figures, "ramp": ramp_figures, "ac": ac_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m tisane_tiles.post {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except PostError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

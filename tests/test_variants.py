@@ -1,0 +1,69 @@
+# Core variants and finger groups
+
+import pytest
+
+from tisane_tiles.post import PostError
+from tisane_tiles.sizing.report import finger_groups, group_size
+from tisane_tiles.variants import ideal_tails, scale_tails, without_neutralisers, worst_of
+
+NETLIST = """.subckt triplet_core INP INN OUTP OUTN IB13 IB2 VDD VSS
+XM1A[1] OUTP INP S1 VSS sky130_fd_pr__nfet_01v8 L={l} W={wf*go} nf={go}
++ mult=1 m=1
+XMNA[0] OUTN INP OUTN VSS sky130_fd_pr__nfet_01v8 L={l} W={wf*gn} nf={gn}
++ mult=1 m=1
+XMT1[0] S1 IB13 VSS VSS sky130_fd_pr__nfet_01v8 L={lt} W={wt*g13} nf={g13}
++ mult=1 m=1
+XMD13[0] IB13 IB13 VSS VSS sky130_fd_pr__nfet_01v8 L={lt} W={wt*gd} nf={gd}
++ mult=1 m=1
+.param l=0.25 wf=5 lt=4 wt=10 go=4 gi=8 gn=6 g13=5 g2=3 gd=1
+.ends
+"""
+DESIGN = {"currents": {"i1_ma": 1.55, "i2_ma": [0.01 + 0.08 * k for k in range(8)], "default_code": 3}}
+
+
+def test_scaled_tails_keep_their_ratio():
+    print("scaling the tail fingers to a quarter")
+    text = scale_tails(0.25)(NETLIST)
+    assert ".param l=0.25 wf=5 lt=1 wt=2.5 go=4" in text
+    assert scale_tails(0.5)(NETLIST.replace("lt=4 wt=10", "lt=6u wt=10u")).count("lt=3u wt=5u") == 1
+
+
+def test_neutralisers_go_with_their_continuation_lines():
+    print("dropping the neutralisers")
+    text = without_neutralisers(NETLIST)
+    assert "XMNA" not in text
+    assert text.count("+ mult=1 m=1") == 3
+    assert "XM1A[1]" in text and "XMT1[0]" in text
+
+
+def test_ideal_tails_sink_the_design_currents():
+    print("putting ideal sinks in place of the mirrors")
+    text = ideal_tails(DESIGN)(NETLIST)
+    assert "XMT1" not in text and "XMD13" not in text
+    assert text.count("+ mult=1 m=1") == 2
+    assert "IT1 S1 VSS 0.00155" in text and "IT3 S3 VSS 0.00155" in text
+    assert "IT2 S2 VSS 0.00025" in text
+    assert text.index("IT2") < text.index(".ends")
+
+
+def test_worst_tail_error_keeps_its_sign_in_either_order():
+    print("picking the worst tail error over corners")
+    assert worst_of([(-3.0, "tt"), (4.0, "ss"), (1.0, "ff")]) == (4.0, "ss")
+    assert worst_of([(4.0, "ss"), (-5.0, "tt"), (1.0, "ff")]) == (-5.0, "tt")
+    assert worst_of([(2.0, "a"), (-2.0, "b")]) == (2.0, "a")
+    with pytest.raises(PostError):
+        worst_of([])
+
+
+def test_groups_divide_their_finger_counts():
+    print("choosing finger groups")
+    assert group_size(44, 8) == 4
+    assert group_size(136, 8) == 8
+    assert group_size(318, 8) == 6
+    assert group_size(57, 8) == 3
+    assert group_size(53, 8) == 1
+    assert group_size(44, 1) == 1
+    values = {"pairs": {"wu_fingers": 44, "w2_fingers": 136, "neutraliser_fingers": 318},
+              "tails": {"i1_fingers": 155, "i2_fingers": 57}}
+    assert finger_groups(values, 8) == {"outer": 4, "inner": 8, "neutraliser": 6, "tail13": 5, "tail2": 3, "diode": 1}
+    assert set(finger_groups(values, 1).values()) == {1}
