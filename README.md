@@ -75,10 +75,22 @@ A closed p-tap ring to VSS and, in the `_nw` cells, an n-well ring to VDD outsid
 
 Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run` on every other configuration, and prints the pending list.
+`.ci/run` installs what it uses, runs `make test`, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
 
-| Configuration | Runs | Wall time |
-|---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 12 cells, one pair bench at 5 corners | 5 s on 8 cores, in `make test` |
+The times below come from `.ci/run` on a fresh clone, pinned to 2 cores with `taskset -c 0,1`. Time per run is the mean wall time of one ngspice run with its post script, while the other runs of both configurations shared the same 2 cores, so the counted time is an upper bound.
 
-The whole of `make test` (118 tests, the sizing tests' ngspice runs among them) took 68 s on 8 cores, and `.ci/run` on a fresh clone 79 s, in the CI run of the sizing study's change.
+| Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
+|---|---|---|---|---|
+| primitives_sky130 | DRC, LVS, extraction of 12 cells, pair bench at 5 corners | 1 | 12 s | 12 s, in `make test` |
+| triplet_sky130 | dc, 5 corners | 5 | 71 s | 177 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 17 s | 43 s |
+| triplet_sky130 | ac, 5 corners | 5 | 7 s | 17 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 15 s | 296 s |
+| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 38 s | 96 s |
+| triplet_sg13g2 | dc, 5 corners | 5 | 79 s | 198 s |
+| triplet_sg13g2 | ramp, 5 corners | 5 | 73 s | 181 s |
+| triplet_sg13g2 | ac, 5 corners | 5 | 6 s | 15 s |
+| triplet_sg13g2 | offset, 40 samples at tt | 40 | 13 s | 264 s |
+| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 25 s | 64 s |
+
+Counted this way the two core configurations take 1351 s (22.5 minutes) on 2 cores. Measured, both finished together in 735 s, `make test` (217 tests) took 156 s, and the whole `.ci/run` 904 s (15 minutes). On 8 cores the same run took 400 s.
