@@ -25,6 +25,7 @@ def bench_runs(tmp_path_factory):
     from tisane_tiles.schematic import build_core
     from tisane_tiles.sizing.kitdata import study_kit
     from tisane_tiles.sizing.ngspice import run_all
+    from tisane_tiles.variants import deck
 
     root = Path(__file__).resolve().parents[1]
     done = {}
@@ -36,12 +37,8 @@ def bench_runs(tmp_path_factory):
         build = tmp_path_factory.mktemp(f"benches_{kit_name}")
         netlist, conditions = build_core(kit_name, build, root / "design", root / "xschem")
         corner = kit.corner("tt")
-        header = [f"* {kit_name} at tt", *kit.models(corner.process), f".temp {corner.temp}",
-                  f".param vdd={corner.vdd}", f".include {conditions}", f".include {netlist}"]
-        jobs = []
-        for bench in ("dc", "ramp"):
-            body = (root / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-            jobs.append(("\n".join(header) + "\n" + body, build / bench))
+        jobs = [(deck(kit, corner, conditions, netlist, bench, root / "benches"), build / bench)
+                for bench in ("dc", "ramp")]
         print(f"\nrunning the dc and ramp benches of {kit_name} at tt", flush=True)
         run_all(kit, jobs, workers=2)
         done[kit_name] = {"folder": build, "dc": dc_figures(build / "dc"), "ramp": ramp_figures(build / "ramp")}

@@ -234,3 +234,23 @@ def test_groups_that_do_not_split_the_fingers_are_refused(tmp_path):
     (designs / source.name).write_text(text)
     with pytest.raises(SchematicError, match="do not split"):
         build_core("sky130", tmp_path / "build", designs, SCHEMATICS)
+
+
+@pytest.mark.parametrize("codes, accepted", [
+    ("[0.0100, 0.0900, 0.1700, 0.2500, 0.3300, 0.4100, 0.4900, 0.5700]", True),
+    ("[0.0100, 0.0900, 0.1700, 0.2600, 0.3300, 0.4100, 0.4900, 0.5700]", False),
+    ("[0.5700, 0.4900, 0.4100, 0.3300, 0.2500, 0.1700, 0.0900, 0.0100]", False),
+    ("[0.0100, 0.0900, 0.1700, 0.2500, 0.3300, 0.4100, 0.4900]", False),
+])
+def test_i2_codes_must_be_eight_equal_rising_steps(tmp_path, codes, accepted):
+    print(f"reading a parameter file with I2 codes {codes}")
+    source = DESIGNS / "triplet_sky130.toml"
+    text, changes = re.subn(r"^i2_ma = \[.*\]$", f"i2_ma = {codes}", source.read_text(), flags=re.M)
+    assert changes == 1, "no I2 codes in the parameter file"
+    changed = tmp_path / source.name
+    changed.write_text(text)
+    if accepted:
+        assert len(read_design(changed)["currents"]["i2_ma"]) == 8
+    else:
+        with pytest.raises(SchematicError, match="I2 codes"):
+            read_design(changed)

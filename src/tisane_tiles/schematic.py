@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .sizing import report
+from .sizing import kitdata
 from .sizing.kitdata import StudyError
 
 # Devices of the core schematic: the parameter that gives each one's fingers, and its finger group
@@ -65,8 +66,14 @@ def read_design(path):
     for key in ("kit", "input_cm_v", "output_below_vdd_v"):
         if key not in values:
             raise SchematicError(f"parameter file {path} has no {key}")
-    if len(values["currents"]["i2_ma"]) != 8:
-        raise SchematicError(f"parameter file {path} gives {len(values['currents']['i2_ma'])} I2 codes, not 8")
+    i2 = values["currents"]["i2_ma"]
+    if len(i2) != 8:
+        raise SchematicError(f"parameter file {path} gives {len(i2)} I2 codes, not 8")
+
+    # Refuse codes off equal steps, because the benches rebuild them from the first and the last
+    step = (i2[-1] - i2[0]) / 7
+    if step <= 0 or any(abs(value - (i2[0] + k * step)) > 1e-4 for k, value in enumerate(i2)):
+        raise SchematicError(f"parameter file {path} gives I2 codes {i2} that are not eight equal rising steps")
     return values
 
 
@@ -138,7 +145,7 @@ def xschem_env():
 
 
 def pdk_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = Path(kitdata.pdk_root())
     if not root.is_dir():
         raise SchematicError(f"PDK_ROOT {root} is not a folder")
     return root
@@ -156,7 +163,7 @@ def run_xschem(kit, schematic, counts, params, out_dir, name):
         raise SchematicError(f"the kit's xschemrc {rcfile} is missing")
     script = Path(__file__).resolve().parents[2] / "xschem" / "netlist.tcl"
     if not script.is_file():
-        script = Path("xschem/netlist.tcl").resolve()
+        raise SchematicError(f"the netlist script {script} is missing")
     counts_list = " ".join(f"{base} {count}" for base, count in counts.items())
     setup = (f"set undo_type memory; set bespice_listen_port {{}}; "
              f"set tt_counts {{{counts_list}}}; set tt_params {{{params}}}; set tt_name {{{name}}}")

@@ -8,6 +8,7 @@ from pathlib import Path
 from .post import PostError, ac_figures, dc_figures
 from .schematic import SchematicError, build_core, read_design
 from .sizing.kitdata import StudyError, study_kit
+from .sizing import report
 from .sizing.ngspice import run_all
 from .sizing.report import table
 
@@ -26,11 +27,11 @@ def scale_tails(factor):
     return change
 
 
-def without_neutralisers(text):
-    """Drop the neutralising devices and their continuation lines."""
+def drop_instances(text, pattern):
+    """Drop the instances whose line matches a pattern, with their continuation lines."""
     kept, skipping = [], False
     for line in text.splitlines():
-        if line.startswith("XMN"):
+        if re.match(pattern, line):
             skipping = True
             continue
         if skipping and line.startswith("+"):
@@ -40,6 +41,11 @@ def without_neutralisers(text):
     return "\n".join(kept) + "\n"
 
 
+def without_neutralisers(text):
+    """Drop the neutralising devices."""
+    return drop_instances(text, r"XMN")
+
+
 def ideal_tails(design):
     """Replace the tail mirrors by ideal sinks of the design's currents, as the sizing study had them."""
     currents = design["currents"]
@@ -47,18 +53,8 @@ def ideal_tails(design):
     i2 = currents["i2_ma"][currents["default_code"]] * 1e-3
 
     def change(text):
-        kept, skipping = [], False
-        for line in text.splitlines():
-            if re.match(r"X(MT|MD)\w*\[", line):
-                skipping = True
-                continue
-            if skipping and line.startswith("+"):
-                continue
-            skipping = False
-            if line.startswith(".ends"):
-                kept += [f"IT1 S1 VSS {i1:g}", f"IT3 S3 VSS {i1:g}", f"IT2 S2 VSS {i2:g}"]
-            kept.append(line)
-        return "\n".join(kept) + "\n"
+        sinks = f"IT1 S1 VSS {i1:g}\nIT3 S3 VSS {i1:g}\nIT2 S2 VSS {i2:g}\n.ends"
+        return drop_instances(text, r"X(MT|MD)\w*\[").replace(".ends", sinks)
     return change
 
 
@@ -80,10 +76,10 @@ def worst_of(figures):
     return max(figures, key=lambda item: abs(item[0]))
 
 
-def deck(kit, corner, conditions, netlist, bench):
+def deck(kit, corner, conditions, netlist, bench, benches=Path("benches")):
     """A bench deck with the models, corner and bench conditions that signoff would give it."""
-    body = (Path("benches") / f"{bench}.sp").read_text().split("\n", 1)[1]
-    header = [f"* {bench} bench of a core variant, {kit.name}, {corner.name}", *kit.models(corner.process),
+    body = (Path(benches) / f"{bench}.sp").read_text().split("\n", 1)[1]
+    header = [f"* {bench} bench of the core, {kit.name}, {corner.name}", *kit.models(corner.process),
               f".temp {corner.temp}", f".param vdd={corner.vdd}", f".include {conditions.resolve()}",
               f".include {netlist.resolve()}"]
     return "\n".join(header) + "\n" + body
@@ -101,16 +97,13 @@ def run(kit_name, build="build"):
         netlist = folder / f"variant{index}" / "triplet_core.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(change(text))
-        corners = [kit.corner(c) for c in AC_CORNERS]
-        for corner in corners:
-            plan.append((name, "ac", corner.name, folder / f"variant{index}" / f"ac_{corner.name}"))
+        runs = [("ac", kit.corner(c)) for c in AC_CORNERS]
         if name != "ideal tails":
-            for corner in kit.corners():
-                plan.append((name, "dc", corner.name, folder / f"variant{index}" / f"dc_{corner.name}"))
-    for name, bench, corner_name, run_folder in plan:
-        index = [v[0] for v in variants(design)].index(name)
-        netlist = folder / f"variant{index}" / "triplet_core.spice"
-        jobs.append((deck(kit, kit.corner(corner_name), conditions, netlist, bench), run_folder))
+            runs += [("dc", corner) for corner in kit.corners()]
+        for bench, corner in runs:
+            run_folder = folder / f"variant{index}" / f"{bench}_{corner.name}"
+            plan.append((name, bench, corner.name, run_folder))
+            jobs.append((deck(kit, corner, conditions, netlist, bench), run_folder))
     print(f"variants: {len(jobs)} runs of {kit_name}", flush=True)
     run_all(kit, jobs)
 
@@ -139,18 +132,6 @@ def run(kit_name, build="build"):
     return table(header, rows)
 
 
-def replace_block(path, kit_name, text):
-    """Put a kit's generated table into the guide between its two markers."""
-    path = Path(path)
-    begin = f"<!-- variants {kit_name} begin: {GENERATED.format(kit=kit_name)} -->"
-    end = f"<!-- variants {kit_name} end -->"
-    body = path.read_text()
-    pattern = re.compile(rf"<!-- variants {kit_name} begin:.*?-->.*?<!-- variants {kit_name} end -->", re.S)
-    if not pattern.search(body):
-        raise SchematicError(f"{path} has no block for the {kit_name} variants")
-    path.write_text(pattern.sub(lambda _: f"{begin}\n{text}\n{end}", body))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tisane_tiles.variants")
     parser.add_argument("--kit", required=True)
@@ -159,7 +140,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = run(args.kit, args.build)
-        replace_block(args.guide, args.kit, text)
+        report.replace_block(args.guide, args.kit, text, tag="variants", generated=GENERATED)
     except (SchematicError, StudyError, PostError) as error:
         print(f"variants: {error}", file=sys.stderr)
         return 2

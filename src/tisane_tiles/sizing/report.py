@@ -110,13 +110,13 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def replace_block(path, kit, text):
+def replace_block(path, kit, text, tag="sizing", generated=GENERATED):
     """Put a kit's generated block into the guide between its two markers."""
     path = Path(path)
-    begin = f"<!-- sizing {kit} begin: {GENERATED.format(kit=kit)} -->"
-    end = f"<!-- sizing {kit} end -->"
+    begin = f"<!-- {tag} {kit} begin: {generated.format(kit=kit)} -->"
+    end = f"<!-- {tag} {kit} end -->"
     body = path.read_text() if path.is_file() else ""
-    pattern = re.compile(rf"<!-- sizing {kit} begin:.*?-->.*?<!-- sizing {kit} end -->", re.S)
+    pattern = re.compile(rf"<!-- {tag} {kit} begin:.*?-->.*?<!-- {tag} {kit} end -->", re.S)
     block = f"{begin}\n{text.strip()}\n{end}"
     if pattern.search(body):
         body = pattern.sub(lambda _: block, body)
