@@ -4,7 +4,7 @@ KIT ?= sky130
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all install primitives netlists signoff sizing variants test lock clean
+.PHONY: all install primitives netlists signoff sizing variants codes test lock clean
 
 # Build the default kit's library and sign it off
 all: install primitives signoff
@@ -29,6 +29,10 @@ sizing: install
 # Compare the gm band and the tail errors of core variants; writes the kit's table in doc/benches.md
 variants: install
 	$(PYTHON) -m tisane_tiles.variants --kit $(KIT) --build $(BUILD)
+
+# Run the two-tone and laser benches at every code at tt; writes doc/codes.md and the laser trim
+codes: install
+	$(PYTHON) -m tisane_tiles.codes --kit $(KIT) --build $(BUILD)
 
 test: install
 	$(PYTHON) -m pytest -v

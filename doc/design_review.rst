@@ -18,10 +18,13 @@ Only these parts of the plan exist today:
   and its guide ``doc/sizing.md``
 * the xschem schematics of the core on both kits and of the SKY130
   primitives, netlisted by ``make netlists KIT=...``
-* the dc, ramp, ac and offset benches, judged at schematic level by
-  ``signoff run signoff/triplet_sky130.toml`` and
+* the dc, ramp, ac, offset, twotone and laser benches, judged at schematic
+  level by ``signoff run signoff/triplet_sky130.toml`` and
   ``signoff run signoff/triplet_sg13g2.toml`` in CI (guide:
-  ``doc/benches.md``), and the fault outer_ratio_one
+  ``doc/benches.md``), and the faults outer_ratio_one and inner_uncrossed
+* the noise bench, run at tt by ``tests/test_noise.py``
+* the search over the eight I2 codes and the laser trim, ``make codes
+  KIT=...`` (report: ``doc/codes.md``)
 
 The core has no layout yet, so every row of the core is judged on the
 schematic only. A row whose test or run is not built yet, or that misses,
@@ -165,9 +168,13 @@ Findings of the design review
      - The load capacitor is dropped from the operating conditions. The noise
        bench turns the output current into a voltage with a current-controlled
        voltage source.
-     - Noise bench, compared with a hand estimate of 4kT gamma over gm.
-       Not built yet.
-     - ``triplet_KIT:goals:noise.vn_nv_rthz``
+     - Built: the noise bench turns i(vap) - i(van) into a voltage with two
+       current-controlled voltage sources and refers its noise to the source
+       at 700 MHz. ``tests/test_noise.py`` runs it at tt on both kits and
+       compares it with 4kT gamma times the summed channel gm of the pair
+       devices over gm(0) squared. signoff runs no bench that no row uses, so
+       it never measures the goal, and the test stands in.
+     - ``triplet_KIT:goals:noise.vn_nv_rthz`` ('tool:' row)
    * - 10
      - At the pins, the SKY130 gm leaves the +-3 dB band at 5.4 GHz by a rise
        from feedthrough. Referred to the source, the response is flat to
@@ -205,8 +212,13 @@ when it is built.
      - The two-tone bench and the laser bench both read the products at 695
        and 710 MHz (bins 139 and 142). The post script is tested on a
        synthetic cubic with a known IMD3.
-     - Not built yet.
-     - ``triplet_KIT:spec:tuning``
+     - Built: ``tests/test_post_twotone.py`` feeds the post script synthetic
+       cubics of both signs, products of unequal size in both orders and
+       damaged records. ``tests/test_benches.py`` compares the bench at
+       7.00 and 7.05 MHz with the dc bench's odd fit, and the laser bench
+       behind an ideal core with a hand number. signoff judges the tuning row
+       at every corner in CI.
+     - ``triplet_KIT:spec:tuning`` (no layout; missed on SKY130)
    * - Offset is judged only at the default code k = 3, but the input-referred
        offset grows at high I2 codes. In the first sizes gm(0) falls from
        about 5.5 mS at k = 3 to about 3.2 mS at k = 7. The I1 against I3 part

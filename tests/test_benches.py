@@ -1,8 +1,11 @@
 # Bench figures against a second path
 
+from pathlib import Path
+
 import pytest
 
 KITS = ["sky130", "sg13g2"]
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -25,3 +28,72 @@ def test_default_code_gm_is_the_middle_of_the_codes(bench_runs, kit_name):
     # Check that gm falls as I2 rises, and that the sweep's gm(0) is the default code's
     assert all(later < earlier for earlier, later in zip(codes, codes[1:]))
     assert dc["gm0_ms"] == pytest.approx(dc["gm0_k3_ms"], rel=1e-3)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_slow_two_tone_matches_the_dc_fit(bench_runs, kit_name, tmp_path):
+    import math
+
+    from tisane_tiles.post import tone_frequencies, two_tone_code
+    from tisane_tiles.schematic import read_design
+    from tisane_tiles.sizing.kitdata import study_kit
+    from tisane_tiles.sizing.ngspice import run
+    from tisane_tiles.variants import deck
+
+    runs = bench_runs(kit_name)
+    dc, folder = runs["dc"], runs["folder"]
+    kit = study_kit(kit_name)
+    netlist = folder / kit_name / "spice" / "triplet_core.spice"
+    conditions = folder / kit_name / "triplet_bench.spice"
+    code = read_design(ROOT / "design" / f"triplet_{kit_name}.toml")["currents"]["default_code"]
+
+    # Scale the tones and the time grid down by 100, and run the default code alone
+    text = deck(kit, kit.corner("tt"), conditions, netlist, "twotone", ROOT / "benches")
+    for old, new in [(".param f1=700meg", ".param f1=7meg"), (".param f2=705meg", ".param f2=7.05meg"),
+                     (".param tsettle=20n", ".param tsettle=2u"), (".param twindow=200n", ".param twindow=20u"),
+                     ("foreach k 0 7", f"foreach k {code}")]:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    print(f"\nrunning the two-tone bench of {kit_name} at 7.00 and 7.05 MHz, code {code}, tt", flush=True)
+    run(kit, text, tmp_path / "slow")
+    measured = two_tone_code(tmp_path / "slow", code, *tone_frequencies(tmp_path / "slow"))["dbc"]
+
+    # Predict IMD3 of two 20 mV tones from the dc bench's odd fit
+    a1, a3, amplitude = dc["a1_ms"] * 1e-3, dc["a3"], 0.02
+    predicted = 20 * math.log10(0.75 * abs(a3) * amplitude ** 3 / abs(a1 * amplitude + 2.25 * a3 * amplitude ** 3))
+    print(f"{kit_name} tt code {code}: IMD3 at 7 MHz {measured:.2f} dBc, from the dc fit {predicted:.2f} dBc", flush=True)
+    assert measured == pytest.approx(predicted, abs=3.0)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_laser_bench_matches_the_hand_number_behind_an_ideal_core(bench_runs, kit_name, tmp_path):
+    import math
+
+    from tisane_tiles.post import laser_figures
+    from tisane_tiles.sizing.kitdata import study_kit
+    from tisane_tiles.sizing.ngspice import run
+    from tisane_tiles.variants import deck
+
+    kit = study_kit(kit_name)
+    conditions = bench_runs(kit_name)["folder"] / kit_name / "triplet_bench.spice"
+    gain = float(next(line.split("=")[1] for line in conditions.read_text().splitlines()
+                      if line.startswith(".param laser_gain=")))
+
+    # Stand a 10 mS transconductor with no capacitance in for the core, so the pins see the sources. A cubic
+    # term at about -100 dBc keeps its own products above the post script's numerical floor.
+    netlist = tmp_path / "ideal_core.spice"
+    netlist.write_text(".subckt triplet_core INP INN OUTP OUTN IB13 IB2 VDD VSS\n"
+                       "bcore OUTP OUTN i = v(INP, INN) * (5m + 1.67e-4 * v(INP, INN) * v(INP, INN))\n"
+                       "r13 IB13 VSS 1k\nr2 IB2 VSS 1k\n.ends\n")
+    print(f"\nrunning the laser bench of {kit_name} behind an ideal 10 mS core, tt", flush=True)
+    run(kit, deck(kit, kit.corner("tt"), conditions, netlist, "laser", ROOT / "benches"), tmp_path / "laser")
+    figures = laser_figures(tmp_path / "laser")
+
+    # Take the laser's IMD3 at a tone of gain x 10 mS x 20 mV, from its k1 and k3
+    k1, k3, tone = 0.0098, -0.5655, gain * 10e-3 * 0.02
+    hand = 20 * math.log10(0.75 * abs(k3) * tone ** 3 / abs(k1 * tone + 2.25 * k3 * tone ** 3))
+    print(f"{kit_name}: gain {gain:.3f}, laser IMD3 behind the linear gm {figures['imd3_laser_linear_dbc']:.3f} dBc, "
+          f"behind the ideal core {figures['imd3_laser_core_dbc']:.3f} dBc, hand {hand:.3f} dBc", flush=True)
+    assert figures["imd3_laser_linear_dbc"] == pytest.approx(hand, abs=0.1)
+    assert figures["imd3_cancel_db"] == pytest.approx(0.0, abs=0.05)
+    assert figures["drive_peak_ma"] == pytest.approx(2 * tone * 1e3, rel=0.01)

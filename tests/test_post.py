@@ -544,7 +544,7 @@ def test_command_line_missing_file(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("args", [["twotone", "."], []], ids=["unknown", "none"])
+@pytest.mark.parametrize("args", [["nobench", "."], []], ids=["unknown", "none"])
 def test_command_line_unknown_bench(args):
     print(f"checking that post with the arguments {args} exits non-zero")
     result = run_post(*args)

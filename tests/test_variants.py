@@ -37,12 +37,12 @@ def test_neutralisers_go_with_their_continuation_lines():
 
 
 def test_ideal_tails_sink_the_design_currents():
-    print("putting ideal sinks in place of the mirrors")
+    print("putting ideal sinks in place of the mirrors, with I2 following the code")
     text = ideal_tails(DESIGN)(NETLIST)
     assert "XMT1" not in text and "XMD13" not in text
     assert text.count("+ mult=1 m=1") == 2
     assert "IT1 S1 VSS 0.00155" in text and "IT3 S3 VSS 0.00155" in text
-    assert "IT2 S2 VSS 0.00025" in text
+    assert "IT2 S2 VSS {1e-05 + code * 8e-05}" in text
     assert text.index("IT2") < text.index(".ends")
 
 

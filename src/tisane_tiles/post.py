@@ -18,6 +18,18 @@ FIT_REACH_V = 0.05
 BAND_REFERENCE_HZ = 10e6
 BAND_DB = 3.0
 
+# Samples of the two-tone window, and the FFT bins of its tones and third-order products
+WINDOW_SAMPLES = 4096
+TONE_BINS = (140, 141)
+PRODUCT_BINS = (139, 142)
+
+# Codes of the tuning figure
+TUNING_CODES = (0, 7)
+
+# Least ratio of the two tones, and the IMD3 under which a product is only rounding
+TONE_BALANCE = 0.5
+PRODUCT_FLOOR_DBC = -160.0
+
 
 class PostError(RuntimeError):
     """A data file that is missing, garbled or too short to give a figure."""
@@ -238,7 +250,115 @@ def ac_figures(folder):
     }
 
 
-BENCHES = {"dc": dc_figures, "ramp": ramp_figures, "ac": ac_figures}
+def tone_frequencies(folder, name="twotone_tones"):
+    """The two tone frequencies that the deck wrote, in hertz."""
+    path = Path(folder) / name
+    f1, f2 = need(read_table(path, 1), path, "v(pf1)", "v(pf2)")
+    return float(f1[0]), float(f2[0])
+
+
+def coherent_window(time, signal, f1, f2):
+    """The window of WINDOW_SAMPLES samples, after checking its step and length against the tones."""
+    if len(time) not in (WINDOW_SAMPLES, WINDOW_SAMPLES + 1):
+        raise PostError(f"{len(time)} samples, the window needs {WINDOW_SAMPLES} (or one more, its end point)")
+    steps = np.diff(time)
+    step = steps[0]
+    if not step > 0 or np.any(np.abs(steps - step) > 1e-6 * step):
+        raise PostError("the time step is not fixed over the window")
+    span = step * WINDOW_SAMPLES
+    for frequency, expected in zip((f1, f2), TONE_BINS):
+        periods = frequency * span
+        if abs(periods - expected) > 1e-6 * expected:
+            raise PostError(f"the window holds {periods:.6g} periods of {frequency:g} Hz, not {expected}")
+    return signal[:WINDOW_SAMPLES]
+
+
+def wrapped_degrees(angle):
+    """An angle in radians as degrees in (-180, 180]."""
+    degrees = math.degrees(angle) % 360.0
+    return degrees - 360.0 if degrees > 180.0 else degrees
+
+
+def two_tone_lines(signal):
+    """IMD3 in dBc and the phases of the lower and upper products against 2 phi1 - phi2 and 2 phi2 - phi1."""
+    lines = np.fft.rfft(signal) * 2 / len(signal)
+    tone1, tone2 = (lines[b] for b in TONE_BINS)
+    low, high = (lines[b] for b in PRODUCT_BINS)
+    if not (abs(tone1) > 0 and abs(tone2) > 0):
+        raise PostError("a tone is missing from the output")
+    if not TONE_BALANCE < abs(tone1) / abs(tone2) < 1 / TONE_BALANCE:
+        raise PostError(f"the tones differ by {20 * math.log10(abs(tone1) / abs(tone2)):.1f} dB, so one is missing")
+    if not (abs(low) > 0 and abs(high) > 0):
+        raise PostError("a third-order product is exactly zero, so IMD3 has no value")
+    imd3 = 20 * math.log10((abs(low) + abs(high)) / (abs(tone1) + abs(tone2)))
+    if imd3 < PRODUCT_FLOOR_DBC:
+        raise PostError(f"the third-order products are at {imd3:.1f} dBc, under the numerical floor of "
+                        f"{PRODUCT_FLOOR_DBC:g} dBc")
+    phase1, phase2 = np.angle(tone1), np.angle(tone2)
+    return {
+        "dbc": imd3,
+        "tone": (abs(tone1) + abs(tone2)) / 2,
+        "phase_low_deg": wrapped_degrees(np.angle(low) - 2 * phase1 + phase2),
+        "phase_high_deg": wrapped_degrees(np.angle(high) - 2 * phase2 + phase1),
+    }
+
+
+def two_tone_code(folder, code, f1, f2):
+    """IMD3 and product phases of one code's record."""
+    path = Path(folder) / f"twotone_k{code}"
+    time, signal = need(read_table(path, 2), path, "time", "iout")
+    try:
+        return two_tone_lines(coherent_window(time, signal, f1, f2))
+    except PostError as error:
+        raise PostError(f"{path.name}: {error}") from None
+
+
+def twotone_figures(folder):
+    """Figures of the two-tone bench: IMD3 and product phases at every code run, and the tuning."""
+    folder = Path(folder)
+    f1, f2 = tone_frequencies(folder)
+    codes = sorted(int(path.name.rsplit("_k", 1)[1]) for path in folder.glob("twotone_k[0-7]"))
+    for code in TUNING_CODES:
+        if code not in codes:
+            raise PostError(f"twotone_k{code}: the record of code {code} is missing")
+    figures = {}
+    for code in codes:
+        lines = two_tone_code(folder, code, f1, f2)
+        figures[f"imd3_k{code}_dbc"] = lines["dbc"]
+        figures[f"imd3_k{code}_phase_low_deg"] = lines["phase_low_deg"]
+        figures[f"imd3_k{code}_phase_high_deg"] = lines["phase_high_deg"]
+    low, high = TUNING_CODES
+    figures["imd3_tuning_db"] = figures[f"imd3_k{high}_dbc"] - figures[f"imd3_k{low}_dbc"]
+    return figures
+
+
+def laser_figures(folder):
+    """Figures of the laser bench: the laser's IMD3 behind the core and behind the linear transconductor."""
+    folder = Path(folder)
+    f1, f2 = tone_frequencies(folder, "laser_tones")
+    path = folder / "laser_records"
+    time, iout, laser, linear, drive = need(read_table(path, 2), path, "time", "iout", "pd", "pd_linear", "drive")
+    try:
+        core = two_tone_lines(coherent_window(time, laser, f1, f2))
+        reference = two_tone_lines(coherent_window(time, linear, f1, f2))
+        generator = two_tone_lines(coherent_window(time, iout, f1, f2))
+        peak = float(np.max(np.abs(coherent_window(time, drive, f1, f2))))
+    except PostError as error:
+        raise PostError(f"{path.name}: {error}") from None
+    return {
+        "imd3_core_dbc": generator["dbc"],
+        "imd3_laser_core_dbc": core["dbc"],
+        "imd3_laser_linear_dbc": reference["dbc"],
+        "imd3_cancel_db": reference["dbc"] - core["dbc"],
+        "laser_phase_low_deg": core["phase_low_deg"],
+        "laser_phase_high_deg": core["phase_high_deg"],
+        "laser_carrier_db": 20 * math.log10(core["tone"] / reference["tone"]),
+        "drive_peak_ma": peak * 1e3,
+    }
+
+
+BENCHES = {"dc": dc_figures, "ramp": ramp_figures, "ac": ac_figures, "twotone": twotone_figures,
+           "laser": laser_figures}
 
 
 def main(argv=None):

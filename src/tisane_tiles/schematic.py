@@ -70,6 +70,15 @@ def read_design(path):
     if len(i2) != 8:
         raise SchematicError(f"parameter file {path} gives {len(i2)} I2 codes, not 8")
 
+    # Check the laser trim, where make codes has written one
+    laser = values.get("laser")
+    if laser is not None:
+        for key in ("current_gain", "best_code"):
+            if key not in laser:
+                raise SchematicError(f"parameter file {path} has no laser.{key}")
+        if laser["best_code"] not in range(8) or not laser["current_gain"] > 0:
+            raise SchematicError(f"parameter file {path} gives a laser trim off the codes or without gain")
+
     # Refuse codes off equal steps, because the benches rebuild them from the first and the last
     step = (i2[-1] - i2[0]) / 7
     if step <= 0 or any(abs(value - (i2[0] + k * step)) > 1e-4 for k, value in enumerate(i2)):
@@ -130,9 +139,15 @@ def bench_params(design, kit, source):
         f".param ib2_step={step / ratio2 * 1e3:.6g}u",
         f".param ratio13={ratio13:.6g}",
         f".param ratio2={ratio2:.6g}",
-        "",
     ]
-    return "\n".join(lines)
+
+    # Add the laser trim, which make codes writes once the core is sized
+    laser = design.get("laser")
+    if laser:
+        lines += [f".param laser_gain={laser['current_gain']:.6g}", f".param laser_code={laser['best_code']}"]
+    else:
+        lines.append("* No laser trim in the parameter file yet, so the laser bench cannot run (make codes)")
+    return "\n".join(lines) + "\n"
 
 
 def xschem_env():

@@ -1,0 +1,56 @@
+* Two-tone bench of the triplet core
+* Two tones of 20 mV peak differential each, at 700 and 705 MHz, drive the inputs around the input common
+* mode through 50 ohm on each side; both outputs are held at VDD - vout_drop through 0 V ammeters. After
+* a settling time the output current is sampled at a fixed step over a window that holds a whole number
+* of periods of each tone. The post script (tisane_tiles.post twotone) takes the FFT.
+
+.param code={code_default}
+.param f1=700meg
+.param f2=705meg
+.param tone=20m
+.param tsettle=20n
+.param twindow=200n
+.param samples=4096
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcm cm 0 {vcm}
+vtone1 dif mid dc 0 sin(0 {tone} {f1})
+vtone2 mid 0 dc 0 sin(0 {tone} {f2})
+ep sp cm dif 0 0.5
+en sn cm dif 0 -0.5
+rsp sp inp 50
+rsn sn inn 50
+vout vo 0 {vdd - vout_drop}
+vap vo outp 0
+van vo outn 0
+iib13 vdd ib13 {ib13_nom}
+iib2 vdd ib2 {ib2_min + code * ib2_step}
+xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
+
+* Carry the tone frequencies into the results as node voltages
+vf1 pf1 0 {f1}
+vf2 pf2 0 {f2}
+
+* Sample the window at a fixed step, and take no larger step inside it
+.tran {twindow / samples} {tsettle + twindow} {tsettle} {twindow / samples}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Write the tone frequencies
+op
+wrdata twotone_tones v(pf1) v(pf2)
+
+* Run the two tones at each code and resample the window onto the fixed step
+foreach k 0 7
+  alterparam code = $k
+  reset
+  run
+  let iout = i(vap) - i(van)
+  linearize iout
+  wrdata twotone_k$k iout
+end
+.endc
+.end

@@ -1,0 +1,266 @@
+# Two-tone post script tests
+
+import math
+
+import numpy as np
+import pytest
+
+from tisane_tiles import post
+from tisane_tiles.post import PostError
+
+# Tones and third-order products in hertz, and the sampled window in seconds
+F1, F2 = 700e6, 705e6
+LOW, HIGH = 2 * F1 - F2, 2 * F2 - F1
+START, STEP, ROWS = 20e-9, 200e-9 / 4096, 4097
+
+# Tone amplitude in volts, and a1 (S) and a3 (A/V^3) of a synthetic stage near -50 dBc
+A, A1, A3 = 0.02, 10e-3, 0.1
+
+
+def write_wrdata(path, names, rows):
+    """Write rows under vector names as ngspice's wrdata does with wr_vecnames and wr_singlescale."""
+    lines = [" " + "".join(f"{name:<18}" for name in names).rstrip()]
+    lines += ["".join(f"{value: .10e} " for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def times(rows=ROWS, step=STEP):
+    return START + step * np.arange(rows)
+
+
+def cubic(time, a3, phases=(0.0, 0.0), delay=0.0):
+    """Output current of y = a1 x + a3 x^3 driven by two tones of amplitude A."""
+    x = sum(A * np.cos(2 * math.pi * f * (time - delay) + phase) for f, phase in zip((F1, F2), phases))
+    return A1 * x + a3 * x**3
+
+
+def lines(time, amplitudes):
+    """A sum of cosines, one for each frequency and amplitude."""
+    return sum(amplitude * np.cos(2 * math.pi * f * time) for f, amplitude in amplitudes.items())
+
+
+def expected_dbc(a3):
+    return 20 * math.log10(0.75 * abs(a3) * A**3 / abs(A1 * A + 2.25 * a3 * A**3))
+
+
+def write_record(folder, code, time, iout):
+    write_wrdata(folder / f"twotone_k{code}", ["time", "iout"], zip(time, iout))
+
+
+def write_folder(folder, a3_by_code, tones=(F1, F2)):
+    """Write the tone frequencies and one cubic record for each code and its a3."""
+    write_wrdata(folder / "twotone_tones", ["v(pf1)", "v(pf2)"], [tones])
+    for code, a3 in a3_by_code.items():
+        write_record(folder, code, times(), cubic(times(), a3))
+
+
+def off(phase, target):
+    """Distance in degrees between two angles, across the wrap at 180."""
+    return abs((phase - target + 180.0) % 360.0 - 180.0)
+
+
+@pytest.mark.parametrize("a3, phase", [(A3, 0.0), (-A3, 180.0)], ids=["expansive", "compressive"])
+@pytest.mark.parametrize("phases, delay", [((0.0, 0.0), 0.0), ((1.1, -2.3), 0.37e-9)], ids=["plain", "shifted"])
+def test_cubic(tmp_path, a3, phase, phases, delay):
+    print(f"checking a3 = {a3:+g} with tone phases {phases} rad and a delay of {delay:g} s", flush=True)
+    write_record(tmp_path, 0, times(), cubic(times(), a3, phases, delay))
+    result = post.two_tone_code(tmp_path, 0, F1, F2)
+    print(f"  IMD3 {result['dbc']:.4f} dBc against {expected_dbc(a3):.4f}, phases "
+          f"{result['phase_low_deg']:.4f} and {result['phase_high_deg']:.4f} deg", flush=True)
+    assert result["dbc"] == pytest.approx(expected_dbc(a3), abs=0.01)
+    assert -51 < result["dbc"] < -49
+    assert off(result["phase_low_deg"], phase) < 0.01
+    assert off(result["phase_high_deg"], phase) < 0.01
+    assert -180 < result["phase_low_deg"] <= 180 and -180 < result["phase_high_deg"] <= 180
+
+
+def test_unequal_products(tmp_path):
+    print("checking that unequal products give the mean of their magnitudes in both orders", flush=True)
+
+    # Put 1 mA tones and 2 uA products, then an extra 6 uA in phase with one product
+    figures = []
+    for extra in (LOW, HIGH):
+        amplitudes = {F1: 1e-3, F2: 1e-3, LOW: 2e-6, HIGH: 2e-6}
+        amplitudes[extra] += 6e-6
+        write_record(tmp_path, 0, times(), lines(times(), amplitudes))
+        figures.append(post.two_tone_code(tmp_path, 0, F1, F2)["dbc"])
+        print(f"  extra line at {extra / 1e6:g} MHz: IMD3 {figures[-1]:.4f} dBc", flush=True)
+
+    # Compare with (8 + 2) / 2 uA over 1 mA, which is -46.02 dBc
+    assert figures[0] == pytest.approx(-46.0206, abs=1e-3)
+    assert figures[1] == pytest.approx(figures[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("a3_k0, a3_k7", [(A3, 3 * A3), (3 * A3, A3)], ids=["rising", "falling"])
+def test_tuning(tmp_path, a3_k0, a3_k7):
+    print(f"checking the tuning figure with a3 {a3_k0:g} at code 0 and {a3_k7:g} at code 7", flush=True)
+    write_folder(tmp_path, {0: a3_k0, 3: 2 * A3, 7: a3_k7})
+    figures = post.twotone_figures(tmp_path)
+    tuning = expected_dbc(a3_k7) - expected_dbc(a3_k0)
+    print(f"  imd3_tuning_db = {figures['imd3_tuning_db']:.4f}, expected {tuning:.4f}", flush=True)
+    assert figures["imd3_tuning_db"] == pytest.approx(tuning, abs=0.01)
+    assert math.copysign(1, figures["imd3_tuning_db"]) == math.copysign(1, a3_k7 - a3_k0)
+
+    # Report the extra code as well
+    print(f"  imd3_k3_dbc = {figures['imd3_k3_dbc']:.4f}", flush=True)
+    assert figures["imd3_k3_dbc"] == pytest.approx(expected_dbc(2 * A3), abs=0.01)
+    assert off(figures["imd3_k3_phase_low_deg"], 0.0) < 0.01
+
+
+def garble(folder):
+    path = folder / "twotone_k7"
+    text = path.read_text().splitlines()
+    text[100] = " 2.0e-08 -1.5e-05x"
+    path.write_text("\n".join(text) + "\n")
+
+
+def uneven(folder):
+    time = times()
+    time[2000:] += STEP / 2
+    write_record(folder, 7, time, cubic(time, A3))
+
+
+def impulses(folder):
+    # Two equal impulses a quarter window apart cancel exactly at bin 142 and leave the tone bins
+    iout = np.zeros(ROWS)
+    iout[[0, 1024]] = 1e-4
+    write_record(folder, 7, times(), iout)
+
+
+FAILURES = {
+    "uneven step": (uneven, "not fixed"),
+    "step of 200 ns / 4000": (lambda folder: write_record(folder, 7, times(step=200e-9 / 4000), np.ones(ROWS)),
+                              "periods"),
+    "4095 rows": (lambda folder: write_record(folder, 7, times(4095), cubic(times(4095), A3)), "samples"),
+    "4098 rows": (lambda folder: write_record(folder, 7, times(4098), cubic(times(4098), A3)), "samples"),
+    "no twotone_k7": (lambda folder: (folder / "twotone_k7").unlink(), "missing"),
+    "no twotone_tones": (lambda folder: (folder / "twotone_tones").unlink(), "cannot be read"),
+    "garbled line": (garble, "not a number"),
+    "flat output": (lambda folder: write_record(folder, 7, times(), np.zeros(ROWS)), "tone is missing"),
+    "zero product": (impulses, "exactly zero"),
+}
+
+
+@pytest.mark.parametrize("case", FAILURES)
+def test_failure(tmp_path, case):
+    spoil, word = FAILURES[case]
+    print(f"checking that a folder with {case} is refused", flush=True)
+    write_folder(tmp_path, {0: A3, 7: 3 * A3})
+    spoil(tmp_path)
+    with pytest.raises(PostError, match=word) as error:
+        post.twotone_figures(tmp_path)
+    print(f"  {error.value}", flush=True)
+
+
+def test_tones_disagree(tmp_path):
+    print("checking that tones of 700 and 710 MHz are refused against a 700 and 705 MHz record", flush=True)
+    write_folder(tmp_path, {0: A3, 7: 3 * A3}, tones=(700e6, 710e6))
+    with pytest.raises(PostError, match="periods") as error:
+        post.twotone_figures(tmp_path)
+    print(f"  {error.value}", flush=True)
+
+
+def test_main(tmp_path, capsys):
+    print("checking the exit codes of the twotone command", flush=True)
+    write_folder(tmp_path, {0: A3, 7: 3 * A3})
+    assert post.main(["twotone", str(tmp_path)]) == 0
+    assert "imd3_tuning_db = " in capsys.readouterr().out
+
+    # Garble one record
+    garble(tmp_path)
+    assert post.main(["twotone", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+# Tone balance and the numerical floor of the products
+
+@pytest.mark.parametrize("ratio, accepted", [(0.51, True), (0.49, False), (1 / 0.51, True), (1 / 0.49, False)])
+def test_tones_out_of_balance_are_refused(ratio, accepted):
+    print(f"reading a record whose second tone is {ratio:.3f} times the first")
+    time = times()[:4096]
+    signal = lines(time, {F1: 1e-3, F2: ratio * 1e-3, LOW: 1e-6, HIGH: 1e-6})
+    if accepted:
+        assert post.two_tone_lines(signal)["dbc"] == pytest.approx(20 * math.log10(2e-6 / (1e-3 * (1 + ratio))), abs=1e-6)
+    else:
+        with pytest.raises(PostError, match="tones differ"):
+            post.two_tone_lines(signal)
+
+
+@pytest.mark.parametrize("dbc, accepted", [(-159.0, True), (-161.0, False)])
+def test_products_under_the_floor_are_refused(dbc, accepted):
+    print(f"reading a record with products at {dbc} dBc")
+    time = times()[:4096]
+    product = 1e-3 * 10 ** (dbc / 20)
+    signal = lines(time, {F1: 1e-3, F2: 1e-3, LOW: product, HIGH: product})
+    if accepted:
+        assert post.two_tone_lines(signal)["dbc"] == pytest.approx(dbc, abs=0.05)
+    else:
+        with pytest.raises(PostError, match="floor"):
+            post.two_tone_lines(signal)
+
+
+# Laser bench
+
+K1, K3 = 0.0098, -0.5655
+GAIN = 60.0
+
+
+def laser(drive):
+    """Photodetected current of the laser model with its odd terms only."""
+    return K1 * drive + K3 * drive**3
+
+
+def write_laser(folder, a3, rows=ROWS):
+    """Write the laser bench's records for a cubic core and a linear transconductor of gm a1."""
+    time = times(rows)
+    x = sum(A * np.cos(2 * math.pi * f * time) for f in (F1, F2))
+    core = cubic(time, a3)
+    write_wrdata(folder / "laser_tones", ["v(pf1)", "v(pf2)"], [(F1, F2)])
+    write_wrdata(folder / "laser_records", ["time", "iout", "pd", "pd_linear", "drive"],
+                 zip(time, core, laser(GAIN * core), laser(GAIN * A1 * x), GAIN * A1 * x))
+
+
+def test_laser_behind_a_linear_gm_matches_the_hand_number(tmp_path):
+    print("reading the laser bench's records of a linear drive")
+    write_laser(tmp_path, 0.1)
+    figures = post.laser_figures(tmp_path)
+
+    # Take the laser's own IMD3 at tone amplitude GAIN a1 A
+    tone = GAIN * A1 * A
+    hand = 20 * math.log10(0.75 * abs(K3) * tone**3 / abs(K1 * tone + 2.25 * K3 * tone**3))
+    print(f"laser IMD3 behind the linear gm: {figures['imd3_laser_linear_dbc']:.3f} dBc, hand {hand:.3f} dBc")
+    assert figures["imd3_laser_linear_dbc"] == pytest.approx(hand, abs=0.01)
+    assert figures["drive_peak_ma"] == pytest.approx(2 * tone * 1e3, rel=1e-3)
+    assert figures["imd3_cancel_db"] == pytest.approx(figures["imd3_laser_linear_dbc"] - figures["imd3_laser_core_dbc"])
+
+
+def test_expansive_core_cancels_and_compressive_core_adds(tmp_path):
+    # Take the a3 that cancels the laser's cubic term, k1 a3 + k3 G^2 a1^3 = 0; the fifth-order rest stays
+    cancelling = -K3 * GAIN**2 * A1**3 / K1
+    results = {}
+    for name, a3 in [("expansive", cancelling), ("compressive", -cancelling)]:
+        folder = tmp_path / name
+        folder.mkdir()
+        write_laser(folder, a3)
+        results[name] = post.laser_figures(folder)["imd3_cancel_db"]
+        print(f"{name} core with a3 = {a3:+.3f} A/V^3: cancellation {results[name]:+.2f} dB")
+    assert results["expansive"] > 15
+    assert results["compressive"] < 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "garbled", "short"])
+def test_laser_records_that_are_damaged_fail(tmp_path, damage):
+    print(f"reading laser records that are {damage}")
+    write_laser(tmp_path, 0.1)
+    path = tmp_path / "laser_records"
+    text = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "column":
+        path.write_text("\n".join(text).replace("pd_linear", "pd_other"))
+    elif damage == "garbled":
+        path.write_text("\n".join(text[:100] + ["0.1 0.2 nan? 0.4 0.5"] + text[101:]))
+    else:
+        path.write_text("\n".join(text[:-2]))
+    with pytest.raises(PostError):
+        post.laser_figures(tmp_path)

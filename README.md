@@ -2,7 +2,7 @@
 
 tisane-tiles is a Python library of analog layout primitives for SKY130 and SG13G2, and the tuneable third-order distortion generator built from them, the triplet-core multi-tanh transconductor of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.3.3). The generator predistorts the drive of a directly modulated laser in a radio-over-fibre remote unit.
 
-Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair, the sizing study that sizes the triplet core on both kits, and the core's xschem schematics with their dc, ramp, ac and offset benches. The current mirrors, the SG13G2 adapter and the core's layout are not built yet. What is missing or unmet is listed in `signoff/pending`.
+Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair, the sizing study that sizes the triplet core on both kits, and the core's xschem schematics with their dc, ramp, ac, offset, two-tone, laser and noise benches. The current mirrors, the SG13G2 adapter and the core's layout are not built yet. What is missing or unmet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -15,7 +15,7 @@ You need two commands.
 
 `make KIT=...` picks another kit once its adapter exists. A kit that is not on this machine is refused with a clear error.
 
-`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and on SKY130 the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band and the tail errors of core variants, outside CI.
+`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and on SKY130 the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table.
 
 `make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It takes about ten minutes on 8 cores, so CI does not run it. The tests check the committed parameter files against ngspice instead.
 
