@@ -77,20 +77,28 @@ Each library and block has its configuration in `signoff/`. It includes a locked
 
 `.ci/run` installs what it uses, runs `make test`, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
 
-The times below come from `.ci/run` on a fresh clone, pinned to 2 cores with `taskset -c 0,1`. Time per run is the mean wall time of one ngspice run with its post script, while the other runs of both configurations shared the same 2 cores, so the counted time is an upper bound.
+The time per run below is the mean wall time of one ngspice run with its post script, from `signoff run` of each core configuration alone on this machine's 8 cores (commit 81e4a30), where every run had a core of its own. Counted for 2 cores, a configuration takes its runs times that time, over 2.
 
 | Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
 | primitives_sky130 | DRC, LVS, extraction of 12 cells, pair bench at 5 corners | 1 | 12 s | 12 s, in `make test` |
-| triplet_sky130 | dc, 5 corners | 5 | 71 s | 177 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 17 s | 43 s |
-| triplet_sky130 | ac, 5 corners | 5 | 7 s | 17 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 15 s | 296 s |
-| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 38 s | 96 s |
-| triplet_sg13g2 | dc, 5 corners | 5 | 79 s | 198 s |
-| triplet_sg13g2 | ramp, 5 corners | 5 | 73 s | 181 s |
-| triplet_sg13g2 | ac, 5 corners | 5 | 6 s | 15 s |
-| triplet_sg13g2 | offset, 40 samples at tt | 40 | 13 s | 264 s |
-| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 25 s | 64 s |
+| triplet_sky130 | dc, 5 corners | 5 | 29.2 s | 73 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 7.9 s | 20 s |
+| triplet_sky130 | ac, 5 corners | 5 | 3.2 s | 8 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 28.5 s | 71 s |
+| triplet_sky130 | laser, tt | 1 | 15.3 s | 8 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 5.7 s | 114 s |
+| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 18.7 s | 47 s |
+| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 31.7 s | 79 s |
+| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 32.6 s | 82 s |
+| triplet_sg13g2 | dc, 5 corners | 5 | 36.9 s | 92 s |
+| triplet_sg13g2 | ramp, 5 corners | 5 | 31.6 s | 79 s |
+| triplet_sg13g2 | ac, 5 corners | 5 | 2.7 s | 7 s |
+| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 146.6 s | 366 s |
+| triplet_sg13g2 | laser, tt | 1 | 74.7 s | 37 s |
+| triplet_sg13g2 | offset, 40 samples at tt | 40 | 6.1 s | 122 s |
+| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 23.9 s | 60 s |
+| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 145.4 s | 364 s |
+| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 35.2 s | 88 s |
 
-Counted this way the two core configurations take 1351 s (22.5 minutes) on 2 cores. Measured, both finished together in 735 s, `make test` (217 tests) took 156 s, and the whole `.ci/run` 904 s (15 minutes). On 8 cores the same run took 400 s.
+Counted this way the two core configurations take 1716 s (28.6 minutes) on 2 cores. `make test` (271 tests, with the noise bench and the second-path checks of the two-tone and laser benches) took 330 s on 2 cores, so the count for the whole run is 34 minutes. Measured, `.ci/run` on a fresh clone of the same commit pinned to 2 cores with `taskset -c 0,1` took 2464 s (41 minutes), of which the two configurations, run at once, took 1270 s and 2119 s. The noise bench is not in the table, because signoff runs no bench that no row uses.
