@@ -22,10 +22,9 @@ def bench_runs(tmp_path_factory):
     from pathlib import Path
 
     from tisane_tiles.post import dc_figures, ramp_figures
-    from tisane_tiles.schematic import build_core
+    from tisane_tiles.schematic import build_core, deck
     from tisane_tiles.sizing.kitdata import study_kit
     from tisane_tiles.sizing.ngspice import run_all
-    from tisane_tiles.variants import deck
 
     root = Path(__file__).resolve().parents[1]
     done = {}
@@ -41,7 +40,8 @@ def bench_runs(tmp_path_factory):
                 for bench in ("dc", "ramp")]
         print(f"\nrunning the dc and ramp benches of {kit_name} at tt", flush=True)
         run_all(kit, jobs, workers=2)
-        done[kit_name] = {"folder": build, "dc": dc_figures(build / "dc"), "ramp": ramp_figures(build / "ramp")}
+        done[kit_name] = {"folder": build, "netlist": netlist, "conditions": conditions,
+                          "dc": dc_figures(build / "dc"), "ramp": ramp_figures(build / "ramp")}
         return done[kit_name]
 
     return runs

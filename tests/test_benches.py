@@ -35,16 +35,13 @@ def test_slow_two_tone_matches_the_dc_fit(bench_runs, kit_name, tmp_path):
     import math
 
     from tisane_tiles.post import tone_frequencies, two_tone_code
-    from tisane_tiles.schematic import read_design
+    from tisane_tiles.schematic import deck, read_design
     from tisane_tiles.sizing.kitdata import study_kit
     from tisane_tiles.sizing.ngspice import run
-    from tisane_tiles.variants import deck
 
     runs = bench_runs(kit_name)
-    dc, folder = runs["dc"], runs["folder"]
+    dc, netlist, conditions = runs["dc"], runs["netlist"], runs["conditions"]
     kit = study_kit(kit_name)
-    netlist = folder / kit_name / "spice" / "triplet_core.spice"
-    conditions = folder / kit_name / "triplet_bench.spice"
     code = read_design(ROOT / "design" / f"triplet_{kit_name}.toml")["currents"]["default_code"]
 
     # Scale the tones and the time grid down by 100, and run the default code alone
@@ -70,12 +67,12 @@ def test_laser_bench_matches_the_hand_number_behind_an_ideal_core(bench_runs, ki
     import math
 
     from tisane_tiles.post import laser_figures
+    from tisane_tiles.schematic import deck
     from tisane_tiles.sizing.kitdata import study_kit
     from tisane_tiles.sizing.ngspice import run
-    from tisane_tiles.variants import deck
 
     kit = study_kit(kit_name)
-    conditions = bench_runs(kit_name)["folder"] / kit_name / "triplet_bench.spice"
+    conditions = bench_runs(kit_name)["conditions"]
     gain = float(next(line.split("=")[1] for line in conditions.read_text().splitlines()
                       if line.startswith(".param laser_gain=")))
 

@@ -8,7 +8,7 @@ import pytest
 
 from tisane_tiles.sizing.kitdata import study_kit
 from tisane_tiles.sizing.ngspice import printed, run
-from tisane_tiles.variants import deck
+from tisane_tiles.schematic import deck
 
 KITS = ["sky130", "sg13g2"]
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,8 +24,8 @@ INNER = {"sky130": "m.{instance}.msky130_fd_pr__nfet_01v8", "sg13g2": "n.{instan
 
 def core_files(bench_runs, kit_name):
     """The netlist and the bench conditions that the session's dc bench ran on."""
-    folder = bench_runs(kit_name)["folder"]
-    return folder / kit_name / "spice" / "triplet_core.spice", folder / kit_name / "triplet_bench.spice"
+    runs = bench_runs(kit_name)
+    return runs["netlist"], runs["conditions"]
 
 
 # Run the noise bench at tt, once a module for each kit

@@ -150,6 +150,15 @@ def bench_params(design, kit, source):
     return "\n".join(lines) + "\n"
 
 
+def deck(kit, corner, conditions, netlist, bench, benches=Path("benches")):
+    """A bench deck with the models, corner and bench conditions that signoff would give it."""
+    body = (Path(benches) / f"{bench}.sp").read_text().split("\n", 1)[1]
+    header = [f"* {bench} bench of the core, {kit.name}, {corner.name}", *kit.models(corner.process),
+              f".temp {corner.temp}", f".param vdd={corner.vdd}", f".include {conditions.resolve()}",
+              f".include {netlist.resolve()}"]
+    return "\n".join(header) + "\n" + body
+
+
 def xschem_env():
     """The environment of an xschem run, with the folder that it needs in HOME."""
     env = dict(os.environ)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .post import PostError, ac_figures, dc_figures, twotone_figures
-from .schematic import SchematicError, build_core, read_design
+from .schematic import SchematicError, build_core, deck, read_design
 from .sizing.kitdata import StudyError, study_kit
 from .sizing import report
 from .sizing.ngspice import run_all
@@ -76,15 +76,6 @@ def worst_of(figures):
     if not figures:
         raise PostError("no tail errors to pick from")
     return max(figures, key=lambda item: abs(item[0]))
-
-
-def deck(kit, corner, conditions, netlist, bench, benches=Path("benches")):
-    """A bench deck with the models, corner and bench conditions that signoff would give it."""
-    body = (Path(benches) / f"{bench}.sp").read_text().split("\n", 1)[1]
-    header = [f"* {bench} bench of the core, {kit.name}, {corner.name}", *kit.models(corner.process),
-              f".temp {corner.temp}", f".param vdd={corner.vdd}", f".include {conditions.resolve()}",
-              f".include {netlist.resolve()}"]
-    return "\n".join(header) + "\n" + body
 
 
 def run(kit_name, build="build"):

@@ -85,7 +85,8 @@ def pdk_root():
 KITS = {
     # SKY130 groups up to 8 fingers in one multi-finger instance: its library copies every model bin into each
     # instance and ngspice's load time grows with the square of the instances (53 to 70 s at tt for 2071
-    # one-finger instances, 9 s for 423 grouped ones). Its mismatch scales with the instance's whole area, so a group draws what its fingers would.
+    # one-finger instances, 9 s for 423 grouped ones). Its mismatch scales with the instance's whole area, so a
+    # group draws what its fingers would.
     # SG13G2 draws length and width errors once for each instance, so it keeps one finger an instance.
     "sky130": StudyKit("sky130", "sky130_fd_pr__nfet_01v8", vcm=1.0, out_drop=0.5, finger_w=5.0,
                        lengths=(0.15, 0.18, 0.25, 0.35), group_max=8),
