@@ -5,8 +5,6 @@
 * The deck writes its sweeps into data files; the post script (tisane_tiles.post) turns them into figures.
 
 .param code={code_default}
-.param ib13_on=1
-.param ib2_on=1
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -20,15 +18,17 @@ vout vo 0 {vdd - vout_drop}
 vap vo outp 0
 van vo outn 0
 vref13 vdd r13 0
-iib13 r13 ib13 {ib13_on * ib13_nom}
+iib13 r13 ib13 {ib13_nom}
 vref2 vdd r2 0
-iib2 r2 ib2 {ib2_on * (ib2_min + code * ib2_step)}
+iib2 r2 ib2 {ib2_min + code * ib2_step}
 xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
 
-* Carry the mirror ratios and the default code into the results as node voltages
+* Carry the mirror ratios, the default code and the I2 code step into the results as node voltages
 vratio13 pr13 0 {ratio13}
 vratio2 pr2 0 {ratio2}
 vcode pcode 0 {code_default}
+vib2min pib2min 0 {ib2_min}
+vib2step pib2step 0 {ib2_step}
 
 * Use the KLU solver: this ngspice takes Sparse 1.3 by default, whose pivot order on the SG13G2 core at
 * ff_hot_low left 186772 fill-ins and made a two-tone run eight times slower, to the same currents
@@ -38,10 +38,16 @@ vcode pcode 0 {code_default}
 set wr_singlescale
 set wr_vecnames
 
-* Keep the default code, read from its probe, as a variable
+* Keep the default code and the I2 code step, read from their probes, as variables. The codes and the
+* references are then set by alter on the two current sources, which keeps the circuit as it was set up;
+* alterparam would need a reset, which sets up every device again (2.6 s a time on SKY130)
 op
 let kd = v(pcode)
+let ib2min = v(pib2min)
+let ib2step = v(pib2step)
 set kdef = "$&kd"
+set i2min = "$&ib2min"
+set i2step = "$&ib2step"
 
 * Sweep the input at the default code in 1 mV steps
 dc vdif -0.2 0.2 0.001
@@ -51,8 +57,8 @@ wrdata dc_sweep vpin iout
 
 * Sweep +-5 mV around zero at every code, for gm(0) and the systematic offset
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code = $k
-  reset
+  let ib2 = $i2min + $k * $i2step
+  alter iib2 dc = ib2
   dc vdif -0.005 0.005 0.001
   let vpin = v(inp) - v(inn)
   let iout = i(vap) - i(van)
@@ -60,8 +66,8 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * Read the supply current at the top code and zero input
-alterparam code = 7
-reset
+let ib2 = $i2min + 7 * $i2step
+alter iib2 dc = ib2
 op
 let supply_ma = i(vground) * 1e3
 echo "supply_ma = $&supply_ma"
@@ -69,8 +75,8 @@ echo "supply_ma = $&supply_ma"
 * Read the source nodes at -40, 0 and +40 mV, at the top code and at the default code
 dc vdif -0.04 0.04 0.04
 wrdata dc_sources_top v(xdut.s1) v(xdut.s2) v(xdut.s3)
-alterparam code = $kdef
-reset
+let ib2 = $i2min + $kdef * $i2step
+alter iib2 dc = ib2
 dc vdif -0.04 0.04 0.04
 wrdata dc_sources_default v(xdut.s1) v(xdut.s2) v(xdut.s3)
 
@@ -84,14 +90,13 @@ let iref2 = i(vref2)
 let ratio13 = v(pr13)
 let ratio2 = v(pr2)
 wrdata dc_tails_on total iref13 iref2 ratio13 ratio2
-alterparam ib2_on = 0
-reset
+alter iib2 dc = 0
 dc vdif -0.04 0.04 0.04
 let total = i(vap) + i(van)
 wrdata dc_tails_ib2_off total
-alterparam ib2_on = 1
-alterparam ib13_on = 0
-reset
+let ib2 = $i2min + $kdef * $i2step
+alter iib2 dc = ib2
+alter iib13 dc = 0
 dc vdif -0.04 0.04 0.04
 let total = i(vap) + i(van)
 wrdata dc_tails_ib13_off total

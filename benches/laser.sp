@@ -44,7 +44,10 @@ fcoren drive 0 van {laser_gain}
 vdrive drive 0 0
 * Write the polynomial in Horner form, because outside its HSPICE mode ngspice's ^ and ** raise the magnitude
 * of a negative base, which would make the cubic term even
-bpd 0 pd i = k0 + i(vdrive) * (k1 + i(vdrive) * (k2 + i(vdrive) * (k3 + i(vdrive) * k4)))
+* Hold its drive within +-1 A, far outside the tens of mA that the window reaches, so that a wild Newton
+* step of an operating point cannot overflow it (SG13G2 at code 0 printed "out of range" errors before)
+.func laser(x) {k0 + x * (k1 + x * (k2 + x * (k3 + x * k4)))}
+bpd 0 pd i = laser(min(max(i(vdrive), -1), 1))
 rpd pd 0 50 noisy=0
 
 * Drive the second laser from a linear transconductor at the input pins
@@ -52,7 +55,7 @@ glinear 0 out_linear inp inn {gm_linear}
 vlinear out_linear 0 0
 flinear 0 drive_linear vlinear {laser_gain}
 vdrive_linear drive_linear 0 0
-bpd_linear 0 pd_linear i = k0 + i(vdrive_linear) * (k1 + i(vdrive_linear) * (k2 + i(vdrive_linear) * (k3 + i(vdrive_linear) * k4)))
+bpd_linear 0 pd_linear i = laser(min(max(i(vdrive_linear), -1), 1))
 rpd_linear pd_linear 0 50 noisy=0
 
 * Carry the tone frequencies into the results as node voltages

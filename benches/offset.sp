@@ -20,6 +20,9 @@ iib13 vdd ib13 {ib13_nom}
 iib2 vdd ib2 {ib2_min + code * ib2_step}
 xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
 
+* Carry the top code's I2 reference into the results as a node voltage
+vib2top pib2top 0 {ib2_min + 7 * ib2_step}
+
 * Use the KLU solver: this ngspice takes Sparse 1.3 by default, whose pivot order on the SG13G2 core at
 * ff_hot_low left 186772 fill-ins and made a two-tone run eight times slower, to the same currents
 .option klu
@@ -32,9 +35,10 @@ meas dc vos when iout=0
 let offset_mv = vos * 1e3
 echo "offset_mv = $&offset_mv"
 
-* Find it again at the top code
-alterparam code = 7
-reset
+* Find it again at the top code, set by alter on the I2 reference, which keeps the mismatch sample and
+* the circuit as they were set up; alterparam would need a reset, which sets up every device again
+let ib2top = v(pib2top)[0]
+alter iib2 dc = ib2top
 dc vdif -0.02 0.02 0.0005
 let iout = i(vap) - i(van)
 meas dc vos_top when iout=0

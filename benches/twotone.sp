@@ -28,9 +28,11 @@ iib13 vdd ib13 {ib13_nom}
 iib2 vdd ib2 {ib2_min + code * ib2_step}
 xdut inp inn outp outn ib13 ib2 vdd vss triplet_core
 
-* Carry the tone frequencies into the results as node voltages
+* Carry the tone frequencies and the I2 code step into the results as node voltages
 vf1 pf1 0 {f1}
 vf2 pf2 0 {f2}
+vib2min pib2min 0 {ib2_min}
+vib2step pib2step 0 {ib2_step}
 
 * Sample the window at a fixed step, and take no larger step inside it
 .tran {twindow / samples} {tsettle + twindow} {tsettle} {twindow / samples}
@@ -43,14 +45,19 @@ vf2 pf2 0 {f2}
 set wr_singlescale
 set wr_vecnames
 
-* Write the tone frequencies
+* Write the tone frequencies, and keep the I2 code step as variables
 op
 wrdata twotone_tones v(pf1) v(pf2)
+let ib2min = v(pib2min)
+let ib2step = v(pib2step)
+set i2min = "$&ib2min"
+set i2step = "$&ib2step"
 
-* Run the two tones at each code and resample the window onto the fixed step
+* Run the two tones at each code and resample the window onto the fixed step. The code is set by alter
+* on the I2 reference, which keeps the circuit as it was set up; alterparam would need a reset
 foreach k 0 7
-  alterparam code = $k
-  reset
+  let ib2 = $i2min + $k * $i2step
+  alter iib2 dc = ib2
   run
   let iout = i(vap) - i(van)
   linearize iout

@@ -43,6 +43,9 @@ CORE_PORTS = ("INP", "INN", "OUTP", "OUTN", "IB13", "IB2", "VDD", "VSS")
 # One um in each kit's netlist units
 UNIT = {"sky130": 1.0, "sg13g2": 1e-6}
 
+# Devices that repeat one finger by the kit device's m instead of a multi-finger instance, by kit
+REPEATED = {"sky130": set(), "sg13g2": {"MNA", "MNB", "MC1", "MC2", "MC3", "MT1", "MT2", "MT3"}}
+
 # Kit symbols whose shown value gives the nominal value of the core's resistors and capacitors
 VALUE_SYMBOLS = {
     ("sky130", "resistor"): "sky130A/libs.tech/xschem/sky130_fd_pr/res_high_po_0p69.sym",
@@ -182,7 +185,10 @@ def symbol_value(kit_name, part, properties):
 
 
 def expected_transistors(design):
-    """Nodes, finger width and length in um, fingers an instance, instance count and junction of each transistor."""
+    """Nodes, finger width and length in um, fingers an instance, instance count and junction of each transistor.
+
+    A junction of "single" is an isolated finger's, which only the SG13G2 devices that repeat by m write.
+    """
     pairs, tails, groups, dummies = (design[key] for key in ("pairs", "tails", "groups", "dummies"))
     pair = (pairs["finger_w_um"], pairs["l_um"])
     mirror = (tails["finger_w_um"], tails["l_um"])
@@ -199,14 +205,14 @@ def expected_transistors(design):
         ("M2B", "OUTP", "INN", "S2", pair, w2, groups["inner"], "pair"),
         ("M3A", "OUTP", "INP", "S3", pair, wu, groups["outer"], "pair"),
         ("M3B", "OUTN", "INN", "S3", pair, outer, groups["outer"], "pair"),
-        ("MNA", "OUTN", "INP", "OUTN", pair, neutraliser, groups["neutraliser"], None),
-        ("MNB", "OUTP", "INN", "OUTP", pair, neutraliser, groups["neutraliser"], None),
+        ("MNA", "OUTN", "INP", "OUTN", pair, neutraliser, groups["neutraliser"], "single"),
+        ("MNB", "OUTP", "INN", "OUTP", pair, neutraliser, groups["neutraliser"], "single"),
         ("MC1", "S1", "IB13", "T1", cascode13, i1, groups["cascode13"], "cascode"),
         ("MC3", "S3", "IB13", "T3", cascode13, i3, groups["cascode13"], "cascode"),
         ("MC2", "S2", "IB2", "T2", cascode2, i2, groups["cascode2"], "cascode"),
-        ("MT1", "T1", "VB13", "VSS", mirror, i1, groups["tail13"], None),
-        ("MT3", "T3", "VB13", "VSS", mirror, i3, groups["tail13"], None),
-        ("MT2", "T2", "VB2", "VSS", mirror, i2, groups["tail2"], None),
+        ("MT1", "T1", "VB13", "VSS", mirror, i1, groups["tail13"], "single"),
+        ("MT3", "T3", "VB13", "VSS", mirror, i3, groups["tail13"], "single"),
+        ("MT2", "T2", "VB2", "VSS", mirror, i2, groups["tail2"], "single"),
         ("MR13", "VB13", "IB13", "X13", cascode13, d13, 1, None),
         ("MD13", "X13", "VB13", "VSS", mirror, d13, 1, None),
         ("MR2", "VB2", "IB2", "X2", cascode2, d2, 1, None),
@@ -221,8 +227,11 @@ def expected_transistors(design):
     expected = {}
     for name, drain, gate, source, (w, l), fingers, group, junction in rows:
         assert fingers % group == 0, f"{name}'s {fingers} fingers do not split into groups of {group}"
-        expected[name] = {"nodes": (drain, gate, source, "VSS"), "w": w, "l": l, "group": group,
-                          "count": fingers // group, "junction": junction}
+        repeat = group if name in REPEATED[design["kit"]] else 1
+        if design["kit"] == "sky130" and junction == "single":
+            junction = None
+        expected[name] = {"nodes": (drain, gate, source, "VSS"), "w": w, "l": l, "group": group // repeat,
+                          "repeat": repeat, "count": fingers // group, "junction": junction}
     return expected
 
 
@@ -238,7 +247,8 @@ def junctions(kit_name, design, device, expected, params):
             return None
         drawn = {"ad": evaluate(settings["ad"], params) / unit ** 2, "as": evaluate(settings["as"], params) / unit ** 2,
                  "pd": evaluate(settings["pd"], params) / unit, "ps": evaluate(settings["ps"], params) / unit}
-        share = finger_geometry("sg13g2", expected["w"], design["groups"]["row"], expected["junction"] == "pair")
+        row = 1 if expected["junction"] == "single" else design["groups"]["row"]
+        share = finger_geometry("sg13g2", expected["w"], row, expected["junction"] == "pair")
     return drawn, {key: value * expected["group"] for key, value in share.items()}
 
 
@@ -269,7 +279,6 @@ def test_core_netlist_follows_parameter_file(cores, kit_name):
     found, singles = Counter(), {}
     for device in devices:
         assert "VDD" not in device["nodes"], f"{device['name']} is on VDD"
-        assert device["settings"].get("m", "1") == "1", f"{device['name']} carries m={device['settings']['m']}"
         match = re.fullmatch(r"X(\w+)\[\d+\]", device["name"])
         if not match:
             singles[device["name"]] = device
@@ -293,6 +302,7 @@ def test_core_netlist_follows_parameter_file(cores, kit_name):
         for key in ("w", "l"):
             assert re.fullmatch(r"\{[^{}]+\}", settings[key]), f"{device['name']} is sized by hand: {settings[key]}"
         assert evaluate(settings[fingers_key], params) == item["group"]
+        assert evaluate(settings.get("m", "1"), params) == item["repeat"], f"{device['name']} carries m={settings.get('m')}"
         assert evaluate(settings["w"], params) == pytest.approx(item["w"] * item["group"] * unit, rel=1e-9)
         assert evaluate(settings["l"], params) == pytest.approx(item["l"] * unit, rel=1e-9)
 

@@ -68,5 +68,7 @@ def test_groups_divide_their_finger_counts():
     assert finger_groups(values, 8, "sky130") == {"outer": 4, "inner": 8, "neutraliser": 6, "tail13": 5, "tail2": 3,
                                                   "diode": 1, "cascode13": 5, "cascode2": 3}
     assert set(finger_groups(values, 1, "sky130").values()) == {1}
-    assert finger_groups(values, 1, "sg13g2")["row"] == 4
+    print("keeping the SG13G2 pairs one finger an instance, and its tails and neutralisers one instance each")
+    assert finger_groups(values, 1, "sg13g2") == {"outer": 1, "inner": 1, "neutraliser": 318, "tail13": 155,
+                                                  "tail2": 57, "diode": 1, "cascode13": 155, "cascode2": 57, "row": 4}
     assert row_size(44, 136) == 4 and row_size(48, 136) == 8 and row_size(45, 136) == 2

@@ -125,9 +125,14 @@ C {devices/lab_pin.sym} 1180 30 0 1 {name=l_M3B_s lab=S3}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l_M3B_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -240 0 0 {name=MNA
 l=\{l\}
-w=\{wf*gn\}
-ng=\{gn\}
-m=1
+w=\{wf\}
+ng=1
+m=\{gn\}
+as=\{wf*z1\}
+ad=\{wf*z1\}
+ps=\{2*(wf+z1)\}
+pd=\{2*(wf+z1)\}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l_MNA_d lab=OUTN}
@@ -136,9 +141,14 @@ C {devices/lab_pin.sym} 500 -210 0 1 {name=l_MNA_s lab=OUTN}
 C {devices/lab_pin.sym} 500 -240 0 1 {name=l_MNA_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -240 0 0 {name=MNB
 l=\{l\}
-w=\{wf*gn\}
-ng=\{gn\}
-m=1
+w=\{wf\}
+ng=1
+m=\{gn\}
+as=\{wf*z1\}
+ad=\{wf*z1\}
+ps=\{2*(wf+z1)\}
+pd=\{2*(wf+z1)\}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l_MNB_d lab=OUTP}
@@ -191,13 +201,13 @@ C {devices/lab_pin.sym} 920 -210 0 1 {name=l_MXN_s lab=VSS}
 C {devices/lab_pin.sym} 920 -240 0 1 {name=l_MXN_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=MC1
 l=\{lc13\}
-w=\{wc13*gc13\}
-ng=\{gc13\}
-m=1
-as=\{gc13*wc13*((row/2-1)*z2+2*z1)/row\}
-ad=\{gc13*wc13*z2/2\}
-ps=\{gc13*((row/2-1)*2*(wc13+z2)+4*(wc13+z1))/row\}
-pd=\{gc13*(wc13+z2)\}
+w=\{wc13\}
+ng=1
+m=\{gc13\}
+as=\{wc13*((row/2-1)*z2+2*z1)/row\}
+ad=\{wc13*z2/2\}
+ps=\{((row/2-1)*2*(wc13+z2)+4*(wc13+z1))/row\}
+pd=\{wc13+z2\}
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -207,9 +217,14 @@ C {devices/lab_pin.sym} 120 350 0 1 {name=l_MC1_s lab=T1}
 C {devices/lab_pin.sym} 120 320 0 1 {name=l_MC1_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=MT1
 l=\{lt\}
-w=\{wt*g13\}
-ng=\{g13\}
-m=1
+w=\{wt\}
+ng=1
+m=\{g13\}
+as=\{wt*z1\}
+ad=\{wt*z1\}
+ps=\{2*(wt+z1)\}
+pd=\{2*(wt+z1)\}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l_MT1_d lab=T1}
@@ -218,13 +233,13 @@ C {devices/lab_pin.sym} 120 490 0 1 {name=l_MT1_s lab=VSS}
 C {devices/lab_pin.sym} 120 460 0 1 {name=l_MT1_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 320 0 0 {name=MC2
 l=\{lc2\}
-w=\{wc2*gc2\}
-ng=\{gc2\}
-m=1
-as=\{gc2*wc2*((row/2-1)*z2+2*z1)/row\}
-ad=\{gc2*wc2*z2/2\}
-ps=\{gc2*((row/2-1)*2*(wc2+z2)+4*(wc2+z1))/row\}
-pd=\{gc2*(wc2+z2)\}
+w=\{wc2\}
+ng=1
+m=\{gc2\}
+as=\{wc2*((row/2-1)*z2+2*z1)/row\}
+ad=\{wc2*z2/2\}
+ps=\{((row/2-1)*2*(wc2+z2)+4*(wc2+z1))/row\}
+pd=\{wc2+z2\}
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -234,9 +249,14 @@ C {devices/lab_pin.sym} 600 350 0 1 {name=l_MC2_s lab=T2}
 C {devices/lab_pin.sym} 600 320 0 1 {name=l_MC2_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 460 0 0 {name=MT2
 l=\{lt\}
-w=\{wt*g2\}
-ng=\{g2\}
-m=1
+w=\{wt\}
+ng=1
+m=\{g2\}
+as=\{wt*z1\}
+ad=\{wt*z1\}
+ps=\{2*(wt+z1)\}
+pd=\{2*(wt+z1)\}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l_MT2_d lab=T2}
@@ -245,13 +265,13 @@ C {devices/lab_pin.sym} 600 490 0 1 {name=l_MT2_s lab=VSS}
 C {devices/lab_pin.sym} 600 460 0 1 {name=l_MT2_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 320 0 0 {name=MC3
 l=\{lc13\}
-w=\{wc13*gc13\}
-ng=\{gc13\}
-m=1
-as=\{gc13*wc13*((row/2-1)*z2+2*z1)/row\}
-ad=\{gc13*wc13*z2/2\}
-ps=\{gc13*((row/2-1)*2*(wc13+z2)+4*(wc13+z1))/row\}
-pd=\{gc13*(wc13+z2)\}
+w=\{wc13\}
+ng=1
+m=\{gc13\}
+as=\{wc13*((row/2-1)*z2+2*z1)/row\}
+ad=\{wc13*z2/2\}
+ps=\{((row/2-1)*2*(wc13+z2)+4*(wc13+z1))/row\}
+pd=\{wc13+z2\}
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -261,9 +281,14 @@ C {devices/lab_pin.sym} 1080 350 0 1 {name=l_MC3_s lab=T3}
 C {devices/lab_pin.sym} 1080 320 0 1 {name=l_MC3_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 460 0 0 {name=MT3
 l=\{lt\}
-w=\{wt*g13\}
-ng=\{g13\}
-m=1
+w=\{wt\}
+ng=1
+m=\{g13\}
+as=\{wt*z1\}
+ad=\{wt*z1\}
+ps=\{2*(wt+z1)\}
+pd=\{2*(wt+z1)\}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 430 0 1 {name=l_MT3_d lab=T3}

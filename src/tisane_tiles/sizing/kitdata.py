@@ -211,7 +211,8 @@ KITS = {
     # instance and ngspice's load time grows with the square of the instances (53 to 70 s at tt for 2071
     # one-finger instances, 9 s for 423 grouped ones). Its mismatch scales with the instance's whole area, so a
     # group draws what its fingers would.
-    # SG13G2 draws length and width errors once for each instance, so it keeps one finger an instance.
+    # SG13G2 draws length and width errors once for each instance, so it keeps one finger of a pair an
+    # instance; its tails, cascodes and neutralisers repeat one finger by m (report.finger_groups).
     # The windows are the operating conditions' ranges of the input common mode and of the output's drop
     # below VDD; the study chooses both inside them.
     "sky130": StudyKit("sky130", "sky130_fd_pr__nfet_01v8", vcm=1.1, out_drop=0.35, finger_w=5.0,

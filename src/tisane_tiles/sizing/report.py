@@ -27,8 +27,10 @@ def row_size(*fingers, row_max=8):
 def finger_groups(values, group_max, kit_name):
     """Fingers in each instance, by device role; the reference diodes keep one finger an instance.
 
-    SG13G2 keeps one finger an instance and gives the row of fingers between two drain ends separately,
-    because its mismatch draws the length and width errors once for each instance.
+    SG13G2 keeps one finger of a pair an instance and gives the row of fingers between two drain ends
+    separately, because its mismatch draws the length and width errors once for each instance. Its tail
+    mirrors and cascodes and the neutralisers are each one instance whose m repeats the finger: the
+    neutralisers carry no current, and a 2 nm length error is 0.05 % of the mirrors' 4 um.
     """
     pairs, tail = values["pairs"], values["tails"]
     groups = {
@@ -42,6 +44,8 @@ def finger_groups(values, group_max, kit_name):
         "cascode2": group_size(tail["i2_fingers"], group_max),
     }
     if kit_name == "sg13g2":
+        groups.update(neutraliser=pairs["neutraliser_fingers"], tail13=tail["i1_fingers"], tail2=tail["i2_fingers"],
+                      cascode13=tail["i1_fingers"], cascode2=tail["i2_fingers"])
         groups["row"] = row_size(pairs["wu_fingers"], pairs["w2_fingers"])
     return groups
 

@@ -17,7 +17,7 @@ You need two commands.
 
 `make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and on SKY130 the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
 
-`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last runs, which read their sweeps and searches back, took 27 minutes for SG13G2 with `SIZING_JOBS=6` and 45 minutes for SKY130 with `SIZING_JOBS=2`, so CI does not run it. The tests check the committed parameter files against ngspice instead.
+`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last full runs, which read their sweeps and searches back, took 27 minutes for SG13G2 with `SIZING_JOBS=6` and 45 minutes for SKY130 with `SIZING_JOBS=2`, so CI does not run it. The last SG13G2 run, which also read back two of its three candidates' bench runs, took about 6 minutes. The tests check the committed parameter files against ngspice instead.
 
 ## Tools
 
@@ -79,30 +79,69 @@ Each library and block has its configuration in `signoff/`. It includes a locked
 
 `.ci/run` installs what it uses, runs `make test`, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
 
-The time per run below is the mean wall time of one ngspice run with its post script, from the run folders of `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on this machine's 8 cores, on the netlists of this commit. Neither ran alone: the sizing study or `make variants` ran two or three ngspice jobs beside each, and signoff itself ran up to ten at once, so these times are longer than those of runs with a core each. Counted for 2 cores, a configuration takes its runs times that time, over 2.
+### CI time
+
+CI must end within 60 minutes on 2 cores, and the two core configurations may take 30 of them, so that the layouts, the extraction and the SG13G2 primitives fit in the rest. A configuration is counted as its runs times the time per run, over 2 cores.
+
+The time per run below is the mean ngspice time of one run with its own core. Both core configurations ran with `signoff run signoff/triplet_KIT.toml -j 3` at once on this machine's 8 cores, on the netlists of this commit. Every run folder that they left (the faults' too) was then run again with ngspice, four at a time, and timed (one-off script, not in the repository; 182 runs, none failed). The post scripts add 0.3 s a run. The fault runs of the full signoff runs were not used, because signoff starts all faults at once and those runs shared the cores with up to eleven others.
 
 | Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
 | primitives_sky130 | DRC, LVS, extraction of 12 cells, pair bench at 5 corners | 1 | 12 s | 12 s, in `make test` (measured at commit 81e4a30) |
-| triplet_sky130 | dc, 5 corners | 5 | 64.6 s | 162 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 11.6 s | 29 s |
-| triplet_sky130 | ac, 5 corners | 5 | 8.4 s | 21 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 56.3 s | 141 s |
-| triplet_sky130 | laser, tt | 1 | 33.5 s | 17 s |
-| triplet_sky130 | noise, 5 corners | 5 | 5.8 s | 14 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 14.8 s | 296 s |
-| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 29.6 s | 74 s |
-| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 38.6 s | 96 s |
-| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 50.8 s | 127 s |
-| triplet_sg13g2 | dc, 5 corners | 5 | 81.9 s | 205 s |
-| triplet_sg13g2 | ramp, 5 corners | 5 | 66.7 s | 167 s |
-| triplet_sg13g2 | ac, 5 corners | 5 | 5.0 s | 12 s |
-| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 281.8 s | 704 s |
-| triplet_sg13g2 | laser, tt | 1 | 117.4 s | 59 s |
-| triplet_sg13g2 | noise, 5 corners | 5 | 5.5 s | 14 s |
-| triplet_sg13g2 | offset, 40 samples at tt | 40 | 14.5 s | 290 s |
-| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 39.2 s | 98 s |
-| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 201.5 s | 504 s |
-| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 57.4 s | 144 s |
+| triplet_sky130 | dc, 5 corners | 5 | 10.7 s | 27 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 8.6 s | 22 s |
+| triplet_sky130 | ac, 5 corners | 5 | 4.6 s | 12 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 16.6 s | 42 s |
+| triplet_sky130 | laser, tt | 1 | 22.8 s | 11 s |
+| triplet_sky130 | noise, 5 corners | 5 | 4.9 s | 12 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 5.6 s | 112 s |
+| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 5.9 s | 15 s |
+| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 16.6 s | 42 s |
+| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 10.1 s | 25 s |
+| triplet_sg13g2 | dc, 5 corners | 5 | 13.4 s | 34 s |
+| triplet_sg13g2 | ramp, 5 corners | 5 | 21.6 s | 54 s |
+| triplet_sg13g2 | ac, 5 corners | 5 | 2.0 s | 5 s |
+| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 50.6 s | 127 s |
+| triplet_sg13g2 | laser, tt | 1 | 55.9 s | 28 s |
+| triplet_sg13g2 | noise, 5 corners | 5 | 2.4 s | 6 s |
+| triplet_sg13g2 | offset, 40 samples at tt | 40 | 3.5 s | 70 s |
+| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 4.1 s | 10 s |
+| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 44.0 s | 110 s |
+| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 11.2 s | 28 s |
 
-Counted this way triplet_sky130 takes 977 s and triplet_sg13g2 2196 s, 3173 s (52.9 minutes) for both on 2 cores. That is over the 30 minutes that the two configurations may take, and with `make test` the count for the whole run passes the 60 minutes of CI. The SG13G2 core has 1500 netlist instances, one a finger, and its two-tone runs take most of the time. Bringing the count down is the next piece of work; until then the count stands as measured here. The two-tone deck has since gone from 4096 to 2048 samples a window (doc/benches.md), which made one SG13G2 run at tt 45 % shorter in a one-off test; the table above was measured before that change and has not been renewed.
+Counted this way, with 0.3 s a run for the post scripts, triplet_sky130 takes 324 s and triplet_sg13g2 477 s: 801 s, 13.4 minutes for both, against the 30 minutes that they may take (52.9 minutes in the table that this one replaces, which was measured with other jobs beside it and before the changes below). The measured signoff runs themselves took 254 s (SKY130) and 496 s (SG13G2) of wall time on 8 cores, with three runs at a time each and one-off timing runs beside them.
+
+Three changes brought the count down, and none drops a corner, code, row or fault:
+
+- The SG13G2 tail mirrors, their cascodes and the neutralisers are one instance each whose m repeats one finger (doc/benches.md, "Netlists"), which halves the netlist from 1500 instances to 768 and the time of every run. The figures are those of one instance a finger; the offset sigma rows draw other samples.
+- The dc, offset and two-tone decks set their codes with `alter` on the reference sources instead of `alterparam` and `reset`, which sets up every device again (twelve times in the dc deck). The same figures came out; the SKY130 dc run went from 39 s to 11 s.
+- The two-tone window holds 2048 samples instead of 4096 (doc/benches.md). The tuning reads 0.08 to 0.30 dB lower; its second-path test holds within its 3 dB.
+
+Two other levers were not used. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
+
+`make test`, pinned to 2 cores with `taskset -c 0,1 make test`, took 319 s (478 passed, 2 expected failures). With it the whole CI counts 1120 s, 18.7 minutes, on 2 cores, before the package and apt installs.
+
+### Projection of the full CI
+
+Once the core is laid out, signoff judges every row on the extracted netlist alone, one instance a finger, and the SG13G2 primitives and the extractor come in too. What follows projects that CI from measured parts; nothing of it is measured on a core layout, which does not exist yet.
+
+The measured parts, each run once with its own core on this machine:
+
+| Part | Measured |
+|---|---|
+| 74 copies of the SKY130 `pair_r8_large`, RC-extracted by `signoff run signoff/primitives_sky130.toml` (2812 one-finger instances, 413 000 resistors, 160 000 capacitors, against the core's 2818 fingers) | operating point 7.2 s; dc sweep of 101 points 41.2 s; one two-tone window (2253 steps) 283.3 s; ac sweep of 186 points 19.6 s |
+| the same 74 copies from the schematic, without parasitics | dc sweep 11.7 s; two-tone window 53.2 s |
+| the same 74 copies extracted with signoff's default `parasitics = "c"` (15 capacitors a copy, no resistors) | operating point 7.4 s; dc sweep 17.3 s; two-tone window 67.7 s |
+| the SG13G2 core at one instance a finger (1500 instances), at tt, while the measured signoff runs ran | dc 22.4 s, ramp 41.4 s, two-tone 99.4 s, offset 8.7 s, ac 4.1 s; laser and noise not run, taken as twice the grouped runs |
+| `signoff run signoff/primitives_sky130.toml` | DRC 5.4 s, LVS 1.9 s, extraction 3.7 s, benches 4.6 s for 12 cells of 109 fingers |
+
+From these, a run of the extracted SKY130 core costs the proxy's operating point plus its time per sweep point (0.34 s with RC, 0.098 s with C only) or per transient step (0.123 s and 0.027 s), times the points and steps of the deck: dc 506 points, ramp 2000 steps, two-tone 2 x 2253 steps, laser 4507 steps, offset 162 points. An extracted SG13G2 run is taken as its one-instance-a-finger schematic run times the proxy's ratio of extracted to schematic time (5.3 for a transient and 3.5 for a dc sweep with RC; 1.27 and 1.48 with C only), since its extractor is not built. The extracted configurations add two layout faults that run the dc bench at 5 corners (tail_finger_current, tail_output_finger).
+
+| Configuration, after extraction | Runs | With RC, on 2 cores | With C only, on 2 cores |
+|---|---|---|---|
+| triplet_sky130 | 25 dc, 5 ramp, 5 ac, 5 noise, 40 offset, 10 two-tone, 1 laser | 7230 s (121 min) | 2100 s (35 min) |
+| triplet_sg13g2 | the same | 5170 s (86 min) | 1540 s (26 min) |
+| DRC, LVS and extraction of both cores | 2 | about 220 s (440 s of one core, scaled by fingers from the primitives; a flat core may grow faster) | about 220 s |
+| primitives_sky130 and primitives_sg13g2 | 2 | about 30 s (12 s measured on SKY130, the same taken for SG13G2, with room for the mirrors) | about 30 s |
+
+With `make test` (5.3 minutes) on top, the full CI would count about 3.6 hours on 2 cores with RC extraction and about 70 minutes with capacitance only, against 60 minutes. Neither fits. The layout issues start from that budget: each of the extracted benches needs fewer fingers (wider ones), fewer runs after extraction, or a lighter parasitic network than the full RC of every finger, and the offset Monte Carlo (40 runs) and the two-tone runs (10) weigh most.

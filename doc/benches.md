@@ -34,7 +34,7 @@ You make the netlists with `make netlists KIT=sky130` (or `KIT=sg13g2`). The tar
 
 Nothing is sized by hand in a schematic. Each device group is one symbol whose W, L and finger count are parameters. At netlist time xschem/netlist.tcl turns each group into a vector of instances (M1A[87:0], for example) from the finger counts of the parameter file, and fills the PARAMS block with a .param line of lengths, widths and finger groups. It refuses a device that has no count. The same target netlists the SKY130 primitives from xschem/sky130/pair.sch and the guard ring schematics into build/sky130/xschem/, and the tests compare those netlists device for device with the ones that the primitive classes write.
 
-A finger group is one multi-finger instance (nf on SKY130, ng on SG13G2). The parameter file gives the group of every device role in its [groups] table. SKY130 groups up to 8 fingers, because its model library copies every model bin into each instance and ngspice's load time grows with the square of the instance count (70 s to load the 2071 one-finger instances in an operating-point run at tt, against 9 s for the 423 grouped ones). Its mismatch scales with the whole area of an instance, so a group draws what its fingers would. SG13G2 draws length and width errors once for each instance, so it keeps one finger an instance. The reference diodes keep one finger an instance on both kits.
+A finger group is one instance of the netlist. The parameter file gives the group of every device role in its [groups] table. SKY130 groups up to 8 fingers in a multi-finger instance (nf), because its model library copies every model bin into each instance and ngspice's load time grows with the square of the instance count (70 s to load the 2071 one-finger instances in an operating-point run at tt, against 9 s for the 423 grouped ones). That measurement predates the KLU option of the decks: with KLU, 74 copies of the extracted pair_r8_large, 2812 one-finger instances with their wiring, loaded and solved their operating point in 7.2 s (README, "Projection of the full CI"). The grouping stays until a run of the SKY130 core at one instance a finger shows that it can go. Its mismatch scales with the whole area of an instance, so a group draws what its fingers would. SG13G2 draws length and width errors once for each instance, so it keeps one finger of each pair an instance. Its tail mirrors, their cascodes and the neutralisers are one instance each, whose m repeats one finger: the neutralisers carry no current, and a 2 nm length error is 0.05 % of the mirrors' 4 um, so drawing it once changes little. The kit device takes m, and tests/test_repeat.py checks at tt that m = 4 gives the drain current and the gate's admittance at 1 GHz of four one-finger instances. These devices are not made multi-finger instances (ng): in that test one ng = 4 instance shows 13 % less gate capacitance than four one-finger ones. This halves the SG13G2 netlist, from 1500 instances to 768, and the time of each run. The reference diodes keep one finger an instance on both kits.
 
 ## Benches
 
@@ -58,7 +58,7 @@ Note that offset_mv of the dc bench is the systematic offset. It is the zero cro
 
 ## Two-tone, laser and noise benches
 
-The two-tone bench drives the differential source with two sines of 20 mV peak, at 700 and 705 MHz. The .tran card samples at 200 ns / 2048 from 20 ns to 220 ns and takes no larger internal step, and `linearize` puts the output current on that grid. The window then holds exactly 140 and 141 periods of the tones. The post script takes the FFT of the first 2048 samples and reads the tones at bins 140 and 141 and the third-order products at bins 139 (695 MHz) and 142 (710 MHz). IMD3 is the mean magnitude of the two products over the mean magnitude of the two tones. It also reports the phase of the 695 MHz product against 2 phi1 - phi2 of the output tones, and of the 710 MHz product against 2 phi2 - phi1. An expansive memoryless core gives 0 deg and a compressive one 180 deg. The script refuses a record whose step is not fixed, whose length is not 2048 samples (or 2049 with the end point), whose window does not hold whole periods of the frequencies that the deck wrote, whose tones differ by more than 6 dB, or whose products lie under -160 dBc. The deck runs codes 0 and 7 in CI. The window held 4096 samples before; on the SG13G2 core at tt, one-off runs of the deck with 4096 and with 2048 samples gave the same IMD3 within 0.002 dB at k = 0 and 0.08 dB at k = 7, and the shorter run took 101 s against 184 s. `make codes` runs each code on its own (doc/codes.md).
+The two-tone bench drives the differential source with two sines of 20 mV peak, at 700 and 705 MHz. The .tran card samples at 200 ns / 2048 from 20 ns to 220 ns and takes no larger internal step, and `linearize` puts the output current on that grid. The window then holds exactly 140 and 141 periods of the tones. The post script takes the FFT of the first 2048 samples and reads the tones at bins 140 and 141 and the third-order products at bins 139 (695 MHz) and 142 (710 MHz). IMD3 is the mean magnitude of the two products over the mean magnitude of the two tones. It also reports the phase of the 695 MHz product against 2 phi1 - phi2 of the output tones, and of the 710 MHz product against 2 phi2 - phi1. An expansive memoryless core gives 0 deg and a compressive one 180 deg. The script refuses a record whose step is not fixed, whose length is not 2048 samples (or 2049 with the end point), whose window does not hold whole periods of the frequencies that the deck wrote, whose tones differ by more than 6 dB, or whose products lie under -160 dBc. The deck runs codes 0 and 7 in CI. It sets each code by `alter` on the I2 reference source and runs the .tran again. The dc and offset benches set their codes and turn the references off the same way. `alterparam` would need a `reset`, which sets up every device again: 2.6 s a time on the SKY130 core and 1.6 s on the SG13G2 one, twelve times in the dc bench. One-off runs at tt of both kits (and at ff_hot_low of the SKY130 two-tone bench) gave the same figures both ways to four significant digits, and the SKY130 dc bench took 11 s against 39 s. The window held 4096 samples before; on the SG13G2 core at tt, one-off runs of the deck with 4096 and with 2048 samples gave the same IMD3 within 0.002 dB at k = 0 and 0.08 dB at k = 7, and the shorter run took 101 s against 184 s. `make codes` runs each code on its own (doc/codes.md).
 
 The laser bench is the two-tone bench with two copies of the laser model. It keeps a window of 4096 samples and the post script reads it so, because the drive peak is read from the samples themselves: behind an ideal core (tests/test_benches.py) 2048 samples read it 2.4 % low. The model is the polynomial of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.2.1, Table 2.2), a B-source that turns the RF drive current into photodetected current into 50 ohm. The core's output current i(vap) - i(van) drives one copy through an ideal current gain. A linear transconductor at the input pins, whose gm the deck sets to the core's own from a +-1 mV sweep at the same code, drives the other copy through the same gain. The gain gives 25 mA peak into the laser behind a linear gm equal to the core's default-code gm(0) at tt, at the 40 mV two-tone peak. `make codes` stores it in the [laser] table of design/triplet_KIT.toml with the best code, and `make netlists` writes both into the bench conditions. The polynomial is written in Horner form, because ngspice's power operator takes the magnitude of a negative base outside its HSPICE mode, so a cubic written with ^ turned even in the SG13G2 runs, which do not use that mode. imd3_cancel_db is the laser's IMD3 behind the linear transconductor minus its IMD3 behind the core. laser_carrier_db is the laser's tone level behind the core over that behind the linear transconductor.
 
@@ -81,7 +81,7 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files, before any layout. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits.
+These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files, before any layout, with the two-tone window at 2048 samples (the tuning read 0.08 to 0.30 dB higher at 4096 samples) and the SG13G2 tails and neutralisers repeated by m, which draws other mismatch samples than one instance a finger did (offset sigma 0.764 and 1.380 mV before). Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits.
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -89,10 +89,10 @@ These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff r
 | gm_zero (mS) | min 5.0 | 6.424 (ss_hot_low) | 5.899 (ff_hot_low) |
 | expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.130 (ss_hot_low) |
 | expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.130 (ss_hot_low) |
-| tuning (dB) | min 10 | 12.47 (ff_hot_low) | 14.01 (ff_hot_low) |
+| tuning (dB) | min 10 | 12.17 (ff_hot_low) | 13.93 (ff_hot_low) |
 | gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.792 (ff_hot_low) | 3.465 (ff_hot_low) |
-| offset_sigma (mV) | max 2.0 | 0.435 | 0.764 |
-| offset_sigma_top_code (mV) | max 2.0 | 0.850 | 1.380 |
+| offset_sigma (mV) | max 2.0 | 0.435 | 0.733 |
+| offset_sigma_top_code (mV) | max 2.0 | 0.850 | 1.334 |
 | offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-6 | below 3e-4 |
 | tail13_error (%) | -5 to 5 | -1.11 (ff_cold_high) | +2.04 (ff_hot_low) |
 | tail2_error (%) | -5 to 5 | -0.49 (ff_cold_high) | +1.37 (ff_hot_low) |
@@ -103,11 +103,11 @@ The tuning, the band and the noise density (the stretch row input_noise, which h
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 13.61 | 15.05 | 2.28 | 33.97 | 12.24 | 4.57 |
-| ss_hot_low | 12.51 | 14.51 | 1.88 | 30.32 | 16.76 | 5.93 |
-| ff_cold_high | 13.70 | 16.25 | 2.54 | 39.84 | 9.35 | 3.63 |
-| ss_cold_low | 14.09 | 17.15 | 2.69 | 48.21 | 9.90 | 3.65 |
-| ff_hot_low | 12.47 | 14.01 | 1.79 | 3.46 | 17.93 | 6.54 |
+| tt | 13.38 | 14.97 | 2.28 | 33.97 | 12.24 | 4.57 |
+| ss_hot_low | 12.22 | 14.43 | 1.88 | 30.32 | 16.76 | 5.93 |
+| ff_cold_high | 13.51 | 16.16 | 2.54 | 39.84 | 9.35 | 3.63 |
+| ss_cold_low | 13.89 | 17.05 | 2.69 | 48.21 | 9.90 | 3.65 |
+| ff_hot_low | 12.17 | 13.93 | 1.79 | 3.46 | 17.93 | 6.54 |
 
 The SG13G2 band ends by a rise at four corners, far above the row. At ff_hot_low |gm| passes -3 dB at 3.46 GHz, bottoms out 3.5 dB down at 5.7 GHz and is back within 3 dB at 9.4 GHz, so the band ends there by a fall.
 
@@ -153,7 +153,7 @@ SG13G2:
 
 The five corners of the specification are the crossings that the ranges allow. `make crossings KIT=sky130` (or `KIT=sg13g2`) runs the dc and ac benches once at every point of the full grid, outside CI: tt, ss and ff, against the supply at 90, 100 and 110 % of nominal, against -40, 27 and 125 C, with typical passives. At the four transistor extremes (ss at low supply and -40 C, ss at low supply and 125 C, ff at low supply and 125 C, ff at high supply and -40 C) it runs the passives at both of their corners too, 35 points in all. It runs the points in parallel, one ngspice thread a run (`SIZING_JOBS` sets how many at once), and judges each point against the binding rows of the locked table that a dc or ac run decides. A point whose run fails, or that prints no figure for a row, shows as failing. The command ends with exit status 1 when a point fails. The two-tone, ramp, offset, laser and noise benches are not run on the grid, so the tuning, the ramp expansion and the offset sigma rows are judged at the five corners only.
 
-Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.41 mS, at ff, high supply and 125 C, and the band is narrowest, 1.77 GHz, at ff, low supply and 125 C with the passives low. On SG13G2 the expansion is lowest, 1.128, at ss, low supply and 125 C with the passives at bcs, and I1 + I3 reads +2.46 % at ff, low supply and 125 C with bcs. The dip that ends the SG13G2 band at ff, low supply and 125 C follows the capacitors' corner: 3.47 GHz with wcs, 4.97 GHz typical and 29.9 GHz with bcs. At tt, nominal supply and 27 C the tables give the signoff runs' tt figures, for example gm(0) 7.85 and 7.465 mS and a band of 2.279 and 33.97 GHz, the same figures as the signoff runs give at their tt corner.
+Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.41 mS, at ff, high supply and 125 C, and the band is narrowest, 1.77 GHz, at ff, low supply and 125 C with the passives low. On SG13G2 the expansion is lowest, 1.128, at ss, low supply and 125 C with the passives at bcs, and I1 + I3 reads +2.46 % at ff, low supply and 125 C with bcs. The dip that ends the SG13G2 band at ff, low supply and 125 C follows the capacitors' corner: 3.47 GHz with wcs, 4.97 GHz typical and 29.9 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 7.85 and 7.465 mS and a band of 2.279 and 33.97 GHz.
 
 SKY130:
 
@@ -206,41 +206,41 @@ SG13G2:
 
 | Point | Process | VDD (V) | T (C) | Passives | supply_current | gm_zero | expansion_pos | expansion_neg | gm_bandwidth | offset_systematic | offset_systematic_top_code | tail13_error | tail2_error | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_low_-40 | tt | 1.08 | -40 | typical | 2.611 | 8.559 | 1.218 | 1.22 | 44.54 | -9.604e-05 | -0.000186 | 0.2093 | 0.2948 | met |
-| tt_low_27 | tt | 1.08 | 27 | typical | 2.619 | 7.328 | 1.179 | 1.179 | 35.7 | -8.131e-05 | -0.0001559 | 0.452 | 0.4636 | met |
-| tt_low_125 | tt | 1.08 | 125 | typical | 2.652 | 5.923 | 1.13 | 1.128 | 29.52 | -5.712e-05 | -0.000108 | 1.536 | 1.073 | met |
-| tt_nominal_-40 | tt | 1.2 | -40 | typical | 2.611 | 8.743 | 1.217 | 1.219 | 42.13 | -9.782e-05 | -0.0001917 | 0.2226 | 0.304 | met |
-| tt_nominal_27 | tt | 1.2 | 27 | typical | 2.62 | 7.465 | 1.179 | 1.183 | 33.97 | -1.875e-11 | 2.223e-11 | 0.4698 | 0.4758 | met |
-| tt_nominal_125 | tt | 1.2 | 125 | typical | 2.652 | 6.02 | 1.13 | 1.13 | 27.87 | -1.752e-11 | -3.8e-11 | 1.565 | 1.092 | met |
-| tt_high_-40 | tt | 1.32 | -40 | typical | 2.612 | 8.929 | 1.22 | 1.22 | 40.85 | -3.75e-12 | -6.728e-11 | 0.2337 | 0.3116 | met |
-| tt_high_27 | tt | 1.32 | 27 | typical | 2.62 | 7.601 | 1.188 | 1.186 | 33.05 | -8.915e-05 | -0.0001716 | 0.4845 | 0.4857 | met |
-| tt_high_125 | tt | 1.32 | 125 | typical | 2.653 | 6.121 | 1.136 | 1.134 | 26.97 | 2.529e-11 | 5.858e-11 | 1.589 | 1.106 | met |
-| ss_low_-40 | ss | 1.08 | -40 | typical | 2.604 | 8.883 | 1.224 | 1.226 | 48.05 | -9.553e-05 | -0.0001865 | -0.02039 | 0.1421 | met |
-| ss_low_27 | ss | 1.08 | 27 | typical | 2.611 | 7.566 | 1.182 | 1.182 | 37.39 | -2.149e-11 | -5.372e-11 | 0.2108 | 0.3349 | met |
-| ss_low_125 | ss | 1.08 | 125 | typical | 2.636 | 6.078 | 1.129 | 1.129 | 30.27 | -1.08e-12 | -7.372e-11 | 1.114 | 0.852 | met |
-| ss_nominal_-40 | ss | 1.2 | -40 | typical | 2.605 | 9.082 | 1.22 | 1.222 | 45.4 | -9.72e-05 | -0.0001925 | -0.006874 | 0.151 | met |
-| ss_nominal_27 | ss | 1.2 | 27 | typical | 2.611 | 7.716 | 1.182 | 1.184 | 35.64 | 8.539e-12 | 3.335e-11 | 0.2318 | 0.3475 | met |
-| ss_nominal_125 | ss | 1.2 | 125 | typical | 2.637 | 6.185 | 1.132 | 1.132 | 28.71 | 9.758e-12 | 2.395e-11 | 1.156 | 0.8743 | met |
-| ss_high_-40 | ss | 1.32 | -40 | typical | 2.605 | 9.279 | 1.226 | 1.224 | 43.92 | -0.0001022 | -0.0002034 | 0.009023 | 0.1584 | met |
-| ss_high_27 | ss | 1.32 | 27 | typical | 2.612 | 7.863 | 1.189 | 1.191 | 34.69 | 6.476e-12 | -0.0002137 | 0.2492 | 0.3579 | met |
-| ss_high_125 | ss | 1.32 | 125 | typical | 2.637 | 6.293 | 1.138 | 1.136 | 27.83 | -6.276e-05 | -0.0001192 | 1.19 | 0.8932 | met |
+| tt_low_-40 | tt | 1.08 | -40 | typical | 2.611 | 8.559 | 1.218 | 1.218 | 44.54 | -9.603e-05 | -0.000186 | 0.2093 | 0.2948 | met |
+| tt_low_27 | tt | 1.08 | 27 | typical | 2.619 | 7.328 | 1.179 | 1.179 | 35.7 | -8.131e-05 | -0.0001559 | 0.4521 | 0.4636 | met |
+| tt_low_125 | tt | 1.08 | 125 | typical | 2.652 | 5.923 | 1.13 | 1.127 | 29.52 | -5.711e-05 | -0.000108 | 1.536 | 1.073 | met |
+| tt_nominal_-40 | tt | 1.2 | -40 | typical | 2.611 | 8.743 | 1.215 | 1.219 | 42.13 | -9.785e-05 | -0.0001918 | 0.2226 | 0.304 | met |
+| tt_nominal_27 | tt | 1.2 | 27 | typical | 2.62 | 7.465 | 1.181 | 1.183 | 33.97 | 4.525e-11 | -2.027e-11 | 0.4698 | 0.4758 | met |
+| tt_nominal_125 | tt | 1.2 | 125 | typical | 2.652 | 6.019 | 1.13 | 1.13 | 27.87 | -5.887e-05 | -2.576e-11 | 1.565 | 1.092 | met |
+| tt_high_-40 | tt | 1.32 | -40 | typical | 2.612 | 8.929 | 1.22 | 1.22 | 40.85 | 2.211e-11 | 3.375e-11 | 0.2337 | 0.3116 | met |
+| tt_high_27 | tt | 1.32 | 27 | typical | 2.62 | 7.601 | 1.186 | 1.186 | 33.05 | -8.915e-05 | -0.0001716 | 0.4845 | 0.4857 | met |
+| tt_high_125 | tt | 1.32 | 125 | typical | 2.653 | 6.121 | 1.136 | 1.136 | 26.97 | 2.518e-11 | -1.239e-10 | 1.589 | 1.106 | met |
+| ss_low_-40 | ss | 1.08 | -40 | typical | 2.604 | 8.883 | 1.224 | 1.226 | 48.05 | -9.567e-05 | -0.0001867 | -0.02038 | 0.1421 | met |
+| ss_low_27 | ss | 1.08 | 27 | typical | 2.611 | 7.566 | 1.182 | 1.182 | 37.39 | 8.565e-12 | 1.184e-11 | 0.2108 | 0.3349 | met |
+| ss_low_125 | ss | 1.08 | 125 | typical | 2.636 | 6.078 | 1.129 | 1.129 | 30.27 | 3.066e-11 | 2.732e-11 | 1.114 | 0.8519 | met |
+| ss_nominal_-40 | ss | 1.2 | -40 | typical | 2.605 | 9.082 | 1.22 | 1.222 | 45.4 | -9.721e-05 | -0.0001925 | -0.0069 | 0.151 | met |
+| ss_nominal_27 | ss | 1.2 | 27 | typical | 2.611 | 7.716 | 1.182 | 1.182 | 35.64 | 1.683e-11 | 1.893e-12 | 0.2319 | 0.3475 | met |
+| ss_nominal_125 | ss | 1.2 | 125 | typical | 2.637 | 6.185 | 1.132 | 1.132 | 28.71 | -4.414e-12 | 2.145e-11 | 1.156 | 0.8743 | met |
+| ss_high_-40 | ss | 1.32 | -40 | typical | 2.605 | 9.279 | 1.226 | 1.224 | 43.92 | -0.0001022 | -0.0002034 | 0.009018 | 0.1584 | met |
+| ss_high_27 | ss | 1.32 | 27 | typical | 2.612 | 7.863 | 1.189 | 1.191 | 34.69 | 1.584e-11 | 5.199e-11 | 0.2492 | 0.3579 | met |
+| ss_high_125 | ss | 1.32 | 125 | typical | 2.637 | 6.293 | 1.136 | 1.138 | 27.83 | -6.276e-05 | -0.0001192 | 1.19 | 0.8932 | met |
 | ff_low_-40 | ff | 1.08 | -40 | typical | 2.619 | 8.496 | 1.224 | 1.219 | 44.29 | -9.956e-05 | -0.0001925 | 0.4124 | 0.4201 | met |
-| ff_low_27 | ff | 1.08 | 27 | typical | 2.629 | 7.282 | 1.181 | 1.181 | 35.72 | -2.786e-11 | -5.068e-11 | 0.6911 | 0.5961 | met |
-| ff_low_125 | ff | 1.08 | 125 | typical | 2.675 | 5.903 | 1.132 | 1.131 | 4.968 | 4.911e-12 | 3.022e-11 | 2.08 | 1.405 | met |
-| ff_nominal_-40 | ff | 1.2 | -40 | typical | 2.619 | 8.666 | 1.218 | 1.222 | 41.69 | 3.01e-11 | 4.884e-11 | 0.4254 | 0.4291 | met |
-| ff_nominal_27 | ff | 1.2 | 27 | typical | 2.629 | 7.407 | 1.18 | 1.182 | 33.79 | -8.514e-05 | -0.0001648 | 0.7071 | 0.6074 | met |
-| ff_nominal_125 | ff | 1.2 | 125 | typical | 2.676 | 5.988 | 1.13 | 1.133 | 27.93 | -2.824e-11 | 7.734e-11 | 2.101 | 1.419 | met |
-| ff_high_-40 | ff | 1.32 | -40 | typical | 2.619 | 8.844 | 1.222 | 1.222 | 40.31 | -3.125e-11 | -5.586e-11 | 0.4361 | 0.4365 | met |
-| ff_high_27 | ff | 1.32 | 27 | typical | 2.63 | 7.538 | 1.187 | 1.187 | 32.78 | -8.951e-05 | -0.0001733 | 0.7202 | 0.6166 | met |
-| ff_high_125 | ff | 1.32 | 125 | typical | 2.676 | 6.086 | 1.135 | 1.135 | 26.92 | -6.332e-05 | -0.0001407 | 2.118 | 1.43 | met |
-| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 2.604 | 8.89 | 1.224 | 1.224 | 47.81 | -9.553e-05 | -0.0001864 | -0.03412 | 0.1543 | met |
-| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 2.605 | 8.882 | 1.224 | 1.226 | 48.21 | -9.57e-05 | -0.0001867 | -0.01676 | 0.1382 | met |
-| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 2.643 | 6.121 | 1.128 | 1.128 | 30.26 | -3.698e-12 | 4.89e-12 | 1.561 | 1.062 | met |
-| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 2.632 | 6.052 | 1.13 | 1.13 | 30.32 | 1.481e-12 | 9.856e-11 | 0.8348 | 0.7273 | met |
-| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 2.681 | 5.931 | 1.13 | 1.13 | 29.86 | -5.784e-05 | -0.0001295 | 2.455 | 1.538 | met |
-| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 2.677 | 5.899 | 1.132 | 1.131 | 3.465 | -6.015e-05 | -0.0001329 | 2.037 | 1.366 | met |
-| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 2.617 | 8.845 | 1.222 | 1.22 | 39.84 | -0.0001051 | -0.0002569 | 0.4478 | 0.4472 | met |
-| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 2.623 | 8.847 | 1.222 | 1.22 | 40.7 | -0.000105 | -0.0002611 | 0.47 | 0.4357 | met |
+| ff_low_27 | ff | 1.08 | 27 | typical | 2.629 | 7.282 | 1.181 | 1.181 | 35.72 | 1.175e-11 | -6.515e-11 | 0.6911 | 0.5961 | met |
+| ff_low_125 | ff | 1.08 | 125 | typical | 2.675 | 5.903 | 1.131 | 1.131 | 4.968 | 1.364e-11 | -7.427e-12 | 2.08 | 1.405 | met |
+| ff_nominal_-40 | ff | 1.2 | -40 | typical | 2.619 | 8.666 | 1.218 | 1.222 | 41.69 | -2.086e-11 | 7.267e-11 | 0.4254 | 0.4291 | met |
+| ff_nominal_27 | ff | 1.2 | 27 | typical | 2.629 | 7.407 | 1.18 | 1.182 | 33.79 | -8.513e-05 | -0.0001648 | 0.7071 | 0.6074 | met |
+| ff_nominal_125 | ff | 1.2 | 125 | typical | 2.676 | 5.988 | 1.132 | 1.133 | 27.93 | 1.467e-11 | 7.938e-12 | 2.101 | 1.419 | met |
+| ff_high_-40 | ff | 1.32 | -40 | typical | 2.619 | 8.844 | 1.222 | 1.222 | 40.31 | -0.0001051 | -4.291e-11 | 0.4361 | 0.4365 | met |
+| ff_high_27 | ff | 1.32 | 27 | typical | 2.63 | 7.538 | 1.187 | 1.187 | 32.78 | -8.951e-05 | -0.0001733 | 0.7202 | 0.6165 | met |
+| ff_high_125 | ff | 1.32 | 125 | typical | 2.676 | 6.086 | 1.135 | 1.135 | 26.92 | -6.332e-05 | -0.0001175 | 2.118 | 1.43 | met |
+| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 2.604 | 8.89 | 1.224 | 1.224 | 47.81 | -9.553e-05 | -0.0001864 | -0.03403 | 0.1543 | met |
+| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 2.605 | 8.882 | 1.224 | 1.226 | 48.21 | -9.569e-05 | -0.0001867 | -0.01667 | 0.1382 | met |
+| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 2.643 | 6.121 | 1.128 | 1.128 | 30.26 | 2.332e-11 | 5.687e-11 | 1.561 | 1.062 | met |
+| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 2.632 | 6.051 | 1.13 | 1.13 | 30.32 | -1.28e-11 | -4.78e-11 | 0.8348 | 0.7274 | met |
+| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 2.681 | 5.931 | 1.13 | 1.13 | 29.86 | -5.794e-05 | -0.0001294 | 2.455 | 1.538 | met |
+| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 2.677 | 5.899 | 1.132 | 1.131 | 3.465 | -6.017e-05 | -0.0001329 | 2.037 | 1.366 | met |
+| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 2.617 | 8.845 | 1.222 | 1.222 | 39.84 | -0.0001051 | -0.0002569 | 0.4478 | 0.4472 | met |
+| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 2.623 | 8.847 | 1.222 | 1.222 | 40.7 | -0.000105 | -0.0002611 | 0.47 | 0.4357 | met |
 <!-- crossings sg13g2 end -->
 
 ## Faults

@@ -153,9 +153,9 @@ The smallest of them on the benches at every corner, with their tails and Cx (`m
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.2 | 0.2 | 1.21 | 5.9 (ff_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 14 (ff_hot_low) | 3.46 (ff_hot_low) | 2.04 (ff_hot_low) | 1.37 (ff_hot_low) | 2.68 (ff_hot_low) | 0.9 | chosen |
-| a1_l0.3 | 0.3 | 1.39 | 5.65 (ss_hot_low) | 1.13 (ff_hot_low) | 1.13 (ff_hot_low) | 14.8 (ff_hot_low) | 2.76 (ff_hot_low) | 2.03 (ff_hot_low) | 1.28 (ff_hot_low) | 3.29 (ff_hot_low) | -13.9 |  |
-| a1_l0.15 | 0.15 | 1.22 | 6.24 (ff_hot_low) | 1.21 (ff_hot_low) | 1.21 (ff_hot_low) | 13.6 (ss_hot_low) | 36.5 (ss_hot_low) | 2.05 (ff_hot_low) | 1.37 (ff_hot_low) | 2.75 (ff_hot_low) | 8.4 |  |
+| a1_l0.2 | 0.2 | 1.21 | 5.9 (ff_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.9 (ff_hot_low) | 3.46 (ff_hot_low) | 2.04 (ff_hot_low) | 1.37 (ff_hot_low) | 2.68 (ff_hot_low) | 0.9 | chosen |
+| a1_l0.3 | 0.3 | 1.39 | 5.65 (ss_hot_low) | 1.13 (ff_hot_low) | 1.13 (ff_hot_low) | 14.7 (ff_hot_low) | 2.76 (ff_hot_low) | 2.03 (ff_hot_low) | 1.28 (ff_hot_low) | 3.29 (ff_hot_low) | -13.9 |  |
+| a1_l0.15 | 0.15 | 1.22 | 6.24 (ff_hot_low) | 1.21 (ff_hot_low) | 1.21 (ff_hot_low) | 13.5 (ss_hot_low) | 36.5 (ss_hot_low) | 2.05 (ff_hot_low) | 1.37 (ff_hot_low) | 2.75 (ff_hot_low) | 8.4 |  |
 
 The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sg13g2`):
 
@@ -164,7 +164,7 @@ The chosen point on the benches against the schematic-level targets, worst corne
 | gm(0), k = 3 (mS) | min 5.5 | 5.899 | ff_hot_low | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 14.013 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.934 | ff_hot_low | met |
 | supply, k = 7 (mA) | max 3.8 | 2.677 | ff_hot_low | met |
 | I1 + I3 error (%) | magnitude 4 | 2.037 | ff_hot_low | met |
 | I2 error (%) | magnitude 4 | 1.366 | ff_hot_low | met |
