@@ -35,8 +35,8 @@ meas dc vos when iout=0
 let offset_mv = vos * 1e3
 echo "offset_mv = $&offset_mv"
 
-* Find it again at the top code, set by alter on the I2 reference, which keeps the mismatch sample and
-* the circuit as they were set up; alterparam would need a reset, which sets up every device again
+* Find it again at the top code, set by alter on the I2 reference, which keeps the circuit as it was set
+* up; alterparam would need a reset, which sets up every device again (the run keeps its sample either way)
 let ib2top = v(pib2top)[0]
 alter iib2 dc = ib2top
 dc vdif -0.02 0.02 0.0005

@@ -2,23 +2,25 @@
 
 import pytest
 
-from tisane_tiles.sizing.kitdata import StudyError, study_kit
+from tisane_tiles.sizing.kitdata import StudyError, finger_geometry, study_kit
 from tisane_tiles.sizing.ngspice import printed, run
 
-# One finger of the core's pairs: width and length in um, and its isolated diffusions' end length
-FINGER = {"w": 5.0, "l": 0.2, "end": 0.34}
+# One finger of the core's pairs, width and length in um
+FINGER_W, FINGER_L = 5.0, 0.2
 
 # Fingers that one instance repeats
 REPEAT = 4
 
 
-def finger(name, drain, gate, count, ng=False):
-    """One instance of `count` fingers, repeated by m or drawn as one multi-finger device."""
-    w, l, end = FINGER["w"], FINGER["l"], FINGER["end"]
-    width, fingers, repeat = (w * count, count, 1) if ng else (w, 1, count)
-    share = count if ng else 1
-    return (f"X{name} {drain} {gate} 0 0 sg13_lv_nmos w={width}u l={l}u ng={fingers} m={repeat} "
-            f"as={share * w * end}p ad={share * w * end}p ps={share * 2 * (w + end)}u pd={share * 2 * (w + end)}u")
+def finger(kit, name, drain, gate, count, ng=False):
+    """One instance of `count` isolated fingers, repeated by m or drawn as one multi-finger device."""
+    one = finger_geometry(kit.name, FINGER_W, 1, False)
+    if not ng:
+        return kit.instance(name, drain, gate, "0", "0", FINGER_W, FINGER_L, one) + f" m={count}"
+    whole = {key: value * count for key, value in one.items()}
+    line = kit.instance(name, drain, gate, "0", "0", FINGER_W * count, FINGER_L, whole)
+    assert " ng=1 " in line, line
+    return line.replace(" ng=1 ", f" ng={count} ")
 
 
 def repeat_deck(kit):
@@ -26,9 +28,9 @@ def repeat_deck(kit):
     lines = ["* four fingers drawn three ways", *kit.corner_models(kit.corner("tt")), ".temp 27"]
     for way in ("m", "one", "ng"):
         lines += [f"vg_{way} g_{way} 0 dc 0.85 ac 1", f"vd_{way} d_{way} 0 dc 1.0"]
-    lines.append(finger("m", "d_m", "g_m", REPEAT))
-    lines += [finger(f"one{index}", "d_one", "g_one", 1) for index in range(REPEAT)]
-    lines.append(finger("ng", "d_ng", "g_ng", REPEAT, ng=True))
+    lines.append(finger(kit, "m", "d_m", "g_m", REPEAT))
+    lines += [finger(kit, f"one{index}", "d_one", "g_one", 1) for index in range(REPEAT)]
+    lines.append(finger(kit, "ng", "d_ng", "g_ng", REPEAT, ng=True))
     lines += [".control", "op"]
     lines += [f'echo "id_{way} = $&i(vd_{way})"' for way in ("m", "one", "ng")]
     lines += ["ac lin 1 1e9 1e9"]
