@@ -3,8 +3,9 @@
 KIT ?= sky130
 PYTHON ?= python3
 BUILD ?= build
+LVS_JOBS ?= 2
 
-.PHONY: all install primitives check-layout pictures netlists signoff sizing variants codes crossings test lock clean
+.PHONY: all install primitives check-layout klayout-lvs pictures netlists signoff sizing variants codes crossings test lock clean
 
 # Build the default kit's library and sign it off
 all: install primitives signoff
@@ -19,6 +20,10 @@ primitives:
 # Run the centroid and guard ring checks on every built primitive
 check-layout:
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.checks --kit $(KIT) --build $(BUILD)
+
+# Run the kit's own KLayout LVS deck on every built primitive, beside signoff's LVS; SG13G2 has one
+klayout-lvs:
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.klayout_lvs --kit $(KIT) --build $(BUILD) --jobs $(LVS_JOBS)
 
 # Render one pair and one mirror into doc/ with the kit's layer properties
 pictures: primitives

@@ -16,6 +16,17 @@ def sky130(unit_build):
     return get_kit("sky130", unit_build)
 
 
+@pytest.fixture(scope="session")
+def sg13g2(unit_build):
+    return get_kit("sg13g2", unit_build)
+
+
+# Run a test once on each kit with an adapter
+@pytest.fixture(scope="session", params=["sky130", "sg13g2"])
+def kit(request, unit_build):
+    return get_kit(request.param, unit_build)
+
+
 # Run the dc, ramp and ac benches of the committed core at tt, once a session for each kit
 @pytest.fixture(scope="session")
 def bench_runs(tmp_path_factory):

@@ -1,5 +1,6 @@
 # Centroid and guard ring check tests
 
+import copy
 import os
 import shutil
 import subprocess
@@ -272,8 +273,8 @@ def test_missing_garbled_and_wrong_cell_fail(sky130, tmp_path, check):
 def test_layer_missing_from_the_kit_fails(sky130, tmp_path, check):
     print(f"{check} with a kit adapter that lacks the tap layer")
     path = ringed(sky130).write(tmp_path)
-    layers = {name: pair for name, pair in sky130.layers.items() if name != "tap"}
-    kit = SimpleNamespace(name="sky130", layers=layers, rules=sky130.rules)
+    kit = copy.copy(sky130)
+    kit.layers = {name: pair for name, pair in sky130.layers.items() if name != "tap"}
     outcome = run(kit, check, path)
     assert outcome.status == "FAIL"
     assert "has no tap layer" in outcome.detail

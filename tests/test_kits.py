@@ -31,10 +31,10 @@ def test_unknown_kit_is_refused(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_kit_without_adapter_is_refused(tmp_path):
-    print("checking that a kit with no adapter yet says so")
-    with pytest.raises(KitError, match="no adapter"):
-        get_kit("sg13g2", tmp_path)
+def test_both_kits_of_this_machine_have_adapters(tmp_path):
+    print("loading the adapter of each kit")
+    for name in ("sky130", "sg13g2"):
+        assert get_kit(name, tmp_path).name == name
 
 
 def test_layer_map_is_read_from_the_kit(sky130):
@@ -69,6 +69,17 @@ def test_missing_layer_map_is_refused(tmp_path, monkeypatch):
 def test_layer_map_keeps_only_wanted_names():
     layers = read_layer_map(CASES / "layers_without_via.lyp", {"metal": "met1.drawing"})
     assert layers == {"metal": (68, 20)}
+
+
+def test_layer_map_reads_names_beside_sources():
+    print("reading a layer map that names each layer beside its source, as SG13G2's does")
+    path = CASES / "layers_by_source.lyp"
+    wanted = {"met1": "Metal1.drawing", "met1.pin": "Metal1.pin", "via1": "Via1.drawing"}
+    assert read_layer_map(path, wanted) == {"met1": (8, 0), "met1.pin": (8, 2), "via1": (19, 0)}
+
+    # Refuse a layer whose source is garbled
+    with pytest.raises(KitError, match="lacks Metal2.drawing"):
+        read_layer_map(path, {"met2": "Metal2.drawing"})
 
 
 def test_missing_pdk_is_refused(tmp_path, monkeypatch):
@@ -109,40 +120,41 @@ def test_unknown_device_is_refused(tmp_path):
         kit.unit("npn", 1.0, 0.15)
 
 
-@pytest.mark.parametrize("device, model", [("nmos", "nfet_01v8"), ("pmos", "pfet_01v8")])
-def test_unit_pins_match_the_drawn_size(sky130, device, model):
-    print(f"drawing a 5 um {device} unit and reading its pins back")
-    unit = sky130.unit(device, 5.0, 0.15, 1)
-    assert model in unit.cell_name
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_unit_pins_match_the_drawn_size(kit, device):
+    l = kit.rules["l_min"]
+    print(f"drawing a 5 um {kit.name} {device} unit at l = {l} um and reading its pins back")
+    unit = kit.unit(device, 5.0, l, 1)
+    assert unit.model == kit.models[device]
     source, drain = unit.pins["sd"]
 
-    # Hand check: stripes as tall as the finger, gate as long as l between them
+    # Hand check: stripes as tall as the finger, gate as long as l between them, its pad below the diffusion
     assert source.height() == pytest.approx(5.0, abs=1e-6)
     assert drain.height() == pytest.approx(5.0, abs=1e-6)
     assert unit.diff.height() == pytest.approx(5.0, abs=1e-6)
     assert source.right < drain.left
-    assert drain.left - source.right > 0.15
+    assert drain.left - source.right > l
     gate = unit.pins["g"][0]
     assert gate.top < unit.diff.bottom
     assert source.right < gate.center().x < drain.left
 
 
-def test_two_finger_unit_has_three_stripes(sky130):
-    unit = sky130.unit("nmos", 1.0, 0.15, 2)
+def test_two_finger_unit_has_three_stripes(kit):
+    unit = kit.unit("nmos", 1.0, kit.rules["l_min"], 2)
     assert len(unit.pins["sd"]) == 3
     assert len(unit.pins["g"]) == 2
 
 
-def test_unit_is_drawn_once(sky130, monkeypatch):
-    print("checking that a second request reuses the cached unit")
-    first = sky130.unit("nmos", 2.0, 0.15, 1)
+def test_unit_is_drawn_once(kit, monkeypatch):
+    print(f"checking that a second request reuses the cached {kit.name} unit")
+    first = kit.unit("nmos", 2.0, kit.rules["l_min"], 1)
     stamp = first.gds.stat().st_mtime_ns
 
     def refuse(*args, **kwargs):
-        raise AssertionError("Magic ran again for a cached unit")
+        raise AssertionError("the generator ran again for a cached unit")
 
     monkeypatch.setattr(subprocess, "run", refuse)
-    second = sky130.unit("nmos", 2.0, 0.15, 1)
+    second = kit.unit("nmos", 2.0, kit.rules["l_min"], 1)
     assert second.gds == first.gds
     assert second.gds.stat().st_mtime_ns == stamp
 

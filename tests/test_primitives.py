@@ -18,9 +18,9 @@ def instances(netlist, prefix):
 @pytest.mark.parametrize("ratio, size, count_b", [
     (8, "small", 1), (8, "medium", 2), (8, "large", 4),
     (1, "small", 2), (1, "medium", 4), (1, "large", 8)])
-def test_pair_netlist_has_one_instance_per_finger(sky130, ratio, size, count_b):
+def test_pair_netlist_has_one_instance_per_finger(kit, ratio, size, count_b):
     print(f"netlisting pair_r{ratio}_{size}")
-    pair = RatioedPair(sky130, ratio, size)
+    pair = RatioedPair(kit, ratio, size)
     netlist = pair.netlist()
     assert f".subckt pair_r{ratio}_{size} GA GB DA DB S VSS" in netlist
     assert len(instances(netlist, "XA")) == ratio * count_b
@@ -32,9 +32,9 @@ def test_pair_netlist_has_one_instance_per_finger(sky130, ratio, size, count_b):
 
 
 @pytest.mark.parametrize("ratio, size", [(8, "small"), (1, "medium")])
-def test_pair_layout_matches_its_parameters(sky130, tmp_path, ratio, size):
+def test_pair_layout_matches_its_parameters(kit, tmp_path, ratio, size):
     print(f"drawing pair_r{ratio}_{size}")
-    pair = RatioedPair(sky130, ratio, size)
+    pair = RatioedPair(kit, ratio, size)
     pair.build(tmp_path)
     record = json.loads((tmp_path / "place" / f"{pair.name}.json").read_text())
     kinds = [device["name"][0] for device in record["devices"]]
@@ -53,17 +53,17 @@ def test_pair_layout_matches_its_parameters(sky130, tmp_path, ratio, size):
     assert top.child_instances() == pair.count_a + pair.count_b + 2
 
 
-def test_pair_refuses_unknown_ratio_and_size(sky130):
+def test_pair_refuses_unknown_ratio_and_size(kit):
     with pytest.raises(ValueError, match="ratio"):
-        RatioedPair(sky130, 3, "small")
+        RatioedPair(kit, 3, "small")
     with pytest.raises(ValueError, match="size"):
-        RatioedPair(sky130, 8, "huge")
+        RatioedPair(kit, 8, "huge")
 
 
 @pytest.mark.parametrize("nwell", [False, True])
-def test_guard_ring_labels_and_netlist(sky130, tmp_path, nwell):
+def test_guard_ring_labels_and_netlist(kit, tmp_path, nwell):
     print(f"drawing the small guard ring, n-well ring {nwell}")
-    ring = GuardRing(sky130, "small", nwell)
+    ring = GuardRing(kit, "small", nwell)
     ring.build(tmp_path)
     record = json.loads((tmp_path / "place" / f"{ring.name}.json").read_text())
     assert {label["net"] for label in record["labels"]} == set(ring.ports)
@@ -74,7 +74,9 @@ def test_guard_ring_labels_and_netlist(sky130, tmp_path, nwell):
     width, height = RING_SIZES["small"]
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / f"{ring.name}.gds"))
-    tap = db.Region(layout.top_cell().shapes(layout.layer(*sky130.layers["tap"]))).merged()
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    _, tap = kit.split_active(lambda name: db.Region(top.shapes(layout.layer(*kit.layers[name]))).merged())
     rings = sorted(tap.each(), key=lambda polygon: polygon.area())
     assert len(rings) == (2 if nwell else 1)
     assert all(polygon.holes() == 1 for polygon in rings)
@@ -82,13 +84,13 @@ def test_guard_ring_labels_and_netlist(sky130, tmp_path, nwell):
     assert (hole.width(), hole.height()) == pytest.approx((width, height))
 
 
-def test_guard_ring_refuses_unknown_size(sky130):
+def test_guard_ring_refuses_unknown_size(kit):
     with pytest.raises(ValueError, match="size"):
-        GuardRing(sky130, "tiny")
+        GuardRing(kit, "tiny")
 
 
-def test_library_lists_three_sizes_of_each(sky130):
-    names = [cell.name for cell in library(sky130)]
+def test_library_lists_three_sizes_of_each(kit):
+    names = [cell.name for cell in library(kit)]
     assert len(names) == len(set(names)) == 28
     stems = ("pair_r8", "pair_r1", "mirror_n", "mirror_p", "cascode_n", "cascode_p", "guard_ring", "guard_ring_nw",
              "mim")
@@ -99,23 +101,23 @@ def test_library_lists_three_sizes_of_each(sky130):
 @pytest.mark.parametrize("device, size, count_in, count_out", [
     ("nmos", "small", 2, 2), ("nmos", "medium", 2, 4), ("nmos", "large", 2, 8),
     ("pmos", "small", 2, 2), ("pmos", "medium", 2, 4), ("pmos", "large", 2, 8)])
-def test_simple_mirror_netlist_has_one_instance_per_finger(sky130, device, size, count_in, count_out):
+def test_simple_mirror_netlist_has_one_instance_per_finger(kit, device, size, count_in, count_out):
     print(f"netlisting the simple {device} mirror, {size}")
-    mirror = CurrentMirror(sky130, device, size)
+    mirror = CurrentMirror(kit, device, size)
     rail = "VSS" if device == "nmos" else "VDD"
     netlist = mirror.netlist()
     assert f".subckt mirror_{device[0]}_{size} IN OUT {rail}" in netlist
     assert [line.split()[1:5] for line in instances(netlist, "XR")] == [["IN", "IN", rail, rail]] * count_in
     assert [line.split()[1:5] for line in instances(netlist, "XO")] == [["OUT", "IN", rail, rail]] * count_out
     assert [line.split()[1:5] for line in instances(netlist, "XD")] == [[rail] * 4] * 2
-    assert all(sky130.models[device] in line for line in instances(netlist, "X"))
+    assert all(kit.models[device] in line for line in instances(netlist, "X"))
     assert not re.search(r"\bm\s*=", netlist)
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_cascode_mirror_netlist_biases_its_cascodes_from_in(sky130, device):
+def test_cascode_mirror_netlist_biases_its_cascodes_from_in(kit, device):
     print(f"netlisting the large cascode {device} mirror")
-    mirror = CurrentMirror(sky130, device, "large", cascode=True)
+    mirror = CurrentMirror(kit, device, "large", cascode=True)
     rail = mirror.rail
     netlist = mirror.netlist()
     assert f".subckt cascode_{device[0]}_large IN OUT {rail}" in netlist
@@ -125,15 +127,15 @@ def test_cascode_mirror_netlist_biases_its_cascodes_from_in(sky130, device):
     assert [line.split()[1:5] for line in instances(netlist, "XCO")] == [["OUT", "IN", "T", rail]] * 8
     assert len(instances(netlist, "XMD")) == len(instances(netlist, "XCD")) == 2
     resistor = instances(netlist, "XRB")
-    assert len(resistor) == 1 and resistor[0].split()[1:5] == ["VB", "IN", rail, sky130.resistor_model]
+    assert len(resistor) == 1 and resistor[0].split()[1:5] == ["VB", "IN", rail, kit.resistor_model]
 
     # The mirror and cascode fingers differ in size, so the centroid check never compares them
     assert (mirror.w, mirror.l) != (mirror.wc, mirror.lc)
 
 
 @pytest.mark.parametrize("device, cascode", [("nmos", False), ("pmos", False), ("nmos", True), ("pmos", True)])
-def test_mirror_layout_matches_its_parameters(sky130, tmp_path, device, cascode):
-    mirror = CurrentMirror(sky130, device, "small", cascode)
+def test_mirror_layout_matches_its_parameters(kit, tmp_path, device, cascode):
+    mirror = CurrentMirror(kit, device, "small", cascode)
     print(f"drawing {mirror.name}")
     mirror.build(tmp_path)
     record = json.loads((tmp_path / "place" / f"{mirror.name}.json").read_text())
@@ -150,43 +152,50 @@ def test_mirror_layout_matches_its_parameters(sky130, tmp_path, device, cascode)
     assert kinds == kinds[::-1] and kinds[0] == kinds[-1] == "D"
 
 
-def test_mirror_straps_record_their_current_density(sky130, tmp_path):
+def test_mirror_straps_record_their_current_density(kit, tmp_path):
     print("drawing the large NMOS cascode mirror and reading its strap record")
-    mirror = CurrentMirror(sky130, "nmos", "large", cascode=True)
+    mirror = CurrentMirror(kit, "nmos", "large", cascode=True)
     mirror.build(tmp_path)
     straps = json.loads((tmp_path / "place" / f"{mirror.name}.json").read_text())["straps"]
     by_net = {}
     for strap in straps:
         by_net.setdefault(strap["net"], []).append(strap)
 
-    # The rail carries all ten fingers at 10 uA, the output eight, on the kit's met2 limit of 2.8 mA/um
+    # The rail carries all ten fingers at 10 uA, the output eight, on the kit's metal 2 limit
     rail = max(by_net["VSS"], key=lambda strap: strap["current_ma"])
     assert rail["current_ma"] == pytest.approx(0.1)
     assert rail["density_ma_per_um"] == pytest.approx(0.1 / rail["width_um"])
     assert by_net["OUT"][0]["current_ma"] == pytest.approx(0.08)
     assert all(strap["density_ma_per_um"] <= strap["limit_ma_per_um"] for strap in straps)
-    assert {strap["limit_ma_per_um"] for strap in straps if strap["layer"] == "met2"} == {2.8}
+    assert {strap["limit_ma_per_um"] for strap in straps if strap["layer"] == "met2"} == {kit.current_limits["met2"]}
 
 
-def test_mirror_straps_widen_for_the_core_tails(sky130):
-    print("sizing the straps of a mirror with the core's 125 output fingers of the I1 tail")
-    mirror = CurrentMirror(sky130, "nmos", "large", cascode=True, counts=(2, 126))
+# Metal 2 limit in mA/um, the rail's width for 1.28 mA and the rail's and output's widths for ten times the
+# current, in um, by hand: each current over the limit, snapped up to the 5 nm grid, 0.5 um at the least
+WIDE_STRAPS = {"sky130": (2.8, 0.5, 4.575, 4.5), "sg13g2": (2.0, 0.64, 6.4, 6.3)}
+
+
+def test_mirror_straps_widen_for_the_core_tails(kit):
+    print(f"sizing the straps of a {kit.name} mirror with the core's 125 output fingers of the I1 tail")
+    limit, narrow, rail, output = WIDE_STRAPS[kit.name]
+    assert kit.current_limits["met2"] == pytest.approx(limit)
+    mirror = CurrentMirror(kit, "nmos", "large", cascode=True, counts=(2, 126))
     widths = mirror.widths("met2")
 
-    # 1.28 mA on the rail needs 0.46 um at 2.8 mA/um, so the 0.5 um strap holds; 12.8 mA needs 4.575 um
-    assert widths["VSS"] == pytest.approx(0.5)
-    wide = CurrentMirror(sky130, "nmos", "large", cascode=True, counts=(2, 126), unit_ua=100.0)
-    assert wide.widths("met2")["VSS"] == pytest.approx(4.575)
-    assert wide.widths("met2")["OUT"] == pytest.approx(4.5)
+    # Widen the rail for 1.28 mA where the limit asks, and much more for ten times that
+    assert widths["VSS"] == pytest.approx(narrow)
+    wide = CurrentMirror(kit, "nmos", "large", cascode=True, counts=(2, 126), unit_ua=100.0)
+    assert wide.widths("met2")["VSS"] == pytest.approx(rail)
+    assert wide.widths("met2")["OUT"] == pytest.approx(output)
 
 
-def test_mirror_refuses_unknown_device_size_and_odd_counts(sky130):
+def test_mirror_refuses_unknown_device_size_and_odd_counts(kit):
     with pytest.raises(ValueError, match="device"):
-        CurrentMirror(sky130, "npn", "small")
+        CurrentMirror(kit, "npn", "small")
     with pytest.raises(ValueError, match="size"):
-        CurrentMirror(sky130, "nmos", "huge")
+        CurrentMirror(kit, "nmos", "huge")
     with pytest.raises(ValueError, match="even"):
-        CurrentMirror(sky130, "nmos", "small", counts=(2, 3))
+        CurrentMirror(kit, "nmos", "small", counts=(2, 3))
 
 
 def test_bias_resistor_takes_the_generator_limits(sky130):
@@ -196,3 +205,10 @@ def test_bias_resistor_takes_the_generator_limits(sky130):
     assert len(resistor.pins["ends"]) == 2
     with pytest.raises(SizeError, match="minimum"):
         sky130.resistor(0.495)
+
+
+def test_mirror_refuses_a_kit_without_sizes(sky130, monkeypatch):
+    print("asking for a mirror on a kit that the size table lacks")
+    monkeypatch.setattr(sky130, "name", "nokit")
+    with pytest.raises(ValueError, match="nokit"):
+        CurrentMirror(sky130, "nmos", "small")

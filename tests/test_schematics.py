@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tisane_tiles.kits import KitError, get_kit
+from tisane_tiles.kits import get_kit
 from tisane_tiles.primitives import library
 from tisane_tiles.primitives.schematics import build_schematics
 from tisane_tiles.schematic import (SchematicError, build_core, check_netlist, read_design, run_xschem,
@@ -36,7 +36,7 @@ SIZE_KEYS = {"sky130": ("w", "l", "nf"), "sg13g2": ("w", "l", "ng")}
 
 CELL_NAMES = [cell.name for cell in library(get_kit("sky130"))]
 
-# Kits of the core schematics, and the core's ports in order
+# Kits of the core and primitive schematics, and the core's ports in order
 KIT_NAMES = ("sky130", "sg13g2")
 CORE_PORTS = ("INP", "INN", "OUTP", "OUTN", "IB13", "IB2", "VDD", "VSS")
 
@@ -45,6 +45,12 @@ UNIT = {"sky130": 1.0, "sg13g2": 1e-6}
 
 # Devices that repeat one finger by the kit device's m instead of a multi-finger instance, by kit
 REPEATED = {"sky130": set(), "sg13g2": {"MNA", "MNB", "MC1", "MC2", "MC3", "MT1", "MT2", "MT3"}}
+
+# Kit symbol of an NMOS finger, and a parameter block that sizes it, for the garbled schematics
+NMOS_SYMBOLS = {"sky130": "sky130_fd_pr/nfet_01v8.sym", "sg13g2": "sg13g2_pr/sg13_lv_nmos.sym"}
+PAIR_PARAMS = {"sky130": ".param w=1 l=0.15", "sg13g2": ".param w=1u l=0.13u"}
+CASCODE_PARAMS = {"sky130": ".param w=2.5 l=1 wc=2.5 lc=0.25 lr=25.4",
+                  "sg13g2": ".param w=1u l=1u wc=2.5u lc=0.25u lr=20u"}
 
 # Kit symbols whose shown value gives the nominal value of the core's resistors and capacitors
 VALUE_SYMBOLS = {
@@ -136,39 +142,52 @@ def read_netlist(text):
     return subckt, params, devices
 
 
-def device_set(text):
-    """The subcircuit and the multiset of (drain, gate, source, bulk, model, w, l, nf) of a netlist."""
+def device_set(text, fingers_key="nf"):
+    """The subcircuit and the multiset of (drain, gate, source, bulk, model, w, l, fingers, m, b) of a netlist.
+
+    A missing finger count or m counts as 1, a missing w, l or bend count b as None.
+    """
     subckt, params, devices = read_netlist(text)
     found = Counter()
     for device in devices:
         settings = device["settings"]
         size = tuple(round(evaluate(settings[key], params), 9) if key in settings else None for key in ("w", "l"))
-        fingers = round(evaluate(settings.get("nf", "1"), params))
-        found[device["nodes"] + (device["model"],) + size + (fingers,)] += 1
+        counts = tuple(round(evaluate(settings.get(key, "1"), params)) for key in (fingers_key, "m"))
+        bends = round(evaluate(settings["b"], params)) if "b" in settings else None
+        found[device["nodes"] + (device["model"],) + size + counts + (bends,)] += 1
     return subckt, found
 
 
 @pytest.fixture(scope="module")
 def primitive_netlists(tmp_path_factory):
+    """The netlists of every primitive schematic, by kit and cell."""
     build = tmp_path_factory.mktemp("schematics")
-    print(f"netlisting every SKY130 primitive schematic into {build}")
-    paths = build_schematics("sky130", build, SCHEMATICS)
-    return {path.stem: path for path in paths}
+    netlists = {}
+    for kit_name in KIT_NAMES:
+        print(f"netlisting every {kit_name} primitive schematic into {build}")
+        paths = build_schematics(kit_name, build, SCHEMATICS)
+        netlists[kit_name] = {path.stem: path for path in paths}
+    return netlists
 
 
-def test_every_primitive_has_a_schematic_netlist(primitive_netlists):
-    print(f"{len(primitive_netlists)} netlists for {len(CELL_NAMES)} primitives")
-    assert sorted(primitive_netlists) == sorted(CELL_NAMES)
-    for path in primitive_netlists.values():
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_every_primitive_has_a_schematic_netlist(request, primitive_netlists, kit_name):
+    netlists = primitive_netlists[kit_name]
+    names = [cell.name for cell in library(request.getfixturevalue(kit_name))]
+    print(f"{len(netlists)} {kit_name} netlists for {len(names)} primitives")
+    assert sorted(netlists) == sorted(names) == sorted(CELL_NAMES)
+    for path in netlists.values():
         assert path.with_suffix(".sch").is_file()
 
 
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
 @pytest.mark.parametrize("name", CELL_NAMES)
-def test_schematic_matches_python_netlist(sky130, primitive_netlists, name):
-    print(f"comparing the xschem and Python netlists of {name}")
-    cell = {cell.name: cell for cell in library(sky130)}[name]
-    drawn_subckt, drawn = device_set(primitive_netlists[name].read_text())
-    written_subckt, written = device_set(cell.netlist())
+def test_schematic_matches_python_netlist(request, primitive_netlists, kit_name, name):
+    print(f"comparing the xschem and Python netlists of {name} on {kit_name}")
+    cell = {cell.name: cell for cell in library(request.getfixturevalue(kit_name))}[name]
+    fingers_key = SIZE_KEYS[kit_name][2]
+    drawn_subckt, drawn = device_set(primitive_netlists[kit_name][name].read_text(), fingers_key)
+    written_subckt, written = device_set(cell.netlist(), fingers_key)
     assert drawn_subckt == written_subckt == (name, tuple(cell.ports))
     assert drawn == written
     assert sum(drawn.values()) > 0
@@ -433,37 +452,67 @@ def test_inner_uncrossed_fault_swaps_the_inner_drains(tmp_path, kit_name):
     assert drains == {"XM2A": "OUTP", "XM2B": "OUTN"}
 
 
-def test_counts_naming_a_missing_instance_are_refused(tmp_path):
-    print("netlisting the pair with a count for an instance Q that it lacks")
-    kit = schematic_kit("sky130")
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_counts_naming_a_missing_instance_are_refused(tmp_path, kit_name):
+    print(f"netlisting the {kit_name} pair with a count for an instance Q that it lacks")
+    kit = schematic_kit(kit_name)
     with pytest.raises(SchematicError, match="no instance Q"):
-        run_xschem(kit, SCHEMATICS / "sky130" / "pair.sch", {"A": 8, "B": 1, "D": 2, "Q": 1},
-                   ".param w=1 l=0.15", tmp_path, "pair.spice")
+        run_xschem(kit, SCHEMATICS / kit_name / "pair.sch", {"A": 8, "B": 1, "D": 2, "Q": 1},
+                   PAIR_PARAMS[kit_name], tmp_path, "pair.spice")
 
 
-def test_device_without_count_is_refused(tmp_path):
-    print("netlisting a copy of the pair with an extra device E and no count for it")
-    text = (SCHEMATICS / "sky130" / "pair.sch").read_text()
-    dummy = re.search(r"^C \{sky130_fd_pr/nfet_01v8\.sym\} 400 0 0 0 \{name=D\n.*?spiceprefix=X\}\n",
-                      text, re.M | re.S)
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_device_without_count_is_refused(tmp_path, kit_name):
+    print(f"netlisting a copy of the {kit_name} pair with an extra device E and no count for it")
+    text = (SCHEMATICS / kit_name / "pair.sch").read_text()
+    symbol = re.escape(NMOS_SYMBOLS[kit_name])
+    dummy = re.search(rf"^C \{{{symbol}\}} 400 0 0 0 \{{name=D\n.*?spiceprefix=X\}}\n", text, re.M | re.S)
     assert dummy, "pair.sch has no dummy D at 400 0"
     extra = dummy.group(0).replace("400 0 0 0 {name=D\n", "600 0 0 0 {name=E\n")
     copy = tmp_path / "pair.sch"
     copy.write_text(text + extra)
     with pytest.raises(SchematicError, match="device E has no finger count"):
-        run_xschem(schematic_kit("sky130"), copy, {"A": 8, "B": 1, "D": 2}, ".param w=1 l=0.15",
+        run_xschem(schematic_kit(kit_name), copy, {"A": 8, "B": 1, "D": 2}, PAIR_PARAMS[kit_name],
                    tmp_path / "out", "pair.spice")
 
 
-def test_schematic_without_devices_keeps_its_ports(tmp_path):
-    print("netlisting a copy of guard_ring_nw.sch stripped of its witness device")
-    text = (SCHEMATICS / "sky130" / "guard_ring_nw.sch").read_text()
-    text = re.sub(r"^C \{sky130_fd_pr/nfet_01v8\.sym\}.*?spiceprefix=X\}\n", "", text, flags=re.M | re.S)
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_device_whose_count_is_left_out_is_refused(tmp_path, kit_name):
+    print(f"netlisting the {kit_name} pair without the count of its dummies D")
+    with pytest.raises(SchematicError, match="device D has no finger count"):
+        run_xschem(schematic_kit(kit_name), SCHEMATICS / kit_name / "pair.sch", {"A": 8, "B": 1},
+                   PAIR_PARAMS[kit_name], tmp_path, "pair.spice")
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_extra_resistor_is_refused(tmp_path, kit_name):
+    print(f"netlisting a copy of the {kit_name} cascode_n with a second bias resistor RC")
+    text = (SCHEMATICS / kit_name / "cascode_n.sch").read_text()
+    resistor = re.search(r"^C \{\w+/\w+\.sym\} -200 0 0 0 \{name=RB\n.*?m(?:ult)?=1\}\n", text, re.M | re.S)
+    assert resistor, "cascode_n.sch has no resistor RB at -200 0"
+    extra = resistor.group(0).replace("-200 0 0 0 {name=RB\n", "-400 0 0 0 {name=RC\n")
+    copy = tmp_path / "cascode_n.sch"
+    copy.write_text(text + extra)
+
+    # Netlist it, which xschem allows, and refuse the netlist
+    kit = schematic_kit(kit_name)
+    counts = {"MR": 2, "MO": 2, "MD": 2, "CR": 2, "CO": 2, "CD": 2}
+    netlist = run_xschem(kit, copy, counts, CASCODE_PARAMS[kit_name], tmp_path / "out", "cascode_n.spice")
+    with pytest.raises(SchematicError, match="no parameter asks for: XRC "):
+        check_netlist(netlist, "cascode_n", counts, kit.device, {"RB": kit.resistor})
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_schematic_without_devices_keeps_its_ports(tmp_path, kit_name):
+    print(f"netlisting a copy of the {kit_name} guard_ring_nw.sch stripped of its witness device")
+    text = (SCHEMATICS / kit_name / "guard_ring_nw.sch").read_text()
+    symbol = NMOS_SYMBOLS[kit_name]
+    text = re.sub(rf"^C \{{{re.escape(symbol)}\}}.*?spiceprefix=X\}}\n", "", text, flags=re.M | re.S)
     text = "".join(line for line in text.splitlines(keepends=True) if "name=l_W_" not in line)
-    assert "nfet_01v8" not in text
+    assert symbol not in text
     copy = tmp_path / "guard_ring_nw.sch"
     copy.write_text(text)
-    kit = schematic_kit("sky130")
+    kit = schematic_kit(kit_name)
     netlist = run_xschem(kit, copy, {}, "", tmp_path / "out", "guard_ring_nw.spice")
     assert check_netlist(netlist, "guard_ring_nw", {}, kit.device) == {}
     subckt, _, devices = read_netlist(netlist.read_text())
@@ -479,12 +528,6 @@ def test_unknown_kit_is_refused(tmp_path):
         build_core("nokit", tmp_path, DESIGNS, SCHEMATICS)
     with pytest.raises(SchematicError, match="nokit"):
         build_schematics("nokit", tmp_path, SCHEMATICS)
-
-
-def test_primitives_of_sg13g2_are_refused(tmp_path):
-    print("asking for the sg13g2 primitive schematics")
-    with pytest.raises(KitError, match="sg13g2"):
-        build_schematics("sg13g2", tmp_path, SCHEMATICS)
 
 
 def test_groups_that_do_not_split_the_fingers_are_refused(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-KITS = ["sky130"]
+KITS = ["sky130", "sg13g2"]
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from ..kits import KitError, get_kit
-from ..primitives import library
+from ..primitives import library, pick
 from . import check_cell
 
 
@@ -19,18 +19,10 @@ def main(argv=None):
     # Load the kit and pick the cells
     try:
         kit = get_kit(args.kit, args.build)
-        cells = library(kit)
+        cells = pick(library(kit), args.cells, args.kit)
     except (KitError, ValueError) as error:
         print(f"check-layout: {error}", file=sys.stderr)
         return 2
-    if args.cells:
-        known = {cell.name for cell in cells}
-        unknown = [name for name in args.cells if name not in known]
-        if unknown:
-            print(f"check-layout: {', '.join(unknown)} not in the {args.kit} library "
-                  f"({', '.join(sorted(known))})", file=sys.stderr)
-            return 2
-        cells = [cell for cell in cells if cell.name in args.cells]
 
     # Check every cell and print one line for each check
     counts = {"PASS": 0, "FAIL": 0, "N/A": 0}

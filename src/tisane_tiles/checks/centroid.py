@@ -9,13 +9,6 @@ import klayout.db as db
 
 from . import CellLayout, CheckError, Outcome
 
-# Layers that carry a net from a contact upwards, bottom first
-STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
-
-# Label layers that name the nets, with the metal each one lies on
-LABELS = (("met1.label", "met1"), ("met2.label", "met2"), ("met3.label", "met3"))
-
-
 @dataclass
 class Finger:
     """One gate of a MOS unit, with its nets in the flattened cell."""
@@ -31,10 +24,17 @@ class Finger:
 
 def connect_nets(cell):
     """Extract the nets of the flattened cell; return the extractor and its gate and diffusion layers."""
-    layout, top = cell.layout, cell.top
+    layout, top, kit = cell.layout, cell.top, cell.kit
+    stack = tuple(kit.stack)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(cell.layer_index(name), name)
-              for name in ("diff", "tap", "poly") + STACK}
+    raw = {name: extractor.make_layer(cell.layer_index(name), name) for name in kit.active_layers}
+    layers = {name: extractor.make_layer(cell.layer_index(name), name) for name in ("poly",) + stack}
+
+    # Tell the device diffusion from the taps the way the kit marks them, keeping a derived layer for the extractor
+    layers["diff"], layers["tap"] = kit.split_active(raw.__getitem__)
+    for name in ("diff", "tap"):
+        if not extractor.is_persisted(layers[name]):
+            extractor.register(layers[name], f"{name}_split")
 
     # Split the diffusion at the poly into gates and source/drain pieces
     gate = layers["diff"] & layers["poly"]
@@ -49,11 +49,11 @@ def connect_nets(cell):
     for lower in ("poly", "tap"):
         extractor.connect(layers[lower], layers["licon"])
     extractor.connect(diffusion, layers["licon"])
-    for lower, upper in zip(STACK, STACK[1:]):
+    for lower, upper in zip(stack, stack[1:]):
         extractor.connect(layers[lower], layers[upper])
 
     # Name nets from the labels on metal
-    for label, metal in LABELS:
+    for label, metal in kit.label_layers:
         texts = extractor.make_text_layer(cell.layer_index(label), label)
         extractor.connect(layers[metal], texts)
 

@@ -4,8 +4,10 @@ import klayout.db as db
 
 from . import CellLayout, CheckError, Outcome
 
-# Layers drawn over the tap that belong to a ring
-RING_LAYERS = ("licon", "li", "mcon", "met1")
+def ring_layers(kit):
+    """Return the layers drawn over the tap that belong to a ring: its frames above the tap, and its cuts."""
+    frames = [layer for layer, _ in kit.ring["frames"] if layer != "tap"]
+    return tuple(dict.fromkeys(frames + [layer for layer, _, _ in kit.ring["cuts"]]))
 
 
 def hole_region(polygon):
@@ -37,8 +39,8 @@ def ring_problem(index, ring, tap, devices):
 def check_guard_ring(kit, gds, cell_name):
     """Check that every ring of the cell is closed once and holds every device."""
     cell = CellLayout(kit, gds, cell_name)
-    tap = cell.region("tap")
-    devices = ((cell.region("diff") - tap) + cell.region("poly")).merged()
+    diff, tap = kit.split_active(cell.region)
+    devices = ((diff - tap) + cell.region("poly")).merged()
     if devices.is_empty():
         raise CheckError("cell holds no device (no diff or poly)")
     if tap.is_empty():
@@ -46,7 +48,7 @@ def check_guard_ring(kit, gds, cell_name):
 
     # Merge the tap with the contacts and metal drawn over it
     stack = tap.dup()
-    for name in RING_LAYERS:
+    for name in ring_layers(kit):
         stack += cell.region(name).overlapping(tap)
     rings = sorted(stack.merged().each(), key=lambda polygon: (polygon.area(), polygon.bbox().left))
 

@@ -75,19 +75,27 @@ def size_tag(value):
 
 
 def read_layer_map(path, wanted):
-    """Map the library's layer names to (layer, datatype) from a KLayout .lyp file."""
+    """Map the library's layer names to (layer, datatype) from a KLayout .lyp file.
+
+    A kit names its layers either as 'name - layer/datatype' in one entry, or as a name beside a source.
+    """
     path = Path(path)
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
         raise KitError(f"layer map {path} cannot be read: {error}") from None
 
-    # Collect every 'name - layer/datatype' entry of the kit
+    # Collect every layer entry of the kit, in either form
     found = {}
-    for element in tree.iter("name"):
-        match = re.fullmatch(r"\s*(\S+) - (\d+)/(\d+)\s*", element.text or "")
+    for properties in [*tree.iter("properties"), *tree.iter("group-members")]:
+        name = (properties.findtext("name") or "").strip()
+        match = re.fullmatch(r"(\S+) - (\d+)/(\d+)", name)
         if match:
             found[match.group(1)] = (int(match.group(2)), int(match.group(3)))
+            continue
+        source = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", (properties.findtext("source") or "").strip())
+        if name and source:
+            found.setdefault(name, (int(source.group(1)), int(source.group(2))))
     missing = sorted(kit_name for kit_name in wanted.values() if kit_name not in found)
     if missing:
         raise KitError(f"layer map {path} lacks {', '.join(missing)}")
@@ -115,3 +123,92 @@ def read_current_limits(path, wanted):
     if missing:
         raise KitError(f"technology LEF {path} gives no DC current limit for {', '.join(missing)}")
     return {name: found[lef_name] for name, lef_name in wanted.items()}
+
+
+class KitAdapter:
+    """Readers of drawn units that every kit adapter shares.
+
+    An adapter maps the library's layer names (diff, poly, licon, met1 and so on) to its kit's layers, so
+    these readers work on the GDS of any kit.
+    """
+
+    name = ""
+    layers = {}
+
+    # Layers that split_active reads
+    active_layers = ("diff", "tap")
+
+    # The kit's KLayout LVS deck, where the library runs one beside signoff's, and the element letter of each
+    # kit device in the netlist that the deck reads
+    lvs_deck = None
+    cdl_elements = {}
+
+    def split_active(self, region):
+        """Return the device diffusion and the tap of a cell, given a reader of its merged layers."""
+        return region("diff"), region("tap")
+
+    def _open(self, gds, cell_name):
+        """Read a drawn unit's GDS and return its layout and cell, or refuse."""
+        layout = db.Layout()
+        try:
+            layout.read(str(gds))
+        except RuntimeError as error:
+            raise KitError(f"{gds} is not a readable GDS: {error}") from None
+        if not layout.has_cell(cell_name):
+            raise KitError(f"{gds} holds no cell {cell_name}")
+        return layout, layout.cell(cell_name)
+
+    def _boxes(self, layout, cell):
+        """Keep the outline of every drawn layer of a unit, for fills around rows."""
+        boxes = {}
+        for name, pair in self.layers.items():
+            index = layout.find_layer(*pair)
+            if index is not None and not cell.bbox(index).empty():
+                boxes[name] = cell.dbbox(index)
+        return boxes
+
+    def _read_resistor(self, model, w, l, cell_name, gds):
+        """Read a resistor's outline and its two terminal pads on metal 1."""
+        layout, cell = self._open(gds, cell_name)
+        index = layout.find_layer(*self.layers["met1"])
+        if index is None:
+            raise KitError(f"{gds} has no met1 layer")
+        pads = sorted((p.bbox().to_dtype(layout.dbu) for p in db.Region(cell.begin_shapes_rec(index)).merged().each()),
+                      key=lambda box: box.center().y)
+        if len(pads) != 2:
+            raise KitError(f"{gds}: found {len(pads)} terminal pads on met1, expected 2")
+        boxes = self._boxes(layout, cell)
+        return UnitDevice(kit=self.name, device="resistor", model=model, w=w, l=l, nf=1, cell_name=cell_name,
+                          gds=gds, bbox=cell.dbbox(), diff=cell.dbbox(), boxes=boxes,
+                          pins={"ends": pads})
+
+    def _read(self, device, model, w, l, nf, cell_name, gds):
+        """Read the unit's outline, diffusion and pin shapes from its GDS."""
+        layout, cell = self._open(gds, cell_name)
+        dbu = layout.dbu
+
+        def region(name):
+            index = layout.find_layer(*self.layers[name])
+            if index is None:
+                raise KitError(f"{gds} has no {name} layer {self.layers[name]}")
+            return db.Region(cell.begin_shapes_rec(index)).merged()
+
+        diff = region("diff")
+        poly = region("poly")
+        licon = region("licon")
+        met1 = region("met1")
+
+        # Split metal 1 into gate pads and source/drain stripes
+        gate_contacts = (licon & poly) - diff
+        gates = sorted((p.bbox() for p in met1.interacting(gate_contacts).each()), key=lambda b: b.left)
+        stripes = sorted((p.bbox() for p in met1.interacting(diff).each()), key=lambda b: b.left)
+        if len(stripes) != nf + 1 or len(gates) != nf:
+            raise KitError(f"{gds}: found {len(stripes)} source/drain stripes and {len(gates)} "
+                           f"gate pads, expected {nf + 1} and {nf}")
+        boxes = self._boxes(layout, cell)
+        return UnitDevice(
+            kit=self.name, device=device, model=model, w=w, l=l, nf=nf,
+            cell_name=cell_name, gds=gds,
+            bbox=cell.dbbox(), diff=diff.bbox().to_dtype(dbu), boxes=boxes,
+            pins={"sd": [b.to_dtype(dbu) for b in stripes], "g": [b.to_dtype(dbu) for b in gates]})
+

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .base import KitError, SizeError, UnitDevice, check_size, read_current_limits, read_layer_map, size_tag
+from .base import (KitAdapter, KitError, SizeError, UnitDevice, check_size, read_current_limits, read_layer_map,
+                   size_tag)
 
 MODELS = {
     "nmos": "sky130_fd_pr__nfet_01v8",
@@ -88,7 +89,7 @@ def pdk_root():
     return root
 
 
-class Sky130:
+class Sky130(KitAdapter):
     name = "sky130"
     rules = RULES
     models = MODELS
@@ -96,6 +97,15 @@ class Sky130:
     ring = RING
     routing = ("met1", "via1", "met2")
     resistor_model = RESISTOR
+    mim_model = "sky130_fd_pr__cap_mim_m3_1"
+    length_unit = ""
+
+    # Contact and metal stack from the diffusion up, and the label layers with their metals
+    stack = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+    label_layers = (("met1.label", "met1"), ("met2.label", "met2"), ("met3.label", "met3"))
+
+    # Metals that carry the MIM's plates out, both on metal 4
+    mim_metals = {"top": "met4", "bot": "met4"}
 
     def __init__(self, build_dir="build"):
         self.root = pdk_root()
@@ -105,6 +115,18 @@ class Sky130:
         self.layers = read_layer_map(self.layer_properties, LAYER_NAMES)
         self.current_limits = read_current_limits(
             self.root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef", CURRENT_LAYERS)
+
+    def mos_params(self, w, l):
+        """Instance parameters of one MOS finger in the kit's netlist units."""
+        return f"w={w:g} l={l:g}"
+
+    def resistor_params(self, l):
+        """Instance parameters of one bias resistor segment, which the model draws at its fixed width."""
+        return f"l={l:g}"
+
+    def mim_params(self, w, l):
+        """Instance parameters of one MIM plate."""
+        return f"W={w:g} L={l:g} MF=1 m=1"
 
     def unit(self, device, w, l, nf=1):
         """Return a unit device, drawing it with Magic on the first call."""
@@ -183,71 +205,6 @@ class Sky130:
         os.replace(drawn, gds)
         shutil.rmtree(work, ignore_errors=True)
 
-    def _open(self, gds, cell_name):
-        """Read a drawn unit's GDS and return its layout and cell, or refuse."""
-        layout = db.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise KitError(f"{gds} is not a readable GDS: {error}") from None
-        if not layout.has_cell(cell_name):
-            raise KitError(f"{gds} holds no cell {cell_name}")
-        return layout, layout.cell(cell_name)
-
-    def _boxes(self, layout, cell):
-        """Keep the outline of every drawn layer of a unit, for fills around rows."""
-        boxes = {}
-        for name, pair in self.layers.items():
-            index = layout.find_layer(*pair)
-            if index is not None and not cell.bbox(index).empty():
-                boxes[name] = cell.dbbox(index)
-        return boxes
-
-    def _read_resistor(self, model, w, l, cell_name, gds):
-        """Read a resistor's outline and its two terminal pads on metal 1."""
-        layout, cell = self._open(gds, cell_name)
-        index = layout.find_layer(*self.layers["met1"])
-        if index is None:
-            raise KitError(f"{gds} has no met1 layer")
-        pads = sorted((p.bbox().to_dtype(layout.dbu) for p in db.Region(cell.begin_shapes_rec(index)).merged().each()),
-                      key=lambda box: box.center().y)
-        if len(pads) != 2:
-            raise KitError(f"{gds}: found {len(pads)} terminal pads on met1, expected 2")
-        boxes = self._boxes(layout, cell)
-        return UnitDevice(kit=self.name, device="resistor", model=model, w=w, l=l, nf=1, cell_name=cell_name,
-                          gds=gds, bbox=cell.dbbox(), diff=cell.dbbox(), boxes=boxes,
-                          pins={"ends": pads})
-
-    def _read(self, device, model, w, l, nf, cell_name, gds):
-        """Read the unit's outline, diffusion and pin shapes from its GDS."""
-        layout, cell = self._open(gds, cell_name)
-        dbu = layout.dbu
-
-        def region(name):
-            index = layout.find_layer(*self.layers[name])
-            if index is None:
-                raise KitError(f"{gds} has no {name} layer {self.layers[name]}")
-            return db.Region(cell.begin_shapes_rec(index)).merged()
-
-        diff = region("diff")
-        poly = region("poly")
-        licon = region("licon")
-        met1 = region("met1")
-
-        # Split metal 1 into gate pads and source/drain stripes
-        gate_contacts = (licon & poly) - diff
-        gates = sorted((p.bbox() for p in met1.interacting(gate_contacts).each()), key=lambda b: b.left)
-        stripes = sorted((p.bbox() for p in met1.interacting(diff).each()), key=lambda b: b.left)
-        if len(stripes) != nf + 1 or len(gates) != nf:
-            raise KitError(f"{gds}: found {len(stripes)} source/drain stripes and {len(gates)} "
-                           f"gate pads, expected {nf + 1} and {nf}")
-        boxes = self._boxes(layout, cell)
-        return UnitDevice(
-            kit=self.name, device=device, model=model, w=w, l=l, nf=nf,
-            cell_name=cell_name, gds=gds,
-            bbox=cell.dbbox(), diff=diff.bbox().to_dtype(dbu), boxes=boxes,
-            pins={"sd": [b.to_dtype(dbu) for b in stripes], "g": [b.to_dtype(dbu) for b in gates]})
-
     def mim_cap(self, w, l):
         """Return a MIM capacitor of one w by l um plate, drawn with Magic on the first call.
 
@@ -256,7 +213,7 @@ class Sky130:
         models bound the side, and the core's Cx is larger. A plate is therefore held to the generator's
         minimum and to capm.6's aspect ratio only.
         """
-        model = "sky130_fd_pr__cap_mim_m3_1"
+        model = self.mim_model
         w_min, l_min = self._generator_minimum(model)
 
         # Hold both sides to twice the grid, because the generator centres the plate on the origin

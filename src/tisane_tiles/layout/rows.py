@@ -24,6 +24,10 @@ def place_row(canvas, unit, names, nets, x0=0.0, y0=0.0, pitch=None, turned=Fals
     """Place one unit for each name, left to right, turned by 180 degrees on request, and fill their implants."""
     pitch = pitch or row_pitch(canvas.kit, unit)
     rotation = 180 if turned else 0
+
+    # Shift a turned unit so that it spans the same x as an unturned one at x0, wherever its origin lies
+    if turned:
+        x0 += unit.bbox.left + unit.bbox.right
     placed = []
     for i, name in enumerate(names):
         placed.append(canvas.place(unit, x0 + i * pitch, y0, name, nets[i], rotation=rotation))

@@ -22,4 +22,15 @@ def library(kit):
     return cells
 
 
-__all__ = ["CurrentMirror", "GuardRing", "MimCap", "RatioedPair", "library"]
+def pick(cells, names, kit_name):
+    """Return the cells of the given names in library order, all of them for no names, or refuse an unknown one."""
+    if not names:
+        return cells
+    known = {cell.name for cell in cells}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"{', '.join(unknown)} not in the {kit_name} library ({', '.join(sorted(known))})")
+    return [cell for cell in cells if cell.name in names]
+
+
+__all__ = ["CurrentMirror", "GuardRing", "MimCap", "RatioedPair", "library", "pick"]

@@ -1,6 +1,34 @@
 # Primitive base class
 
+import math
+import tomllib
 from pathlib import Path
+
+# Folder of the core's parameter files
+DESIGNS = Path(__file__).resolve().parents[3] / "design"
+
+
+def design_numbers(path, table, keys):
+    """Read numbers from one table of a core parameter file, refusing a missing table, key or number."""
+    path = Path(path)
+    try:
+        values = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"parameter file {path} cannot be read: {error}") from None
+    found = values.get(table)
+    if not isinstance(found, dict):
+        raise ValueError(f"parameter file {path} has no [{table}] table")
+
+    # Refuse a missing key, and one that is not a number
+    numbers = []
+    for key in keys:
+        if key not in found:
+            raise ValueError(f"parameter file {path} has no {table}.{key}")
+        value = found[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"parameter file {path} gives {table}.{key} = {value!r}, not a number")
+        numbers.append(float(value))
+    return tuple(numbers)
 
 
 class Primitive:

@@ -100,7 +100,7 @@ class RatioedPair(Primitive):
     def netlist(self):
         """Write the subcircuit from the parameters alone, one instance per unit finger."""
         model = self.kit.models["nmos"]
-        size = f"w={self.w:g} l={self.l:g}"
+        size = self.kit.mos_params(self.w, self.l)
         lines = [f"* Ratioed pair {self.name}, written by tisane_tiles from its parameters",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         for i in range(self.count_a):

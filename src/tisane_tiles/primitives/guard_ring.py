@@ -47,10 +47,11 @@ def tap_ring(canvas, inner, kind):
     tap_width = ring["frames"][0][1]
     centre = inner.enlarged(tap_width / 2, tap_width / 2)
 
-    # Draw the tap, local and metal frames
+    # Draw the tap and metal frames, and the implant where the kit marks this kind of tap with one
     for layer, width in ring["frames"]:
         frame(canvas, layer, centre, width)
-    frame(canvas, ring["implant"][kind], centre, tap_width + 2 * canvas.kit.rules["implant_enclosure"])
+    if kind in ring["implant"]:
+        frame(canvas, ring["implant"][kind], centre, tap_width + 2 * canvas.kit.rules["implant_enclosure"])
     if kind in ring["well"]:
         frame(canvas, ring["well"][kind], centre, ring["well_width"])
 
@@ -147,5 +148,5 @@ class GuardRing(Primitive):
         model = self.kit.models["nmos"]
         return (f"* Guard ring {self.name}, written by tisane_tiles from its parameters\n"
                 f".subckt {self.name} {' '.join(self.ports)}\n"
-                f"XW1 D G S VSS {model} w={self.w:g} l={self.l:g}\n"
+                f"XW1 D G S VSS {model} {self.kit.mos_params(self.w, self.l)}\n"
                 ".ends\n")

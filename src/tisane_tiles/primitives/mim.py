@@ -1,58 +1,31 @@
 # MIM capacitor primitive
 
-import math
-import tomllib
-from pathlib import Path
-
 from ..layout.canvas import Canvas
-from .base import Primitive
+from .base import DESIGNS, Primitive, design_numbers
 
 # Plate width and length in um of the library sizes, beside "cx", which takes the core's from its parameter file
 SIZES = {"small": (5.0, 5.0), "medium": (12.0, 8.0), "large": (20.0, 20.0)}
 
-# MIM device of each kit
-MODELS = {"sky130": "sky130_fd_pr__cap_mim_m3_1"}
-
-# Folder of the core's parameter files
-DESIGNS = Path(__file__).resolve().parents[3] / "design"
-
 
 def core_plate(path):
     """Width and length in um of the core's Cx, from the [cx] table of a parameter file."""
-    path = Path(path)
-    try:
-        values = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"parameter file {path} cannot be read: {error}") from None
-    table = values.get("cx")
-    if not isinstance(table, dict):
-        raise ValueError(f"parameter file {path} has no [cx] table")
-
-    # Refuse a missing side, and one that is not a number
-    sides = []
-    for key in ("w_um", "l_um"):
-        if key not in table:
-            raise ValueError(f"parameter file {path} has no cx.{key}")
-        value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"parameter file {path} gives cx.{key} = {value!r}, not a number")
-        sides.append(float(value))
-    return tuple(sides)
+    return design_numbers(path, "cx", ("w_um", "l_um"))
 
 
 class MimCap(Primitive):
-    """One MIM plate of the kit's own generator, with both plates labelled on metal 4.
+    """One MIM plate of the kit's own generator, with both plates labelled on the metals the kit brings them
+    out on.
 
-    TOP is the top plate (the model's c0) and BOT the metal 3 bottom plate (c1).
+    TOP is the top plate, the model's first terminal, and BOT the bottom plate, its second.
     """
 
     ports = ("TOP", "BOT")
     layout_checks = ()
-    layout_checks_reason = ("no MOS device, so nothing to match for the centroid check, and SKY130 asks no "
-                            "guard ring around this MIM")
+    layout_checks_reason = ("no MOS device, so nothing to match for the centroid check, and no guard ring "
+                            "is asked around a MIM plate on either kit")
 
     def __init__(self, kit, size, design=None):
-        if kit.name not in MODELS:
+        if not getattr(kit, "mim_model", None):
             raise ValueError(f"kit {kit.name!r} has no MIM device in this library")
         if size == "cx":
             self.w, self.l = core_plate(design or DESIGNS / f"triplet_{kit.name}.toml")
@@ -62,7 +35,7 @@ class MimCap(Primitive):
             raise ValueError(f"MIM size {size!r} is not one of {sorted([*SIZES, 'cx'])}")
         self.kit = kit
         self.size = size
-        self.model = MODELS[kit.name]
+        self.model = kit.mim_model
         self.name = f"mim_{size}"
 
     def layout(self):
@@ -72,9 +45,9 @@ class MimCap(Primitive):
         # Put the cell's lower left corner on the origin
         spot = canvas.place(unit, -unit.bbox.left, -unit.bbox.bottom, "C1", {"c0": "TOP", "c1": "BOT"})
 
-        # Label the top plate and the bottom plate's strip on metal 4
-        canvas.label("TOP", "met4", spot["pins"]["top"][0])
-        canvas.label("BOT", "met4", spot["pins"]["bot"][0])
+        # Label the top plate and the bottom plate's strip on their metals
+        canvas.label("TOP", self.kit.mim_metals["top"], spot["pins"]["top"][0])
+        canvas.label("BOT", self.kit.mim_metals["bot"], spot["pins"]["bot"][0])
         return canvas
 
     def schematic(self):
@@ -85,5 +58,5 @@ class MimCap(Primitive):
         """Write the subcircuit from the parameters alone: one plate, top plate first."""
         return (f"* MIM capacitor {self.name}, written by tisane_tiles from its parameters\n"
                 f".subckt {self.name} {' '.join(self.ports)}\n"
-                f"XC1 TOP BOT {self.model} W={self.w:g} L={self.l:g} MF=1 m=1\n"
+                f"XC1 TOP BOT {self.model} {self.kit.mim_params(self.w, self.l)}\n"
                 ".ends\n")

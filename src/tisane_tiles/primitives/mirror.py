@@ -6,11 +6,15 @@ from .base import Primitive
 from .diff_pair import centroid_order
 from .guard_ring import guard_ring, label_ring, land_on_ring, tap_ring
 
-# Mirror finger width and length in um, by device and size. Every size of one device has one W/L,
-# so one finger carries the same current at every size.
+# Mirror finger width and length in um, by kit, device and size. Every size of one device has one W/L, so one
+# finger carries the same current at every size. SG13G2's NMOS fingers are narrower than SKY130's: at W/L = 2.5
+# their gate-source voltage at ff, 125 C leaves too little for the mirror's and the cascode's drain-source
+# voltages together, and the cascode_n rows read up to +3 % (mirror bench, ff_hot_low); at W/L = 1 they read
+# within 1.2 % at every corner (schematic runs of the mirror bench over the resistor length)
+PMOS_FINGERS = {"small": (3.0, 0.3), "medium": (5.0, 0.5), "large": (10.0, 1.0)}
 FINGERS = {
-    "nmos": {"small": (2.5, 1.0), "medium": (5.0, 2.0), "large": (10.0, 4.0)},
-    "pmos": {"small": (3.0, 0.3), "medium": (5.0, 0.5), "large": (10.0, 1.0)},
+    "sky130": {"nmos": {"small": (2.5, 1.0), "medium": (5.0, 2.0), "large": (10.0, 4.0)}, "pmos": PMOS_FINGERS},
+    "sg13g2": {"nmos": {"small": (1.0, 1.0), "medium": (2.0, 2.0), "large": (4.0, 4.0)}, "pmos": PMOS_FINGERS},
 }
 
 # Reference and output finger counts by size
@@ -19,9 +23,10 @@ COUNTS = {"small": (2, 2), "medium": (2, 4), "large": (2, 8)}
 # Cascode finger on each mirror finger, the NMOS one as in the core's I1 and I3 tails
 CASCODE = {"nmos": (2.5, 0.25), "pmos": (5.0, 0.25)}
 
-# Current of one finger in uA, and the cascode bias resistor's length in um for two reference fingers
+# Current of one finger in uA, and by kit the cascode bias resistor's length in um for two reference fingers:
+# on SKY130 the core's IB13 resistor, on SG13G2 the length at which the mirror bench's worst corner is least
 UNIT_UA = 10.0
-BIAS_L = 25.4
+BIAS_L = {"sky130": 25.4, "sg13g2": 20.0}
 
 # Narrowest strap in um, the space of the jumper lanes beside the rows, and the gap between two strap stacks
 STRAP_MIN = 0.5
@@ -42,22 +47,25 @@ class CurrentMirror(Primitive):
     """
 
     def __init__(self, kit, device, size, cascode=False, counts=None, unit_ua=UNIT_UA):
-        if device not in FINGERS:
-            raise ValueError(f"mirror device {device!r} is not one of {sorted(FINGERS)}")
-        if size not in FINGERS[device]:
-            raise ValueError(f"mirror size {size!r} is not one of {sorted(FINGERS[device])}")
+        if kit.name not in FINGERS:
+            raise ValueError(f"kit {kit.name!r} has no mirror sizes in this library")
+        fingers = FINGERS[kit.name]
+        if device not in fingers:
+            raise ValueError(f"mirror device {device!r} is not one of {sorted(fingers)}")
+        if size not in fingers[device]:
+            raise ValueError(f"mirror size {size!r} is not one of {sorted(fingers[device])}")
         self.kit = kit
         self.device = device
         self.size = size
         self.cascode = cascode
-        self.w, self.l = FINGERS[device][size]
+        self.w, self.l = fingers[device][size]
         self.wc, self.lc = CASCODE[device]
         self.count_in, self.count_out = counts or COUNTS[size]
         if self.count_in % 2 or self.count_out % 2:
             raise ValueError(f"finger counts {self.count_in} and {self.count_out} must both be even "
                              "for one common centroid in a row")
         self.unit_ua = unit_ua
-        self.lr = BIAS_L
+        self.lr = BIAS_L[kit.name]
         self.rail = "VSS" if device == "nmos" else "VDD"
         self.ports = ("IN", "OUT", self.rail)
         kind = "cascode" if cascode else "mirror"
@@ -218,9 +226,10 @@ class CurrentMirror(Primitive):
         pad = canvas.via_pad_height() / 2
         side = kit.rules["via"] / 2 + kit.rules["via_enclosure"]
 
-        # Turn it flat above the gate straps of the cascodes, its left end over the straps' left end
-        x = left - resistor.bbox.bottom
-        y = over.outer + RESISTOR_SPACE + resistor.bbox.right
+        # Turn it flat above the gate straps of the cascodes, its left end over the straps' left end; a quarter
+        # turn takes the unit's top edge to its left and its left edge to its bottom, wherever its origin lies
+        x = left + resistor.bbox.top
+        y = over.outer + RESISTOR_SPACE - resistor.bbox.left
         spot = canvas.place(resistor, x, y, "RB", {"p": "IN", "m": "VB", "b": self.rail}, rotation=90)
         left_pad, right_pad = spot["pins"]["ends"]
 
@@ -262,7 +271,7 @@ class CurrentMirror(Primitive):
         """Write the subcircuit from the parameters alone, one instance per unit finger."""
         model = self.kit.models[self.device]
         rail = self.rail
-        mirror = f"{model} w={self.w:g} l={self.l:g}"
+        mirror = f"{model} {self.kit.mos_params(self.w, self.l)}"
         kind = "Cascode" if self.cascode else "Simple"
         lines = [f"* {kind} current mirror {self.name}, written by tisane_tiles from its parameters",
                  f".subckt {self.name} {' '.join(self.ports)}"]
@@ -271,13 +280,13 @@ class CurrentMirror(Primitive):
             lines += [f"XO{i + 1} OUT IN {rail} {rail} {mirror}" for i in range(self.count_out)]
             lines += [f"XD{i + 1} {rail} {rail} {rail} {rail} {mirror}" for i in range(2)]
         else:
-            cascode = f"{model} w={self.wc:g} l={self.lc:g}"
+            cascode = f"{model} {self.kit.mos_params(self.wc, self.lc)}"
             lines += [f"XMR{i + 1} X VB {rail} {rail} {mirror}" for i in range(self.count_in)]
             lines += [f"XMO{i + 1} T VB {rail} {rail} {mirror}" for i in range(self.count_out)]
             lines += [f"XMD{i + 1} {rail} {rail} {rail} {rail} {mirror}" for i in range(2)]
             lines += [f"XCR{i + 1} VB IN X {rail} {cascode}" for i in range(self.count_in)]
             lines += [f"XCO{i + 1} OUT IN T {rail} {cascode}" for i in range(self.count_out)]
             lines += [f"XCD{i + 1} {rail} {rail} {rail} {rail} {cascode}" for i in range(2)]
-            lines.append(f"XRB VB IN {rail} {self.kit.resistor_model} l={self.lr:g}")
+            lines.append(f"XRB VB IN {rail} {self.kit.resistor_model} {self.kit.resistor_params(self.lr)}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"

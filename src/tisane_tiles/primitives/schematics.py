@@ -11,7 +11,7 @@ from . import library
 
 def primitive_kits():
     """Kits whose primitives are built, which are those with an adapter."""
-    return [name for name, adapter in ADAPTERS.items() if adapter is not None]
+    return list(ADAPTERS)
 
 
 def kind_of(cell):

@@ -1,0 +1,149 @@
+# KLayout LVS deck runner tests
+
+import shutil
+
+import pytest
+
+from tisane_tiles import klayout_lvs
+from tisane_tiles.klayout_lvs import LvsError, cdl, judge, run_deck, verdict
+from tisane_tiles.primitives import MimCap, RatioedPair
+
+
+class ShortPair(RatioedPair):
+    """A pair whose netlist lacks one finger of the wide device, so LVS must fail."""
+
+    def netlist(self):
+        lines = super().netlist().splitlines()
+        return "\n".join(line for line in lines if not line.startswith("XA1 ")) + "\n"
+
+
+@pytest.fixture(scope="module")
+def built_pair(sg13g2, tmp_path_factory):
+    build = tmp_path_factory.mktemp("klayout_lvs")
+    pair = RatioedPair(sg13g2, 8, "small")
+    print(f"drawing {pair.name} on SG13G2 into {build}")
+    pair.build(build / "sg13g2")
+    return build, pair
+
+
+@pytest.fixture(scope="module")
+def passed_run(sg13g2, built_pair):
+    build, pair = built_pair
+    print(f"running the kit's LVS deck on {pair.name}")
+    run = run_deck(sg13g2, pair, build)
+    return run, judge(pair, run)
+
+
+def test_cdl_writes_element_lines(sg13g2):
+    print("turning kit-device calls into M, R and C lines")
+    netlist = ("* a comment\n.subckt demo A B VSS\nXM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+               "XRB A B VSS rppd w=0.5u l=20u b=0\nXC1 A B cap_cmim w=5u l=5u\n.ends\n")
+    lines = cdl(netlist, sg13g2.cdl_elements).splitlines()
+    assert lines[:2] == ["* a comment", ".subckt demo A B VSS"]
+    assert lines[2] == "MM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u"
+    assert lines[3] == "RRB A B VSS rppd w=0.5u l=20u b=0"
+    assert lines[4] == "CC1 A B cap_cmim w=5u l=5u"
+    assert lines[5] == ".ends"
+
+
+@pytest.mark.parametrize("line", ["XU1 A B own_cell", "XU1 A B", "X"])
+def test_cdl_refuses_a_call_that_the_deck_cannot_read(sg13g2, line):
+    print(f"refusing {line!r}")
+    with pytest.raises(LvsError, match="calls no kit device"):
+        cdl(f".subckt demo A B\n{line}\n.ends\n", sg13g2.cdl_elements)
+
+
+def test_clean_pair_passes_with_its_hand_counted_nets(passed_run):
+    run, (ok, line) = passed_run
+    print(line)
+
+    # Hand count: GA, GB, DA, DB, S and VSS; the eight A fingers, the B finger and the two dummies in parallel
+    assert ok
+    assert line == "klayout-lvs: pair_r8_small PASS (3 devices and 6 nets matched)"
+
+
+def test_short_schematic_fails(sg13g2, built_pair, tmp_path):
+    build, pair = built_pair
+    gds = tmp_path / "sg13g2" / "gds" / f"{pair.name}.gds"
+    gds.parent.mkdir(parents=True)
+    shutil.copyfile(build / "sg13g2" / "gds" / f"{pair.name}.gds", gds)
+    build = tmp_path
+    short = ShortPair(sg13g2, 8, "small")
+    print(f"running the deck on {short.name} against a schematic with seven A fingers")
+    ok, line = judge(short, run_deck(sg13g2, short, build))
+    print(line)
+    assert not ok and "netlists differ" in line
+
+
+def test_missing_gds_fails(sg13g2, tmp_path):
+    print("running the deck on a cell that was never built")
+    cell = MimCap(sg13g2, "small")
+    ok, line = judge(cell, run_deck(sg13g2, cell, tmp_path))
+    print(line)
+    assert not ok and "no GDS" in line
+
+
+def test_missing_and_garbled_database_fail(passed_run, tmp_path):
+    (work, _, _), _ = passed_run
+    log_text = (work / "pair_r8_small.log").read_text()
+    print("judging a run without its database")
+    with pytest.raises(LvsError, match="wrote no"):
+        verdict(tmp_path / "pair_r8_small.lvsdb", log_text, "pair_r8_small")
+
+    print("judging a garbled database")
+    garbled = tmp_path / "pair_r8_small.lvsdb"
+    garbled.write_text("#%lvsdb-klayout\nnot a database (\n")
+    with pytest.raises(LvsError, match="cannot be read|holds"):
+        verdict(garbled, log_text, "pair_r8_small")
+
+    print("judging a database for another cell name")
+    with pytest.raises(LvsError, match="0 layout circuits named pair_r1_small"):
+        verdict(work / "pair_r8_small.lvsdb", log_text, "pair_r1_small")
+
+
+def test_log_that_does_not_say_match_fails(passed_run):
+    (work, _, _), _ = passed_run
+    print("judging a matched database whose log lacks the deck's verdict, or says the opposite")
+    with pytest.raises(LvsError, match="log does not say"):
+        verdict(work / "pair_r8_small.lvsdb", "", "pair_r8_small")
+    with pytest.raises(LvsError, match="log does not say"):
+        verdict(work / "pair_r8_small.lvsdb", "Congratulations! Netlists match.\nERROR : Netlists don't match",
+                "pair_r8_small")
+
+
+def test_failed_exit_after_a_match_fails(built_pair, passed_run):
+    _, pair = built_pair
+    (work, _, said), _ = passed_run
+    print("judging a matched run whose deck exited with 1")
+    ok, line = judge(pair, (work, 1, said))
+    print(line)
+    assert not ok and "exited with 1 after a match" in line
+
+
+def test_deck_that_cannot_start_fails(sg13g2, built_pair, monkeypatch, tmp_path):
+    _, pair = built_pair
+    build = tmp_path
+    gds = build / "sg13g2" / "gds" / f"{pair.name}.gds"
+    gds.parent.mkdir(parents=True)
+    shutil.copyfile(built_pair[0] / "sg13g2" / "gds" / f"{pair.name}.gds", gds)
+    print("running a deck that is not there")
+    monkeypatch.setattr(sg13g2, "lvs_deck", build / "absent_run_lvs.py")
+    ok, line = judge(pair, run_deck(sg13g2, pair, build))
+    print(line)
+    assert not ok and "exited with" in line
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit"], "nokit"),
+    (["--kit", "sky130"], "no KLayout LVS deck"),
+    (["--kit", "sg13g2", "--jobs", "0"], "under 1"),
+    (["--kit", "sg13g2", "--cells", "pair_r8_huge"], "pair_r8_huge"),
+])
+def test_bad_requests_are_refused(tmp_path, capsys, arguments, message):
+    print(f"calling klayout-lvs {' '.join(arguments)}")
+    assert klayout_lvs.main([*arguments, "--build", str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_klayout_is_installed():
+    assert shutil.which("klayout")

@@ -2,7 +2,7 @@
 
 tisane-tiles is a Python library of analog layout primitives for SKY130 and SG13G2, and the tuneable third-order distortion generator built from them, the triplet-core multi-tanh transconductor of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.3.3). The generator predistorts the drive of a directly modulated laser in a radio-over-fibre remote unit.
 
-Today the library holds the SKY130 kit adapter, the placement and wiring code, the guard ring and the ratioed differential pair, the sizing study that sizes the triplet core on both kits, and the core's xschem schematics, with cascode tail mirrors and the source-node capacitors Cx, and their dc, ramp, ac, offset, two-tone, laser, noise and start-up benches. The current mirrors, the SG13G2 adapter and the core's layout are not built yet. What is missing or unmet is listed in `signoff/pending`.
+Today the library holds the SKY130 and SG13G2 kit adapters, the placement and wiring code, and the primitives on both kits (the ratioed differential pair, the simple and cascode current mirrors, the guard rings and the MIM capacitor). It also holds the sizing study that sizes the triplet core on both kits, and the core's xschem schematics, with cascode tail mirrors and the source-node capacitors Cx, and their dc, ramp, ac, offset, two-tone, laser, noise and start-up benches. The core's layout is not built yet. What is missing or unmet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -11,13 +11,18 @@ You need two commands.
 | Command | What it does |
 |---|---|
 | `make` | installs the package, builds every primitive on the default kit (SKY130) and runs `signoff run signoff/primitives_sky130.toml` |
-| `make test` | installs the package, runs the unit tests, builds every SKY130 primitive at three sizes and signs the library off with `signoff` |
+| `make test` | installs the package, runs the unit tests, builds every primitive at three sizes on both kits and signs both libraries off with `signoff` |
 
-`make check-layout KIT=sky130` runs the centroid and guard ring checks on the built primitives, and `make pictures` draws the two layout pictures of this guide.
+`make KIT=sg13g2` builds and signs off the SG13G2 library instead. A kit that is not on this machine is refused with a clear error. These commands take the same `KIT`:
 
-`make KIT=...` picks another kit once its adapter exists. A kit that is not on this machine is refused with a clear error.
+| Command | What it does |
+|---|---|
+| `make primitives KIT=...` | draws every primitive of the kit into `build/KIT/` |
+| `make check-layout KIT=...` | runs the centroid and guard ring checks on the built primitives |
+| `make klayout-lvs KIT=sg13g2` | runs the kit's own KLayout LVS deck on every built SG13G2 primitive |
+| `make pictures KIT=...` | draws the pair and mirror pictures of this guide into `doc/` |
 
-`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and on SKY130 the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
+`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
 
 `make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last full runs, which read their sweeps and searches back, took 27 minutes for SG13G2 with `SIZING_JOBS=6` and 45 minutes for SKY130 with `SIZING_JOBS=2`, so CI does not run it. The last SG13G2 run, which also read back two of its three candidates' bench runs, took about 6 minutes. The tests check the committed parameter files against ngspice instead.
 
@@ -29,7 +34,7 @@ The project needs these tools on the PATH, with the kits under `PDK_ROOT` (defau
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches; only a last line of `SIGNOFF PASS` is signed off |
 | Magic | SKY130 device generator, called in batch by the kit adapter |
-| KLayout (Python module `klayout`) | placement, wiring and GDS output |
+| KLayout (Python module `klayout`) | placement, wiring and GDS output, the SG13G2 device PCells, and the SG13G2 kit's LVS deck |
 | xschem | netlists the schematics with the kit's xschemrc |
 | ngspice, Netgen | run by `signoff`, and ngspice by the tests |
 
@@ -39,7 +44,11 @@ Python 3.11 with numpy, sympy, klayout and pytest is installed by `make`.
 
 Every primitive is a Python class that takes a kit and a size. Its `build()` writes the GDS to `build/KIT/gds/`, the SPICE subcircuit to `build/KIT/spice/` and a placement record (units, positions, nets and labels, as JSON) to `build/KIT/place/`. The subcircuit is written from the parameters, never from the layout, so LVS compares two independent views. Each unit finger is its own instance, and no instance carries `m=`.
 
-Unit devices come from the kit's own generator. On SKY130 the adapter runs Magic's device generator once for each distinct unit and caches the GDS in `build/sky130/units/`. A width of zero or less, a width or length under the kit's minimum, a size off the 5 nm grid or a finger count that is not a whole number is refused before anything is written.
+Unit devices come from the kit's own generator, and each distinct unit is drawn once and cached in `build/KIT/units/`. On SKY130 the adapter runs Magic's device generator. On SG13G2 it runs the kit's SG13_dev PCells (`nmos`, `pmos`, `rppd`, `cmim`) with `klayout -zz -r`, with `KLAYOUT_PATH` set to the kit's KLayout folder and string parameters. The `nmos` and `pmos` PCells draw no gate contact, so the adapter adds a poly head, a contact and a Metal1 pad below each finger and stretches the implant and well over them. The SG13G2 layer map is read from the kit's `sg13g2.lyp`, the rules from the rule values of its DRC deck (`sg13g2_tech_default.json`) and the current limits from its technology LEF, so no rule is typed into the library.
+
+A width of zero or less, a width or length under the kit's minimum, a size off the 5 nm grid or a finger count that is not a whole number is refused before anything is written. On SG13G2 a finger under 0.3 um must also be a whole number of 10 nm, because the PCell draws a narrower finger off that step without contacts.
+
+Everything above the adapters is the same on both kits. SG13G2 draws diffusion and taps on one layer (Activ), and the adapter tells a tap from device diffusion by its implant and well (a p-tap carries pSD outside the n-well, an n-tap lies in the n-well without pSD).
 
 ### Ratioed differential pair
 
@@ -61,15 +70,17 @@ Two NMOS devices with a width ratio A:1 share the source S. The units are placed
 | pair_r1_medium | 1:1 | 2.5 um | 4, 4, 2 |
 | pair_r1_large | 1:1 | 5.0 um | 8, 8, 2 |
 
-Every pair has L = 0.15 um. The pair bench (`benches/pair_ratio.sp`) holds each pair's drain current ratio within 1 % of A:1 on the extracted netlist with wiring resistance, at every corner.
+Every pair has the kit's shortest gate, L = 0.15 um on SKY130 and 0.13 um on SG13G2. The pair bench holds each pair's drain current ratio within 1 % of A:1 on the extracted netlist with wiring resistance, at every corner. On SKY130 (`benches/pair_ratio.sp`) the gates sit at 1.0 V and the drains at VDD - 0.5 V. On SG13G2 (`benches/pair_ratio_sg13g2.sp`) they sit at 0.8 V and VDD - 0.4 V, for the kit's 1.2 V supply. In the last `signoff run signoff/primitives_sg13g2.toml` every SG13G2 pair read within 0.15 % (pair_r1_large, -0.14 % at ff_cold_high).
 
-A picture of `pair_r8_medium`, drawn from its GDS with the kit's layer properties by `make pictures`:
+Pictures of `pair_r8_medium`, drawn from its GDS with the kit's layer properties by `make pictures`:
 
 ![pair_r8_medium on SKY130](doc/pair_r8_medium_sky130.png)
 
+![pair_r8_medium on SG13G2](doc/pair_r8_medium_sg13g2.png)
+
 ### Current mirrors
 
-A simple mirror has its reference fingers diode-connected on IN and its output fingers on OUT, in one row in the same mirror-symmetric order as the pair, with one dummy at each end. The cascode mirror is the wide-swing form of the core's tails. Its cascode fingers, one on each mirror finger, sit in a second row above the first and take their gate from IN. The mirror fingers take theirs from VB, which the bias resistor (`sky130_fd_pr__res_high_po_0p69`, 25.4 um long, about 12.5 kohm) holds one IR drop from IN in the reference branch. The NMOS mirrors close a p-tap ring to VSS around them. The PMOS mirrors sit in one n-well with an n-tap ring to VDD.
+A simple mirror has its reference fingers diode-connected on IN and its output fingers on OUT, in one row in the same mirror-symmetric order as the pair, with one dummy at each end. The cascode mirror is the wide-swing form of the core's tails. Its cascode fingers, one on each mirror finger, sit in a second row above the first and take their gate from IN. The mirror fingers take theirs from VB, which the bias resistor holds one IR drop from IN in the reference branch. On SKY130 it is a `sky130_fd_pr__res_high_po_0p69` 25.4 um long (about 12.5 kohm), the core's IB13 resistor. On SG13G2 it is an `rppd` 0.5 um wide and 20 um long. The NMOS mirrors close a p-tap ring to VSS around them. The PMOS mirrors sit in one n-well with an n-tap ring to VDD.
 
 | Port | Function |
 |---|---|
@@ -86,17 +97,21 @@ A simple mirror has its reference fingers diode-connected on IN and its output f
 | mirror_p_medium, cascode_p_medium | 1:2 | 5 / 0.5 um | 5 / 0.25 um | 2, 4, 2 |
 | mirror_p_large, cascode_p_large | 1:4 | 10 / 1 um | 5 / 0.25 um | 2, 8, 2 |
 
-The cascode fingers are only in the `cascode_` cells. Every size of one kind has one W/L, so each finger carries 10 uA at every size and the reference takes 20 uA. The NMOS large mirror finger and the NMOS cascode finger are those of the core's I1 and I3 tails. The PMOS fingers are shorter, because the SKY130 `pfet_01v8` needs a gate drive near 1.2 V for 10 uA at 10 / 4 um.
+The cascode fingers are only in the `cascode_` cells. Every size of one kind has one W/L, so each finger carries 10 uA at every size and the reference takes 20 uA. On SKY130 the NMOS large mirror finger and the NMOS cascode finger are those of the core's I1 and I3 tails. The PMOS fingers are shorter, because the SKY130 `pfet_01v8` needs a gate drive near 1.2 V for 10 uA at 10 / 4 um.
 
-The mirror bench (`benches/mirror_ratio.sp`) holds each output current within 2 % of the ratio times the reference on the extracted netlist with wiring resistance, at every corner. A simple mirror's output is held at its own IN voltage. A cascode mirror's output is swept from 0.4 to 0.8 V away from its rail, which holds the 0.42 to 0.75 V that the core's tail outputs see over the corners (doc/sizing.md). The PMOS cells take the same range below VDD. In the last `signoff run signoff/primitives_sky130.toml`, the simple mirrors read within 0.03 % and the worst cascode errors were -0.74 % (cascode_n_large, ff_cold_high) and -1.26 % (cascode_p_medium, ff_hot_low).
+SG13G2 takes the same sizes except for the NMOS mirror fingers, which are 1 / 1, 2 / 2 and 4 / 4 um. At W/L = 2.5 the gate-source voltage of a 10 uA finger at ff and 125 C (about 0.32 V) left too little for the mirror's and the cascode's drain-source voltages together. The cascode_n cells then read up to +3.0 % at ff_hot_low with the core's 29.25 um resistor, and none of the resistor lengths tried from 14 to 29.25 um brought them under +2.4 % there. At W/L = 1 and a 20 um resistor the schematic reads within 1.2 % at every corner (ngspice runs of `cascode_n_small` over the resistor length, outside CI).
 
-The metal 2 straps are sized for their current against the kit's DC limit (2.8 mA per um of metal 2, read from the kit's technology LEF), 0.5 um at the least. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density and limit, so the core layout can check them. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which stays at 0.5 um; ten times that current widens it to 4.575 um (`tests/test_primitives.py`).
+The mirror bench (`benches/mirror_ratio.sp`) holds each output current within 2 % of the ratio times the reference on the extracted netlist with wiring resistance, at every corner. A simple mirror's output is held at its own IN voltage. A cascode mirror's output is swept from 0.4 to 0.8 V away from its rail, which holds the 0.42 to 0.75 V that the core's tail outputs see over the corners (doc/sizing.md). The PMOS cells take the same range below VDD. In the last `signoff run signoff/primitives_sky130.toml`, the simple mirrors read within 0.03 % and the worst cascode errors were -0.74 % (cascode_n_large, ff_cold_high) and -1.26 % (cascode_p_medium, ff_hot_low). In the last `signoff run signoff/primitives_sg13g2.toml`, the simple mirrors read within 0.011 % and the worst cascode errors were +1.21 % (cascode_n_large, ff_hot_low), -1.16 % (cascode_n_small, ss_hot_low) and +0.54 % (cascode_p_small, ff_hot_low).
+
+The metal 2 straps are sized for their current against the kit's DC limit (2.8 mA per um of metal 2 on SKY130 and 2 mA per um on SG13G2, read from each kit's technology LEF), 0.5 um at the least. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density and limit, so the core layout can check them. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which stays at 0.5 um on SKY130 and widens to 0.64 um on SG13G2. Ten times that current widens it to 4.575 um and 6.4 um (`tests/test_primitives.py`).
 
 ![cascode_n_medium on SKY130](doc/cascode_n_medium_sky130.png)
 
+![cascode_n_medium on SG13G2](doc/cascode_n_medium_sg13g2.png)
+
 ### Guard ring
 
-A closed p-tap ring to VSS and, in the `_nw` cells, an n-well ring to VDD outside it. The stand-alone cells enclose one NMOS unit (W = 1 um, ports D, G, S), whose body reaches VSS only through the substrate and the ring, so LVS checks the tie.
+A closed p-tap ring to VSS and, in the `_nw` cells, an n-well ring to VDD outside it. On SG13G2 the p-tap is Activ under pSD and the n-tap Activ in the n-well. The stand-alone cells enclose one NMOS unit (W = 1 um, ports D, G, S), whose body reaches VSS only through the substrate and the ring, so LVS checks the tie.
 
 | Cell | Opening | Rings |
 |---|---|---|
@@ -106,30 +121,32 @@ A closed p-tap ring to VSS and, in the `_nw` cells, an n-well ring to VDD outsid
 
 ### MIM capacitor
 
-One `sky130_fd_pr__cap_mim_m3_1` from Magic's generator, with its metal 3 bottom plate and its top plate both brought out on metal 4. The top plate is contacted all over, as the generator draws it. SKY130 asks no guard ring around it.
+On SKY130, one `sky130_fd_pr__cap_mim_m3_1` from Magic's generator, with its metal 3 bottom plate and its top plate both brought out on metal 4. The top plate is contacted all over, as the generator draws it. On SG13G2, one `cap_cmim` from the kit's `cmim` PCell, with its top plate on TopMetal1 through Vmim and its Metal5 bottom plate labelled on the margin left of the plate. Neither kit asks a guard ring around it.
 
 | Port | Function |
 |---|---|
 | TOP | top plate |
-| BOT | metal 3 bottom plate |
+| BOT | bottom plate (metal 3 on SKY130, Metal5 on SG13G2) |
 
 | Cell | Plate |
 |---|---|
 | mim_small | 5 x 5 um |
 | mim_medium | 12 x 8 um |
 | mim_large | 20 x 20 um |
-| mim_cx | the core's Cx, from [cx] of `design/triplet_sky130.toml` (44.3 x 44.3 um) |
+| mim_cx | the core's Cx, from [cx] of `design/triplet_KIT.toml` (44.3 x 44.3 um on SKY130, 28.35 x 28.35 um on SG13G2) |
 
 The MIM bench (`benches/mim_cap.sp`) prints each cell's capacitance from an AC run at 1 MHz, against the value that the corner's area and perimeter coefficients give for the drawn plate. The rows allow 5 %. Magic's extraction adds the metal 4 over the plate as capacitance between the plates, so the extracted cells read 2.7 to 4.4 % high at the typical and high cap corners and 5.2 to 7.8 % high at ff_cold_high, whose low cap coefficients Magic does not follow. Those rows stay on `signoff/pending` as a fault of the tool. On the cells' own netlists the bench reads -2.3 to +1.0 % at tt, cap high and cap low, which `tests/test_mim.py` holds.
 
+The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `cap_cmim` of the drawn plate at the corner's cap setting and temperature, since the kit's model is the area and perimeter formula. The kit's model leaves the plates' parasitic capacitance to extraction. In the last `signoff run signoff/primitives_sg13g2.toml` the extracted cells read +0.44 % (mim_cx) to +3.27 % (mim_small, ff_cold_high) against it.
+
 ### Layout checks
 
-`make check-layout KIT=sky130` runs two checks on every built primitive GDS and prints one line a cell and check, ending with exit status 1 when one fails. `make test` runs both on the whole library, and CI runs the command on the build that the tests leave.
+`make check-layout KIT=...` runs two checks on every built primitive GDS and prints one line a cell and check, ending with exit status 1 when one fails. `make test` runs both on the whole library, and CI runs the command on the build that the tests leave.
 
 | Check | Method | Fails when |
 |---|---|---|
 | centroid | extracts the MOS units with klayout.db, groups them by gate net, diffusion nets and size, and compares the centroids of each two groups of one size that share a gate or diffusion net (the halves of a pair, the reference and output of a mirror) | two centroids lie more than one grid step (5 nm) apart, or the cell holds no such pair of groups |
-| guard_ring | merges each ring's tap with the contacts, local interconnect and metal 1 over it | a ring, or its tap alone, is not one polygon with one hole, or a device shape lies outside a hole |
+| guard_ring | merges each ring's tap with the contacts and metals that the kit's ring draws over it (contacts, local interconnect and metal 1 on SKY130, Cont and Metal1 on SG13G2) | a ring, or its tap alone, is not one polygon with one hole, or a device shape lies outside a hole |
 
 A cell says which checks apply to it. The stand-alone guard rings hold one device and skip the centroid check, and the MIM capacitors skip both, each with a printed reason.
 
@@ -139,7 +156,11 @@ Each library and block has its configuration in `signoff/`. It includes a locked
 
 `make test` keeps two known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL): the SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model, and the un-crossed SG13G2 core keeps +3.6 dB of static tuning at tt, so that fault does not turn the tuning negative there, although it falls below the row. Each fails CI the day it closes, so that it is taken off the list.
 
-`.ci/run` installs what it uses, runs `make test`, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
+### LVS on SG13G2
+
+signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, and only its `SIGNOFF PASS` counts. On SG13G2 the kit's own KLayout LVS deck runs beside it. `make klayout-lvs KIT=sg13g2` writes each built cell's netlist as the element lines that the deck reads (`build/sg13g2/klayout_lvs/CELL/CELL.cdl`), runs the deck's `run_lvs.py` with `--run_mode=deep` on the cell's GDS in a folder of its own, two cells at a time, and prints one line a cell. A cell passes only when the deck's cross-reference (`CELL.lvsdb`) matches every net, device and pin of the top cell and the deck's log says that the netlists match. A missing GDS or database, a deck that exits with an error, or a log that does not say so fails the cell, and the command ends with exit status 1. The deck merges parallel fingers, so a pair reads 3 devices. CI runs the command on the build that the tests leave. In its last run all 28 SG13G2 primitives passed in 73 s of wall time.
+
+`.ci/run` installs what it uses, runs `make test`, runs the layout checks on both kits and the kit's KLayout LVS on SG13G2, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
 
 ### CI time
 
