@@ -3,23 +3,27 @@ Design review table
 
 The triplet core and its primitives are built to the plan "tisane-tiles
 architecture". The plan was checked in "Design review of the architecture",
-which reports ten findings, two more from a second reading and four from a
-third review of the cascode tails, the input capacitors and the margins. This
+which reports ten findings, two more from a second reading, four from a
+third review of the cascode tails, the input capacitors and the margins, and
+five from a fourth review of the core layout and the CI budget after
+extraction. This
 table gives each finding as a failing case, with its severity, the fix in the
 plan and the test or run that covers it.
 
 Only these parts of the plan exist today:
 
-* the SKY130 kit adapter, which calls Magic's device generator
+* the SKY130 kit adapter, which calls Magic's device generator, and the
+  SG13G2 kit adapter, which calls the kit's SG13_dev PCells in KLayout
 * placement and wiring in klayout.db
-* the SKY130 guard ring primitive
-* the ratioed differential pair primitive (A:1 with A = 8, and 1:1, at three
-  sizes each)
+* the primitives on both kits (the ratioed differential pair, the simple and
+  cascode current mirrors, the guard rings and the MIM capacitor, at three
+  sizes each), with the centroid and guard ring checks and the kit's KLayout
+  LVS on SG13G2 (``make klayout-lvs KIT=sg13g2``)
 * the sizing study of the core on both kits (``make sizing KIT=sky130`` and
   ``make sizing KIT=sg13g2``), its parameter files ``design/triplet_KIT.toml``
   and its guide ``doc/sizing.md``
 * the xschem schematics of the core on both kits, with cascode tails and the
-  input capacitors Cx, and of the SKY130 primitives, netlisted by
+  input capacitors Cx, and of the primitives on both kits, netlisted by
   ``make netlists KIT=...``
 * the start-up bench of the tail bias, run at every corner of both kits by
   ``tests/test_startup.py``
@@ -315,6 +319,61 @@ the run that covers it now.
        3.07 mA, SG13G2 2.57 mA). The dc bench judges supply_current at every
        corner in CI (worst SKY130 3.11 mA, SG13G2 2.68 mA).
      - ``triplet_KIT:spec:supply_current`` (no layout)
+   * - 17
+     - With 125 + 125 + 2 fingers, the I1, I3 and IB13 diode array has no
+       finger position at its centroid, so the clean core would fail the
+       centroid check by about 36 nm against 5 nm. SG13G2 (105 + 105 + 2) is
+       the same.
+     - high
+     - Finger counts that allow an exact common centroid (126 + 126 + 2, or a
+       centre dummy in an array of odd rows and columns).
+     - To come: the count rule and its test with 125 and 126 at schematic
+       level, and the centroid check on the core with its layout.
+     - ``triplet_KIT:*`` (no layout)
+   * - 18
+     - tail_output_finger is caught at two corners of five only, by 19 to
+       25 %, on offset_systematic at the default code.
+     - medium
+     - The fault must fail offset_systematic_top_code, where it reads 1.52 to
+       2.23 mV at every corner.
+     - To come: the fault tail_output_finger in both core configurations,
+       with the core's layout.
+     - ``fault:tail_finger_current``
+   * - 19
+     - Wider fingers do not shrink the RC network, so CI signs off with
+       capacitance only, which reads zero for the tails' source wiring that
+       moves the offset at k = 7 by 1 mV at ss_hot_low.
+     - medium
+     - The dc bench's rows are signed off on the RC netlist as a
+       configuration of their own, and ``make signoff-rc`` runs every row with
+       RC outside CI.
+     - To come: the triplet_KIT_rc configurations and ``make signoff-rc``,
+       with the core's layout.
+     - ``triplet_KIT:*`` (no layout)
+   * - 20
+     - The kits' current limits hold for 90 C, while the specification runs
+       to 125 C, and SKY130 gives no limit for li1 and licon.
+     - medium
+     - Limits derated to 125 C by Black's equation, layers without a kit
+       limit listed as unchecked.
+     - ``tests/test_straps.py``: the derating against the hand calculation
+       (0.2825), one strap just past its derated limit fails, and each kit
+       names its unchecked layers (licon and li on SKY130, Cont on SG13G2).
+       ``tests/test_primitives.py`` judges a large cascode mirror's record,
+       whose SG13G2 T jumper was widened to meet its derated limit. To come:
+       the rail straps' landing vias in the record, and the core's record
+       with its layout.
+     - ``triplet_KIT:*`` (no layout)
+   * - 21
+     - The guard ring check merged the metal over the tap into the ring, so a
+       strap tied to the ring on two sides gave it two holes.
+     - low
+     - The check takes each ring's tap diffusion alone.
+     - ``tests/test_checks.py``: a strap tied to the ring on two sides
+       passes, a tap strip is not taken for a ring, and a tap gap that metal
+       closes fails. The fault ring_open fails the check on both primitive
+       libraries (signoff runs). ring_open on the core comes with its layout.
+     - none
 
 The review did not work the cascode bias over corners or its start-up.
 ``tests/test_startup.py`` ramps VDD and both references from zero at every

@@ -1,6 +1,7 @@
 # Centroid and guard ring check tests
 
 import copy
+import json
 import os
 import shutil
 import subprocess
@@ -129,6 +130,15 @@ def test_centroid_limit_is_one_grid_step(sky130, tmp_path, shift, status, worst)
     assert f"worst {worst} um, DA/DB, limit 0.005 um" in outcome.detail
 
 
+def test_grid_of_one_database_unit_is_taken(sky130, tmp_path):
+    print("a kit whose manufacturing grid is exactly one database unit")
+    kit = copy.copy(sky130)
+    kit.rules = {**sky130.rules, "grid": 0.001}
+    outcome = run(kit, "centroid", Drawing(sky130).units(pair(b_shift=(0.001, 0.0))).write(tmp_path))
+    assert outcome.status == "PASS"
+    assert "worst 0.001 um, DA/DB, limit 0.001 um" in outcome.detail
+
+
 @pytest.mark.parametrize("a_shift, b_shift", [((0.006, 0.0), (0.0, 0.0)), ((0.0, 0.0), (0.006, 0.0))])
 def test_centroid_fails_whichever_group_is_off(sky130, tmp_path, a_shift, b_shift):
     print(f"A off by {a_shift} um against B off by {b_shift} um")
@@ -150,6 +160,74 @@ def test_centroid_reports_the_worst_of_two_pairs(sky130, tmp_path, off):
     assert outcome.status == "FAIL"
     assert "worst 0.200 um" in outcome.detail
     assert ("DA/DB" if off == "first" else "DC/DD") in outcome.detail
+
+
+def unit_record(folder, units, names):
+    """Write a placement record that names each drawn unit and gives its diffusion."""
+    devices = [{"name": name, "diff_um": [x - l / 2 - 0.5, y - w / 2, x + l / 2 + 0.5, y + w / 2]}
+               for name, (x, y, w, l, *_) in zip(names, units)]
+    path = Path(folder) / "synthetic.json"
+    path.write_text(json.dumps({"cell": "synthetic", "devices": devices}))
+    return path
+
+
+def two_pairs(off):
+    """The pair of A1, A2 and B1 beside a second pair of C1, C2 and E1, the one named off by 0.2 um."""
+    first = pair(b_shift=(0.2, 0.0) if off == "first" else (0.0, 0.0))
+    second = [(x + 10.0, y, w, l, gate.replace("GA", "GC").replace("GB", "GD"), "S2",
+               right.replace("DA", "DC").replace("DB", "DD"), kind)
+              for x, y, w, l, gate, _, right, kind in pair(b_shift=(0.2, 0.0) if off == "second" else (0.0, 0.0))]
+    return first + second, ["A1", "A2", "B1", "C1", "C2", "E1"]
+
+
+def declared(kit, folder, units, names, sets):
+    path = Drawing(kit).units(units).write(folder)
+    outcome = run_check("centroid", kit, path, "synthetic", matched_sets=sets,
+                        record_path=unit_record(folder, units, names))
+    print(outcome.line())
+    return outcome
+
+
+def test_declared_sets_alone_are_compared(sky130, tmp_path):
+    print("two pairs, the second off by 0.2 um, only the first declared")
+    units, names = two_pairs("second")
+    outcome = declared(sky130, tmp_path, units, names, (("A", "B"),))
+    assert outcome.status == "PASS"
+    assert outcome.detail == "worst 0.000 um, A/B, limit 0.005 um"
+
+
+@pytest.mark.parametrize("sets", [(("A", "B"), ("C", "E")), (("C", "E"), ("A", "B"))])
+@pytest.mark.parametrize("off", ["first", "second"])
+def test_declared_sets_report_the_worst(sky130, tmp_path, sets, off):
+    print(f"two declared pairs in the order {sets}, the {off} one off by 0.2 um")
+    units, names = two_pairs(off)
+    outcome = declared(sky130, tmp_path, units, names, sets)
+    assert outcome.status == "FAIL"
+
+    # Hand check: B moves 0.2 um and the two A fingers stay, so the centroids part by 0.2 um
+    label = "A/B" if off == "first" else "C/E"
+    assert outcome.detail == f"worst 0.200 um, {label}, limit 0.005 um"
+
+
+def test_declared_kind_without_fingers_fails(sky130, tmp_path):
+    print("a declared set whose second kind is not in the record")
+    units, names = two_pairs("none")
+    outcome = declared(sky130, tmp_path, units, names, (("A", "Z"),))
+    assert outcome.status == "FAIL"
+    assert "has no finger of Z" in outcome.detail
+
+
+@pytest.mark.parametrize("text", [None, "{not json", '{"devices": [{"name": "A1"}]}'])
+def test_missing_or_garbled_record_fails(sky130, tmp_path, text):
+    print(f"declared sets with a record of {text!r}")
+    path = Drawing(sky130).units(pair()).write(tmp_path)
+    record = tmp_path / "synthetic.json"
+    if text is not None:
+        record.write_text(text)
+    outcome = run_check("centroid", sky130, path, "synthetic", matched_sets=(("A", "B"),), record_path=record)
+    print(outcome.line())
+    assert outcome.status == "FAIL"
+    assert "cannot be read" in outcome.detail
 
 
 def test_centroid_matches_a_mirror_by_its_gate(sky130, tmp_path):
@@ -201,7 +279,32 @@ def test_guard_ring_fails_a_tap_gap_that_metal_closes(sky130, tmp_path):
     print("ring with a gap in the tap alone, closed by li and met1")
     outcome = run(sky130, "guard_ring", ringed(sky130, ("left", 0.005), ("tap",)).write(tmp_path))
     assert outcome.status == "FAIL"
-    assert outcome.detail == "ring 1 tap has 0 holes"
+    assert outcome.detail == "ring 1 has 0 holes"
+
+
+def test_guard_ring_passes_a_strap_tied_on_two_sides(sky130, tmp_path):
+    print("closed ring with a met1 strap across the cell, tied to the ring's metal on both sides")
+    drawing = ringed(sky130)
+    drawing.box("met1", -2.4, -1.0, 6.4, -0.7)
+    outcome = run(sky130, "guard_ring", drawing.write(tmp_path))
+    assert outcome.status == "PASS"
+    assert outcome.detail.startswith("1 ring with one hole")
+
+
+def test_guard_ring_does_not_take_a_tap_strip_for_a_ring(sky130, tmp_path):
+    print("closed ring with a tap strip inside it")
+    drawing = ringed(sky130)
+    drawing.box("tap", -1.0, -1.5, 5.0, -1.1)
+    outcome = run(sky130, "guard_ring", drawing.write(tmp_path))
+    assert outcome.status == "PASS"
+    assert outcome.detail == "1 ring with one hole, 3 device shapes inside, 1 tap strip apart"
+
+    print("a tap strip and no ring")
+    drawing = Drawing(sky130).units(pair())
+    drawing.box("tap", -1.0, -1.5, 5.0, -1.1)
+    outcome = run(sky130, "guard_ring", drawing.write(tmp_path))
+    assert outcome.status == "FAIL"
+    assert outcome.detail == "cell has no guard ring, only 1 tap strip"
 
 
 def test_guard_ring_fails_a_device_outside(sky130, tmp_path):
@@ -370,12 +473,13 @@ def test_command_exit_codes(built, tmp_path):
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert all(" PASS (" in line or " N/A (" in line for line in lines[:-1])
-    assert "check-layout: centroid pair_r8_small PASS (worst 0.000 um, DA/DB, limit 0.005 um)" in lines
+    assert "check-layout: centroid pair_r8_small PASS (worst 0.000 um, A/B, limit 0.005 um)" in lines
     assert lines[-1].endswith(": PASS")
 
     # Fail a cell whose GDS was never built
     partial = tmp_path / "partial"
-    shutil.copytree(built / "sky130" / "gds", partial / "sky130" / "gds")
+    for folder in ("gds", "place"):
+        shutil.copytree(built / "sky130" / folder, partial / "sky130" / folder)
     (partial / "sky130" / "gds" / "guard_ring_small.gds").unlink()
     result = command("--kit", "sky130", "--build", str(partial), "--cells", "pair_r8_small", "guard_ring_small")
     assert result.returncode == 1
@@ -411,12 +515,12 @@ def build_copy(tmp_path, patch):
 
 
 @pytest.mark.parametrize("patch, expected", [
-    (None, ["check-layout: centroid pair_r8_small PASS (worst 0.000 um, DA/DB, limit 0.005 um)",
+    (None, ["check-layout: centroid pair_r8_small PASS (worst 0.000 um, A/B, limit 0.005 um)",
             "check-layout: guard_ring guard_ring_small PASS"]),
     ("ring_open_sky130.patch", ["check-layout: guard_ring guard_ring_small FAIL (ring 1 has 0 holes)",
                                 "check-layout: guard_ring pair_r8_small FAIL (ring 1 has 0 holes)"]),
     ("centroid_reordered_sky130.patch",
-     ["check-layout: centroid pair_r8_small FAIL (worst 1.125 um, DA/DB, limit 0.005 um)"])])
+     ["check-layout: centroid pair_r8_small FAIL (worst 1.125 um, A/B, limit 0.005 um)"])])
 def test_fault_is_caught(tmp_path, patch, expected):
     if patch:
         assert (FAULTS / patch).read_text().startswith("Deliberate test bug")

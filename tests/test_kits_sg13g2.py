@@ -31,7 +31,7 @@ def test_rules_and_ring_come_from_the_kit(sg13g2):
     frames = dict(sg13g2.ring["frames"])
     assert frames["tap"] == pytest.approx(0.30)
     assert frames["met1"] == pytest.approx(0.26)
-    assert sg13g2.current_limits["met2"] == pytest.approx(2.0)
+    assert sg13g2.rated_limits["met2"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("name, value", [("Cnt_a", None), ("Cnt_a", 0), ("Cnt_a", "0.16"), ("Gat_a", True)])

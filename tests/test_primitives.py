@@ -6,6 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
+from tisane_tiles.checks.straps import check_straps
 from tisane_tiles.kits import SizeError
 from tisane_tiles.primitives import CurrentMirror, GuardRing, RatioedPair, library
 from tisane_tiles.primitives.guard_ring import SIZES as RING_SIZES
@@ -167,18 +168,26 @@ def test_mirror_straps_record_their_current_density(kit, tmp_path):
     assert rail["density_ma_per_um"] == pytest.approx(0.1 / rail["width_um"])
     assert by_net["OUT"][0]["current_ma"] == pytest.approx(0.08)
     assert all(strap["density_ma_per_um"] <= strap["limit_ma_per_um"] for strap in straps)
-    assert {strap["limit_ma_per_um"] for strap in straps if strap["layer"] == "met2"} == {kit.current_limits["met2"]}
+    assert {strap["limit_ma_per_um"] for strap in straps if strap["layer"] == "met2"} == {
+        round(kit.current_limits["met2"], 6)}
+
+    # Judge the record as the core's will be judged: the T jumper, 0.08 mA on narrow metal 1, is the most loaded
+    worst, over = check_straps(json.loads((tmp_path / "place" / f"{mirror.name}.json").read_text()))
+    assert over == []
+    load, _, entry = worst
+    assert (entry["net"], entry["layer"]) == ("T", "met1")
+    assert load == pytest.approx(0.08 / entry["width_um"] / kit.current_limits["met1"], rel=1e-4)
 
 
-# Metal 2 limit in mA/um, the rail's width for 1.28 mA and the rail's and output's widths for ten times the
-# current, in um, by hand: each current over the limit, snapped up to the 5 nm grid, 0.5 um at the least
-WIDE_STRAPS = {"sky130": (2.8, 0.5, 4.575, 4.5), "sg13g2": (2.0, 0.64, 6.4, 6.3)}
+# Rated metal 2 limit in mA/um, the rail's width for 1.28 mA and the rail's and output's widths for ten times the
+# current, in um, by hand: each current over the limit derated to 125 C (x 0.2825), snapped up to the 5 nm grid
+WIDE_STRAPS = {"sky130": (2.8, 1.62, 16.185, 15.93), "sg13g2": (2.0, 2.27, 22.655, 22.305)}
 
 
 def test_mirror_straps_widen_for_the_core_tails(kit):
     print(f"sizing the straps of a {kit.name} mirror with the core's 125 output fingers of the I1 tail")
     limit, narrow, rail, output = WIDE_STRAPS[kit.name]
-    assert kit.current_limits["met2"] == pytest.approx(limit)
+    assert kit.rated_limits["met2"] == pytest.approx(limit)
     mirror = CurrentMirror(kit, "nmos", "large", cascode=True, counts=(2, 126))
     widths = mirror.widths("met2")
 

@@ -94,11 +94,11 @@ class CellLayout:
         return value * self.dbu
 
 
-def run_check(check, kit, gds, cell_name):
+def run_check(check, kit, gds, cell_name, **options):
     """Run one check on one cell; a layout that cannot be read or checked fails."""
     # Turn a crash into a failure line too, so that it never reads as a pass
     try:
-        return CHECKS[check](kit, gds, cell_name)
+        return CHECKS[check](kit, gds, cell_name, **options)
     except CheckError as error:
         return Outcome(check, cell_name, "FAIL", str(error))
     except Exception as error:
@@ -130,11 +130,14 @@ def check_cell(kit, cell, build_dir):
     if not checks:
         return [Outcome("none", name, "N/A", reason)]
 
+    # Hand the centroid check the cell's declared matched sets and its placement record
     gds = Path(build_dir) / kit.name / "gds" / f"{name}.gds"
+    options = {"centroid": {"matched_sets": getattr(cell, "matched_sets", None),
+                            "record_path": Path(build_dir) / kit.name / "place" / f"{name}.json"}}
     outcomes = []
     for check in CHECK_NAMES:
         if check in checks:
-            outcomes.append(run_check(check, kit, gds, name))
+            outcomes.append(run_check(check, kit, gds, name, **options.get(check, {})))
         else:
             outcomes.append(Outcome(check, name, "N/A", reason))
     return outcomes

@@ -1,13 +1,17 @@
 # Common-centroid check
 
+import json
 import math
+import re
 from dataclasses import dataclass
 from fractions import Fraction
 from itertools import combinations
+from pathlib import Path
 
 import klayout.db as db
 
 from . import CellLayout, CheckError, Outcome
+
 
 @dataclass
 class Finger:
@@ -132,12 +136,32 @@ def group_label(group, other, names):
     return ",".join(sorted(set(own))) or names[group[3]]
 
 
-def check_centroid(kit, gds, cell_name):
-    """Compare the gate centroids of every matched pair of finger groups."""
+def unit_boxes(record_path):
+    """Read each unit's kind and drawn diffusion from a placement record.
+
+    A unit's kind is its name without the trailing count (A3 is of kind A, MR2 of kind MR).
+    """
+    record_path = Path(record_path)
+    try:
+        devices = json.loads(record_path.read_text())["devices"]
+        boxes = [(re.sub(r"\d+$", "", device["name"]), [float(value) for value in device["diff_um"]])
+                 for device in devices]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"placement record {record_path} cannot be read: {type(error).__name__}: {error}") from None
+    return boxes
+
+
+def check_centroid(kit, gds, cell_name, matched_sets=None, record_path=None):
+    """Compare the gate centroids of matched finger groups: the declared sets, or else every matched pair.
+
+    matched_sets lists sets of unit kinds of the placement record, such as (("A", "B"),) for a pair.
+    """
     cell = CellLayout(kit, gds, cell_name)
     fingers, names = extract_fingers(cell)
     if not fingers:
         raise CheckError("cell holds no MOS device")
+    if matched_sets:
+        return compare_declared(cell, cell_name, fingers, matched_sets, unit_boxes(record_path))
 
     # Drop dummies and group the rest by type, size and nets
     groups = {}
@@ -150,9 +174,7 @@ def check_centroid(kit, gds, cell_name):
         raise CheckError(f"every one of the {len(fingers)} MOS fingers of the cell is a dummy")
 
     # Take the mean gate centre of each group
-    centres = {}
-    for key, members in groups.items():
-        centres[key] = (sum(f.x for f in members) / len(members), sum(f.y for f in members) / len(members))
+    centres = {key: centre(members) for key, members in groups.items()}
 
     # Compare groups of one type and size that share the gate or a diffusion net
     order = sorted(groups, key=lambda key: (key[0], key[1], key[2], names[key[3]],
@@ -163,16 +185,57 @@ def check_centroid(kit, gds, cell_name):
             continue
         if first[3] != second[3] and not set(first[4]) & set(second[4]):
             continue
-        dx = centres[first][0] - centres[second][0]
-        dy = centres[first][1] - centres[second][1]
-        distance = dx * dx + dy * dy
+        distance = squared(centres[first], centres[second])
         if worst is None or distance > worst[0]:
             label = f"{group_label(first, second, names)}/{group_label(second, first, names)}"
             worst = (distance, label)
     if worst is None:
         raise CheckError(f"no matched pair among {len(groups)} device groups")
+    return judge(cell, cell_name, worst)
 
-    # Judge the worst pair against one grid step, exactly
+
+def centre(members):
+    """Mean gate centre of a group of fingers, exactly."""
+    return (sum(f.x for f in members) / len(members), sum(f.y for f in members) / len(members))
+
+
+def squared(first, second):
+    """Squared distance of two centres."""
+    return (first[0] - second[0]) ** 2 + (first[1] - second[1]) ** 2
+
+
+def compare_declared(cell, cell_name, fingers, matched_sets, boxes):
+    """Compare the centroids of the declared unit kinds within each set; the rest of the cell is not compared."""
+    dbu = cell.dbu
+
+    # Give each finger the kind of the unit whose diffusion holds its gate centre
+    members = {}
+    for finger in fingers:
+        x, y = float(finger.x) * dbu, float(finger.y) * dbu
+        kinds = {kind for kind, (left, bottom, right, top) in boxes
+                 if left - 1e-6 <= x <= right + 1e-6 and bottom - 1e-6 <= y <= top + 1e-6}
+        if len(kinds) > 1:
+            raise CheckError(f"the finger at ({x:.3f}, {y:.3f}) um lies in units of kinds {', '.join(sorted(kinds))}")
+        if kinds:
+            members.setdefault(kinds.pop(), []).append(finger)
+
+    # Compare every two kinds of each set
+    worst = None
+    for matched in matched_sets:
+        missing = [kind for kind in matched if kind not in members]
+        if missing:
+            raise CheckError(f"matched set {'/'.join(matched)} has no finger of {', '.join(missing)} in the layout")
+        for first, second in combinations(matched, 2):
+            distance = squared(centre(members[first]), centre(members[second]))
+            if worst is None or distance > worst[0]:
+                worst = (distance, f"{first}/{second}")
+    if worst is None:
+        raise CheckError("the cell declares no set of two unit kinds")
+    return judge(cell, cell_name, worst)
+
+
+def judge(cell, cell_name, worst):
+    """Judge the worst pair against one grid step, exactly."""
     distance, label = worst
     passed = distance <= cell.grid ** 2
     detail = (f"worst {cell.um(math.sqrt(distance)):.3f} um, {label}, "

@@ -1,5 +1,6 @@
 # Kit adapter basics
 
+import math
 import re
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
@@ -125,6 +126,29 @@ def read_current_limits(path, wanted):
     return {name: found[lef_name] for name, lef_name in wanted.items()}
 
 
+# Derate the kits' DC limits, which SKY130's LEF gives for a 90 C junction and SG13G2's for no stated
+# temperature, to the specification's 125 C by Black's equation (current exponent 2, activation energy 0.9 eV),
+# for the same lifetime
+RATED_C = 90.0
+HOT_C = 125.0
+BLACK_EXPONENT = 2.0
+BLACK_ENERGY_EV = 0.9
+BOLTZMANN_EV_PER_K = 8.617333e-5
+
+
+def derating(rated_c=RATED_C, hot_c=HOT_C):
+    """Ratio of the current density at hot_c to the one at rated_c that gives the same electromigration life."""
+    kelvin = 273.15
+    exponent = BLACK_ENERGY_EV / (BLACK_EXPONENT * BOLTZMANN_EV_PER_K)
+    return math.exp(exponent * (1 / (hot_c + kelvin) - 1 / (rated_c + kelvin)))
+
+
+def derate(limits, factor=None):
+    """Derate every DC limit of a kit to the hottest corner."""
+    factor = derating() if factor is None else factor
+    return {name: limit * factor for name, limit in limits.items()}
+
+
 class KitAdapter:
     """Readers of drawn units that every kit adapter shares.
 
@@ -142,6 +166,15 @@ class KitAdapter:
     # kit device in the netlist that the deck reads
     lvs_deck = None
     cdl_elements = {}
+
+    def unchecked_layers(self):
+        """Layers of the contact and metal stack that carry current but have no limit in the kit."""
+        return [layer for layer in self.stack if layer not in self.current_limits]
+
+    def limits_note(self):
+        """How the placement record's limits were made, for the record itself."""
+        return {"rated_c": RATED_C, "derated_to_c": HOT_C, "factor": round(derating(), 4),
+                "unchecked_layers": self.unchecked_layers()}
 
     def split_active(self, region):
         """Return the device diffusion and the tap of a cell, given a reader of its merged layers."""

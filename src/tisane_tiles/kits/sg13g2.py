@@ -10,8 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .base import (KitAdapter, KitError, SizeError, UnitDevice, check_size, read_current_limits, read_layer_map,
-                   size_tag)
+from .base import (KitAdapter, KitError, SizeError, UnitDevice, check_size, derate, read_current_limits,
+                   read_layer_map, size_tag)
 
 MODELS = {
     "nmos": "sg13_lv_nmos",
@@ -121,8 +121,9 @@ class Sg13g2(KitAdapter):
         self.lvs_deck = self.klayout_path / "tech" / "lvs" / "run_lvs.py"
         self.cdl_elements = {**{model: "M" for model in MODELS.values()}, RESISTOR: "R", MIM: "C"}
         self.layers = read_layer_map(self.layer_properties, LAYER_NAMES)
-        self.current_limits = read_current_limits(
+        self.rated_limits = read_current_limits(
             self.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef", CURRENT_LAYERS)
+        self.current_limits = derate(self.rated_limits)
         rules_path = self.klayout_path / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
         self.drc = read_rules(rules_path)
         self.rules, self.ring = self._layout_rules(str(rules_path))

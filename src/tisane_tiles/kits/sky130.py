@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .base import (KitAdapter, KitError, SizeError, UnitDevice, check_size, read_current_limits, read_layer_map,
-                   size_tag)
+from .base import (KitAdapter, KitError, SizeError, UnitDevice, check_size, derate, read_current_limits,
+                   read_layer_map, size_tag)
 
 MODELS = {
     "nmos": "sky130_fd_pr__nfet_01v8",
@@ -50,7 +50,7 @@ LAYER_NAMES = {
 }
 
 # Library layer names and the kit's own names for them in its technology LEF
-CURRENT_LAYERS = {"met1": "met1", "via1": "via", "met2": "met2", "via2": "via2", "met3": "met3"}
+CURRENT_LAYERS = {"mcon": "mcon", "met1": "met1", "via1": "via", "met2": "met2", "via2": "via2", "met3": "met3"}
 
 # Rule values in um, from the SKY130 periphery rules
 RULES = {
@@ -113,8 +113,9 @@ class Sky130(KitAdapter):
         self.unit_dir = Path(build_dir) / "sky130" / "units"
         self.layer_properties = self.root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
         self.layers = read_layer_map(self.layer_properties, LAYER_NAMES)
-        self.current_limits = read_current_limits(
+        self.rated_limits = read_current_limits(
             self.root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef", CURRENT_LAYERS)
+        self.current_limits = derate(self.rated_limits)
 
     def mos_params(self, w, l):
         """Instance parameters of one MOS finger in the kit's netlist units."""

@@ -52,10 +52,12 @@ class Canvas:
         # Keep pins in left-to-right order whichever way the unit is turned
         pins = {kind: sorted((shift * box for box in boxes), key=lambda box: (box.left, box.bottom))
                 for kind, boxes in unit.pins.items()}
+        diff = shift * unit.diff
         self.placements.append({
             "name": name, "device": unit.device, "model": unit.model,
             "w": unit.w, "l": unit.l, "nf": unit.nf, "x": self.snap(x), "y": self.snap(y),
             "rotation": rotation, "nets": nets,
+            "diff_um": [round(value, 4) for value in (diff.left, diff.bottom, diff.right, diff.top)],
         })
         return {"pins": pins, "diff": shift * unit.diff, "bbox": shift * unit.bbox}
 
@@ -100,4 +102,5 @@ class Canvas:
             }
             if self.straps:
                 record["straps"] = self.straps
+                record["current_limits"] = self.kit.limits_note()
             record_path.write_text(json.dumps(record, indent=1) + "\n")

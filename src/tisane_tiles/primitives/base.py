@@ -40,6 +40,9 @@ class Primitive:
     layout_checks = ("centroid", "guard_ring")
     layout_checks_reason = ""
 
+    # Sets of unit kinds, by their names in the placement record, whose centroids must agree
+    matched_sets = ()
+
     def layout(self):
         raise NotImplementedError
 

@@ -39,6 +39,7 @@ class RatioedPair(Primitive):
     """Two NMOS devices with a width ratio A:1 and a common source."""
 
     ports = ("GA", "GB", "DA", "DB", "S", "VSS")
+    matched_sets = (("A", "B"),)
 
     def __init__(self, kit, ratio, size):
         if ratio not in SIZES:

@@ -68,6 +68,7 @@ class CurrentMirror(Primitive):
         self.lr = BIAS_L[kit.name]
         self.rail = "VSS" if device == "nmos" else "VDD"
         self.ports = ("IN", "OUT", self.rail)
+        self.matched_sets = (("MR", "MO"), ("CR", "CO")) if cascode else (("MR", "MO"),)
         kind = "cascode" if cascode else "mirror"
         self.name = f"{kind}_{device[0]}_{size}"
 
@@ -111,7 +112,8 @@ class CurrentMirror(Primitive):
         canvas.straps.append({
             "net": net, "layer": layer, "width_um": round(width, 4),
             "current_ma": round(current, 6), "density_ma_per_um": round(current / width, 6),
-            "limit_ma_per_um": self.kit.current_limits[layer],
+            "limit_ma_per_um": round(self.kit.current_limits[layer], 6),
+            "rated_limit_ma_per_um": self.kit.rated_limits[layer],
             "box_um": [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)],
         })
 
@@ -208,8 +210,9 @@ class CurrentMirror(Primitive):
         limit = self.kit.current_limits["met1"]
         grid = self.kit.rules["grid"]
         pad = canvas.via_pad_height() / 2
+        # Snap the width to two grid steps, so that both edges of a centred jumper land on the grid
         width = max(2 * (self.kit.rules["via"] / 2 + self.kit.rules["via_enclosure"]),
-                    snap_up(self.strap_currents().get(net, 0.0) / limit, grid))
+                    snap_up(self.strap_currents().get(net, 0.0) / limit, 2 * grid))
         low, high = sorted((y_from, y_to))
         box = canvas.rect("met1", x - width / 2, low - pad, x + width / 2, high + pad)
         canvas.via(x, y_from)

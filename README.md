@@ -103,7 +103,7 @@ SG13G2 takes the same sizes except for the NMOS mirror fingers, which are 1 / 1,
 
 The mirror bench (`benches/mirror_ratio.sp`) holds each output current within 2 % of the ratio times the reference on the extracted netlist with wiring resistance, at every corner. A simple mirror's output is held at its own IN voltage. A cascode mirror's output is swept from 0.4 to 0.8 V away from its rail, which holds the 0.42 to 0.75 V that the core's tail outputs see over the corners (doc/sizing.md). The PMOS cells take the same range below VDD. In the last `signoff run signoff/primitives_sky130.toml`, the simple mirrors read within 0.03 % and the worst cascode errors were -0.74 % (cascode_n_large, ff_cold_high) and -1.26 % (cascode_p_medium, ff_hot_low). In the last `signoff run signoff/primitives_sg13g2.toml`, the simple mirrors read within 0.011 % and the worst cascode errors were +1.21 % (cascode_n_large, ff_hot_low), -1.16 % (cascode_n_small, ss_hot_low) and +0.54 % (cascode_p_small, ff_hot_low).
 
-The metal 2 straps are sized for their current against the kit's DC limit (2.8 mA per um of metal 2 on SKY130 and 2 mA per um on SG13G2, read from each kit's technology LEF), 0.5 um at the least. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density and limit, so the core layout can check them. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which stays at 0.5 um on SKY130 and widens to 0.64 um on SG13G2. Ten times that current widens it to 4.575 um and 6.4 um (`tests/test_primitives.py`).
+The straps and jumpers are sized for their current against the kit's DC limit, 0.5 um at the least for a metal 2 strap. The limits are read from each kit's technology LEF (2.8 mA per um of metal 1 and metal 2 on SKY130, 1 and 2 mA per um on SG13G2). SKY130 gives them for a 90 C junction and SG13G2 for no stated temperature, so both are derated to the specification's 125 C by Black's equation (current exponent 2, 0.9 eV), a factor of 0.2825 for the same lifetime. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density, derated limit and rated limit, and under `current_limits` the derating and the layers that carry current with no kit limit (licon and li on SKY130, Cont on SG13G2), which nothing checks. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. `tisane_tiles.checks.straps.check_straps` judges a record and names every strap over its derated limit. In the large cascode mirrors the most loaded is the T jumper on metal 1 (0.08 mA), at 0.39 of its limit on SKY130 and 0.98 on SG13G2. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which widens to 1.62 um on SKY130 and 2.27 um on SG13G2. Ten times that current widens it to 16.185 um and 22.655 um (`tests/test_primitives.py`). The vias where the rail straps land on the ring are not in the record yet.
 
 ![cascode_n_medium on SKY130](doc/cascode_n_medium_sky130.png)
 
@@ -146,7 +146,7 @@ The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `
 | Check | Method | Fails when |
 |---|---|---|
 | centroid | extracts the MOS units with klayout.db, groups them by gate net, diffusion nets and size, and compares the centroids of each two groups of one size that share a gate or diffusion net (the halves of a pair, the reference and output of a mirror) | two centroids lie more than one grid step (5 nm) apart, or the cell holds no such pair of groups |
-| guard_ring | merges each ring's tap with the contacts and metals that the kit's ring draws over it (contacts, local interconnect and metal 1 on SKY130, Cont and Metal1 on SG13G2) | a ring, or its tap alone, is not one polygon with one hole, or a device shape lies outside a hole |
+| guard_ring | takes each ring's tap diffusion alone, so that metal tied to a ring on two sides neither opens nor closes it, and leaves a tap that is one plain rectangle aside as a strip | a ring's tap is not one polygon with one hole, a device shape lies outside a hole, or the cell has no ring |
 
 A cell says which checks apply to it. The stand-alone guard rings hold one device and skip the centroid check, and the MIM capacitors skip both, each with a printed reason.
 
@@ -170,7 +170,8 @@ The time per run below is the mean ngspice time of one run with its own core. Bo
 
 | Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 57 s | 57 s, in `make test` (measured in the pinned `make test` below) |
+| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 66 s | 66 s, in `make test` (measured in the pinned `make test` below) |
+| primitives_sg13g2 | the same on SG13G2 | 1 | 25 s | 25 s, in `make test` (measured in the pinned `make test` below) |
 | triplet_sky130 | dc, 5 corners | 5 | 10.7 s | 27 s |
 | triplet_sky130 | ramp, 5 corners | 5 | 8.6 s | 22 s |
 | triplet_sky130 | ac, 5 corners | 5 | 4.6 s | 12 s |
@@ -202,7 +203,7 @@ Three changes brought the count down, and none drops a corner, code, row or faul
 
 Two other levers were not used. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
 
-`make test`, pinned to 2 cores with `taskset -c 0,1 make test`, took 403 s (586 passed, 2 expected failures), of which the primitives' sign-off took 57 s. With it the whole CI counts 1204 s, 20.1 minutes, on 2 cores, before the package and apt installs. `make check-layout` adds about a second.
+The last `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts, because the table counts each run alone on its core and the two configurations share the 2 cores with their post scripts and model loads. The layout checks, the SG13G2 KLayout LVS (about 75 s) and the netlists took the rest.
 
 ### Projection of the full CI
 
@@ -225,6 +226,6 @@ From these, a run of the extracted SKY130 core costs the proxy's operating point
 | triplet_sky130 | 25 dc, 5 ramp, 5 ac, 5 noise, 40 offset, 10 two-tone, 1 laser | 7230 s (121 min) | 2100 s (35 min) |
 | triplet_sg13g2 | the same | 5170 s (86 min) | 1540 s (26 min) |
 | DRC, LVS and extraction of both cores | 2 | about 220 s (440 s of one core, scaled by fingers from the primitives; a flat core may grow faster) | about 220 s |
-| primitives_sky130 and primitives_sg13g2 | 2 | about 115 s (57 s measured on SKY130 with all 28 cells, the same taken for SG13G2) | about 115 s |
+| primitives_sky130 and primitives_sg13g2 | 2 | 91 s (66 s and 25 s measured in the pinned `make test`) | 91 s |
 
-With `make test` (6.7 minutes) on top, the full CI would count about 3.6 hours on 2 cores with RC extraction and about 73 minutes with capacitance only, against 60 minutes. Neither fits. The layout issues start from that budget: each of the extracted benches needs fewer fingers (wider ones), fewer runs after extraction, or a lighter parasitic network than the full RC of every finger, and the offset Monte Carlo (40 runs) and the two-tone runs (10) weigh most.
+With `make test` (10.0 minutes) on top, the full CI would count about 3.7 hours on 2 cores with RC extraction and about 76 minutes with capacitance only, against 60 minutes. Neither fits. The layout issues start from that budget: each of the extracted benches needs fewer fingers (wider ones), fewer runs after extraction, or a lighter parasitic network than the full RC of every finger, and the offset Monte Carlo (40 runs) and the two-tone runs (10) weigh most.
