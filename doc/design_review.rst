@@ -327,8 +327,11 @@ the run that covers it now.
      - high
      - Finger counts that allow an exact common centroid (126 + 126 + 2, or a
        centre dummy in an array of odd rows and columns).
-     - To come: the count rule and its test with 125 and 126 at schematic
-       level, and the centroid check on the core with its layout.
+     - ``tests/test_layout.py``: the count rule refuses 125 + 125 + 2 and
+       105 + 105 + 2 and takes 126 + 126 + 2. ``tests/test_parameters.py``
+       holds both parameter files to it, a strict expected failure until the
+       new counts are sized. To come: the new counts, and the centroid check
+       on the core with its layout.
      - ``triplet_KIT:*`` (no layout)
    * - 18
      - tail_output_finger is caught at two corners of five only, by 19 to
@@ -360,9 +363,9 @@ the run that covers it now.
        (0.2825), one strap just past its derated limit fails, and each kit
        names its unchecked layers (licon and li on SKY130, Cont on SG13G2).
        ``tests/test_primitives.py`` judges a large cascode mirror's record,
-       whose SG13G2 T jumper was widened to meet its derated limit. To come:
-       the rail straps' landing vias in the record, and the core's record
-       with its layout.
+       whose SG13G2 T jumper was widened to meet its derated limit and whose
+       SKY130 rail lands on the ring with two cuts a side. To come: the core's
+       record with its layout.
      - ``triplet_KIT:*`` (no layout)
    * - 21
      - The guard ring check merged the metal over the tap into the ring, so a

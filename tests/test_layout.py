@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from tisane_tiles.layout.canvas import Canvas, snap_up
-from tisane_tiles.layout.rows import StrapStack, place_row, row_pitch
+from tisane_tiles.layout.rows import StrapStack, common_centroid_counts, place_row, row_pitch
 from tisane_tiles.primitives.diff_pair import centroid_order, spread
 
 
@@ -31,6 +31,33 @@ def test_centroid_order_interleaves():
 def test_both_counts_odd_are_refused():
     with pytest.raises(ValueError, match="both odd"):
         centroid_order(3, 1)
+
+
+@pytest.mark.parametrize("counts, centre_dummy, total", [
+    ({"I1": 126, "I3": 126, "IB13": 2}, False, 254),
+    ({"I1": 126, "I3": 126, "IB13": 2}, True, 255),
+    ({"I1": 125, "I3": 126, "IB13": 2}, False, 253),
+    ({"I2": 57, "IB2": 2}, False, 59)])
+def test_counts_with_an_exact_centroid_are_taken(counts, centre_dummy, total):
+    print(f"finger counts {counts}, centre dummy {centre_dummy}")
+    assert common_centroid_counts(counts, centre_dummy) == total
+
+
+@pytest.mark.parametrize("counts, centre_dummy", [
+    ({"I1": 125, "I3": 125, "IB13": 2}, False),
+    ({"I1": 105, "I3": 105, "IB13": 2}, False),
+    ({"I1": 125, "I3": 126, "IB13": 2}, True),
+    ({"I1": 126, "I3": 126, "IB13": 1, "X": 3}, False)])
+def test_counts_without_an_exact_centroid_are_refused(counts, centre_dummy):
+    print(f"finger counts {counts}, centre dummy {centre_dummy}")
+    with pytest.raises(ValueError, match="no exact common centroid"):
+        common_centroid_counts(counts, centre_dummy)
+
+
+@pytest.mark.parametrize("counts", [{"I1": 0, "I3": 2}, {"I1": 2.0}, {"I1": True}, {"I1": "126"}])
+def test_garbled_counts_are_refused(counts):
+    with pytest.raises(ValueError, match="whole numbers"):
+        common_centroid_counts(counts)
 
 
 def test_spread_puts_the_minority_apart():

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from tisane_tiles.layout.rows import common_centroid_counts
 from tisane_tiles.schematic import SchematicError, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,3 +135,26 @@ def test_value_inside_its_bound_passes(tmp_path, kit_name, table, key, value):
 def test_shortest_row_passes(tmp_path):
     print("reading the sg13g2 parameter file with groups.row = 2")
     assert read_changed(tmp_path, "sg13g2", "groups", "row", "2")["groups"]["row"] == 2
+
+
+# The committed sizes predate the core layout's count rule, so the I1, I3 and IB13 array stays a listed miss
+COUNT_MISS = pytest.mark.xfail(strict=True, reason="the parameter files still hold 125 + 125 + 2 (SKY130) and "
+                               "105 + 105 + 2 (SG13G2) I1, I3 and IB13 fingers, which no full array places in one "
+                               "centroid; the new counts come with the sizing run of the finger counts")
+
+
+@COUNT_MISS
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tail13_array_admits_an_exact_centroid(kit_name):
+    tails = tomllib.loads((DESIGNS / f"triplet_{kit_name}.toml").read_text())["tails"]
+    counts = {"I1": tails["i1_fingers"], "I3": tails["i3_fingers"], "IB13": tails["diode13_fingers"]}
+    print(f"{kit_name} I1, I3 and IB13 fingers {counts}")
+    common_centroid_counts(counts)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tail2_array_admits_an_exact_centroid(kit_name):
+    tails = tomllib.loads((DESIGNS / f"triplet_{kit_name}.toml").read_text())["tails"]
+    counts = {"I2": tails["i2_fingers"], "IB2": tails["diode2_fingers"]}
+    print(f"{kit_name} I2 and IB2 fingers {counts}")
+    common_centroid_counts(counts)

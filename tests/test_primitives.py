@@ -1,6 +1,7 @@
 # Primitive generator tests
 
 import json
+import math
 import re
 
 import klayout.db as db
@@ -171,12 +172,18 @@ def test_mirror_straps_record_their_current_density(kit, tmp_path):
     assert {strap["limit_ma_per_um"] for strap in straps if strap["layer"] == "met2"} == {
         round(kit.current_limits["met2"], 6)}
 
-    # Judge the record as the core's will be judged: the T jumper, 0.08 mA on narrow metal 1, is the most loaded
-    worst, over = check_straps(json.loads((tmp_path / "place" / f"{mirror.name}.json").read_text()))
+    # Judge the record as the core's will be judged: the T jumper's 0.08 mA, on narrow metal 1 or through one via
+    # cut, is the most loaded; the rail's landings take the cuts that 0.1 mA needs
+    record = json.loads((tmp_path / "place" / f"{mirror.name}.json").read_text())
+    worst, over = check_straps(record)
     assert over == []
     load, _, entry = worst
-    assert (entry["net"], entry["layer"]) == ("T", "met1")
-    assert load == pytest.approx(0.08 / entry["width_um"] / kit.current_limits["met1"], rel=1e-4)
+    jumper = [strap for strap in straps if strap["net"] == "T" and strap["layer"] == "met1"][0]
+    assert entry["net"] == "T"
+    assert load == pytest.approx(max(0.08 / jumper["width_um"] / kit.current_limits["met1"],
+                                     0.08 / kit.current_limits["via1"]), rel=1e-4)
+    landings = [via for via in record["vias"] if via["kind"] == "landing"]
+    assert landings and {via["cuts"] for via in landings} == {math.ceil(0.1 / kit.current_limits["via1"])}
 
 
 # Rated metal 2 limit in mA/um, the rail's width for 1.28 mA and the rail's and output's widths for ten times the

@@ -56,7 +56,21 @@ def test_worst_strap_is_found_in_either_order(order):
     assert over == []
 
 
+@pytest.mark.parametrize("cuts, failed", [(2, False), (1, True)])
+def test_via_column_needs_cuts_for_its_current(cuts, failed):
+    limit = 0.29 * derating()
+    print(f"0.1 mA through {cuts} cuts of {limit:.4f} mA each")
+    garbled = record(("VSS", 1.0, 0.1, 2.8 * derating()))
+    garbled["vias"] = [{"net": "VSS", "layer": "via1", "cuts": cuts, "current_ma": 0.1, "limit_ma_per_cut": limit}]
+    worst, over = check_straps(garbled)
+    assert worst[0] == pytest.approx(0.1 / cuts / limit)
+    assert bool(over) == failed
+
+
 @pytest.mark.parametrize("damage, message", [
+    (lambda r: r.update(vias={"VSS": 1}), "not a list"),
+    (lambda r: r.update(vias=[{"net": "VSS", "layer": "via1", "current_ma": 0.1, "limit_ma_per_cut": 0.08}]),
+     "via 1 lacks"),
     (lambda r: r.pop("straps"), "no straps"),
     (lambda r: r.update(straps=[]), "no straps"),
     (lambda r: r.pop("current_limits"), "derated"),

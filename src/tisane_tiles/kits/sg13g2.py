@@ -140,6 +140,7 @@ class Sg13g2(KitAdapter):
             "diff_space": value("Act_b"),
             "implant_enclosure": value("pSD_c"),
             "via": value("V1_a"),
+            "via_space": value("V1_b"),
             "via_enclosure": max(value("V1_c"), value("Mn_c")),
             "via_enclosure_end": value("V1_c1"),
         }

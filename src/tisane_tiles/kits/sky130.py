@@ -60,6 +60,7 @@ RULES = {
     "diff_space": 0.27,
     "implant_enclosure": 0.125,
     "via": 0.15,
+    "via_space": 0.17,
     "via_enclosure": 0.055,
     "via_enclosure_end": 0.085,
 }

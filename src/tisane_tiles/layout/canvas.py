@@ -25,6 +25,7 @@ class Canvas:
         self.placements = []
         self.labels = []
         self.straps = []
+        self.vias = []
 
     def snap(self, value):
         return round(value / self.grid) * self.grid
@@ -72,6 +73,16 @@ class Canvas:
         self.rect(lower, x - side, y - end, x + side, y + end)
         self.rect(upper, x - side, y - end, x + side, y + end)
 
+    def via_column(self, x, y, cuts):
+        """Drop a column of vias centred at (x, y), one cut pitch apart in y; return the cut centres."""
+        pitch = self.kit.rules["via"] + self.kit.rules["via_space"]
+        grid = self.kit.rules["grid"]
+        pitch = math.ceil(pitch / grid - 1e-9) * grid
+        centres = [y + (i - (cuts - 1) / 2) * pitch for i in range(cuts)]
+        for centre in centres:
+            self.via(x, centre)
+        return centres
+
     def via_pad_height(self):
         rules = self.kit.rules
         return rules["via"] + 2 * rules["via_enclosure_end"]
@@ -100,6 +111,8 @@ class Canvas:
                 "bbox_um": [box.left, box.bottom, box.right, box.top],
                 "devices": self.placements, "labels": self.labels,
             }
+            if self.vias:
+                record["vias"] = self.vias
             if self.straps:
                 record["straps"] = self.straps
                 record["current_limits"] = self.kit.limits_note()

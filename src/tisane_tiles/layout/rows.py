@@ -10,6 +10,26 @@ def row_pitch(kit, unit):
     return snap_up(unit.diff.width() + kit.rules["diff_space"], kit.rules["grid"])
 
 
+def common_centroid_counts(counts, centre_dummy=False):
+    """Refuse the finger counts of groups that share one full array when they admit no exact common centroid.
+
+    Every group must take point-symmetric pairs of positions about the array's centre, so a group of odd count
+    needs the centre position itself, and an array has one centre only when its total is odd. So at most one
+    group, or the centre dummy, may be odd.
+    """
+    named = dict(counts)
+    if any(isinstance(count, bool) or not isinstance(count, int) or count < 1 for count in named.values()):
+        raise ValueError(f"finger counts {named} must be whole numbers of at least 1")
+    odd = sorted(name for name, count in named.items() if count % 2)
+    if centre_dummy:
+        odd.append("centre dummy")
+    if len(odd) > 1:
+        listed = " + ".join(str(count) for count in named.values())
+        raise ValueError(f"finger counts {listed} admit no exact common centroid: {', '.join(odd)} are odd, "
+                         "and an array has one centre position")
+    return sum(named.values()) + (1 if centre_dummy else 0)
+
+
 def unit_names(kinds):
     """Number the units of each kind in row order, as A1, A2, B1 for the kinds A, A, B."""
     seen = {}

@@ -77,14 +77,18 @@ def guard_ring(canvas, inner, nwell=False):
     return rings
 
 
-def land_on_ring(canvas, stacks, net, ring):
-    """Run each stack's strap of a net out to both sides of a ring's centre line and drop a via on each side."""
+def land_on_ring(canvas, stacks, net, ring, cuts=1):
+    """Run each stack's strap of a net out to both sides of a ring's centre line and land it on each side with a
+    column of cuts; return each landing's position."""
+    landings = []
     for stack in stacks:
         if net in stack.y:
             y, half = stack.y[net], stack.heights[net] / 2
             canvas.rect(stack.layer, ring.left, y - half, ring.right, y + half)
-            canvas.via(ring.left, y)
-            canvas.via(ring.right, y)
+            for x in (ring.left, ring.right):
+                canvas.via_column(x, y, cuts)
+                landings.append((x, y))
+    return landings
 
 
 def label_ring(canvas, net, centre, length=1.0):

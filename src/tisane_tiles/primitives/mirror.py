@@ -1,5 +1,7 @@
 # Current mirror primitives
 
+import math
+
 from ..layout.canvas import Canvas, snap_up
 from ..layout.rows import StrapStack, place_row, row_pitch, tie_row, unit_names
 from .base import Primitive
@@ -105,6 +107,20 @@ class CurrentMirror(Primitive):
         grid = self.kit.rules["grid"]
         return {net: max(STRAP_MIN, snap_up(current / limit, grid)) for net, current in self.strap_currents().items()}
 
+    def via_cuts(self, net):
+        """Cuts that one via of a net takes, for the net's whole current within the derated via limit."""
+        current = self.strap_currents().get(net, 0.0)
+        return max(1, math.ceil(current / self.kit.current_limits["via1"] - 1e-9))
+
+    def record_via(self, canvas, net, kind, x, y, cuts):
+        """Write a via column's cuts, current and limit into the placement record."""
+        current = self.strap_currents().get(net, 0.0)
+        canvas.vias.append({
+            "net": net, "kind": kind, "layer": "via1", "cuts": cuts, "current_ma": round(current, 6),
+            "limit_ma_per_cut": round(self.kit.current_limits["via1"], 6),
+            "rated_limit_ma_per_cut": self.kit.rated_limits["via1"], "x_um": round(x, 4), "y_um": round(y, 4),
+        })
+
     def record_strap(self, canvas, net, layer, box, vertical=False):
         """Write a strap's width, current and current density into the placement record."""
         current = self.strap_currents().get(net, 0.0)
@@ -172,7 +188,9 @@ class CurrentMirror(Primitive):
         # Close the ring around everything drawn and land every rail strap on it
         inner = canvas.bbox().enlarged(RING_MARGIN, RING_MARGIN)
         ring = self.ring(canvas, inner)
-        land_on_ring(canvas, stacks, rail, ring)
+        cuts = self.via_cuts(rail)
+        for x, y in land_on_ring(canvas, stacks, rail, ring, cuts):
+            self.record_via(canvas, rail, "landing", x, y, cuts)
 
         # Label the ports and record every strap that carries current
         port_stack = stacks[-1] if self.cascode else above
@@ -214,9 +232,12 @@ class CurrentMirror(Primitive):
         width = max(2 * (self.kit.rules["via"] / 2 + self.kit.rules["via_enclosure"]),
                     snap_up(self.strap_currents().get(net, 0.0) / limit, 2 * grid))
         low, high = sorted((y_from, y_to))
-        box = canvas.rect("met1", x - width / 2, low - pad, x + width / 2, high + pad)
-        canvas.via(x, y_from)
-        canvas.via(x, y_to)
+        cuts = self.via_cuts(net)
+        reach = (cuts - 1) / 2 * (self.kit.rules["via"] + self.kit.rules["via_space"]) + pad
+        box = canvas.rect("met1", x - width / 2, low - reach, x + width / 2, high + reach)
+        for y in (y_from, y_to):
+            canvas.via_column(x, y, cuts)
+            self.record_via(canvas, net, "jumper", x, y, cuts)
         if net in self.strap_currents():
             self.record_strap(canvas, net, "met1", box, vertical=True)
 

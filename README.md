@@ -42,7 +42,7 @@ Python 3.11 with numpy, sympy, klayout and pytest is installed by `make`.
 
 ## Primitives
 
-Every primitive is a Python class that takes a kit and a size. Its `build()` writes the GDS to `build/KIT/gds/`, the SPICE subcircuit to `build/KIT/spice/` and a placement record (units, positions, nets and labels, as JSON) to `build/KIT/place/`. The subcircuit is written from the parameters, never from the layout, so LVS compares two independent views. Each unit finger is its own instance, and no instance carries `m=`.
+Every primitive is a Python class that takes a kit and a size. Its `build()` writes the GDS to `build/KIT/gds/`, the SPICE subcircuit to `build/KIT/spice/` and a placement record (units with their positions, diffusion boxes and nets, labels and straps, as JSON) to `build/KIT/place/`. The subcircuit is written from the parameters, never from the layout, so LVS compares two independent views. Each unit finger is its own instance, and no instance carries `m=`.
 
 Unit devices come from the kit's own generator, and each distinct unit is drawn once and cached in `build/KIT/units/`. On SKY130 the adapter runs Magic's device generator. On SG13G2 it runs the kit's SG13_dev PCells (`nmos`, `pmos`, `rppd`, `cmim`) with `klayout -zz -r`, with `KLAYOUT_PATH` set to the kit's KLayout folder and string parameters. The `nmos` and `pmos` PCells draw no gate contact, so the adapter adds a poly head, a contact and a Metal1 pad below each finger and stretches the implant and well over them. The SG13G2 layer map is read from the kit's `sg13g2.lyp`, the rules from the rule values of its DRC deck (`sg13g2_tech_default.json`) and the current limits from its technology LEF, so no rule is typed into the library.
 
@@ -103,7 +103,7 @@ SG13G2 takes the same sizes except for the NMOS mirror fingers, which are 1 / 1,
 
 The mirror bench (`benches/mirror_ratio.sp`) holds each output current within 2 % of the ratio times the reference on the extracted netlist with wiring resistance, at every corner. A simple mirror's output is held at its own IN voltage. A cascode mirror's output is swept from 0.4 to 0.8 V away from its rail, which holds the 0.42 to 0.75 V that the core's tail outputs see over the corners (doc/sizing.md). The PMOS cells take the same range below VDD. In the last `signoff run signoff/primitives_sky130.toml`, the simple mirrors read within 0.03 % and the worst cascode errors were -0.74 % (cascode_n_large, ff_cold_high) and -1.26 % (cascode_p_medium, ff_hot_low). In the last `signoff run signoff/primitives_sg13g2.toml`, the simple mirrors read within 0.011 % and the worst cascode errors were +1.21 % (cascode_n_large, ff_hot_low), -1.16 % (cascode_n_small, ss_hot_low) and +0.54 % (cascode_p_small, ff_hot_low).
 
-The straps and jumpers are sized for their current against the kit's DC limit, 0.5 um at the least for a metal 2 strap. The limits are read from each kit's technology LEF (2.8 mA per um of metal 1 and metal 2 on SKY130, 1 and 2 mA per um on SG13G2). SKY130 gives them for a 90 C junction and SG13G2 for no stated temperature, so both are derated to the specification's 125 C by Black's equation (current exponent 2, 0.9 eV), a factor of 0.2825 for the same lifetime. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density, derated limit and rated limit, and under `current_limits` the derating and the layers that carry current with no kit limit (licon and li on SKY130, Cont on SG13G2), which nothing checks. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. `tisane_tiles.checks.straps.check_straps` judges a record and names every strap over its derated limit. In the large cascode mirrors the most loaded is the T jumper on metal 1 (0.08 mA), at 0.39 of its limit on SKY130 and 0.98 on SG13G2. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which widens to 1.62 um on SKY130 and 2.27 um on SG13G2. Ten times that current widens it to 16.185 um and 22.655 um (`tests/test_primitives.py`). The vias where the rail straps land on the ring are not in the record yet.
+The straps and jumpers are sized for their current against the kit's DC limit, 0.5 um at the least for a metal 2 strap. The limits are read from each kit's technology LEF (2.8 mA per um of metal 1 and metal 2 on SKY130, 1 and 2 mA per um on SG13G2). SKY130 gives them for a 90 C junction and SG13G2 for no stated temperature, so both are derated to the specification's 125 C by Black's equation (current exponent 2, 0.9 eV), a factor of 0.2825 for the same lifetime. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density, derated limit and rated limit, and under `current_limits` the derating and the layers that carry current with no kit limit (licon and li on SKY130, Cont on SG13G2), which nothing checks. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. `tisane_tiles.checks.straps.check_straps` judges a record and names every strap over its derated limit. In the large cascode mirrors the most loaded entry is the T jumper (0.08 mA), through its one cut at 0.98 of the via limit on SKY130 and on its metal 1 at 0.98 of the wire limit on SG13G2. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which widens to 1.62 um on SKY130 and 2.27 um on SG13G2. Ten times that current widens it to 16.185 um and 22.655 um (`tests/test_primitives.py`). The record lists under `vias` each column of cuts where a rail strap lands on the ring and at each end of a jumper, with its cuts, current and derated limit per cut. Each column takes the cuts that its net's whole current needs, so the rail of a large SKY130 mirror (0.1 mA against 0.082 mA a cut) lands with two cuts on each side. The vias that tie each finger to its strap carry one finger's 10 uA and are not listed.
 
 ![cascode_n_medium on SKY130](doc/cascode_n_medium_sky130.png)
 
@@ -145,7 +145,7 @@ The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `
 
 | Check | Method | Fails when |
 |---|---|---|
-| centroid | extracts the MOS units with klayout.db, groups them by gate net, diffusion nets and size, and compares the centroids of each two groups of one size that share a gate or diffusion net (the halves of a pair, the reference and output of a mirror) | two centroids lie more than one grid step (5 nm) apart, or the cell holds no such pair of groups |
+| centroid | extracts the MOS fingers with klayout.db and gives each the unit kind of the placement record whose diffusion holds its gate (A3 is of kind A). It compares the gate centroids of every two kinds of each matched set that the cell declares (A and B for a pair, MR and MO, and CR and CO, for a mirror), and nothing else. A cell that declares no set has every two groups of one size that share a gate or diffusion net compared | two centroids lie more than one grid step (5 nm) apart, a declared kind has no finger, the record is missing or garbled, or the cell holds no such pair of groups |
 | guard_ring | takes each ring's tap diffusion alone, so that metal tied to a ring on two sides neither opens nor closes it, and leaves a tap that is one plain rectangle aside as a strip | a ring's tap is not one polygon with one hole, a device shape lies outside a hole, or the cell has no ring |
 
 A cell says which checks apply to it. The stand-alone guard rings hold one device and skip the centroid check, and the MIM capacitors skip both, each with a printed reason.
@@ -154,11 +154,11 @@ A cell says which checks apply to it. The stand-alone guard rings hold one devic
 
 Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
 
-`make test` keeps two known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL): the SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model, and the un-crossed SG13G2 core keeps +3.6 dB of static tuning at tt, so that fault does not turn the tuning negative there, although it falls below the row. Each fails CI the day it closes, so that it is taken off the list.
+`make test` keeps four known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. The un-crossed SG13G2 core keeps +3.6 dB of static tuning at tt, so that fault does not turn the tuning negative there, although it falls below the row. On both kits the parameter files' I1, I3 and IB13 finger counts (125 + 125 + 2 and 105 + 105 + 2) admit no exact common centroid in one array, which the core's layout needs (`tests/test_parameters.py`, by the count rule of `tisane_tiles.layout.rows.common_centroid_counts`). Each fails CI the day it closes, so that it is taken off the list.
 
 ### LVS on SG13G2
 
-signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, and only its `SIGNOFF PASS` counts. On SG13G2 the kit's own KLayout LVS deck runs beside it. `make klayout-lvs KIT=sg13g2` writes each built cell's netlist as the element lines that the deck reads (`build/sg13g2/klayout_lvs/CELL/CELL.cdl`), runs the deck's `run_lvs.py` with `--run_mode=deep` on the cell's GDS in a folder of its own, two cells at a time, and prints one line a cell. A cell passes only when the deck's cross-reference (`CELL.lvsdb`) matches every net, device and pin of the top cell and the deck's log says that the netlists match. A missing GDS or database, a deck that exits with an error, or a log that does not say so fails the cell, and the command ends with exit status 1. The deck merges parallel fingers, so a pair reads 3 devices. CI runs the command on the build that the tests leave. In its last run all 28 SG13G2 primitives passed in 73 s of wall time.
+signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, and only its `SIGNOFF PASS` counts. On SG13G2 the kit's own KLayout LVS deck runs beside it. `make klayout-lvs KIT=sg13g2` writes each built cell's netlist as the element lines that the deck reads (`build/sg13g2/klayout_lvs/CELL/CELL.cdl`), runs the deck's `run_lvs.py` with `--run_mode=deep` on the cell's GDS in a folder of its own, two cells at a time, and prints one line a cell. A cell passes only when the deck's cross-reference (`CELL.lvsdb`) matches every net, device and pin of the top cell and the deck's log says that the netlists match. A missing GDS or database, a deck that exits with an error, or a log that does not say so fails the cell, and the command ends with exit status 1. The deck merges parallel fingers, so a pair reads 3 devices. CI runs the command on the build that the tests leave. In its last run all 28 SG13G2 primitives passed in 59 s, pinned to 2 cores.
 
 `.ci/run` installs what it uses, runs `make test`, runs the layout checks on both kits and the kit's KLayout LVS on SG13G2, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
 
@@ -203,7 +203,7 @@ Three changes brought the count down, and none drops a corner, code, row or faul
 
 Two other levers were not used. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
 
-The last `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts, because the table counts each run alone on its core and the two configurations share the 2 cores with their post scripts and model loads. The layout checks, the SG13G2 KLayout LVS (about 75 s) and the netlists took the rest.
+The last `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts from runs timed one at a time. The layout checks, the SG13G2 KLayout LVS and the netlists took the rest. `make klayout-lvs KIT=sg13g2` alone, pinned to 2 cores, took 59 s.
 
 ### Projection of the full CI
 
