@@ -49,8 +49,9 @@ set kdef = "$&kd"
 set i2min = "$&ib2min"
 set i2step = "$&ib2step"
 
-* Sweep the input at the default code in 1 mV steps
-dc vdif -0.2 0.2 0.001
+* Sweep the input at the default code in 4 mV steps, the coarsest step tried whose gm(0), expansion and odd fit
+* stay within 2 % of a 1 mV sweep on both kits at tt; 5 mV moved the SG13G2 a3 by 2.7 % (tests/test_benches.py)
+dc vdif -0.2 0.2 0.004
 let vpin = v(inp) - v(inn)
 let iout = i(vap) - i(van)
 wrdata dc_sweep vpin iout

@@ -19,6 +19,35 @@ def test_dc_gm_matches_the_ramp(bench_runs, kit_name):
     assert ramp["expansion_m40"] == pytest.approx(dc["expansion_m40"], rel=0.02)
 
 
+# Figures of the dc bench's default-code sweep that its step moves, and the offset's allowance in mV
+STEP_FIGURES = ("gm0_ms", "expansion_p40", "expansion_m40", "a1_ms", "a3")
+STEP_OFFSET_MV = 0.005
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_dc_step_matches_a_1mv_sweep(bench_runs, kit_name):
+    from tisane_tiles.post import dc_figures
+    from tisane_tiles.schematic import deck
+    from tisane_tiles.sizing.kitdata import study_kit
+    from tisane_tiles.sizing.ngspice import run_all
+
+    runs = bench_runs(kit_name)
+    kit = study_kit(kit_name)
+    coarse = "dc vdif -0.2 0.2 0.004"
+    text = deck(kit, kit.corner("tt"), runs["conditions"], runs["netlist"], "dc", ROOT / "benches")
+    assert coarse in text, "the dc bench no longer sweeps in the 4 mV steps that this test compares"
+    print(f"running the {kit_name} dc bench at tt again in 1 mV steps")
+    folder = runs["folder"] / "dc_1mv"
+    run_all(kit, [(text.replace(coarse, "dc vdif -0.2 0.2 0.001"), folder)], workers=1)
+    fine, dc = dc_figures(folder), runs["dc"]
+
+    # Hold the 4 mV sweep to the second path's 2 % against the 1 mV one, and the offset within 5 uV
+    for name in STEP_FIGURES:
+        print(f"{name}: 4 mV {dc[name]:.6g}, 1 mV {fine[name]:.6g}")
+        assert dc[name] == pytest.approx(fine[name], rel=0.02)
+    assert abs(dc["offset_mv"] - fine["offset_mv"]) <= STEP_OFFSET_MV
+
+
 @pytest.mark.parametrize("kit_name", KITS)
 def test_default_code_gm_is_the_middle_of_the_codes(bench_runs, kit_name):
     dc = bench_runs(kit_name)["dc"]

@@ -42,7 +42,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| dc | sweep of -200 to 200 mV in 1 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, source_min_v, a1_ms, a3 |
+| dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, source_min_v, a1_ms, a3 |
 | ramp | transient ramp from -100 to 100 mV in 10 us, 5 ns steps, default code | gm0_ms, expansion_p40, expansion_m40 |
 | ac | 10 MHz to 50 GHz, 50 points a decade, default code | gm_10mhz_ms, gm_bw_ghz, gm_bw_rise, cin_ff |
 | offset | sweep of +-20 mV in 0.5 mV steps and the zero crossing, at the default code and at k = 7 | offset_mv, offset_k7_mv |
@@ -50,7 +50,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 | laser | the two tones through the laser model, behind the core at the stored best code and behind a linear gm | imd3_cancel_db, imd3_laser_core_dbc, imd3_laser_linear_dbc, imd3_core_dbc, laser_carrier_db, drive_peak_ma |
 | noise | .noise at 700 MHz, default code, noiseless 50 ohm sources | vn_nv_rthz |
 
-The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
+The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
 Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
 
