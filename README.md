@@ -205,7 +205,7 @@ Two other levers were not used. The two-tone settling time (20 ns of each 220 ns
 
 The dc bench now sweeps its default-code input in 4 mV steps instead of 1 mV, the coarsest step tried whose gm(0), expansion and odd fit stay within 2 % of the 1 mV sweep on both kits at tt (`tests/test_benches.py`; 5 mV moved the SG13G2 a3 by 2.7 %). The table's dc rows were timed with 1 mV steps and are not timed again yet. Back to back on one core of this machine, while other CI runs shared it, one SKY130 dc run at tt took 6.5 and 6.9 s in 4 mV steps against 8.6 and 10.4 s in 1 mV steps.
 
-The last `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts from runs timed one at a time. The layout checks, the SG13G2 KLayout LVS and the netlists took the rest. `make klayout-lvs KIT=sg13g2` alone, pinned to 2 cores, took 59 s.
+A `.ci/run` of the commit that added the SG13G2 library, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Runs of the later commits took 1893 s and 1932 s the same way, each beside another CI run on other cores of this machine. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts from runs timed one at a time. The layout checks, the SG13G2 KLayout LVS and the netlists took the rest. `make klayout-lvs KIT=sg13g2` alone, pinned to 2 cores, took 59 s.
 
 ### Projection of the full CI
 
