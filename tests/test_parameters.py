@@ -137,13 +137,6 @@ def test_shortest_row_passes(tmp_path):
     assert read_changed(tmp_path, "sg13g2", "groups", "row", "2")["groups"]["row"] == 2
 
 
-# The committed sizes predate the core layout's count rule, so the I1, I3 and IB13 array stays a listed miss
-COUNT_MISS = pytest.mark.xfail(strict=True, reason="the parameter files still hold 125 + 125 + 2 (SKY130) and "
-                               "105 + 105 + 2 (SG13G2) I1, I3 and IB13 fingers, which no full array places in one "
-                               "centroid; the new counts come with the sizing run of the finger counts")
-
-
-@COUNT_MISS
 @pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_tail13_array_admits_an_exact_centroid(kit_name):
     tails = tomllib.loads((DESIGNS / f"triplet_{kit_name}.toml").read_text())["tails"]

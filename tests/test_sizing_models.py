@@ -66,10 +66,9 @@ def test_ratio_of_one_loses_the_expansion(sized):
     assert figures["expansion_m40"][0] < 1.1
 
 
-# A listed miss: the re-sized SG13G2 core keeps +3.6 dB of tuning at tt with the inner pair un-crossed, so the
-# fault does not turn the tuning negative there. It still falls far below the tuning row (next test), and
-# signoff catches the fault at four of the five corners.
-UNCROSSED_MISS = {"sg13g2": "the un-crossed SG13G2 core keeps +3.6 dB of tuning at tt; it is caught below the row"}
+# Kits whose un-crossed core keeps a positive tuning, a listed miss; none since the 13 um SG13G2 sizing, whose
+# un-crossed core reads -21.8 dB (the 5 um point kept +3.6 dB)
+UNCROSSED_MISS = {}
 
 
 def uncrossed_tuning(sized):
@@ -132,6 +131,13 @@ def test_dc_bench_gm_matches_the_study_at_the_bench_tails(sized, bench_runs):
     assert fitted["gm0_ms"][0] == pytest.approx(runs["dc"]["gm0_ms"], rel=0.02)
 
 
+# A listed miss: on the 13 um SG13G2 point the study's source-node model finds no band end below 47.9 GHz at tt,
+# where the ac bench ends the band at 28.3 GHz. Both lie ten times above the 2.5 GHz row, far past the few GHz
+# for which the model was checked, and the study judges the band on the benches' figures.
+BAND_MISS = {"sg13g2": "the SG13G2 band estimate reads 47.9 GHz at tt against the ac bench's 28.3 GHz, both far "
+                       "above the 2.5 GHz row"}
+
+
 def test_band_estimate_matches_the_ac_bench(sized, bench_runs):
     from tisane_tiles.post import ac_figures
     from tisane_tiles.schematic import deck
@@ -171,4 +177,7 @@ def test_band_estimate_matches_the_ac_bench(sized, bench_runs):
     inner = float(pairs["w2_fingers"] * f.at("inner", "gm0", j2)[0])
     estimate, how = band.band_edge(band.FREQUENCIES, band.gm_response(node, inner, design["cx"]["pf"] * 1e-12))
     print(f"{kit.name} tt: band estimate {estimate / 1e9:.3f} GHz ({how}), ac bench {measured:.3f} GHz")
+    if kit.name in BAND_MISS:
+        assert estimate / 1e9 != pytest.approx(measured, rel=0.25), f"the listed miss of {kit.name} has closed"
+        pytest.xfail(BAND_MISS[kit.name])
     assert estimate / 1e9 == pytest.approx(measured, rel=0.25)

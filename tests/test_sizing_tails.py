@@ -203,3 +203,28 @@ def test_search_targets_hold_the_budgets():
     print("checking the search's targets against the budgets of the plan")
     assert search.TARGETS["expansion_p40"] == ("min", 1.12) and search.TARGETS["tails_k7_ma"] == ("max", 3.55)
     assert search.TARGETS["tuning_db"][1] > 12.0 and search.TARGETS["tail_headroom_v"] == ("min", 0.15)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tail_fingers_keep_the_centroid_count_rule(kit_name):
+    from tisane_tiles.sizing import tails
+
+    kit = study_kit(kit_name)
+    print(f"{kit_name}: I1 of 1.26 mA taken as 126 fingers, 1.25 mA (125 + 125 + 2) refused, 1.255 mA refused")
+    assert tails.fingers_for(1.26e-3, kit) == 126
+    with pytest.raises(StudyError, match="no exact common centroid"):
+        tails.fingers_for(1.25e-3, kit)
+    with pytest.raises(StudyError, match="whole number"):
+        tails.fingers_for(1.255e-3, kit)
+
+
+@pytest.mark.parametrize("finger_w", [5.0, 10.5, 13.0])
+def test_search_grid_walks_even_tails_and_whole_fingers(finger_w):
+    print(f"walking the search grid at {finger_w} um fingers")
+    wu, w2, i1, _, _ = search.grid(finger_w)
+    counts = np.round(i1 / 10e-6).astype(int)
+    assert np.all(counts % 2 == 0) and np.allclose(counts * 10e-6, i1)
+    assert wu.min() >= 1 and w2.min() >= 1
+    assert wu.min() * finger_w == pytest.approx(40, abs=finger_w / 2)
+    assert wu.max() * finger_w == pytest.approx(960, abs=finger_w / 2)
+    assert w2.max() * finger_w == pytest.approx(1280, abs=finger_w / 2)

@@ -123,7 +123,9 @@ def mirror_deck(kit, corner, cascode, resistor_um, reference_a, top_v, mirror=No
     for i in range(CHECK_FINGERS):
         lines.append(kit.instance(f"mc{i}", "out", "vc", "t", "vss", w, l, cascode_shape))
         lines.append(kit.instance(f"mt{i}", "t", "vb", "vss", "vss", mirror["w"], mirror["l"]))
-    lines += [f"vout out 0 {top_v:.4f}", ".control", "set wr_singlescale", "set wr_vecnames",
+    # Start the solver near the on state: without it the SG13G2 reference at ss_cold_low settled at -2.6e14 V
+    lines += [f"vout out 0 {top_v:.4f}", ".nodeset v(vc)=0.7 v(vb)=0.5 v(x)=0.2", ".control", "set wr_singlescale",
+              "set wr_vecnames",
               f"dc vout 0 {top_v:.4f} {SWEEP_STEP}", "wrdata mirror.txt i(vout) v(t) v(x) v(vb) v(vc)",
               "alter iref dc = 0", f"dc vout 0 {top_v:.4f} {SWEEP_STEP}", "wrdata leak.txt i(vout)",
               ".endc", ".end", ""]

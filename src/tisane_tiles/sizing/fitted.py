@@ -8,8 +8,9 @@ from .kitdata import StudyError
 VIN = np.round(np.arange(-100, 101) * 1e-3, 6)
 ZERO = 100
 
-# Tail current per narrow finger in A, log spaced
-DENSITY = np.geomspace(0.005e-6, 800e-6, 261)
+# Tail current per narrow finger in A, log spaced; up to 2.5 mA, so that an I2 of 2.4 mA at the top code fits on the
+# three 13 um fingers of the narrowest W2 that the search walks
+DENSITY = np.geomspace(0.005e-6, 2500e-6, 286)
 
 
 def solve_source(finger, vg_wide, vg_narrow, ratio, density, iterations=48):

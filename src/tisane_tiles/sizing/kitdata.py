@@ -215,9 +215,12 @@ KITS = {
     # instance; its tails, cascodes and neutralisers repeat one finger by m (report.finger_groups).
     # The windows are the operating conditions' ranges of the input common mode and of the output's drop
     # below VDD; the study chooses both inside them.
-    "sky130": StudyKit("sky130", "sky130_fd_pr__nfet_01v8", vcm=1.1, out_drop=0.35, finger_w=5.0,
+    # The finger is the widest on a 0.5 um grid whose gate pole stays ten times above the gm band row at every
+    # length and corner, with the gate contacted at one end (sizing.gate; 10.60 um on SKY130 and 13.29 um on SG13G2
+    # at their shortest lengths, at the current density of the 5 um sizes that preceded them).
+    "sky130": StudyKit("sky130", "sky130_fd_pr__nfet_01v8", vcm=1.1, out_drop=0.35, finger_w=10.5,
                        lengths=(0.15, 0.18, 0.25, 0.35), group_max=8, vcm_window=(0.9, 1.3), drop_window=(0.2, 0.5)),
-    "sg13g2": StudyKit("sg13g2", "sg13_lv_nmos", vcm=0.85, out_drop=0.3, finger_w=5.0,
+    "sg13g2": StudyKit("sg13g2", "sg13_lv_nmos", vcm=0.85, out_drop=0.3, finger_w=13.0,
                        lengths=(0.13, 0.15, 0.2, 0.3), vcm_window=(0.7, 1.0), drop_window=(0.2, 0.4)),
 }
 

@@ -204,11 +204,16 @@ def sensitivities(base, perturbed, sigmas):
     return variance
 
 
-def grid():
-    """Finger counts and currents in A that the search walks."""
-    wu = np.arange(8, 193, 4)
-    w2 = np.arange(8, 257, 8)
-    i1 = np.round(np.arange(0.8, 1.8001, 0.05), 3) * 1e-3
+def grid(finger_w=5.0):
+    """Finger counts and currents in A that the search walks.
+
+    Wu walks 40 to 960 um in 20 um steps and W2 40 to 1280 um in 40 um steps, each rounded to whole fingers.
+    I1 walks in steps of four 10 uA tail fingers, so that the I1 and I3 outputs stay even and share one array
+    with the two-finger IB13 diode about one exact centroid.
+    """
+    wu = np.unique(np.maximum(1, np.round(np.arange(40, 961, 20) / finger_w))).astype(int)
+    w2 = np.unique(np.maximum(1, np.round(np.arange(40, 1281, 40) / finger_w))).astype(int)
+    i1 = np.round(np.arange(0.8, 1.8001, 0.04), 3) * 1e-3
     i2 = np.round(np.arange(0.05, 1.2001, 0.025), 4) * 1e-3
     steps = np.round(np.arange(0.01, 0.3001, 0.01), 3) * 1e-3
     return wu, w2, i1, i2, steps
@@ -219,16 +224,17 @@ def area(design):
     return 2 * (design.ratio + 1) * design.wu + 2 * design.w2
 
 
-def run_search(functionals, tail, reference_a, ratio=8, crossed=True, block=20000, needs=None, targets=None):
+def run_search(functionals, tail, reference_a, ratio=8, crossed=True, block=20000, needs=None, targets=None,
+               finger_w=5.0):
     """Walk the grid at every corner; return the chosen point, its figures and the feasible count.
 
     functionals maps corner name to Functionals (tt first); tail is the relative sigma of one tail finger
     and its unit current in A, as (sigma, unit); needs maps each corner to what the tails need, as judge()
-    takes it. The chosen point is the smallest met one, the larger margin first on a tie, or the best one
+    takes it; finger_w is the pair finger in um that the grid divides. The chosen point is the smallest met one, the larger margin first on a tie, or the best one
     when none is met.
     """
     targets = targets or TARGETS
-    wu, w2, i1, i2, steps = grid()
+    wu, w2, i1, i2, steps = grid(finger_w)
     mesh = [x.ravel() for x in np.meshgrid(wu, w2, i1, i2, indexing="ij")]
     first = Design(mesh[0], mesh[1], mesh[2], [None] * DEFAULT_CODE + [mesh[3]] + [None] * (CODES - DEFAULT_CODE - 1), ratio)
     print(f"sizing: stage 1 walks {first.wu.size} points at {len(functionals)} corners", flush=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import band, candidates, cascode, report, search, squarelaw, sweep, tails, verify
-from .fitted import ZERO, CornerModel, Lookup
+from .fitted import DENSITY, ZERO, CornerModel, Lookup
 from .kitdata import RESISTORS, ROOT, StudyError, study_kit
 from .mismatch import read_mismatch
 
@@ -69,7 +69,7 @@ def search_length(kit, sweeps, l, sigmas, tail, reference_a, needs, targets):
     for vcm in kit.vcm_candidates(VCM_STEP):
         functionals = load_functionals(kit.at(vcm, drops[0]), sweeps, l, sigmas)
         design, figures, feasible = search.run_search(functionals, tail, reference_a, RATIO, needs=needs,
-                                                      targets=targets)
+                                                      targets=targets, finger_w=kit.finger_w)
         entry = {"l": l, "vcm": vcm, "drop": drops[0], "design": design, "figures": plain(figures), "feasible": feasible}
         met = entry["figures"]["score"] >= search.MODEL_MARGIN
         tried.append({"vcm": vcm, "drop": drops[0], "score": entry["figures"]["score"], "met": met,
@@ -106,7 +106,8 @@ def _search_length(args):
 
 def searched(path, jobs, workers=None):
     """Every length's search, read back from an earlier run with the same inputs or run again."""
-    key = repr([(job[2], job[3], job[4], job[5], sorted(job[6].items()), sorted(job[7].items())) for job in jobs])
+    key = repr([(job[0].finger_w, DENSITY[0], DENSITY[-1], DENSITY.size, job[2], job[3], job[4], job[5],
+                 sorted(job[6].items()), sorted(job[7].items())) for job in jobs])
     if path.is_file():
         with path.open("rb") as handle:
             stored = pickle.load(handle)

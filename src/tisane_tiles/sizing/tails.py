@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from ..layout.rows import common_centroid_counts
 from .kitdata import StudyError
 from .ngspice import printed, run_all
 from .sweep import INNER, model_name
@@ -83,10 +84,18 @@ def unit_mismatch(kit, folder, sigmas, drain=0.3, tail=None):
     return TailUnit(math.sqrt(sum(value**2 for value in terms.values())), gm_over_id, terms)
 
 
-def fingers_for(current, kit):
-    """Output fingers for a tail current at the unit density, refusing a fraction."""
+def fingers_for(current, kit, diode=DIODE_FINGERS):
+    """Output fingers for a tail current at the unit density, refusing a fraction.
+
+    I1 and I3 share one array with their reference diode, so the count must give the three groups one exact
+    common centroid as well (tisane_tiles.layout.rows.common_centroid_counts).
+    """
     unit = TAIL[kit.name]["unit_ua"]
     count = current / (unit * 1e-6)
     if abs(count - round(count)) > 1e-6 or round(count) < 1:
         raise StudyError(f"tail of {current * 1e3:.4f} mA is not a whole number of {unit} uA fingers")
+    try:
+        common_centroid_counts({"I1": round(count), "I3": round(count), "IB13": diode})
+    except ValueError as error:
+        raise StudyError(f"tail of {current * 1e3:.4f} mA: {error}") from None
     return round(count)

@@ -24,7 +24,7 @@ You need two commands.
 
 `make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
 
-`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last full runs, which read their sweeps and searches back, took 27 minutes for SG13G2 with `SIZING_JOBS=6` and 45 minutes for SKY130 with `SIZING_JOBS=2`, so CI does not run it. The last SG13G2 run, which also read back two of its three candidates' bench runs, took about 6 minutes. The tests check the committed parameter files against ngspice instead.
+`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last runs swept their devices afresh for the wider pair fingers (10.5 um on SKY130, 13 um on SG13G2, by the gate RC rule of `doc/sizing.md`), each pinned to 3 cores with `SIZING_JOBS=3`: SKY130 took about 14 minutes of sweeps and 26 minutes of search and bench runs, and SG13G2 18 minutes after its sweeps, so CI does not run it. The tests check the committed parameter files against ngspice instead.
 
 ## Tools
 
@@ -133,11 +133,11 @@ On SKY130, one `sky130_fd_pr__cap_mim_m3_1` from Magic's generator, with its met
 | mim_small | 5 x 5 um |
 | mim_medium | 12 x 8 um |
 | mim_large | 20 x 20 um |
-| mim_cx | the core's Cx, from [cx] of `design/triplet_KIT.toml` (44.3 x 44.3 um on SKY130, 28.35 x 28.35 um on SG13G2) |
+| mim_cx | the core's Cx, from [cx] of `design/triplet_KIT.toml` (45.6 x 45.6 um on SKY130, 26.7 x 26.7 um on SG13G2) |
 
 The MIM bench (`benches/mim_cap.sp`) prints each cell's capacitance from an AC run at 1 MHz, against the value that the corner's area and perimeter coefficients give for the drawn plate. The rows allow 5 %. Magic's extraction adds the metal 4 over the plate as capacitance between the plates, so the extracted cells read 2.7 to 4.4 % high at the typical and high cap corners and 5.2 to 7.8 % high at ff_cold_high, whose low cap coefficients Magic does not follow. Those rows stay on `signoff/pending` as a fault of the tool. On the cells' own netlists the bench reads -2.3 to +1.0 % at tt, cap high and cap low, which `tests/test_mim.py` holds.
 
-The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `cap_cmim` of the drawn plate at the corner's cap setting and temperature, since the kit's model is the area and perimeter formula. The kit's model leaves the plates' parasitic capacitance to extraction. In the last `signoff run signoff/primitives_sg13g2.toml` the extracted cells read +0.44 % (mim_cx) to +3.27 % (mim_small, ff_cold_high) against it.
+The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `cap_cmim` of the drawn plate at the corner's cap setting and temperature, since the kit's model is the area and perimeter formula. The kit's model leaves the plates' parasitic capacitance to extraction. In the last `signoff run signoff/primitives_sg13g2.toml` the extracted cells read +0.49 % (mim_cx) to +3.27 % (mim_small, ff_cold_high) against it.
 
 ### Layout checks
 
@@ -154,7 +154,7 @@ A cell says which checks apply to it. The stand-alone guard rings hold one devic
 
 Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
 
-`make test` keeps four known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. The un-crossed SG13G2 core keeps +3.6 dB of static tuning at tt, so that fault does not turn the tuning negative there, although it falls below the row. On both kits the parameter files' I1, I3 and IB13 finger counts (125 + 125 + 2 and 105 + 105 + 2) admit no exact common centroid in one array, which the core's layout needs (`tests/test_parameters.py`, by the count rule of `tisane_tiles.layout.rows.common_centroid_counts`). Each fails CI the day it closes, so that it is taken off the list.
+`make test` keeps two known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. On the 13 um SG13G2 point the sizing study's band model finds no band end below 47.9 GHz at tt, where the ac bench ends it at 28.3 GHz; both are ten times the 2.5 GHz row (`tests/test_sizing_models.py`). Each fails CI the day it closes, so that it is taken off the list. Two misses of the last sizing closed with this one: the un-crossed SG13G2 core now turns the static tuning negative (-21.8 dB at tt), and the parameter files' I1, I3 and IB13 counts, no longer 125 + 125 + 2 and 105 + 105 + 2, keep the count rule of `tisane_tiles.layout.rows.common_centroid_counts` (136 + 136 + 2 and 132 + 132 + 2, `tests/test_parameters.py`).
 
 ### LVS on SG13G2
 
@@ -166,46 +166,45 @@ signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, an
 
 CI must end within 60 minutes on 2 cores, and the two core configurations may take 30 of them, so that the layouts, the extraction and the SG13G2 primitives fit in the rest. A configuration is counted as its runs times the time per run, over 2 cores.
 
-The time per run below is the mean ngspice time of one run with its own core. Both core configurations ran with `signoff run signoff/triplet_KIT.toml -j 3` at once on this machine's 8 cores, on the netlists of this commit. Every run folder that they left (the faults' too) was then run again with ngspice, four at a time, and timed (one-off script, not in the repository; 182 runs, none failed). The post scripts add 0.3 s a run. The fault runs of the full signoff runs were not used, because signoff starts all faults at once and those runs shared the cores with up to eleven others.
+The time per run below is the mean ngspice time of one run with its own core. Both core configurations ran with `signoff run signoff/triplet_KIT.toml -j 4` at once on this machine's 8 cores, on the netlists of this commit (302 instances on SKY130, 912 on SG13G2). Every run folder of their benches was then run again with ngspice, four at a time on four cores of its own for each kit, and timed (one-off script, not in the repository; 132 runs, none failed). The faults' run folders could not be run again, because signoff removes the patched copies that they include, so each fault is counted at the time of the bench that it runs. The post scripts add 0.3 s a run.
 
 | Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 66 s | 66 s, in `make test` (measured in the pinned `make test` below) |
-| primitives_sg13g2 | the same on SG13G2 | 1 | 25 s | 25 s, in `make test` (measured in the pinned `make test` below) |
-| triplet_sky130 | dc, 5 corners | 5 | 10.7 s | 27 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 8.6 s | 22 s |
-| triplet_sky130 | ac, 5 corners | 5 | 4.6 s | 12 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 16.6 s | 42 s |
-| triplet_sky130 | laser, tt | 1 | 22.8 s | 11 s |
-| triplet_sky130 | noise, 5 corners | 5 | 4.9 s | 12 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 5.6 s | 112 s |
-| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 5.9 s | 15 s |
-| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 16.6 s | 42 s |
-| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 10.1 s | 25 s |
-| triplet_sg13g2 | dc, 5 corners | 5 | 13.4 s | 34 s |
-| triplet_sg13g2 | ramp, 5 corners | 5 | 21.6 s | 54 s |
-| triplet_sg13g2 | ac, 5 corners | 5 | 2.0 s | 5 s |
-| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 50.6 s | 127 s |
-| triplet_sg13g2 | laser, tt | 1 | 55.9 s | 28 s |
-| triplet_sg13g2 | noise, 5 corners | 5 | 2.4 s | 6 s |
-| triplet_sg13g2 | offset, 40 samples at tt | 40 | 3.5 s | 70 s |
-| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 4.1 s | 10 s |
-| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 44.0 s | 110 s |
-| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 11.2 s | 28 s |
+| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 66 s | 66 s, in `make test` (measured in an earlier pinned `make test`) |
+| primitives_sg13g2 | the same on SG13G2 | 1 | 25 s | 25 s, in `make test` (measured in an earlier pinned `make test`) |
+| triplet_sky130 | dc, 5 corners | 5 | 3.8 s | 10 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 4.8 s | 13 s |
+| triplet_sky130 | ac, 5 corners | 5 | 2.2 s | 6 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 8.9 s | 23 s |
+| triplet_sky130 | laser, tt | 1 | 11.0 s | 6 s |
+| triplet_sky130 | noise, 5 corners | 5 | 2.1 s | 6 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 2.0 s | 47 s |
+| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 3.8 s | 10 s |
+| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 8.9 s | 23 s |
+| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 3.8 s | 10 s |
+| triplet_sg13g2 | dc, 5 corners | 5 | 14.4 s | 37 s |
+| triplet_sg13g2 | ramp, 5 corners | 5 | 23.1 s | 58 s |
+| triplet_sg13g2 | ac, 5 corners | 5 | 2.6 s | 7 s |
+| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 54.1 s | 136 s |
+| triplet_sg13g2 | laser, tt | 1 | 62.5 s | 31 s |
+| triplet_sg13g2 | noise, 5 corners | 5 | 2.5 s | 7 s |
+| triplet_sg13g2 | offset, 40 samples at tt | 40 | 2.7 s | 60 s |
+| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 14.4 s | 37 s |
+| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 54.1 s | 136 s |
+| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 14.4 s | 37 s |
 
-Counted this way, with 0.3 s a run for the post scripts, triplet_sky130 takes 324 s and triplet_sg13g2 477 s: 801 s, 13.4 minutes for both, against the 30 minutes that they may take (52.9 minutes in the table that this one replaces, which was measured with other jobs beside it and before the changes below). The measured signoff runs themselves took 254 s (SKY130) and 496 s (SG13G2) of wall time on 8 cores, with three runs at a time each and one-off timing runs beside them.
+Counted this way, triplet_sky130 takes 154 s and triplet_sg13g2 546 s: 701 s, 11.7 minutes for both, against the 30 minutes that they may take (13.4 minutes in the table that this one replaces). The signoff runs themselves took 69 s of spec and 50 s of faults (SKY130) and about 5 minutes of faults (SG13G2) on 8 cores, both at once.
 
-Three changes brought the count down, and none drops a corner, code, row or fault:
+What changed since that table, and what each change did:
 
-- The SG13G2 tail mirrors, their cascodes and the neutralisers are one instance each whose m repeats one finger (doc/benches.md, "Netlists"), which halves the netlist from 1500 instances to 768 and the time of every run. The figures are those of one instance a finger; the offset sigma rows draw other samples.
-- The dc, offset and two-tone decks set their codes with `alter` on the reference sources instead of `alterparam` and `reset`, which sets up every device again (twelve times in the dc deck). The same figures came out; the SKY130 dc run went from 39 s to 11 s.
-- The two-tone window holds 2048 samples instead of 4096 (doc/benches.md). The tuning reads 0.08 to 0.30 dB lower; its second-path test holds within its 3 dB.
+- The pair and neutraliser fingers are as wide as the gate RC rule allows (10.5 um on SKY130 and 13 um on SG13G2 against 5 um; `doc/sizing.md`, "The pair finger"), and the sizing study chose both points again. The SKY130 netlist fell from 552 to 302 instances, and one two-tone run at tt from 20.7 s to 8.5 s. The SG13G2 study chose a point with 2.2 times the pair width, so its netlist grew from 768 to 912 instances and its two-tone run at tt went from 55.4 s to 52.2 s. The runs before the change were one-off ngspice runs of the previous commit's netlists (`signoff sim ... twotone --corner tt --schematic`, then the run folder again by hand, each pinned to one core, while other jobs ran on the other cores); those after are the tt runs of the table.
+- The offset bench finds each sample's offset from one operating point a code, with a servo loop in the bench, instead of a sweep of 81 points (doc/benches.md): 2.0 s a run against 5.6 s on SKY130, and 2.7 s against 3.5 s on SG13G2, on netlists of different size.
+- The dc bench sweeps its default-code input in 4 mV steps instead of 1 mV, the coarsest step tried whose gm(0), expansion and odd fit stay within 2 % of the 1 mV sweep on both kits at tt (`tests/test_benches.py`; 5 mV moved the SG13G2 a3 by 2.7 %). The SKY130 dc run went from 10.7 s to 3.8 s.
+- Each fault already ran only the bench that shows it (its `fails` names one row, and signoff simulates that row alone).
 
-Two other levers were not used. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
+Earlier changes stand: the SG13G2 tail mirrors, their cascodes and the neutralisers are one instance each whose m repeats one finger (doc/benches.md, "Netlists"), the decks set their codes with `alter` on the reference sources, and the two-tone window holds 2048 samples. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
 
-The dc bench now sweeps its default-code input in 4 mV steps instead of 1 mV, the coarsest step tried whose gm(0), expansion and odd fit stay within 2 % of the 1 mV sweep on both kits at tt (`tests/test_benches.py`; 5 mV moved the SG13G2 a3 by 2.7 %). The table's dc rows were timed with 1 mV steps and are not timed again yet. Back to back on one core of this machine, while other CI runs shared it, one SKY130 dc run at tt took 6.5 and 6.9 s in 4 mV steps against 8.6 and 10.4 s in 1 mV steps.
-
-A `.ci/run` of the commit that added the SG13G2 library, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2103 s (35.1 minutes) of wall time. Runs of the later commits took 1893 s and 1932 s the same way, each beside another CI run on other cores of this machine. Of that, `make test` took 598 s (701 passed, 2 expected failures), with 66 s for the SKY130 primitives' sign-off and 25 s for SG13G2's. The two core configurations, run at once, took 1419 s, more than the 801 s that the table counts from runs timed one at a time. The layout checks, the SG13G2 KLayout LVS and the netlists took the rest. `make klayout-lvs KIT=sg13g2` alone, pinned to 2 cores, took 59 s.
+A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1664 s (27.7 minutes) of wall time, with `make test` at 586 s (747 passed, 4 expected failures) and the two core configurations, run at once, at 1007 s. CI_AFTER
 
 ### Projection of the full CI
 
@@ -215,19 +214,19 @@ The measured parts, each run once with its own core on this machine:
 
 | Part | Measured |
 |---|---|
-| 74 copies of the SKY130 `pair_r8_large`, RC-extracted by `signoff run signoff/primitives_sky130.toml` (2812 one-finger instances, 413 000 resistors, 160 000 capacitors, against the core's 2818 fingers) | operating point 7.2 s; dc sweep of 101 points 41.2 s; one two-tone window (2253 steps) 283.3 s; ac sweep of 186 points 19.6 s |
+| 74 copies of the SKY130 `pair_r8_large`, RC-extracted by `signoff run signoff/primitives_sky130.toml` (2812 one-finger instances, 413 000 resistors, 160 000 capacitors) | operating point 7.2 s; dc sweep of 101 points 41.2 s; one two-tone window (2253 steps) 283.3 s; ac sweep of 186 points 19.6 s |
 | the same 74 copies from the schematic, without parasitics | dc sweep 11.7 s; two-tone window 53.2 s |
 | the same 74 copies extracted with signoff's default `parasitics = "c"` (15 capacitors a copy, no resistors) | operating point 7.4 s; dc sweep 17.3 s; two-tone window 67.7 s |
-| the SG13G2 core at one instance a finger (1500 instances), at tt, while the measured signoff runs ran | dc 22.4 s, ramp 41.4 s, two-tone 99.4 s, offset 8.7 s, ac 4.1 s; laser and noise not run, taken as twice the grouped runs |
+| the SG13G2 core of this commit at one instance a finger (1854 instances), at tt, four runs at a time on four cores of their own (one-off script, not in the repository) | dc 22.1 s, ramp 49.5 s, two-tone 111.6 s, laser 126.9 s, offset 5.6 s, ac 3.9 s, noise 5.6 s |
 | `signoff run signoff/primitives_sky130.toml` | DRC 5.4 s, LVS 1.9 s, extraction 3.7 s, benches 4.6 s for 12 cells of 109 fingers |
 
-From these, a run of the extracted SKY130 core costs the proxy's operating point plus its time per sweep point (0.34 s with RC, 0.098 s with C only) or per transient step (0.123 s and 0.027 s), times the points and steps of the deck: dc 506 points, ramp 2000 steps, two-tone 2 x 2253 steps, laser 4507 steps, offset 162 points. An extracted SG13G2 run is taken as its one-instance-a-finger schematic run times the proxy's ratio of extracted to schematic time (5.3 for a transient and 3.5 for a dc sweep with RC; 1.27 and 1.48 with C only), since its extractor is not built. The extracted configurations add two layout faults that run the dc bench at 5 corners (tail_finger_current, tail_output_finger).
+The extracted SKY130 core will have about 1742 fingers (588 in the pairs, 464 in the neutralisers, 340 mirror and 340 cascode fingers in the tails, 10 dummies), against 2816 with the 5 um fingers. A run of it is taken as the proxy's operating point plus its time per sweep point (0.34 s with RC, 0.098 s with C only) or per transient step (0.123 s and 0.027 s), times the points and steps of the deck, scaled by 1742 / 2812 fingers: dc 206 points, ramp 2000 steps, two-tone 2 x 2253 steps, laser 4507 steps, offset two operating points, ac and noise as the proxy's ac sweep. An extracted SG13G2 run is taken as its one-instance-a-finger schematic run above times the proxy's ratio of extracted to schematic time (5.3 for a transient and 3.5 for a dc sweep with RC; 1.27 and 1.48 with C only; the dc ratio for ac, noise and offset), since its extractor is not built. The extracted configurations add two layout faults that run the dc bench at 5 corners (tail_finger_current, tail_output_finger).
 
 | Configuration, after extraction | Runs | With RC, on 2 cores | With C only, on 2 cores |
 |---|---|---|---|
-| triplet_sky130 | 25 dc, 5 ramp, 5 ac, 5 noise, 40 offset, 10 two-tone, 1 laser | 7230 s (121 min) | 2100 s (35 min) |
-| triplet_sg13g2 | the same | 5170 s (86 min) | 1540 s (26 min) |
-| DRC, LVS and extraction of both cores | 2 | about 220 s (440 s of one core, scaled by fingers from the primitives; a flat core may grow faster) | about 220 s |
-| primitives_sky130 and primitives_sg13g2 | 2 | 91 s (66 s and 25 s measured in the pinned `make test`) | 91 s |
+| triplet_sky130 | 25 dc, 5 ramp, 5 ac, 5 noise, 40 offset, 10 two-tone, 1 laser | 3129 s (52 min) | 988 s (16.5 min) |
+| triplet_sg13g2 | the same | 5392 s (90 min) | 1556 s (26 min) |
+| DRC, LVS and extraction of both cores | 2 | about 180 s (360 s of one core, scaled by fingers from the primitives; a flat core may grow faster) | about 180 s |
+| primitives_sky130 and primitives_sg13g2 | 2 | 91 s (66 s and 25 s measured in a pinned `make test`) | 91 s |
 
-With `make test` (10.0 minutes) on top, the full CI would count about 3.7 hours on 2 cores with RC extraction and about 76 minutes with capacitance only, against 60 minutes. Neither fits. The layout issues start from that budget: each of the extracted benches needs fewer fingers (wider ones), fewer runs after extraction, or a lighter parasitic network than the full RC of every finger, and the offset Monte Carlo (40 runs) and the two-tone runs (10) weigh most.
+With capacitance only, the two core configurations count 42 minutes on 2 cores against the 40 that the plan allows them after extraction, and the RC rows of the dc bench in configurations of their own (triplet_KIT_rc, 5 dc runs each, 118 s and 194 s) bring that to 47.6 minutes. With `make test` (about 10 minutes) and the rest on top, the full CI would count about 62 minutes with capacitance only and 2.6 hours with RC, against 60 (the same sum as the table that this one replaces, which counted 76 minutes and 3.7 hours). The SKY130 part has come down from 35 to 16.5 minutes with capacitance only; the SG13G2 part has grown with its wider pairs, and its two-tone runs (10, 46 % of its count with C only and 55 % with RC) weigh most. These figures are projections of the SKY130 layout issues' first measurement, which replaces them.

@@ -45,7 +45,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 | dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, source_min_v, a1_ms, a3 |
 | ramp | transient ramp from -100 to 100 mV in 10 us, 5 ns steps, default code | gm0_ms, expansion_p40, expansion_m40 |
 | ac | 10 MHz to 50 GHz, 50 points a decade, default code | gm_10mhz_ms, gm_bw_ghz, gm_bw_rise, cin_ff |
-| offset | sweep of +-20 mV in 0.5 mV steps and the zero crossing, at the default code and at k = 7 | offset_mv, offset_k7_mv |
+| offset | a servo loop that drives the input until the output current difference is zero, one operating point at the default code and one at k = 7 | offset_mv, offset_k7_mv |
 | twotone | two tones at 700 and 705 MHz, 20 mV peak each, 20 ns settling and a 200 ns window, at k = 0 and k = 7 | imd3_k0_dbc, imd3_k7_dbc, imd3_tuning_db, the phase of each product at both codes |
 | laser | the two tones through the laser model, behind the core at the stored best code and behind a linear gm | imd3_cancel_db, imd3_laser_core_dbc, imd3_laser_linear_dbc, imd3_core_dbc, laser_carrier_db, drive_peak_ma |
 | noise | .noise at 700 MHz, default code, noiseless 50 ohm sources | vn_nv_rthz |
@@ -54,7 +54,7 @@ The decks write their sweeps with wrdata into the run folder. The post script, `
 
 Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
 
-Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws.
+Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its run on the committed parameter files the two paths agreed within 0.18 uV (SKY130 -0.4384 and -0.5809 mV, SG13G2 -0.1740 and +0.8099 mV at the default code and k = 7).
 
 ## Two-tone, laser and noise benches
 
@@ -81,39 +81,39 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files, before any layout, with the two-tone window at 2048 samples (the tuning read 0.08 to 0.30 dB higher at 4096 samples) and the SG13G2 tails and neutralisers repeated by m, which draws other mismatch samples than one instance a finger did (offset sigma 0.764 and 1.380 mV before). Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits.
+These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130, 13 um on SG13G2), before any layout, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| supply_current (mA) | max 4.0 | 3.113 (ss_hot_low) | 2.677 (ff_hot_low) |
-| gm_zero (mS) | min 5.0 | 6.424 (ss_hot_low) | 5.899 (ff_hot_low) |
-| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.130 (ss_hot_low) |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.130 (ss_hot_low) |
-| tuning (dB) | min 10 | 12.17 (ff_hot_low) | 13.93 (ff_hot_low) |
-| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.792 (ff_hot_low) | 3.465 (ff_hot_low) |
-| offset_sigma (mV) | max 2.0 | 0.435 | 0.733 |
-| offset_sigma_top_code (mV) | max 2.0 | 0.850 | 1.334 |
-| offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-6 | below 3e-4 |
-| tail13_error (%) | -5 to 5 | -1.11 (ff_cold_high) | +2.04 (ff_hot_low) |
-| tail2_error (%) | -5 to 5 | -0.49 (ff_cold_high) | +1.37 (ff_hot_low) |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.62 (ff_hot_low), missed | 3.51 (ff_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.09 at code 1, missed | 12.99 at code 2 |
+| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.460 (ff_hot_low) |
+| gm_zero (mS) | min 5.0 | 7.000 (ss_hot_low) | 7.723 (ff_hot_low) |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.224 (ff_hot_low) |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.225 (ff_hot_low) |
+| tuning (dB) | min 10 | 13.16 (ss_hot_low) | 13.15 (ss_hot_low) |
+| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.888 (ff_hot_low) | 27.51 (ss_hot_low) |
+| offset_sigma (mV) | max 2.0 | 0.417 | 0.586 |
+| offset_sigma_top_code (mV) | max 2.0 | 0.891 | 1.477 |
+| offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | below 3e-4 |
+| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | +2.03 (ff_hot_low) |
+| tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | +1.36 (ff_hot_low) |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.85 (ff_hot_low), missed |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.55 at code 1, missed | 9.84 at code 1, missed |
 
 The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs:
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 13.38 | 14.97 | 2.28 | 33.97 | 12.24 | 4.57 |
-| ss_hot_low | 12.22 | 14.43 | 1.88 | 30.32 | 16.76 | 5.93 |
-| ff_cold_high | 13.51 | 16.16 | 2.54 | 39.84 | 9.35 | 3.63 |
-| ss_cold_low | 13.89 | 17.05 | 2.69 | 48.21 | 9.90 | 3.65 |
-| ff_hot_low | 12.17 | 13.93 | 1.79 | 3.46 | 17.93 | 6.54 |
+| tt | 14.24 | 13.45 | 2.45 | 28.26 | 11.71 | 6.19 |
+| ss_hot_low | 13.16 | 13.15 | 1.99 | 27.51 | 16.31 | 7.51 |
+| ff_cold_high | 14.36 | 13.75 | 2.74 | 30.10 | 8.85 | 5.10 |
+| ss_cold_low | 14.77 | 13.99 | 2.92 | 32.25 | 9.40 | 4.69 |
+| ff_hot_low | 13.21 | 13.61 | 1.89 | 29.18 | 17.48 | 8.97 |
 
-The SG13G2 band ends by a rise at four corners, far above the row. At ff_hot_low |gm| passes -3 dB at 3.46 GHz, bottoms out 3.5 dB down at 5.7 GHz and is back within 3 dB at 9.4 GHz, so the band ends there by a fall.
+The SG13G2 band no longer ends by the dip at ff_hot_low that the 5 um point showed (3.46 GHz there); at every corner it ends far above the row.
 
-The ac bench also reads the pin capacitance: 7.9 to 8.2 pF at each SKY130 pin and 3.3 to 3.5 pF at each SG13G2 pin over the corners. With the 50 ohm sources the SKY130 pins make a pole near 400 MHz. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does: the SKY130 density at tt is three times that of the first core (3.77 nV/rtHz). No row of the specification bounds the pin capacitance or the noise.
+The ac bench also reads the pin capacitance: 7.98 to 8.26 pF at each SKY130 pin and 8.34 to 8.77 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen 0.13 um point has 2.2 times its pair width. With the 50 ohm sources either kit's pins make a pole near 400 MHz. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
-The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.531 mV at k = 7 (doc/sizing.md).
+The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.634 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 2 % over the budget's 1.6 mV.
 
 ## The gm band, the tails and Cx
 
@@ -153,7 +153,7 @@ SG13G2:
 
 The five corners of the specification are the crossings that the ranges allow. `make crossings KIT=sky130` (or `KIT=sg13g2`) runs the dc and ac benches once at every point of the full grid, outside CI: tt, ss and ff, against the supply at 90, 100 and 110 % of nominal, against -40, 27 and 125 C, with typical passives. At the four transistor extremes (ss at low supply and -40 C, ss at low supply and 125 C, ff at low supply and 125 C, ff at high supply and -40 C) it runs the passives at both of their corners too, 35 points in all. It runs the points in parallel, one ngspice thread a run (`SIZING_JOBS` sets how many at once), and judges each point against the binding rows of the locked table that a dc or ac run decides. A point whose run fails, or that prints no figure for a row, shows as failing. The command ends with exit status 1 when a point fails. The two-tone, ramp, offset, laser and noise benches are not run on the grid, so the tuning, the ramp expansion and the offset sigma rows are judged at the five corners only.
 
-Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.41 mS, at ff, high supply and 125 C, and the band is narrowest, 1.77 GHz, at ff, low supply and 125 C with the passives low. On SG13G2 the expansion is lowest, 1.128, at ss, low supply and 125 C with the passives at bcs, and I1 + I3 reads +2.46 % at ff, low supply and 125 C with bcs. The dip that ends the SG13G2 band at ff, low supply and 125 C follows the capacitors' corner: 3.47 GHz with wcs, 4.97 GHz typical and 29.9 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 7.85 and 7.465 mS and a band of 2.279 and 33.97 GHz.
+Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.978 mS, at ff, high supply and 125 C (7.000 mS at ss_hot_low), and the band is narrowest, 1.872 GHz, at ff, low supply and 125 C with the passives low (1.888 GHz at ff_hot_low). On SG13G2 the expansion is lowest, 1.217, at ff, low supply and 125 C with typical passives (1.224 at ff_hot_low), the band is narrowest, 24.6 GHz, at ss, high supply and 125 C, and I1 + I3 reads +2.47 % at ff, low supply and 125 C with bcs (+2.03 % at ff_hot_low). The dip that ended the band of the 5 um SG13G2 point at ff, low supply and 125 C is gone. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.585 and 9.781 mS and a band of 2.451 and 28.26 GHz.
 
 SKY130:
 
@@ -162,41 +162,41 @@ SKY130:
 
 | Point | Process | VDD (V) | T (C) | Passives | supply_current | gm_zero | expansion_pos | expansion_neg | gm_bandwidth | offset_systematic | offset_systematic_top_code | tail13_error | tail2_error | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_low_-40 | tt | 1.62 | -40 | typical | 3.099 | 8.969 | 1.236 | 1.236 | 2.619 | 0 | 0 | -0.2998 | -0.01955 | met |
-| tt_low_27 | tt | 1.62 | 27 | typical | 3.099 | 7.858 | 1.185 | 1.185 | 2.279 | 0 | 0 | -0.3382 | -0.01226 | met |
-| tt_low_125 | tt | 1.62 | 125 | typical | 3.101 | 6.421 | 1.133 | 1.133 | 1.828 | 0 | 0 | -0.3024 | -0.005001 | met |
-| tt_nominal_-40 | tt | 1.8 | -40 | typical | 3.099 | 8.957 | 1.237 | 1.237 | 2.615 | 0 | 0 | -0.2972 | -0.01916 | met |
-| tt_nominal_27 | tt | 1.8 | 27 | typical | 3.099 | 7.85 | 1.185 | 1.185 | 2.279 | 0 | 0 | -0.3349 | -0.01197 | met |
-| tt_nominal_125 | tt | 1.8 | 125 | typical | 3.101 | 6.415 | 1.133 | 1.133 | 1.848 | 2.023e-09 | 3.592e-09 | -0.2981 | -0.004741 | met |
-| tt_high_-40 | tt | 1.98 | -40 | typical | 3.099 | 8.945 | 1.237 | 1.237 | 2.612 | 0 | 0 | -0.2924 | -0.01703 | met |
-| tt_high_27 | tt | 1.98 | 27 | typical | 3.099 | 7.841 | 1.186 | 1.186 | 2.277 | 0 | 0 | -0.3305 | -0.01081 | met |
-| tt_high_125 | tt | 1.98 | 125 | typical | 3.101 | 6.407 | 1.133 | 1.133 | 1.852 | 0 | 0 | -0.2934 | -0.004169 | met |
-| ss_low_-40 | ss | 1.62 | -40 | typical | 3.113 | 8.952 | 1.232 | 1.232 | 2.685 | 0 | 0 | 0.1967 | 0.442 | met |
-| ss_low_27 | ss | 1.62 | 27 | typical | 3.112 | 7.85 | 1.181 | 1.181 | 2.335 | 0 | 0 | 0.1273 | 0.3801 | met |
-| ss_low_125 | ss | 1.62 | 125 | typical | 3.113 | 6.426 | 1.13 | 1.13 | 1.874 | 0 | 0 | 0.1514 | 0.315 | met |
-| ss_nominal_-40 | ss | 1.8 | -40 | typical | 3.113 | 8.94 | 1.232 | 1.232 | 2.68 | 0 | 0 | 0.1996 | 0.4425 | met |
-| ss_nominal_27 | ss | 1.8 | 27 | typical | 3.112 | 7.842 | 1.182 | 1.182 | 2.334 | 0 | 0 | 0.131 | 0.3804 | met |
-| ss_nominal_125 | ss | 1.8 | 125 | typical | 3.113 | 6.42 | 1.13 | 1.13 | 1.894 | 2.022e-09 | 3.577e-09 | 0.1562 | 0.3153 | met |
-| ss_high_-40 | ss | 1.98 | -40 | typical | 3.113 | 8.928 | 1.233 | 1.233 | 2.676 | 0 | 0 | 0.205 | 0.4449 | met |
-| ss_high_27 | ss | 1.98 | 27 | typical | 3.112 | 7.834 | 1.182 | 1.182 | 2.332 | 0 | 0 | 0.1362 | 0.3818 | met |
-| ss_high_125 | ss | 1.98 | 125 | typical | 3.113 | 6.413 | 1.13 | 1.13 | 1.897 | 0 | 0 | 0.1614 | 0.3159 | met |
-| ff_low_-40 | ff | 1.62 | -40 | typical | 3.085 | 8.99 | 1.241 | 1.241 | 2.559 | 0 | 0 | -0.7593 | -0.4819 | met |
-| ff_low_27 | ff | 1.62 | 27 | typical | 3.087 | 7.872 | 1.189 | 1.189 | 2.229 | 0 | 0 | -0.7393 | -0.4053 | met |
-| ff_low_125 | ff | 1.62 | 125 | typical | 3.09 | 6.422 | 1.135 | 1.135 | 1.786 | 0 | 0 | -0.6699 | -0.3254 | met |
-| ff_nominal_-40 | ff | 1.8 | -40 | typical | 3.086 | 8.978 | 1.241 | 1.241 | 2.555 | 0 | 0 | -0.7569 | -0.4816 | met |
-| ff_nominal_27 | ff | 1.8 | 27 | typical | 3.087 | 7.864 | 1.189 | 1.189 | 2.229 | 0 | 0 | -0.7363 | -0.405 | met |
-| ff_nominal_125 | ff | 1.8 | 125 | typical | 3.091 | 6.415 | 1.135 | 1.135 | 1.806 | 0 | 3.6e-09 | -0.6661 | -0.3251 | met |
-| ff_high_-40 | ff | 1.98 | -40 | typical | 3.086 | 8.966 | 1.241 | 1.241 | 2.552 | 0 | 0 | -0.7527 | -0.4799 | met |
-| ff_high_27 | ff | 1.98 | 27 | typical | 3.087 | 7.855 | 1.189 | 1.189 | 2.227 | 0 | 0 | -0.7325 | -0.4041 | met |
-| ff_high_125 | ff | 1.98 | 125 | typical | 3.091 | 6.407 | 1.135 | 1.135 | 1.81 | 0 | 0 | -0.662 | -0.3247 | met |
-| ss_low_-40_low | ss | 1.62 | -40 | low | 3.11 | 8.939 | 1.232 | 1.232 | 2.661 | 0 | 0 | 0.005366 | 0.4343 | met |
-| ss_low_-40_high | ss | 1.62 | -40 | high | 3.113 | 8.958 | 1.232 | 1.232 | 2.695 | 0 | 0 | 0.2843 | 0.445 | met |
-| ss_low_125_low | ss | 1.62 | 125 | low | 3.112 | 6.43 | 1.13 | 1.13 | 1.856 | 0 | 0 | 0.09588 | 0.3134 | met |
-| ss_low_125_high | ss | 1.62 | 125 | high | 3.113 | 6.424 | 1.13 | 1.13 | 1.884 | 0 | 0 | 0.1915 | 0.3156 | met |
-| ff_low_125_low | ff | 1.62 | 125 | low | 3.084 | 6.408 | 1.135 | 1.135 | 1.773 | 0 | 0 | -0.9478 | -0.3252 | met |
-| ff_low_125_high | ff | 1.62 | 125 | high | 3.094 | 6.431 | 1.135 | 1.135 | 1.792 | 0 | 0 | -0.5064 | -0.3255 | met |
-| ff_high_-40_low | ff | 1.98 | -40 | low | 3.079 | 8.933 | 1.242 | 1.242 | 2.536 | 0 | 0 | -1.109 | -0.4851 | met |
-| ff_high_-40_high | ff | 1.98 | -40 | high | 3.088 | 8.98 | 1.241 | 1.241 | 2.555 | 0 | 0 | -0.6072 | -0.4779 | met |
+| tt_low_-40 | tt | 1.62 | -40 | typical | 3.388 | 9.853 | 1.237 | 1.237 | 2.833 | 4.145e-08 | 4.321e-08 | -0.197 | -0.01054 | met |
+| tt_low_27 | tt | 1.62 | 27 | typical | 3.388 | 8.596 | 1.185 | 1.185 | 2.448 | 4.975e-09 | 1.293e-08 | -0.1969 | -0.003415 | met |
+| tt_low_125 | tt | 1.62 | 125 | typical | 3.391 | 7 | 1.132 | 1.132 | 1.932 | -2.33e-08 | -1.794e-08 | -0.1207 | 0.004205 | met |
+| tt_nominal_-40 | tt | 1.8 | -40 | typical | 3.388 | 9.838 | 1.237 | 1.237 | 2.827 | -2.423e-08 | -5.454e-08 | -0.1952 | -0.01037 | met |
+| tt_nominal_27 | tt | 1.8 | 27 | typical | 3.388 | 8.585 | 1.185 | 1.185 | 2.451 | -1.08e-08 | 5.152e-10 | -0.1944 | -0.003247 | met |
+| tt_nominal_125 | tt | 1.8 | 125 | typical | 3.391 | 6.991 | 1.132 | 1.132 | 1.972 | 3.42e-09 | 2.989e-08 | -0.1173 | 0.004399 | met |
+| tt_high_-40 | tt | 1.98 | -40 | typical | 3.388 | 9.823 | 1.237 | 1.237 | 2.822 | 1.694e-08 | 5.216e-08 | -0.1933 | -0.01006 | met |
+| tt_high_27 | tt | 1.98 | 27 | typical | 3.388 | 8.574 | 1.186 | 1.186 | 2.448 | -6.573e-09 | -4.003e-08 | -0.192 | -0.003038 | met |
+| tt_high_125 | tt | 1.98 | 125 | typical | 3.391 | 6.981 | 1.133 | 1.133 | 1.981 | 4.783e-09 | 2.506e-09 | -0.114 | 0.004595 | met |
+| ss_low_-40 | ss | 1.62 | -40 | typical | 3.405 | 9.844 | 1.233 | 1.233 | 2.911 | 1.394e-08 | 3.896e-08 | 0.3616 | 0.6012 | met |
+| ss_low_27 | ss | 1.62 | 27 | typical | 3.405 | 8.595 | 1.181 | 1.181 | 2.514 | 1.452e-08 | -1.491e-08 | 0.3426 | 0.5169 | met |
+| ss_low_125 | ss | 1.62 | 125 | typical | 3.407 | 7.009 | 1.13 | 1.13 | 1.986 | -2.042e-08 | -7.76e-08 | 0.4125 | 0.4286 | met |
+| ss_nominal_-40 | ss | 1.8 | -40 | typical | 3.405 | 9.829 | 1.233 | 1.233 | 2.906 | -4.465e-08 | -4.841e-08 | 0.3634 | 0.6014 | met |
+| ss_nominal_27 | ss | 1.8 | 27 | typical | 3.405 | 8.585 | 1.182 | 1.182 | 2.517 | 2.286e-08 | 1.676e-09 | 0.3454 | 0.5171 | met |
+| ss_nominal_125 | ss | 1.8 | 125 | typical | 3.407 | 7.001 | 1.13 | 1.13 | 2.025 | -1.085e-08 | 3.39e-08 | 0.4163 | 0.4288 | met |
+| ss_high_-40 | ss | 1.98 | -40 | typical | 3.406 | 9.814 | 1.233 | 1.233 | 2.9 | 1.519e-08 | 1.996e-08 | 0.3655 | 0.6017 | met |
+| ss_high_27 | ss | 1.98 | 27 | typical | 3.405 | 8.573 | 1.182 | 1.182 | 2.513 | 2.81e-08 | 2.329e-08 | 0.3481 | 0.5173 | met |
+| ss_high_125 | ss | 1.98 | 125 | typical | 3.407 | 6.992 | 1.13 | 1.13 | 2.034 | 3.436e-08 | 9.202e-08 | 0.4199 | 0.4291 | met |
+| ff_low_-40 | ff | 1.62 | -40 | typical | 3.371 | 9.867 | 1.241 | 1.241 | 2.76 | -1.515e-08 | -3.566e-08 | -0.7126 | -0.6227 | met |
+| ff_low_27 | ff | 1.62 | 27 | typical | 3.373 | 8.604 | 1.188 | 1.188 | 2.388 | 1.669e-08 | 2.665e-08 | -0.6611 | -0.5241 | met |
+| ff_low_125 | ff | 1.62 | 125 | typical | 3.378 | 6.997 | 1.134 | 1.134 | 1.884 | 4.185e-09 | -4.394e-08 | -0.556 | -0.421 | met |
+| ff_nominal_-40 | ff | 1.8 | -40 | typical | 3.371 | 9.852 | 1.241 | 1.241 | 2.756 | -3.945e-09 | -4.076e-09 | -0.7109 | -0.6225 | met |
+| ff_nominal_27 | ff | 1.8 | 27 | typical | 3.373 | 8.593 | 1.189 | 1.189 | 2.392 | 5.7e-09 | 1.121e-10 | -0.6588 | -0.524 | met |
+| ff_nominal_125 | ff | 1.8 | 125 | typical | 3.378 | 6.988 | 1.135 | 1.135 | 1.924 | 1.096e-08 | 1.44e-08 | -0.5529 | -0.4208 | met |
+| ff_high_-40 | ff | 1.98 | -40 | typical | 3.371 | 9.838 | 1.241 | 1.241 | 2.751 | 9.904e-09 | 4.422e-08 | -0.709 | -0.6223 | met |
+| ff_high_27 | ff | 1.98 | 27 | typical | 3.373 | 8.582 | 1.189 | 1.189 | 2.389 | -1.434e-08 | -1.329e-08 | -0.6566 | -0.5238 | met |
+| ff_high_125 | ff | 1.98 | 125 | typical | 3.378 | 6.978 | 1.135 | 1.135 | 1.933 | -4.983e-08 | -7.628e-08 | -0.55 | -0.4206 | met |
+| ss_low_-40_low | ss | 1.62 | -40 | low | 3.405 | 9.843 | 1.233 | 1.233 | 2.891 | -1.413e-08 | -5.378e-08 | 0.2888 | 0.5967 | met |
+| ss_low_-40_high | ss | 1.62 | -40 | high | 3.404 | 9.845 | 1.233 | 1.233 | 2.919 | -1.373e-08 | -2.489e-08 | 0.3951 | 0.6031 | met |
+| ss_low_125_low | ss | 1.62 | 125 | low | 3.409 | 7.021 | 1.129 | 1.129 | 1.969 | -2.285e-08 | -5.541e-08 | 0.4653 | 0.4338 | met |
+| ss_low_125_high | ss | 1.62 | 125 | high | 3.406 | 7 | 1.13 | 1.13 | 1.995 | 1.585e-08 | 6.891e-08 | 0.3682 | 0.4268 | met |
+| ff_low_125_low | ff | 1.62 | 125 | low | 3.373 | 6.988 | 1.134 | 1.134 | 1.872 | -2.477e-08 | 1.168e-08 | -0.747 | -0.4165 | met |
+| ff_low_125_high | ff | 1.62 | 125 | high | 3.381 | 7.002 | 1.134 | 1.134 | 1.888 | -2.019e-08 | -8.108e-08 | -0.4479 | -0.4227 | met |
+| ff_high_-40_low | ff | 1.98 | -40 | low | 3.365 | 9.811 | 1.241 | 1.241 | 2.736 | 3.961e-08 | 5.766e-08 | -0.9854 | -0.6252 | met |
+| ff_high_-40_high | ff | 1.98 | -40 | high | 3.372 | 9.849 | 1.241 | 1.241 | 2.753 | -1.32e-08 | -1.967e-08 | -0.5973 | -0.6211 | met |
 <!-- crossings sky130 end -->
 
 SG13G2:
@@ -206,41 +206,41 @@ SG13G2:
 
 | Point | Process | VDD (V) | T (C) | Passives | supply_current | gm_zero | expansion_pos | expansion_neg | gm_bandwidth | offset_systematic | offset_systematic_top_code | tail13_error | tail2_error | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_low_-40 | tt | 1.08 | -40 | typical | 2.611 | 8.559 | 1.218 | 1.218 | 44.54 | -9.603e-05 | -0.000186 | 0.2093 | 0.2948 | met |
-| tt_low_27 | tt | 1.08 | 27 | typical | 2.619 | 7.328 | 1.179 | 1.179 | 35.7 | -8.131e-05 | -0.0001559 | 0.4521 | 0.4636 | met |
-| tt_low_125 | tt | 1.08 | 125 | typical | 2.652 | 5.923 | 1.13 | 1.127 | 29.52 | -5.711e-05 | -0.000108 | 1.536 | 1.073 | met |
-| tt_nominal_-40 | tt | 1.2 | -40 | typical | 2.611 | 8.743 | 1.215 | 1.219 | 42.13 | -9.785e-05 | -0.0001918 | 0.2226 | 0.304 | met |
-| tt_nominal_27 | tt | 1.2 | 27 | typical | 2.62 | 7.465 | 1.181 | 1.183 | 33.97 | 4.525e-11 | -2.027e-11 | 0.4698 | 0.4758 | met |
-| tt_nominal_125 | tt | 1.2 | 125 | typical | 2.652 | 6.019 | 1.13 | 1.13 | 27.87 | -5.887e-05 | -2.576e-11 | 1.565 | 1.092 | met |
-| tt_high_-40 | tt | 1.32 | -40 | typical | 2.612 | 8.929 | 1.22 | 1.22 | 40.85 | 2.211e-11 | 3.375e-11 | 0.2337 | 0.3116 | met |
-| tt_high_27 | tt | 1.32 | 27 | typical | 2.62 | 7.601 | 1.186 | 1.186 | 33.05 | -8.915e-05 | -0.0001716 | 0.4845 | 0.4857 | met |
-| tt_high_125 | tt | 1.32 | 125 | typical | 2.653 | 6.121 | 1.136 | 1.136 | 26.97 | 2.518e-11 | -1.239e-10 | 1.589 | 1.106 | met |
-| ss_low_-40 | ss | 1.08 | -40 | typical | 2.604 | 8.883 | 1.224 | 1.226 | 48.05 | -9.567e-05 | -0.0001867 | -0.02038 | 0.1421 | met |
-| ss_low_27 | ss | 1.08 | 27 | typical | 2.611 | 7.566 | 1.182 | 1.182 | 37.39 | 8.565e-12 | 1.184e-11 | 0.2108 | 0.3349 | met |
-| ss_low_125 | ss | 1.08 | 125 | typical | 2.636 | 6.078 | 1.129 | 1.129 | 30.27 | 3.066e-11 | 2.732e-11 | 1.114 | 0.8519 | met |
-| ss_nominal_-40 | ss | 1.2 | -40 | typical | 2.605 | 9.082 | 1.22 | 1.222 | 45.4 | -9.721e-05 | -0.0001925 | -0.0069 | 0.151 | met |
-| ss_nominal_27 | ss | 1.2 | 27 | typical | 2.611 | 7.716 | 1.182 | 1.182 | 35.64 | 1.683e-11 | 1.893e-12 | 0.2319 | 0.3475 | met |
-| ss_nominal_125 | ss | 1.2 | 125 | typical | 2.637 | 6.185 | 1.132 | 1.132 | 28.71 | -4.414e-12 | 2.145e-11 | 1.156 | 0.8743 | met |
-| ss_high_-40 | ss | 1.32 | -40 | typical | 2.605 | 9.279 | 1.226 | 1.224 | 43.92 | -0.0001022 | -0.0002034 | 0.009018 | 0.1584 | met |
-| ss_high_27 | ss | 1.32 | 27 | typical | 2.612 | 7.863 | 1.189 | 1.191 | 34.69 | 1.584e-11 | 5.199e-11 | 0.2492 | 0.3579 | met |
-| ss_high_125 | ss | 1.32 | 125 | typical | 2.637 | 6.293 | 1.136 | 1.138 | 27.83 | -6.276e-05 | -0.0001192 | 1.19 | 0.8932 | met |
-| ff_low_-40 | ff | 1.08 | -40 | typical | 2.619 | 8.496 | 1.224 | 1.219 | 44.29 | -9.956e-05 | -0.0001925 | 0.4124 | 0.4201 | met |
-| ff_low_27 | ff | 1.08 | 27 | typical | 2.629 | 7.282 | 1.181 | 1.181 | 35.72 | 1.175e-11 | -6.515e-11 | 0.6911 | 0.5961 | met |
-| ff_low_125 | ff | 1.08 | 125 | typical | 2.675 | 5.903 | 1.131 | 1.131 | 4.968 | 1.364e-11 | -7.427e-12 | 2.08 | 1.405 | met |
-| ff_nominal_-40 | ff | 1.2 | -40 | typical | 2.619 | 8.666 | 1.218 | 1.222 | 41.69 | -2.086e-11 | 7.267e-11 | 0.4254 | 0.4291 | met |
-| ff_nominal_27 | ff | 1.2 | 27 | typical | 2.629 | 7.407 | 1.18 | 1.182 | 33.79 | -8.513e-05 | -0.0001648 | 0.7071 | 0.6074 | met |
-| ff_nominal_125 | ff | 1.2 | 125 | typical | 2.676 | 5.988 | 1.132 | 1.133 | 27.93 | 1.467e-11 | 7.938e-12 | 2.101 | 1.419 | met |
-| ff_high_-40 | ff | 1.32 | -40 | typical | 2.619 | 8.844 | 1.222 | 1.222 | 40.31 | -0.0001051 | -4.291e-11 | 0.4361 | 0.4365 | met |
-| ff_high_27 | ff | 1.32 | 27 | typical | 2.63 | 7.538 | 1.187 | 1.187 | 32.78 | -8.951e-05 | -0.0001733 | 0.7202 | 0.6165 | met |
-| ff_high_125 | ff | 1.32 | 125 | typical | 2.676 | 6.086 | 1.135 | 1.135 | 26.92 | -6.332e-05 | -0.0001175 | 2.118 | 1.43 | met |
-| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 2.604 | 8.89 | 1.224 | 1.224 | 47.81 | -9.553e-05 | -0.0001864 | -0.03403 | 0.1543 | met |
-| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 2.605 | 8.882 | 1.224 | 1.226 | 48.21 | -9.569e-05 | -0.0001867 | -0.01667 | 0.1382 | met |
-| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 2.643 | 6.121 | 1.128 | 1.128 | 30.26 | 2.332e-11 | 5.687e-11 | 1.561 | 1.062 | met |
-| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 2.632 | 6.051 | 1.13 | 1.13 | 30.32 | -1.28e-11 | -4.78e-11 | 0.8348 | 0.7274 | met |
-| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 2.681 | 5.931 | 1.13 | 1.13 | 29.86 | -5.794e-05 | -0.0001294 | 2.455 | 1.538 | met |
-| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 2.677 | 5.899 | 1.132 | 1.131 | 3.465 | -6.017e-05 | -0.0001329 | 2.037 | 1.366 | met |
-| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 2.617 | 8.845 | 1.222 | 1.222 | 39.84 | -0.0001051 | -0.0002569 | 0.4478 | 0.4472 | met |
-| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 2.623 | 8.847 | 1.222 | 1.222 | 40.7 | -0.000105 | -0.0002611 | 0.47 | 0.4357 | met |
+| tt_low_-40 | tt | 1.08 | -40 | typical | 3.373 | 11.38 | 1.357 | 1.383 | 31.61 | 3.086e-09 | -0.0005095 | 0.2084 | 0.2785 | met |
+| tt_low_27 | tt | 1.08 | 27 | typical | 3.385 | 9.691 | 1.299 | 1.312 | 29.36 | 2.256e-09 | -4.515e-11 | 0.4562 | 0.4476 | met |
+| tt_low_125 | tt | 1.08 | 125 | typical | 3.427 | 7.862 | 1.238 | 1.228 | 27.68 | 1.44e-09 | -0.0002448 | 1.555 | 1.06 | met |
+| tt_nominal_-40 | tt | 1.2 | -40 | typical | 3.374 | 11.52 | 1.369 | 1.37 | 30.68 | -1.31e-10 | -4.279e-11 | 0.223 | 0.2889 | met |
+| tt_nominal_27 | tt | 1.2 | 27 | typical | 3.385 | 9.781 | 1.321 | 1.321 | 28.26 | 2.409e-09 | -1.976e-11 | 0.4751 | 0.4609 | met |
+| tt_nominal_125 | tt | 1.2 | 125 | typical | 3.428 | 7.923 | 1.235 | 1.235 | 26.27 | 1.573e-09 | -5.488e-11 | 1.585 | 1.08 | met |
+| tt_high_-40 | tt | 1.32 | -40 | typical | 3.374 | 11.68 | 1.403 | 1.403 | 30.16 | 3.579e-09 | 1.339e-10 | 0.2352 | 0.2976 | met |
+| tt_high_27 | tt | 1.32 | 27 | typical | 3.386 | 9.865 | 1.328 | 1.341 | 27.57 | 2.54e-09 | -0.0003836 | 0.4909 | 0.4719 | met |
+| tt_high_125 | tt | 1.32 | 125 | typical | 3.429 | 7.96 | 1.243 | 1.243 | 25.31 | -0.007694 | 6.281e-11 | 1.61 | 1.096 | met |
+| ss_low_-40 | ss | 1.08 | -40 | typical | 3.364 | 12.48 | 1.408 | 1.382 | 31.11 | 4.273e-09 | 1.038e-10 | -0.03115 | 0.1174 | met |
+| ss_low_27 | ss | 1.08 | 27 | typical | 3.373 | 10.43 | 1.346 | 1.346 | 28.69 | -0.01205 | 8.622e-12 | 0.2033 | 0.3064 | met |
+| ss_low_125 | ss | 1.08 | 125 | typical | 3.406 | 8.37 | 1.251 | 1.251 | 26.83 | -0.007778 | -0.0002699 | 1.123 | 0.8192 | met |
+| ss_nominal_-40 | ss | 1.2 | -40 | typical | 3.364 | 12.65 | 1.404 | 1.417 | 30.25 | -0.01549 | 2.418e-11 | -0.01713 | 0.1271 | met |
+| ss_nominal_27 | ss | 1.2 | 27 | typical | 3.373 | 10.58 | 1.35 | 1.363 | 27.64 | 3.771e-09 | -0.0004155 | 0.2248 | 0.3198 | met |
+| ss_nominal_125 | ss | 1.2 | 125 | typical | 3.407 | 8.419 | 1.249 | 1.249 | 25.5 | -0.008354 | -0.0002784 | 1.164 | 0.8423 | met |
+| ss_high_-40 | ss | 1.32 | -40 | typical | 3.365 | 12.79 | 1.416 | 1.406 | 29.73 | 3.036e-11 | 2.127e-11 | -0.005313 | 0.1353 | met |
+| ss_high_27 | ss | 1.32 | 27 | typical | 3.374 | 10.66 | 1.359 | 1.36 | 26.96 | 4.001e-09 | -0.0004308 | 0.2427 | 0.331 | met |
+| ss_high_125 | ss | 1.32 | 125 | typical | 3.408 | 8.504 | 1.262 | 1.262 | 24.6 | 2.885e-09 | -6.402e-11 | 1.199 | 0.8613 | met |
+| ff_low_-40 | ff | 1.08 | -40 | typical | 3.384 | 11.1 | 1.348 | 1.375 | 32.49 | 2.61e-09 | -8.713e-11 | 0.4114 | 0.4063 | met |
+| ff_low_27 | ff | 1.08 | 27 | typical | 3.398 | 9.459 | 1.307 | 1.307 | 30.27 | -0.01026 | -0.0003491 | 0.691 | 0.5828 | met |
+| ff_low_125 | ff | 1.08 | 125 | typical | 3.458 | 7.716 | 1.236 | 1.217 | 28.65 | 1.022e-09 | -0.0002385 | 2.081 | 1.396 | met |
+| ff_nominal_-40 | ff | 1.2 | -40 | typical | 3.385 | 11.22 | 1.361 | 1.387 | 31.54 | 8.067e-12 | -0.000453 | 0.4258 | 0.4166 | met |
+| ff_nominal_27 | ff | 1.2 | 27 | typical | 3.399 | 9.576 | 1.299 | 1.311 | 29.12 | -0.01017 | -0.0004181 | 0.7082 | 0.5953 | met |
+| ff_nominal_125 | ff | 1.2 | 125 | typical | 3.458 | 7.775 | 1.242 | 1.243 | 27.16 | -0.007274 | -0.0002839 | 2.102 | 1.41 | met |
+| ff_high_-40 | ff | 1.32 | -40 | typical | 3.385 | 11.4 | 1.365 | 1.381 | 31 | -3.744e-11 | 3.789e-11 | 0.4378 | 0.4252 | met |
+| ff_high_27 | ff | 1.32 | 27 | typical | 3.399 | 9.652 | 1.319 | 1.332 | 28.42 | -0.01048 | -7.197e-11 | 0.7224 | 0.6055 | met |
+| ff_high_125 | ff | 1.32 | 125 | typical | 3.459 | 7.83 | 1.248 | 1.238 | 26.17 | 1.197e-09 | -0.0002519 | 2.12 | 1.422 | met |
+| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 3.363 | 12.49 | 1.407 | 1.381 | 29.89 | -0.01476 | -2.402e-11 | -0.05003 | 0.1274 | met |
+| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 3.364 | 12.48 | 1.408 | 1.382 | 32.25 | 3.874e-09 | -8.274e-11 | -0.02658 | 0.1143 | met |
+| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 3.415 | 8.435 | 1.249 | 1.249 | 26.17 | -0.00772 | -0.0002638 | 1.576 | 1.019 | met |
+| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 3.401 | 8.314 | 1.254 | 1.254 | 27.51 | 1.814e-09 | -0.0002746 | 0.8399 | 0.702 | met |
+| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 3.464 | 7.775 | 1.233 | 1.224 | 28.16 | 1.405e-09 | -0.006063 | 2.465 | 1.525 | met |
+| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 3.46 | 7.723 | 1.224 | 1.225 | 29.18 | 8.98e-10 | -0.0002414 | 2.035 | 1.36 | met |
+| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 3.382 | 11.4 | 1.365 | 1.381 | 30.1 | 6.884e-12 | 1.168e-10 | 0.45 | 0.4355 | met |
+| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 3.391 | 11.39 | 1.366 | 1.382 | 31.84 | -2.858e-11 | -2.577e-11 | 0.4716 | 0.4246 | met |
 <!-- crossings sg13g2 end -->
 
 ## Faults

@@ -11,11 +11,42 @@ A run takes about 70 minutes on 8 cores for SKY130 and longer for SG13G2, most o
 
 ## How the core is modelled
 
-One unit finger of the core device (nfet_01v8 on SKY130, sg13_lv_nmos on SG13G2, 5 um wide) is swept in ngspice at each length the search considers, at each corner and at each output voltage of the window. Its drain is held at the output voltage, its body at VSS, and the gate and source voltages are swept in 5 mV steps over the whole common-mode window. The drain current is kept as a table, and the study interpolates log ID bicubically, so the table model is smooth in both voltages and includes the body effect of the raised source.
+One unit finger of the core device (nfet_01v8 on SKY130, 10.5 um wide; sg13_lv_nmos on SG13G2, 13 um wide; see "The pair finger" below) is swept in ngspice at each length the search considers, at each corner and at each output voltage of the window. Its drain is held at the output voltage, its body at VSS, and the gate and source voltages are swept in 5 mV steps over the whole common-mode window. The drain current is kept as a table, and the study interpolates log ID bicubically, so the table model is smooth in both voltages and includes the body effect of the raised source.
 
-A pair is solved from that table by bisection on its source voltage until its fingers carry the tail. The outer pairs have A = 8 fingers on the wide side for each narrow finger, and the inner pair is an equal pair. Because every finger of a device sees the same voltages, a pair's output depends on its tail only through the current per finger, so the study tabulates each pair over 261 current densities and 201 inputs (-100 to 100 mV in 1 mV steps) at each common mode it tries. The triplet is then pair 1, minus pair 1 mirrored for pair 3, minus the inner pair. The gm curve is the derivative of that sum, as in the dc bench.
+A pair is solved from that table by bisection on its source voltage until its fingers carry the tail. The outer pairs have A = 8 fingers on the wide side for each narrow finger, and the inner pair is an equal pair. Because every finger of a device sees the same voltages, a pair's output depends on its tail only through the current per finger, so the study tabulates each pair over 286 current densities (0.005 uA to 2.5 mA a finger) and 201 inputs (-100 to 100 mV in 1 mV steps) at each common mode it tries. The triplet is then pair 1, minus pair 1 mirrored for pair 3, minus the inner pair. The gm curve is the derivative of that sum, as in the dc bench.
 
 The model is checked against a direct ngspice DC sweep of the pairs with ideal tails at every corner of the chosen point (tables below). The test `tests/test_sizing_models.py` repeats that comparison at tt for both committed parameter files and fails beyond 3 %.
+
+## The pair finger
+
+Extraction gives one device a finger, so the finger width sets the cost of every run after layout. The pairs and the neutralisers take the widest finger whose gate pole stays ten times above the gm band row (1.0 GHz on SKY130, 2.5 GHz on SG13G2, read from the locked specification). The layout contacts each gate at one end, so the finger's poly acts as a third of its resistance in series with its whole gate capacitance:
+
+```
+f_gate = 1 / (2 pi x (R_sheet x W / L / 3) x (C_gate' x W))
+```
+
+`tisane_tiles.sizing.gate` measures both terms at every corner with the kit's own models. The sheet resistance is the difference of two 10 um wide strips of the kit's gate poly (SKY130's `sky130_fd_pr__res_generic_po`, SG13G2's salicided `rsil`), 100 and 200 um long, at the corner's resistor setting and temperature. The gate capacitance per um is the imaginary part of the gate current of one finger at 1 MHz, with its drain at the output voltage and its source fed the pair's current density and held by a large capacitor. The widest finger then follows from f_gate >= 10 x the row, since f_gate falls as W squared.
+
+A hand check at SKY130's L = 0.35 um and ff_hot_low, where the poly reads 61.12 ohm/sq and the gate 1.957 fF/um: a 10.5 um finger has 61.12 x 10.5 / 0.35 / 3 = 611 ohm and 20.5 fF, so f_gate = 1 / (2 pi x 611 ohm x 20.5 fF) = 12.7 GHz, above the 10 GHz that the rule asks. The widest finger there is 11.82 um.
+
+The study fixes the finger before its search, which tries several lengths, so the finger is the widest on a 0.5 um grid that every length allows at every corner. The shortest length binds:
+
+| Kit | L (um) | Widest finger (um) | Corner |
+|---|---|---|---|
+| SKY130 | 0.15 | 10.59 | ss_hot_low |
+| SKY130 | 0.18 | 10.72 | ff_hot_low |
+| SKY130 | 0.25 | 11.24 | ff_hot_low |
+| SKY130 | 0.35 | 11.82 | ff_hot_low |
+| SG13G2 | 0.13 | 13.41 | ff_hot_low |
+| SG13G2 | 0.15 | 14.20 | ff_hot_low |
+| SG13G2 | 0.2 | 15.82 | ff_hot_low |
+| SG13G2 | 0.3 | 17.93 | ff_hot_low |
+
+So the fingers are 10.5 um on SKY130 and 13 um on SG13G2, against 5 um before. The study's fingers were chosen from the same measurement at the current density of the 5 um parameter files (10.60 and 13.29 um at the shortest lengths). The table is the run of `tests/test_sizing_gate.py` on the committed parameter files, at their own density; the test checks the study's finger at every length, and that the next 0.5 um step fails at some length. The same test holds the formula to a hand calculation and the third to an RC ladder of 40 segments in ngspice (333.4 ohm against 333.3 for a 1 kohm line).
+
+Wider fingers change the drain and source junctions of S1 and S3 and, on SKY130, the model bin (7 to 100 um wide instead of 5 to 7 um), so the new finger is a new point of the search, sized again at every corner. Mismatch follows the gate area, which the offset budget sees unchanged.
+
+The tail mirrors keep their 10 um by 4 um finger at 10 uA. A wider tail finger would carry more current a finger at the same overdrive, which moves the unit current, the reference, the cascode choice and the count rule of the I1, I3 and IB13 array together: a new point of the tail study, which waits for the floorplan of the core layout to set how wide its tail rows may be.
 
 ## Targets
 
@@ -53,7 +84,7 @@ The resistor's length comes from two ngspice runs of the kit resistor at tt, and
 
 ## The search
 
-For each length the search walks a grid of Wu (8 to 192 fingers), W2 (8 to 256 fingers), I1 = I3 (0.8 to 1.8 mA) and the default I2 (0.05 to 1.2 mA), and keeps the points that hold gm, expansion and both headrooms at the default code at every corner. It then walks the code step, which sets I2 at the eight codes in equal steps around the default, and judges tuning, supply, tails, headroom at every code and the offset budget. A point counts as met when it keeps 1 % of margin on every target, and the smallest pair area is taken among those.
+For each length the search walks a grid of Wu (40 to 960 um in 20 um steps), W2 (40 to 1280 um in 40 um steps), each rounded to whole fingers, I1 = I3 (0.8 to 1.8 mA in 40 uA steps, so that the I1 and I3 outputs have an even number of 10 uA fingers) and the default I2 (0.05 to 1.2 mA), and keeps the points that hold gm, expansion and both headrooms at the default code at every corner. It then walks the code step, which sets I2 at the eight codes in equal steps around the default, and judges tuning, supply, tails, headroom at every code and the offset budget. A point counts as met when it keeps 1 % of margin on every target, and the smallest pair area is taken among those.
 
 The search runs at every input common mode of the window in 50 mV steps, with the outputs at their highest (VDD - 0.2 V), and keeps the smallest met point over the window. A low common mode starves the tails, and a high one starves the pairs. It then lowers the outputs in 0.1 V steps while that point still holds every target, which leaves the most room to whatever the outputs drive. When no point of a length is met, that length reports its point of largest least margin.
 
@@ -104,15 +135,18 @@ The study does not extract any layout, and it carries the layout's wiring only a
 
 Both kits found their point in the first attempt, with a static tuning target of 13 dB, and every figure below that names no other run comes from `make sizing KIT=sky130` and `make sizing KIT=sg13g2` on this commit's code.
 
-On SKY130 only L = 0.25 and 0.35 um met the search's targets. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the tuning at 700 MHz at ff_hot_low (12.47 dB against 12) is the closest. The 0.25 um point needs 7.1 pF of Cx and loses 6 dB of its static tuning at 700 MHz, so it missed by 42 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
+On SKY130 only L = 0.25 and 0.35 um met the search's targets with the 10.5 um finger. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the expansion at ss_hot_low (1.131 against 1.12) is the closest. Its tuning at 700 MHz rose from 12.47 to 13.16 dB at the worst corner against the 5 um point. The 0.25 um point needs 6.8 pF of Cx and loses about 4 dB of its static tuning at 700 MHz, so it missed by 27 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
 
-On SG13G2 every length met the search's targets. The three smallest went on the benches, and the 0.2 um point, the smallest, holds every target with 0.9 % to spare (the gm band at ff_hot_low, 3.46 GHz against 3.2). The 0.15 um point has 8.4 % margin but 1.7 times the gate area, and the 0.3 um point misses the band by 14 %.
+On SG13G2 every length met the search's targets with the 13 um finger. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 5.2 % and the 0.2 um point by 1.4 % (3.16 GHz at ff_hot_low, where the band ends by the dip that follows Cx). The 0.13 um point holds every target with 8.9 % to spare and was chosen, although its pairs have 2.2 times the gate area of the 0.2 um point. Its search margins are thin where the benches do not look: the pair drain-source voltage over saturation is 0.052 V against 0.05 and the source nodes 0.158 V over the tails' need against 0.15, both at the study model's 1 % margin.
+
+The wider fingers cut the SKY130 netlist from 552 to 302 instances and its pairs and neutralisers from 2184 to 1052 fingers. On SG13G2 the chosen point has more fingers than the 5 um one had: 912 instances against 768 and 1164 pair and neutraliser fingers against 962, because its pairs are 2.2 times as wide. README, "CI time", gives the run times before and after.
 
 These weaknesses are known and are not judged by any row:
 
-- The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.9 to 8.2 pF at each SKY130 pin and 3.3 to 3.5 pF at each SG13G2 pin. With the benches' 50 ohm sources the SKY130 pins form a pole near 400 MHz, so at 700 MHz the pins see about half of the source's voltage. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does, and it is 12.2 nV/rtHz at tt on SKY130 (signoff run), three times the figure of the first core. Whatever drives the core must drive this capacitance.
-- gm at k = 7 falls to 3.62 mS on SKY130 and 3.51 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
-- The SG13G2 Monte Carlo of the pairs at k = 7 gives 1.640 mV, 2.5 % over the budget's 1.6 mV target, while the budget itself gives 1.559 mV. The row's limit is 2.0 mV, and the signoff run's 40 samples of the whole core gave 1.380 mV.
+- The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 8.34 to 8.77 pF at each SG13G2 pin, where the 5 um point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz, so at 700 MHz the pins see about half of the source's voltage. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 6.2 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
+- gm at k = 7 falls to 3.83 mS on SKY130 and 3.85 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
+- The SKY130 I2 reference at k = 0 is 0.16 uA, for an I2 of 5 uA. No row judges I2 below the default code.
+- The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.634 mV, 2.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV. The SG13G2 one gives 1.475 mV.
 - The band estimate does not see the dip of |gm| that ends the SG13G2 band by a fall at ff_hot_low. The estimate there is 27.6 GHz and the ac bench gives 3.46 GHz, so the Cx edge of the estimate (1.51 pF) is too high by more than the 1.25 margin. At tt the estimate is within 11 % of the ac bench on both kits.
 
 <!-- sizing sg13g2 begin: Generated by the sizing run (make sizing KIT=sg13g2); do not edit by hand -->
@@ -122,21 +156,21 @@ The chosen point, written to design/triplet_sg13g2.toml by `make sizing KIT=sg13
 
 | Quantity | Value |
 |---|---|
-| L of the pairs and neutralisers | 0.2 um |
-| Finger width | 5.0 um |
-| Wu (M1B, M3A) | 32 fingers, 160 um |
-| A x Wu (M1A, M3B) | 256 fingers, 1280 um |
-| W2 (M2A, M2B) | 80 fingers, 400 um |
-| Neutraliser (each) | 113 fingers, 565 um |
-| I1 = I3 | 1.050 mA |
-| I2, k = 0 to 7 | 0.045, 0.105, 0.165, 0.225, 0.285, 0.345, 0.405, 0.465 mA |
+| L of the pairs and neutralisers | 0.13 um |
+| Finger width | 13.0 um |
+| Wu (M1B, M3A) | 40 fingers, 520 um |
+| A x Wu (M1A, M3B) | 320 fingers, 4160 um |
+| W2 (M2A, M2B) | 80 fingers, 1040 um |
+| Neutraliser (each) | 142 fingers, 1846 um |
+| I1 = I3 | 1.320 mA |
+| I2, k = 0 to 7 | 0.055, 0.145, 0.235, 0.325, 0.415, 0.505, 0.595, 0.685 mA |
 | Mirror finger | W = 10 um, L = 4 um, 10 uA |
 | I1 and I3 cascode finger | W = 2.5 um, L = 0.25 um |
 | I2 cascode finger | W = 10 um, L = 1 um |
-| I1 and I3 outputs, IB13 reference | 105 fingers each, 2 fingers at 20 uA |
-| I2 output, IB2 reference | 47 fingers, 2 fingers at 1.91 to 19.79 uA |
-| Bias resistors (RB13, RB2) | 15.00 and 15.67 kohm, 0.5 um wide, 29.25 and 30.6 um long |
-| Cx (CX1, CX3) | 1.210 pF, 28.35 by 28.35 um |
+| I1 and I3 outputs, IB13 reference | 132 fingers each, 2 fingers at 20 uA |
+| I2 output, IB2 reference | 69 fingers, 2 fingers at 1.59 to 19.86 uA |
+| Bias resistors (RB13, RB2) | 15.00 and 15.92 kohm, 0.5 um wide, 29.25 and 31.1 um long |
+| Cx (CX1, CX3) | 1.074 pF, 26.7 by 26.7 um |
 | Input common mode | 0.85 V |
 | Outputs | VDD - 0.2 V |
 
@@ -144,55 +178,55 @@ Attempt 1, static tuning target 13 dB: each row is that length's smallest point 
 
 | L (um) | met | Wu | W2 | I1 (mA) | I2 (mA) | VCM (V) | drop (V) | gm(0) | exp | static tuning | offset k=7 | tails k=7 | tail room | pair room | least margin (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | yes | 144 | 224 | 1.050 | 0.035 to 0.595 | 0.85 | 0.2 | 5.96 | 1.255 | 14.0 | 1.583 | 2.695 | 0.152 | 0.052 | 1.0 |
-| 0.15 | yes | 76 | 176 | 1.050 | 0.040 to 0.530 | 0.85 | 0.2 | 6.12 | 1.214 | 13.2 | 1.495 | 2.630 | 0.152 | 0.051 | 1.1 |
-| 0.2 | yes | 32 | 80 | 1.050 | 0.045 to 0.465 | 0.85 | 0.2 | 5.80 | 1.131 | 13.4 | 1.559 | 2.565 | 0.161 | 0.055 | 1.0 |
-| 0.3 | yes | 28 | 144 | 1.300 | 0.145 to 0.565 | 0.85 | 0.2 | 5.61 | 1.133 | 13.4 | 1.504 | 3.165 | 0.182 | 0.051 | 1.2 |
+| 0.13 | yes | 40 | 80 | 1.320 | 0.055 to 0.685 | 0.85 | 0.2 | 7.58 | 1.225 | 13.1 | 1.584 | 3.325 | 0.158 | 0.052 | 1.0 |
+| 0.15 | yes | 74 | 86 | 1.040 | 0.035 to 0.595 | 0.8 | 0.2 | 6.07 | 1.272 | 13.5 | 1.581 | 2.675 | 0.152 | 0.058 | 1.0 |
+| 0.2 | yes | 20 | 52 | 0.960 | 0.045 to 0.465 | 0.8 | 0.2 | 5.56 | 1.189 | 13.2 | 1.470 | 2.385 | 0.154 | 0.057 | 1.1 |
+| 0.3 | yes | 12 | 43 | 1.320 | 0.140 to 0.630 | 0.8 | 0.2 | 5.85 | 1.134 | 13.5 | 1.571 | 3.270 | 0.163 | 0.079 | 1.2 |
 
 The smallest of them on the benches at every corner, with their tails and Cx (`make sizing KIT=sg13g2`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.2 | 0.2 | 1.21 | 5.9 (ff_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.9 (ff_hot_low) | 3.46 (ff_hot_low) | 2.04 (ff_hot_low) | 1.37 (ff_hot_low) | 2.68 (ff_hot_low) | 0.9 | chosen |
-| a1_l0.3 | 0.3 | 1.39 | 5.65 (ss_hot_low) | 1.13 (ff_hot_low) | 1.13 (ff_hot_low) | 14.7 (ff_hot_low) | 2.76 (ff_hot_low) | 2.03 (ff_hot_low) | 1.28 (ff_hot_low) | 3.29 (ff_hot_low) | -13.9 |  |
-| a1_l0.15 | 0.15 | 1.22 | 6.24 (ff_hot_low) | 1.21 (ff_hot_low) | 1.21 (ff_hot_low) | 13.5 (ss_hot_low) | 36.5 (ss_hot_low) | 2.05 (ff_hot_low) | 1.37 (ff_hot_low) | 2.75 (ff_hot_low) | 8.4 |  |
+| a1_l0.3 | 0.3 | 1.53 | 5.9 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 15 (ff_hot_low) | 3.03 (ff_hot_low) | 2 (ff_hot_low) | 1.25 (ff_hot_low) | 3.4 (ff_hot_low) | -5.2 |  |
+| a1_l0.2 | 0.2 | 1.49 | 5.65 (ff_hot_low) | 1.19 (ff_hot_low) | 1.19 (ff_hot_low) | 14 (ss_hot_low) | 3.16 (ff_hot_low) | 2.05 (ff_hot_low) | 1.37 (ff_hot_low) | 2.49 (ff_hot_low) | -1.4 |  |
+| a1_l0.13 | 0.13 | 1.07 | 7.72 (ff_hot_low) | 1.22 (ff_hot_low) | 1.23 (ff_hot_low) | 13.1 (ss_hot_low) | 27.5 (ss_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.46 (ff_hot_low) | 8.9 | chosen |
 
 The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sg13g2`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 5.899 | ff_hot_low | met |
-| gm(+40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| gm(-40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 13.934 | ff_hot_low | met |
-| supply, k = 7 (mA) | max 3.8 | 2.677 | ff_hot_low | met |
-| I1 + I3 error (%) | magnitude 4 | 2.037 | ff_hot_low | met |
-| I2 error (%) | magnitude 4 | 1.366 | ff_hot_low | met |
-| gm band (GHz) | min 3.2 | 3.465 | ff_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 7.723 | ff_hot_low | met |
+| gm(+40 mV)/gm(0) | min 1.12 | 1.224 | ff_hot_low | met |
+| gm(-40 mV)/gm(0) | min 1.12 | 1.225 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.150 | ss_hot_low | met |
+| supply, k = 7 (mA) | max 3.8 | 3.460 | ff_hot_low | met |
+| I1 + I3 error (%) | magnitude 4 | 2.035 | ff_hot_low | met |
+| I2 error (%) | magnitude 4 | 1.360 | ff_hot_low | met |
+| gm band (GHz) | min 3.2 | 27.509 | ss_hot_low | met |
 
 The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sg13g2`):
 
 | Figure | Target | Worst | Status |
 |---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 5.802 | met |
-| gm(+40 mV)/gm(0) | min 1.12 | 1.131 | met |
-| gm(-40 mV)/gm(0) | min 1.12 | 1.131 | met |
-| static tuning, k = 0 to 7 (dB) | min 13 | 13.355 | met |
-| supply, k = 7 (mA) | max 3.8 | 2.605 | met |
-| tails, k = 7 (mA) | max 3.55 | 2.565 | met |
-| source nodes over the tails' need (V) | min 0.15 | 0.161 | met |
-| pair drain-source over saturation (V) | min 0.05 | 0.055 | met |
-| offset sigma budget, k = 7 (mV) | max 1.6 | 1.559 | met |
+| gm(0), k = 3 (mS) | min 5.5 | 7.580 | met |
+| gm(+40 mV)/gm(0) | min 1.12 | 1.225 | met |
+| gm(-40 mV)/gm(0) | min 1.12 | 1.225 | met |
+| static tuning, k = 0 to 7 (dB) | min 13 | 13.136 | met |
+| supply, k = 7 (mA) | max 3.8 | 3.365 | met |
+| tails, k = 7 (mA) | max 3.55 | 3.325 | met |
+| source nodes over the tails' need (V) | min 0.15 | 0.158 | met |
+| pair drain-source over saturation (V) | min 0.05 | 0.052 | met |
+| offset sigma budget, k = 7 (mV) | max 1.6 | 1.584 | met |
 
 Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg13g2`):
 
 | Corner | gm(0) k=0 | gm(0) k=1 | gm(0) k=2 | gm(0) k=3 | gm(0) k=4 | gm(0) k=5 | gm(0) k=6 | gm(0) k=7 | exp +40 | exp -40 | IMD3 k=0 | IMD3 k=7 | tuning | source min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.94 | 9.06 | 8.23 | 7.42 | 6.65 | 5.90 | 5.17 | 4.47 | 1.182 | 1.182 | -46.9 | -32.5 | 14.4 | 0.470 |
-| ss_hot_low | 8.02 | 7.32 | 6.65 | 6.00 | 5.37 | 4.77 | 4.18 | 3.61 | 1.131 | 1.131 | -49.2 | -35.2 | 14.0 | 0.483 |
-| ff_cold_high | 11.83 | 10.78 | 9.77 | 8.80 | 7.87 | 6.98 | 6.13 | 5.30 | 1.223 | 1.223 | -46.1 | -30.7 | 15.4 | 0.476 |
-| ss_cold_low | 12.04 | 10.92 | 9.87 | 8.87 | 7.93 | 7.03 | 6.18 | 5.36 | 1.224 | 1.224 | -46.9 | -30.8 | 16.1 | 0.373 |
-| ff_hot_low | 7.74 | 7.07 | 6.43 | 5.80 | 5.20 | 4.62 | 4.05 | 3.50 | 1.131 | 1.131 | -48.7 | -35.3 | 13.4 | 0.577 |
+| tt | 13.48 | 12.20 | 10.95 | 9.71 | 8.50 | 7.31 | 6.14 | 4.98 | 1.323 | 1.323 | -40.3 | -27.1 | 13.1 | 0.473 |
+| ss_hot_low | 11.43 | 10.35 | 9.29 | 8.25 | 7.22 | 6.20 | 5.20 | 4.22 | 1.253 | 1.253 | -42.1 | -28.9 | 13.2 | 0.485 |
+| ff_cold_high | 15.73 | 14.23 | 12.75 | 11.31 | 9.90 | 8.52 | 7.17 | 5.85 | 1.383 | 1.383 | -39.3 | -26.0 | 13.3 | 0.480 |
+| ss_cold_low | 17.41 | 15.70 | 14.05 | 12.45 | 10.91 | 9.41 | 7.96 | 6.55 | 1.396 | 1.396 | -39.8 | -25.8 | 14.0 | 0.370 |
+| ff_hot_low | 10.50 | 9.51 | 8.54 | 7.58 | 6.63 | 5.70 | 4.77 | 3.86 | 1.225 | 1.225 | -43.0 | -29.8 | 13.2 | 0.587 |
 
 gm is in mS, IMD3 in dBc for two 20 mV tones from the odd fit over +-50 mV, tuning in dB and the source minimum in V over every code at Vin = 0 and +-40 mV.
 
@@ -200,11 +234,11 @@ The same point swept directly in ngspice with ideal tails (`make sizing KIT=sg13
 
 | Corner | gm(0) k=3 (mS) | fitted minus direct (%) | exp +40 | exp -40 | tuning (dB) | source min (V) |
 |---|---|---|---|---|---|---|
-| tt | 7.42 | -0.00 | 1.182 | 1.182 | 14.4 | 0.470 |
-| ss_hot_low | 6.00 | 0.00 | 1.131 | 1.131 | 14.0 | 0.483 |
-| ff_cold_high | 8.80 | -0.00 | 1.223 | 1.223 | 15.4 | 0.476 |
-| ss_cold_low | 8.87 | 0.01 | 1.224 | 1.224 | 16.1 | 0.373 |
-| ff_hot_low | 5.80 | 0.00 | 1.131 | 1.131 | 13.4 | 0.577 |
+| tt | 9.71 | 0.01 | 1.323 | 1.323 | 13.1 | 0.473 |
+| ss_hot_low | 8.25 | 0.01 | 1.254 | 1.254 | 13.2 | 0.485 |
+| ff_cold_high | 11.31 | 0.01 | 1.383 | 1.383 | 13.3 | 0.480 |
+| ss_cold_low | 12.45 | 0.01 | 1.397 | 1.397 | 14.0 | 0.370 |
+| ff_hot_low | 7.58 | 0.01 | 1.225 | 1.225 | 13.2 | 0.587 |
 
 Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sg13g2`):
 
@@ -231,95 +265,95 @@ Each tail's need (the output voltage below which it loses 1 % against its satura
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.245 | 0.195 | 0.470 to 0.496 | 0.489 to 0.564 |
-| ss_hot_low | 0.305 | 0.247 | 0.483 to 0.509 | 0.504 to 0.592 |
-| ff_cold_high | 0.210 | 0.165 | 0.476 to 0.503 | 0.494 to 0.559 |
-| ss_cold_low | 0.212 | 0.170 | 0.373 to 0.399 | 0.391 to 0.452 |
-| ff_hot_low | 0.302 | 0.245 | 0.577 to 0.602 | 0.597 to 0.688 |
+| tt | 0.245 | 0.195 | 0.473 to 0.500 | 0.480 to 0.562 |
+| ss_hot_low | 0.305 | 0.247 | 0.485 to 0.511 | 0.491 to 0.585 |
+| ff_cold_high | 0.210 | 0.165 | 0.480 to 0.507 | 0.487 to 0.560 |
+| ss_cold_low | 0.212 | 0.170 | 0.370 to 0.397 | 0.377 to 0.443 |
+| ff_hot_low | 0.302 | 0.245 | 0.587 to 0.612 | 0.592 to 0.691 |
 
-The worst tail errors over those ranges are +2.20 % for I1 and I3 (ff_hot_low, 0.602 V), +1.51 % for I2 at the default code (ff_hot_low, 0.688 V) and +3.00 % for I2 at k = 7 (ff_hot_low, 0.688 V), against 4 %.
+The worst tail errors over those ranges are +2.22 % for I1 and I3 (ff_hot_low, 0.612 V), +1.52 % for I2 at the default code (ff_hot_low, 0.691 V) and +3.11 % for I2 at k = 7 (ff_hot_low, 0.691 V), against 4 %.
 
 Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sg13g2`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.284 | 0.317 | 0.120 | 0.721 | 5.93 | 37.62 (rise) | 33.97 |
-| ss_hot_low | 0.316 | 0.380 | 0.139 | 0.835 | 4.13 | 30.68 (rise) | 30.32 |
-| ff_cold_high | 0.259 | 0.291 | 0.110 | 0.660 | 7.74 | 37.11 (rise) | 39.84 |
-| ss_cold_low | 0.313 | 0.312 | 0.125 | 0.750 | 6.94 | 28.55 (rise) | 48.21 |
-| ff_hot_low | 0.265 | 0.321 | 0.117 | 0.703 | 4.72 | 27.55 (rise) | 3.46 |
+| tt | 0.881 | 0.397 | 0.256 | 1.534 | 3.75 | 47.86 (none) | 28.26 |
+| ss_hot_low | 0.982 | 0.477 | 0.292 | 1.750 | 2.79 | 47.86 (none) | 27.51 |
+| ff_cold_high | 0.797 | 0.366 | 0.232 | 1.395 | 4.81 | 47.86 (none) | 30.10 |
+| ss_cold_low | 0.964 | 0.393 | 0.271 | 1.629 | 4.57 | 47.86 (none) | 32.25 |
+| ff_hot_low | 0.813 | 0.401 | 0.243 | 1.457 | 3.07 | 47.86 (none) | 29.18 |
 
-Cx is 1.21 pF by the estimate, against (A - 1)/2 C_S = 2.52 pF at tt. Its worst-corner band estimate is 27.55 GHz (ff_hot_low), and the band first falls short by a fall at 1.51 pF. The drawn plate is 28.35 um square, 1.210 pF at tt.
+Cx is 1.07 pF by the estimate, against (A - 1)/2 C_S = 5.37 pF at tt. Its worst-corner band estimate is 47.86 GHz (tt), and the band first falls short by a fall at 3.01 pF. The drawn plate is 26.7 um square, 1.074 pF at tt.
 
 Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sg13g2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | yes | 144 | 224 | 1.050 | 0.85 | 27.8 | 0.39 | 1.255 | 1.583 | 1.848 | 2.52 |  |
-| 0.15 | yes | 76 | 176 | 1.050 | 0.85 | 27.6 | 0.71 | 1.214 | 1.495 | 1.163 | 3.97 |  |
-| 0.2 | yes | 32 | 80 | 1.050 | 0.85 | 25.6 | 1.58 | 1.131 | 1.559 | 0.721 | 5.93 | chosen |
-| 0.3 | yes | 28 | 144 | 1.300 | 0.85 | 23.1 | 1.42 | 1.133 | 1.504 | 0.793 | 6.02 |  |
+| 0.13 | yes | 40 | 80 | 1.320 | 0.85 | 27.4 | 0.66 | 1.225 | 1.584 | 1.534 | 3.75 | chosen |
+| 0.15 | yes | 74 | 86 | 1.040 | 0.8 | 28.9 | 0.31 | 1.272 | 1.581 | 2.328 | 2.05 |  |
+| 0.2 | yes | 20 | 52 | 0.960 | 0.8 | 27.7 | 0.92 | 1.189 | 1.470 | 0.889 | 4.76 |  |
+| 0.3 | yes | 12 | 43 | 1.320 | 0.8 | 23.9 | 1.49 | 1.134 | 1.571 | 0.840 | 5.97 |  |
 
 Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sg13g2`):
 
 | Contribution | k = 3 | k = 7 | Budget at k = 7 |
 |---|---|---|---|
-| outer pairs (M1A, M1B, M3A, M3B) | 0.767 | 1.274 |  |
-| inner pair (M2A, M2B) | 0.275 | 0.880 |  |
-| all pairs | 0.815 | 1.548 | 1.3 |
-| I1 against I3 | 0.109 | 0.181 | 0.8 |
+| outer pairs (M1A, M1B, M3A, M3B) | 0.609 | 1.187 |  |
+| inner pair (M2A, M2B) | 0.257 | 1.033 |  |
+| all pairs | 0.661 | 1.573 | 1.3 |
+| I1 against I3 | 0.093 | 0.182 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
-| total | 0.822 | 1.559 | 1.6 |
+| total | 0.667 | 1.584 | 1.6 |
 
-The terms of one pair finger (5 um by 0.2 um) as read from the kit by `make sizing KIT=sg13g2`:
+The terms of one pair finger (13 um by 0.13 um) as read from the kit by `make sizing KIT=sg13g2`:
 
 | Term | Sigma | Read from |
 |---|---|---|
-| vth_v | 3.900 mV | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm` |
-| factuo_rel | 0.500 % | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_factuo_mm` |
+| vth_v | 3.000 mV | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm` |
+| factuo_rel | 0.385 % | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_factuo_mm` |
 | dw_um | 4.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm` |
 | dl_um | 2.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dl_mm` |
 
-One mirror finger against another has a current sigma of 0.72 % at gm/ID = 11.5 /V, so each tail of 105 fingers has 0.070 %.
+One mirror finger against another has a current sigma of 0.72 % at gm/ID = 11.5 /V, so each tail of 132 fingers has 0.062 %.
 
 Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sg13g2`):
 
 | Models | Samples | sigma k=3 (mV) | sigma k=7 (mV) | mean k=7 (mV) |
 |---|---|---|---|---|
-| combined library (threshold only) | 40 | 0.821 | 1.640 | 0.141 |
+| combined library (threshold only) | 40 | 0.615 | 1.475 | 0.143 |
 
 Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sg13g2`):
 
 | Quantity | Value |
 |---|---|
-| Outer finger, on | 3.183 fF |
-| Inner finger, on | 3.064 fF |
-| Neutraliser finger, off | 5.958 fF |
-| Net feedthrough of one input without neutralisers | 671.5 fF |
-| Residual with the neutralisers | -1.73 fF (-0.3 %) |
+| Outer finger, on | 7.823 fF |
+| Inner finger, on | 7.789 fF |
+| Neutraliser finger, off | 15.485 fF |
+| Net feedthrough of one input without neutralisers | 2193.1 fF |
+| Residual with the neutralisers | -5.66 fF (-0.3 %) |
 
 The two planted faults, from the fitted curves (`make sizing KIT=sg13g2`):
 
 | Corner | A = 1: exp +40 | A = 1: exp -40 | inner un-crossed: tuning (dB) |
 |---|---|---|---|
-| tt | 0.965 | 0.965 | 3.6 |
-| ss_hot_low | 0.973 | 0.973 | 0.9 |
-| ff_cold_high | 0.965 | 0.965 | 9.8 |
-| ss_cold_low | 0.972 | 0.972 | 18.6 |
-| ff_hot_low | 0.967 | 0.967 | -3.2 |
+| tt | 0.856 | 0.856 | -21.8 |
+| ss_hot_low | 0.886 | 0.886 | -30.6 |
+| ff_cold_high | 0.837 | 0.837 | -13.6 |
+| ss_cold_low | 0.850 | 0.850 | -6.2 |
+| ff_hot_low | 0.895 | 0.895 | -46.6 |
 
 a3/a1 at tt against I2/I1 (`make sizing KIT=sg13g2`):
 
 | Code | I2/I1 | fitted, odd fit (1/V2) | square law (1/V2) |
 |---|---|---|---|
-| 0 | 0.043 | 15.31 | 54.28 |
-| 1 | 0.100 | 22.00 | 36.78 |
-| 2 | 0.157 | 29.29 | 30.28 |
-| 3 | 0.214 | 37.37 | 26.75 |
-| 4 | 0.271 | 46.53 | 24.56 |
-| 5 | 0.329 | 57.15 | 23.12 |
-| 6 | 0.386 | 69.82 | 22.16 |
-| 7 | 0.443 | 85.42 | 21.56 |
+| 0 | 0.042 | 33.25 | 40.75 |
+| 1 | 0.110 | 42.28 | 23.91 |
+| 2 | 0.178 | 52.94 | 17.93 |
+| 3 | 0.246 | 65.82 | 14.51 |
+| 4 | 0.314 | 81.80 | 12.15 |
+| 5 | 0.383 | 102.31 | 10.33 |
+| 6 | 0.451 | 129.76 | 8.82 |
+| 7 | 0.519 | 168.71 | 7.49 |
 <!-- sizing sg13g2 end -->
 
 <!-- sizing sky130 begin: Generated by the sizing run (make sizing KIT=sky130); do not edit by hand -->
@@ -330,75 +364,75 @@ The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky1
 | Quantity | Value |
 |---|---|
 | L of the pairs and neutralisers | 0.35 um |
-| Finger width | 5.0 um |
-| Wu (M1B, M3A) | 52 fingers, 260 um |
-| A x Wu (M1A, M3B) | 416 fingers, 2080 um |
-| W2 (M2A, M2B) | 152 fingers, 760 um |
-| Neutraliser (each) | 472 fingers, 2360 um |
-| I1 = I3 | 1.250 mA |
-| I2, k = 0 to 7 | 0.010, 0.090, 0.170, 0.250, 0.330, 0.410, 0.490, 0.570 mA |
+| Finger width | 10.5 um |
+| Wu (M1B, M3A) | 25 fingers, 262.5 um |
+| A x Wu (M1A, M3B) | 200 fingers, 2100 um |
+| W2 (M2A, M2B) | 69 fingers, 724.5 um |
+| Neutraliser (each) | 232 fingers, 2436 um |
+| I1 = I3 | 1.360 mA |
+| I2, k = 0 to 7 | 0.005, 0.095, 0.185, 0.275, 0.365, 0.455, 0.545, 0.635 mA |
 | Mirror finger | W = 10 um, L = 4 um, 10 uA |
 | I1 and I3 cascode finger | W = 2.5 um, L = 0.25 um |
 | I2 cascode finger | W = 5 um, L = 1 um |
-| I1 and I3 outputs, IB13 reference | 125 fingers each, 2 fingers at 20 uA |
-| I2 output, IB2 reference | 57 fingers, 2 fingers at 0.35 to 20.00 uA |
-| Bias resistors (RB13, RB2) | 12.50 and 34.20 kohm, 0.69 um wide, 25.4 and 71.5 um long |
-| Cx (CX1, CX3) | 3.952 pF, 44.3 by 44.3 um |
-| Input common mode | 1.2 V |
+| I1 and I3 outputs, IB13 reference | 136 fingers each, 2 fingers at 20 uA |
+| I2 output, IB2 reference | 64 fingers, 2 fingers at 0.16 to 19.84 uA |
+| Bias resistors (RB13, RB2) | 12.50 and 34.91 kohm, 0.69 um wide, 25.4 and 73 um long |
+| Cx (CX1, CX3) | 4.186 pF, 45.6 by 45.6 um |
+| Input common mode | 1.3 V |
 | Outputs | VDD - 0.2 V |
 
 Attempt 1, static tuning target 13 dB: each row is that length's smallest point with 1 % margin on every target of the search, or its best point when none has, at the input common mode of its window that gives the smallest one and the largest output drop that keeps it (`make sizing KIT=sky130`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | I2 (mA) | VCM (V) | drop (V) | gm(0) | exp | static tuning | offset k=7 | tails k=7 | tail room | pair room | least margin (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | no | 180 | 256 | 1.350 | 0.005 to 0.635 | 1.3 | 0.2 | 7.21 | 1.155 | 11.7 | 1.755 | 3.335 | 0.326 | 0.313 | -9.9 |
-| 0.18 | no | 180 | 256 | 1.300 | 0.005 to 0.635 | 1.3 | 0.2 | 6.84 | 1.159 | 12.4 | 1.666 | 3.235 | 0.312 | 0.382 | -4.9 |
-| 0.25 | yes | 136 | 232 | 1.250 | 0.005 to 0.635 | 1.3 | 0.5 | 6.68 | 1.177 | 13.2 | 1.577 | 3.135 | 0.289 | 0.123 | 1.4 |
-| 0.35 | yes | 52 | 152 | 1.250 | 0.010 to 0.570 | 1.2 | 0.2 | 6.41 | 1.131 | 13.1 | 1.541 | 3.070 | 0.194 | 0.530 | 1.0 |
+| 0.15 | no | 80 | 122 | 1.280 | 0.005 to 0.635 | 1.3 | 0.2 | 7.32 | 1.181 | 12.5 | 1.660 | 3.195 | 0.345 | 0.325 | -4.1 |
+| 0.18 | no | 88 | 122 | 1.280 | 0.005 to 0.635 | 1.3 | 0.2 | 6.81 | 1.163 | 12.6 | 1.643 | 3.195 | 0.317 | 0.384 | -3.3 |
+| 0.25 | yes | 55 | 107 | 1.280 | 0.005 to 0.635 | 1.25 | 0.3 | 6.85 | 1.173 | 13.1 | 1.580 | 3.195 | 0.247 | 0.358 | 1.0 |
+| 0.35 | yes | 25 | 69 | 1.360 | 0.005 to 0.635 | 1.3 | 0.2 | 6.97 | 1.131 | 13.7 | 1.581 | 3.355 | 0.279 | 0.420 | 1.0 |
 
 The smallest of them on the benches at every corner, with their tails and Cx (`make sizing KIT=sky130`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.35 | 0.35 | 3.95 | 6.42 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 12.5 (ff_hot_low) | 1.79 (ff_hot_low) | -1.11 (ff_cold_high) | -0.485 (ff_cold_high) | 3.11 (ss_hot_low) | 0.9 | chosen |
-| a1_l0.25 | 0.25 | 7.13 | 6.67 (ff_hot_low) | 1.18 (ss_hot_low) | 1.18 (ss_hot_low) | 6.96 (ff_hot_low) | 0.914 (ff_hot_low) | -0.898 (ff_cold_high) | -0.626 (ff_cold_high) | 3.18 (ss_hot_low) | -42.0 |  |
+| a1_l0.35 | 0.35 | 4.18 | 7 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.2 (ss_hot_low) | 1.89 (ff_hot_low) | -0.985 (ff_cold_high) | -0.625 (ff_cold_high) | 3.41 (ss_hot_low) | 0.9 | chosen |
+| a1_l0.25 | 0.25 | 6.79 | 6.83 (ff_hot_low) | 1.17 (ff_hot_low) | 1.17 (ff_hot_low) | 8.8 (ff_hot_low) | 1.3 (ff_hot_low) | -1.04 (ff_cold_high) | -0.63 (ff_cold_high) | 3.24 (ss_hot_low) | -26.6 |  |
 
 The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sky130`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 6.424 | ss_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 7.000 | ss_hot_low | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 12.465 | ff_hot_low | met |
-| supply, k = 7 (mA) | max 3.8 | 3.113 | ss_hot_low | met |
-| I1 + I3 error (%) | magnitude 4 | -1.109 | ff_cold_high | met |
-| I2 error (%) | magnitude 4 | -0.485 | ff_cold_high | met |
-| gm band (GHz) | min 1.3 | 1.792 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.164 | ss_hot_low | met |
+| supply, k = 7 (mA) | max 3.8 | 3.406 | ss_hot_low | met |
+| I1 + I3 error (%) | magnitude 4 | -0.985 | ff_cold_high | met |
+| I2 error (%) | magnitude 4 | -0.625 | ff_cold_high | met |
+| gm band (GHz) | min 1.3 | 1.888 | ff_hot_low | met |
 
 The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sky130`):
 
 | Figure | Target | Worst | Status |
 |---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 6.408 | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.972 | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.131 | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.131 | met |
-| static tuning, k = 0 to 7 (dB) | min 13 | 13.136 | met |
-| supply, k = 7 (mA) | max 3.8 | 3.110 | met |
-| tails, k = 7 (mA) | max 3.55 | 3.070 | met |
-| source nodes over the tails' need (V) | min 0.15 | 0.194 | met |
-| pair drain-source over saturation (V) | min 0.05 | 0.530 | met |
-| offset sigma budget, k = 7 (mV) | max 1.6 | 1.541 | met |
+| static tuning, k = 0 to 7 (dB) | min 13 | 13.697 | met |
+| supply, k = 7 (mA) | max 3.8 | 3.395 | met |
+| tails, k = 7 (mA) | max 3.55 | 3.355 | met |
+| source nodes over the tails' need (V) | min 0.15 | 0.279 | met |
+| pair drain-source over saturation (V) | min 0.05 | 0.420 | met |
+| offset sigma budget, k = 7 (mV) | max 1.6 | 1.581 | met |
 
 Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sky130`):
 
 | Corner | gm(0) k=0 | gm(0) k=1 | gm(0) k=2 | gm(0) k=3 | gm(0) k=4 | gm(0) k=5 | gm(0) k=6 | gm(0) k=7 | exp +40 | exp -40 | IMD3 k=0 | IMD3 k=7 | tuning | source min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.73 | 9.73 | 8.79 | 7.88 | 6.99 | 6.12 | 5.26 | 4.41 | 1.186 | 1.186 | -45.4 | -31.8 | 13.6 | 0.481 |
-| ss_hot_low | 8.66 | 7.88 | 7.14 | 6.41 | 5.69 | 4.98 | 4.28 | 3.60 | 1.131 | 1.131 | -47.9 | -34.6 | 13.3 | 0.519 |
-| ff_cold_high | 12.40 | 11.20 | 10.10 | 9.04 | 8.02 | 7.02 | 6.04 | 5.07 | 1.242 | 1.242 | -43.3 | -29.9 | 13.4 | 0.455 |
-| ss_cold_low | 12.26 | 11.07 | 9.98 | 8.94 | 7.93 | 6.94 | 5.97 | 5.01 | 1.233 | 1.233 | -43.7 | -30.1 | 13.6 | 0.422 |
-| ff_hot_low | 8.73 | 7.95 | 7.20 | 6.46 | 5.74 | 5.03 | 4.33 | 3.63 | 1.136 | 1.136 | -47.5 | -34.4 | 13.1 | 0.550 |
+| tt | 11.83 | 10.69 | 9.63 | 8.60 | 7.60 | 6.62 | 5.65 | 4.70 | 1.187 | 1.187 | -45.7 | -31.6 | 14.1 | 0.564 |
+| ss_hot_low | 9.52 | 8.63 | 7.79 | 6.97 | 6.16 | 5.37 | 4.59 | 3.81 | 1.131 | 1.131 | -48.2 | -34.4 | 13.9 | 0.602 |
+| ff_cold_high | 13.72 | 12.34 | 11.09 | 9.90 | 8.75 | 7.62 | 6.51 | 5.43 | 1.243 | 1.243 | -43.7 | -29.6 | 14.0 | 0.538 |
+| ss_cold_low | 13.60 | 12.24 | 11.00 | 9.82 | 8.67 | 7.55 | 6.45 | 5.38 | 1.235 | 1.235 | -44.0 | -29.8 | 14.2 | 0.507 |
+| ff_hot_low | 9.59 | 8.70 | 7.85 | 7.03 | 6.22 | 5.42 | 4.63 | 3.85 | 1.135 | 1.135 | -47.9 | -34.2 | 13.7 | 0.632 |
 
 gm is in mS, IMD3 in dBc for two 20 mV tones from the odd fit over +-50 mV, tuning in dB and the source minimum in V over every code at Vin = 0 and +-40 mV.
 
@@ -406,11 +440,11 @@ The same point swept directly in ngspice with ideal tails (`make sizing KIT=sky1
 
 | Corner | gm(0) k=3 (mS) | fitted minus direct (%) | exp +40 | exp -40 | tuning (dB) | source min (V) |
 |---|---|---|---|---|---|---|
-| tt | 7.88 | -0.01 | 1.186 | 1.186 | 13.6 | 0.481 |
-| ss_hot_low | 6.41 | -0.01 | 1.131 | 1.131 | 13.3 | 0.519 |
-| ff_cold_high | 9.05 | -0.00 | 1.242 | 1.242 | 13.4 | 0.455 |
-| ss_cold_low | 8.94 | -0.01 | 1.233 | 1.233 | 13.6 | 0.422 |
-| ff_hot_low | 6.46 | -0.00 | 1.136 | 1.136 | 13.1 | 0.550 |
+| tt | 8.60 | -0.01 | 1.187 | 1.187 | 14.1 | 0.564 |
+| ss_hot_low | 6.97 | -0.01 | 1.131 | 1.131 | 13.9 | 0.602 |
+| ff_cold_high | 9.90 | -0.00 | 1.243 | 1.243 | 14.0 | 0.538 |
+| ss_cold_low | 9.82 | -0.01 | 1.235 | 1.235 | 14.2 | 0.507 |
+| ff_hot_low | 7.03 | -0.01 | 1.135 | 1.135 | 13.7 | 0.632 |
 
 Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sky130`):
 
@@ -437,92 +471,92 @@ Each tail's need (the output voltage below which it loses 1 % against its satura
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.278 | 0.228 | 0.481 to 0.506 | 0.505 to 0.644 |
-| ss_hot_low | 0.333 | 0.277 | 0.519 to 0.544 | 0.547 to 0.722 |
-| ff_cold_high | 0.247 | 0.193 | 0.455 to 0.481 | 0.478 to 0.595 |
-| ss_cold_low | 0.227 | 0.216 | 0.422 to 0.447 | 0.444 to 0.562 |
-| ff_hot_low | 0.326 | 0.279 | 0.550 to 0.576 | 0.578 to 0.752 |
+| tt | 0.278 | 0.228 | 0.564 to 0.590 | 0.586 to 0.749 |
+| ss_hot_low | 0.333 | 0.277 | 0.602 to 0.628 | 0.626 to 0.833 |
+| ff_cold_high | 0.247 | 0.193 | 0.538 to 0.564 | 0.559 to 0.695 |
+| ss_cold_low | 0.227 | 0.216 | 0.507 to 0.532 | 0.527 to 0.664 |
+| ff_hot_low | 0.326 | 0.279 | 0.632 to 0.658 | 0.656 to 0.862 |
 
-The worst tail errors over those ranges are -0.49 % for I1 and I3 (ff_cold_high, 0.455 V), -0.02 % for I2 at the default code (ff_cold_high, 0.478 V) and -1.03 % for I2 at k = 7 (ss_cold_low, 0.444 V), against 4 %.
+The worst tail errors over those ranges are -0.31 % for I1 and I3 (ff_cold_high, 0.538 V), +0.02 % for I2 at the default code (ff_hot_low, 0.862 V) and -0.63 % for I2 at k = 7 (ss_cold_low, 0.527 V), against 4 %.
 
 Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sky130`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.096 | 0.329 | 0.285 | 1.710 | 2.56 | 2.22 (rise) | 2.28 |
-| ss_hot_low | 1.210 | 0.354 | 0.313 | 1.876 | 1.88 | 1.89 (rise) | 1.88 |
-| ff_cold_high | 0.977 | 0.316 | 0.259 | 1.552 | 3.26 | 2.42 (rise) | 2.54 |
-| ss_cold_low | 1.235 | 0.335 | 0.314 | 1.884 | 2.65 | 2.35 (rise) | 2.69 |
-| ff_hot_low | 0.956 | 0.297 | 0.251 | 1.504 | 2.37 | 1.96 (rise) | 1.79 |
+| tt | 1.153 | 0.312 | 0.293 | 1.758 | 2.73 | 2.37 (rise) | 2.45 |
+| ss_hot_low | 1.283 | 0.326 | 0.322 | 1.931 | 2.00 | 2.01 (rise) | 1.99 |
+| ff_cold_high | 1.018 | 0.307 | 0.265 | 1.590 | 3.50 | 2.60 (rise) | 2.74 |
+| ss_cold_low | 1.295 | 0.307 | 0.321 | 1.923 | 2.87 | 2.52 (rise) | 2.92 |
+| ff_hot_low | 1.010 | 0.280 | 0.258 | 1.548 | 2.51 | 2.08 (rise) | 1.89 |
 
-Cx is 3.95 pF by the estimate, against (A - 1)/2 C_S = 5.98 pF at tt. Its worst-corner band estimate is 1.89 GHz (ss_hot_low), and the band first falls short by a fall at 5.03 pF. The drawn plate is 44.3 um square, 3.952 pF at tt.
+Cx is 4.18 pF by the estimate, against (A - 1)/2 C_S = 6.15 pF at tt. Its worst-corner band estimate is 2.01 GHz (ss_hot_low), and the band first falls short by a fall at 5.29 pF. The drawn plate is 45.6 um square, 4.186 pF at tt.
 
 Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sky130`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | no | 180 | 256 | 1.350 | 1.3 | 24.1 | 0.38 | 1.155 | 1.755 | 3.570 | 1.45 |  |
-| 0.18 | no | 180 | 256 | 1.300 | 1.3 | 23.9 | 0.36 | 1.159 | 1.666 | 3.814 | 1.30 |  |
-| 0.25 | yes | 136 | 232 | 1.250 | 1.3 | 24.1 | 0.46 | 1.177 | 1.577 | 3.285 | 1.46 |  |
-| 0.35 | yes | 52 | 152 | 1.250 | 1.2 | 22.0 | 1.03 | 1.131 | 1.541 | 1.710 | 2.56 | chosen |
+| 0.15 | no | 80 | 122 | 1.280 | 1.3 | 25.7 | 0.41 | 1.181 | 1.660 | 3.213 | 1.63 |  |
+| 0.18 | no | 88 | 122 | 1.280 | 1.3 | 24.1 | 0.35 | 1.163 | 1.643 | 3.838 | 1.28 |  |
+| 0.25 | yes | 55 | 107 | 1.280 | 1.25 | 23.9 | 0.54 | 1.173 | 1.580 | 3.131 | 1.56 |  |
+| 0.35 | yes | 25 | 69 | 1.360 | 1.3 | 22.1 | 1.13 | 1.131 | 1.581 | 1.758 | 2.73 | chosen |
 
 Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sky130`):
 
 | Contribution | k = 3 | k = 7 | Budget at k = 7 |
 |---|---|---|---|
-| outer pairs (M1A, M1B, M3A, M3B) | 0.710 | 1.267 |  |
-| inner pair (M2A, M2B) | 0.231 | 0.851 |  |
-| all pairs | 0.746 | 1.526 | 1.3 |
-| I1 against I3 | 0.121 | 0.216 | 0.8 |
+| outer pairs (M1A, M1B, M3A, M3B) | 0.702 | 1.284 |  |
+| inner pair (M2A, M2B) | 0.236 | 0.898 |  |
+| all pairs | 0.741 | 1.567 | 1.3 |
+| I1 against I3 | 0.116 | 0.212 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
-| total | 0.756 | 1.541 | 1.6 |
+| total | 0.750 | 1.581 | 1.6 |
 
-The terms of one pair finger (5 um by 0.35 um) as read from the kit by `make sizing KIT=sky130`:
+The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make sizing KIT=sky130`:
 
 | Term | Sigma | Read from |
 |---|---|---|
-| vth_v | 3.116 mV | `sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_sky130_fd_pr__nfet_01v8` |
-| voff_v | 5.292 mV | `sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice: sky130_fd_pr__nfet_01v8__voff_slope` |
+| vth_v | 2.062 mV | `sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_sky130_fd_pr__nfet_01v8` |
+| voff_v | 3.651 mV | `sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice: sky130_fd_pr__nfet_01v8__voff_slope` |
 
-One mirror finger against another has a current sigma of 0.78 % at gm/ID = 10.9 /V, so each tail of 125 fingers has 0.069 %.
+One mirror finger against another has a current sigma of 0.78 % at gm/ID = 10.9 /V, so each tail of 136 fingers has 0.067 %.
 
 Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sky130`):
 
 | Models | Samples | sigma k=3 (mV) | sigma k=7 (mV) | mean k=7 (mV) |
 |---|---|---|---|---|
-| combined library (threshold only) | 40 | 0.448 | 0.945 | -0.002 |
-| per-bin library (threshold and voff) | 40 | 0.751 | 1.531 | 0.315 |
+| combined library (threshold only) | 40 | 0.456 | 1.030 | 0.042 |
+| per-bin library (threshold and voff) | 40 | 0.752 | 1.634 | 0.617 |
 
 Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sky130`):
 
 | Quantity | Value |
 |---|---|
-| Outer finger, on | 3.532 fF |
-| Inner finger, on | 3.215 fF |
-| Neutraliser finger, off | 2.464 fF |
-| Net feedthrough of one input without neutralisers | 1164.6 fF |
-| Residual with the neutralisers | 1.78 fF (0.2 %) |
+| Outer finger, on | 7.467 fF |
+| Inner finger, on | 6.848 fF |
+| Neutraliser finger, off | 5.175 fF |
+| Net feedthrough of one input without neutralisers | 1207.6 fF |
+| Residual with the neutralisers | 7.08 fF (0.6 %) |
 
 The two planted faults, from the fitted curves (`make sizing KIT=sky130`):
 
 | Corner | A = 1: exp +40 | A = 1: exp -40 | inner un-crossed: tuning (dB) |
 |---|---|---|---|
-| tt | 0.922 | 0.922 | -18.3 |
-| ss_hot_low | 0.943 | 0.943 | -25.9 |
-| ff_cold_high | 0.895 | 0.895 | -17.6 |
-| ss_cold_low | 0.902 | 0.902 | -16.2 |
-| ff_hot_low | 0.939 | 0.939 | -32.3 |
+| tt | 0.923 | 0.923 | -17.3 |
+| ss_hot_low | 0.944 | 0.944 | -23.3 |
+| ff_cold_high | 0.896 | 0.896 | -16.5 |
+| ss_cold_low | 0.903 | 0.903 | -15.1 |
+| ff_hot_low | 0.941 | 0.941 | -26.7 |
 
 a3/a1 at tt against I2/I1 (`make sizing KIT=sky130`):
 
 | Code | I2/I1 | fitted, odd fit (1/V2) | square law (1/V2) |
 |---|---|---|---|
-| 0 | 0.008 | 18.21 | 116.72 |
-| 1 | 0.072 | 24.33 | 43.19 |
-| 2 | 0.136 | 30.83 | 33.98 |
-| 3 | 0.200 | 38.36 | 30.22 |
-| 4 | 0.264 | 47.41 | 28.43 |
-| 5 | 0.328 | 58.65 | 27.71 |
-| 6 | 0.392 | 73.13 | 27.76 |
-| 7 | 0.456 | 92.63 | 28.49 |
+| 0 | 0.004 | 17.64 | 156.96 |
+| 1 | 0.070 | 24.02 | 39.54 |
+| 2 | 0.136 | 30.74 | 30.26 |
+| 3 | 0.202 | 38.52 | 26.44 |
+| 4 | 0.268 | 47.93 | 24.51 |
+| 5 | 0.335 | 59.68 | 23.55 |
+| 6 | 0.401 | 74.93 | 23.24 |
+| 7 | 0.467 | 95.72 | 23.48 |
 <!-- sizing sky130 end -->
