@@ -18,7 +18,8 @@ XMD13[0] IB13 IB13 VSS VSS sky130_fd_pr__nfet_01v8 L={lt} W={wt*gd} nf={gd}
 .param l=0.25 wf=5 lt=4 wt=10 go=4 gi=8 gn=6 g13=5 g2=3 gd=1
 .ends
 """
-DESIGN = {"currents": {"i1_ma": 1.55, "i2_ma": [0.01 + 0.08 * k for k in range(8)], "default_code": 3}}
+DESIGN = {"currents": {"i1_ma": 1.55, "i2_ma": [0.01 + 0.08 * k for k in range(8)], "default_code": 3},
+          "tails": {"i2_fingers": 57, "diode2_fingers": 2}}
 
 
 def test_scaled_tails_keep_their_ratio():
@@ -37,13 +38,15 @@ def test_neutralisers_go_with_their_continuation_lines():
 
 
 def test_ideal_tails_sink_the_design_currents():
-    print("putting ideal sinks in place of the mirrors, with I2 following the code")
+    print("putting ideal sinks in place of the mirrors, with I2 following the I2 reference")
     text = ideal_tails(DESIGN)(NETLIST)
     assert "XMT1" not in text and "XMD13" not in text
     assert text.count("+ mult=1 m=1") == 2
     assert "IT1 S1 VSS 0.00155" in text and "IT3 S3 VSS 0.00155" in text
-    assert "IT2 S2 VSS {1e-05 + code * 8e-05}" in text
-    assert text.index("IT2") < text.index(".ends")
+
+    # Check that I2 is 57 / 2 times the reference current, which flows through the 0 V source to VSS
+    assert "VT2 IB2 VSS 0" in text and "FT2 S2 VSS VT2 28.5" in text
+    assert text.index("FT2") < text.index(".ends")
 
 
 def test_worst_tail_error_keeps_its_sign_in_either_order():

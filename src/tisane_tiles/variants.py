@@ -56,19 +56,19 @@ def without_neutralisers(text):
 
 
 def ideal_tails(design):
-    """Replace the tails by ideal sinks of the design's currents, with I2 following the bench's code.
+    """Replace the tails by ideal sinks of the design's currents, with I2 following the bench's I2 reference.
 
     Every tail device goes: mirrors, cascodes, reference devices and resistors, and the mirror rows' dummies.
-    The reference pins then end in 10 kohm each, so that the bench's reference sources do not feed open nodes.
+    The IB13 pin then ends in 10 kohm, so that the bench's reference source does not feed an open node. The IB2
+    pin ends in a 0 V source whose current, times the I2 mirror's ratio, is the I2 sink, so I2 follows the code
+    however the bench sets it (the two-tone and dc decks alter the reference source).
     """
-    currents = design["currents"]
-    i1 = currents["i1_ma"] * 1e-3
-    i2_min = currents["i2_ma"][0] * 1e-3
-    i2_step = (currents["i2_ma"][-1] - currents["i2_ma"][0]) / 7 * 1e-3
+    i1 = design["currents"]["i1_ma"] * 1e-3
+    ratio2 = design["tails"]["i2_fingers"] / design["tails"]["diode2_fingers"]
 
     def change(text):
-        sinks = (f"IT1 S1 VSS {i1:g}\nIT3 S3 VSS {i1:g}\nIT2 S2 VSS {{{i2_min:g} + code * {i2_step:g}}}\n"
-                 "RT13 IB13 VSS 10k\nRT2 IB2 VSS 10k\n.ends")
+        sinks = (f"IT1 S1 VSS {i1:g}\nIT3 S3 VSS {i1:g}\nVT2 IB2 VSS 0\nFT2 S2 VSS VT2 {ratio2:g}\n"
+                 "RT13 IB13 VSS 10k\n.ends")
         return drop_instances(text, TAIL_DEVICES).replace(".ends", sinks)
     return change
 
