@@ -102,8 +102,8 @@ Findings of the design review
        gm(0), expansion and supply at the five corners with ideal tails, from
        the fitted curves and from direct ngspice sweeps. The dc bench holds
        gm_zero and supply_current at the five corners on both kits in CI, with
-       the cascode tails (worst 7.00 mS and 3.41 mA on SKY130, 7.72 mS and
-       3.46 mA on SG13G2, signoff runs).
+       the cascode tails (worst 7.00 mS and 3.41 mA on SKY130, 6.82 mS and
+       3.04 mA on SG13G2, signoff runs).
      - ``triplet_KIT:spec:gm_zero`` and ``supply_current`` (no layout)
    * - 4
      - The first SG13G2 targets were wrong. The stated point gives 10.1 mS,
@@ -120,7 +120,7 @@ Findings of the design review
        and ``make variants KIT=...`` runs it with and without the
        neutralisers (``doc/benches.md``). With the cascode tails and Cx the
        band is met at schematic level on both kits (worst 1.89 GHz on SKY130
-       against 1.0 GHz, 27.5 GHz on SG13G2 against 2.5 GHz, signoff runs).
+       against 1.0 GHz, 3.40 GHz on SG13G2 against 2.5 GHz, signoff runs).
      - ``triplet_KIT:spec:gm_bandwidth`` (no layout)
    * - 5
      - With the SG13G2 input common mode at 0.65 V, the source nodes sit only
@@ -172,7 +172,7 @@ Findings of the design review
      - Run: ``make sizing KIT=sky130`` and ``make sizing KIT=sg13g2`` table
        gm(0) at every code and corner (``doc/sizing.md``). The dc bench prints
        gm0 at every code, and signoff prints the stretch row gm_zero_top_code
-       (worst 3.83 mS on SKY130 and 3.85 mS on SG13G2, both at ff_hot_low,
+       (worst 3.83 mS on SKY130 and 3.72 mS on SG13G2, both at ff_hot_low,
        which miss; the wider I2 span that the tuning needs costs gm at
        k = 7).
      - none
@@ -289,13 +289,11 @@ the run that covers it now.
        least 1.25 times below the Cx at which a corner's band ends short by a
        fall.
      - Run: ``make sizing`` models C_S and Cx at every corner and chooses Cx
-       (SKY130 4.19 pF against an edge of 5.29 pF; SG13G2 1.07 pF against
-       3.01 pF). The ac bench judges the band at every corner in CI (worst
-       SKY130 1.89 GHz, SG13G2 27.5 GHz, signoff runs), and
-       ``tests/test_sizing_models.py`` compares the study's band estimate
-       with the ac bench at tt within 25 % on SKY130. On the 13 um SG13G2
-       point the estimate finds no band end below 47.9 GHz at tt, against the
-       bench's 28.3 GHz, a listed miss of the test far above the row.
+       (SKY130 4.19 pF against an edge of 5.29 pF; SG13G2 1.71 pF against 2.14 pF). The ac
+       bench judges the band at every corner in CI (worst SKY130 1.89 GHz,
+       SG13G2 3.40 GHz, signoff runs), and ``tests/test_sizing_models.py``
+       compares the study's band estimate with the ac bench at tt within
+       25 % on both kits.
      - ``triplet_KIT:spec:gm_bandwidth`` (no layout)
    * - 15
      - The 12 dB tuning budget was out of reach with the first I2 span, and a
@@ -307,7 +305,7 @@ the run that covers it now.
      - Run: ``make sizing`` (candidates on the benches, offset budget and
        40-sample Monte Carlo at k = 7 in ``doc/sizing.md``). The two-tone
        bench judges the tuning row at every corner in CI (worst SKY130
-       13.16 dB, SG13G2 13.15 dB, signoff runs), and the offset bench the
+       13.16 dB, SG13G2 13.79 dB, signoff runs), and the offset bench the
        offset rows at k = 7.
      - ``triplet_KIT:spec:tuning``, ``offset_sigma_top_code`` (no layout)
    * - 16
@@ -316,8 +314,8 @@ the run that covers it now.
      - low
      - Nominal tails at k = 7 are held to 3.55 mA or less.
      - Run: ``make sizing`` holds the tails at k = 7 as a target (SKY130
-       3.36 mA, SG13G2 3.33 mA). The dc bench judges supply_current at every
-       corner in CI (worst SKY130 3.41 mA, SG13G2 3.46 mA).
+       3.36 mA, SG13G2 2.91 mA). The dc bench judges supply_current at every
+       corner in CI (worst SKY130 3.41 mA, SG13G2 3.04 mA).
      - ``triplet_KIT:spec:supply_current`` (no layout)
    * - 17
      - With 125 + 125 + 2 fingers, the I1, I3 and IB13 diode array has no
@@ -331,8 +329,10 @@ the run that covers it now.
        105 + 105 + 2 and takes 126 + 126 + 2. The sizing study walks I1 in
        steps of four 10 uA fingers and refuses a count without an exact
        centroid (``tests/test_sizing_tails.py``), and its runs gave
-       136 + 136 + 2 on SKY130 and 132 + 132 + 2 on SG13G2, which
-       ``tests/test_parameters.py`` holds. To come: the centroid check on the
+       136 + 136 + 2 on SKY130 and 116 + 116 + 2 on SG13G2, which
+       ``tests/test_parameters.py`` holds. The study now holds W2 and the
+       neutralisers to even counts too; the SKY130 inner pair (69 + 69, from
+       the run before that rule) is a strict expected failure of that test. To come: the centroid check on the
        core with its layout (the SKY130 core layout issue).
      - ``triplet_KIT:*`` (no layout)
    * - 18

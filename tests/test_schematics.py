@@ -403,13 +403,14 @@ def test_variants_change_only_the_tails(cores, kit_name):
     text = netlist.read_text()
     _, params, _ = read_netlist(text)
 
-    # Keep the pairs, neutralisers, their dummies and the input capacitors under ideal tails, and end the
-    # reference pins in one resistor each
+    # Keep the pairs, neutralisers, their dummies and the input capacitors under ideal tails, end the IB13 pin
+    # in a resistor and the IB2 pin in the 0 V source whose current sets the I2 sink
     print(f"putting ideal tails into the {kit_name} core")
     changed = ideal_tails(design)(text)
-    assert len(re.findall(r"^IT[123] S[123] VSS ", changed, re.M)) == 3
-    assert re.findall(r"^RT\w+ (IB\w+) VSS 10k$", changed, re.M) == ["IB13", "IB2"]
-    _, _, kept = read_netlist(re.sub(r"^(IT[123]|RT13|RT2) .*\n", "", changed, flags=re.M))
+    assert len(re.findall(r"^IT[13] S[13] VSS ", changed, re.M)) == 2
+    assert re.findall(r"^FT2 S2 VSS VT2 \S+$", changed, re.M) and re.findall(r"^VT2 IB2 VSS 0$", changed, re.M)
+    assert re.findall(r"^RT\w+ (IB\w+) VSS 10k$", changed, re.M) == ["IB13"]
+    _, _, kept = read_netlist(re.sub(r"^(IT[13]|FT2|VT2|RT13) .*\n", "", changed, flags=re.M))
     bases = {re.sub(r"\[\d+\]$", "", device["name"]) for device in kept}
     assert bases == {"XM1A", "XM1B", "XM2A", "XM2B", "XM3A", "XM3B", "XMNA", "XMNB",
                      "XMXO1", "XMXO3", "XMXI", "XMXN", "XCX1", "XCX3"}

@@ -131,11 +131,9 @@ def test_dc_bench_gm_matches_the_study_at_the_bench_tails(sized, bench_runs):
     assert fitted["gm0_ms"][0] == pytest.approx(runs["dc"]["gm0_ms"], rel=0.02)
 
 
-# A listed miss: on the 13 um SG13G2 point the study's source-node model finds no band end below 47.9 GHz at tt,
-# where the ac bench ends the band at 28.3 GHz. Both lie ten times above the 2.5 GHz row, far past the few GHz
-# for which the model was checked, and the study judges the band on the benches' figures.
-BAND_MISS = {"sg13g2": "the SG13G2 band estimate reads 47.9 GHz at tt against the ac bench's 28.3 GHz, both far "
-                       "above the 2.5 GHz row"}
+# Kits whose band estimate misses the ac bench at tt by more than the test's 25 %, a listed miss; none since the
+# 13 um SG13G2 sizing at L = 0.2 um (38.6 GHz estimated against 43.6 GHz on the bench)
+BAND_MISS = {}
 
 
 def test_band_estimate_matches_the_ac_bench(sized, bench_runs):

@@ -224,7 +224,7 @@ def test_search_grid_walks_even_tails_and_whole_fingers(finger_w):
     wu, w2, i1, _, _ = search.grid(finger_w)
     counts = np.round(i1 / 10e-6).astype(int)
     assert np.all(counts % 2 == 0) and np.allclose(counts * 10e-6, i1)
-    assert wu.min() >= 1 and w2.min() >= 1
+    assert wu.min() >= 1 and w2.min() >= 1 and np.all(w2 % 2 == 0)
     assert wu.min() * finger_w == pytest.approx(40, abs=finger_w / 2)
     assert wu.max() * finger_w == pytest.approx(960, abs=finger_w / 2)
     assert w2.max() * finger_w == pytest.approx(1280, abs=finger_w / 2)

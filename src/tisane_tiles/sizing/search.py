@@ -207,12 +207,14 @@ def sensitivities(base, perturbed, sigmas):
 def grid(finger_w=5.0):
     """Finger counts and currents in A that the search walks.
 
-    Wu walks 40 to 960 um in 20 um steps and W2 40 to 1280 um in 40 um steps, each rounded to whole fingers.
-    I1 walks in steps of four 10 uA tail fingers, so that the I1 and I3 outputs stay even and share one array
-    with the two-finger IB13 diode about one exact centroid.
+    Wu walks 40 to 960 um and W2 40 to 1280 um, both in 20 um steps and rounded to whole fingers, W2 to an
+    even count: the inner pair's two equal halves share one exact centroid only with an even count
+    each, while a ratioed pair's wide half (ratio x Wu) is even whatever Wu is. I1 walks in steps of four
+    10 uA tail fingers, so that the I1 and I3 outputs stay even and share one array with the two-finger IB13
+    diode about one exact centroid.
     """
     wu = np.unique(np.maximum(1, np.round(np.arange(40, 961, 20) / finger_w))).astype(int)
-    w2 = np.unique(np.maximum(1, np.round(np.arange(40, 1281, 40) / finger_w))).astype(int)
+    w2 = np.unique(2 * np.maximum(1, np.round(np.arange(40, 1281, 20) / finger_w / 2))).astype(int)
     i1 = np.round(np.arange(0.8, 1.8001, 0.04), 3) * 1e-3
     i2 = np.round(np.arange(0.05, 1.2001, 0.025), 4) * 1e-3
     steps = np.round(np.arange(0.01, 0.3001, 0.01), 3) * 1e-3

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..layout.rows import common_centroid_counts
 from . import band, candidates, cascode, report, search, squarelaw, sweep, tails, verify
 from .fitted import DENSITY, ZERO, CornerModel, Lookup
 from .kitdata import RESISTORS, ROOT, StudyError, study_kit
@@ -106,7 +107,8 @@ def _search_length(args):
 
 def searched(path, jobs, workers=None):
     """Every length's search, read back from an earlier run with the same inputs or run again."""
-    key = repr([(job[0].finger_w, DENSITY[0], DENSITY[-1], DENSITY.size, job[2], job[3], job[4], job[5],
+    key = repr([(job[0].finger_w, DENSITY[0], DENSITY[-1], DENSITY.size,
+                 [values.tolist() for values in search.grid(job[0].finger_w)], job[2], job[3], job[4], job[5],
                  sorted(job[6].items()), sorted(job[7].items())) for job in jobs])
     if path.is_file():
         with path.open("rb") as handle:
@@ -180,8 +182,9 @@ def neutraliser_fingers(kit, folder, l, functionals, point):
     # Each input drives (ratio + 1) Wu fingers on its own side and W2 fingers on the other
     own = (RATIO + 1) * point.wu[0] * unit["outer"]
     cross = point.w2[0] * unit["inner"]
-    # Round to whole finger groups, so that the netlist keeps few instances
-    step = kit.group_max
+    # Round to whole finger groups of an even count, so that the netlist keeps few instances and the two
+    # neutralisers share one exact centroid
+    step = kit.group_max if kit.group_max % 2 == 0 else 2 * kit.group_max
     count = max(0, round((own - cross) / unit["neutraliser"] / step) * step)
     residual = own - cross - count * unit["neutraliser"]
     return count, {"unit_outer_ff": unit["outer"] * 1e15, "unit_inner_ff": unit["inner"] * 1e15,
@@ -276,11 +279,18 @@ def size(kit_name, build="build", resweep=False, workers=None):
         record = {"attempt": attempt, "static_tuning_db": targets["tuning_db"][1], "lengths": lengths, "confirmed": confirmed}
         attempts.append(record)
         passing = [item for item in confirmed if item["least_margin"] >= 0]
+
+        # Put a point whose lowered outputs missed the tuning on the benches again with its outputs at their highest
+        if not passing:
+            for item in [item for item in confirmed if tuning_missed(item) and item["entry"]["drop"] > min(kit.drop_candidates())]:
+                raised = at_highest_outputs(parts, item["entry"], targets)
+                confirmed.append(confirm_or_fail(parts, raised, f"a{attempt}_l{raised['l']:g}_high"))
+            passing = [item for item in confirmed if item["least_margin"] >= 0]
         if passing:
             record["chosen"] = passing[0]
             break
         record["chosen"] = max(confirmed, key=lambda item: item["least_margin"]) if confirmed else None
-        missed = [item for item in confirmed if "failed" not in item and item["bench"]["imd3_tuning_db"]["margin"] < 0]
+        missed = [item for item in confirmed if tuning_missed(item)]
         if not missed and confirmed:
             break
         targets["tuning_db"] = ("min", targets["tuning_db"][1] + TUNING_STEP)
@@ -289,6 +299,22 @@ def size(kit_name, build="build", resweep=False, workers=None):
         raise StudyError(f"no length of {kit.name} gave a point to put on the benches")
     parts.update(attempts=attempts, chosen=chosen, targets=targets)
     return parts
+
+
+def tuning_missed(item):
+    """A candidate that ran on the benches and missed the tuning at 700 MHz."""
+    return "failed" not in item and item["bench"]["imd3_tuning_db"]["margin"] < 0
+
+
+def at_highest_outputs(parts, entry, targets):
+    """The same searched point with the outputs at their highest, judged again by the study's model there."""
+    base = parts["kit"]
+    drop = min(base.drop_candidates())
+    sigmas = parts["mismatch"].terms(base.finger_w, entry["l"])
+    functionals = load_functionals(base.at(entry["vcm"], drop), parts["sweeps"], entry["l"], sigmas)
+    figures = plain(search.judge(functionals, entry["design"], (parts["unit"].sigma_rel, parts["unit_a"]),
+                                 parts["reference_a"], True, parts["needs"], targets))
+    return dict(entry, drop=drop, figures=figures)
 
 
 def output_ranges(functionals, point):
@@ -312,6 +338,16 @@ def design_values(kit, l, point, neutralisers, parts, cx_side=None, cx_f=None):
     diode = cascode.DIODE_FINGERS
     i1_fingers = tails.fingers_for(i1, kit)
     i2_fingers = math.ceil(i2[-1] / unit_a - 1e-9)
+
+    # Refuse pair counts that leave a matched set of the layout without an exact common centroid
+    sets = [{"A": RATIO * wu, "B": wu}, {"M2A": w2, "M2B": w2}, {"I2": i2_fingers, "IB2": diode}]
+    if neutralisers:
+        sets.append({"MNA": int(neutralisers), "MNB": int(neutralisers)})
+    for counts in sets:
+        try:
+            common_centroid_counts(counts)
+        except ValueError as error:
+            raise StudyError(f"point of {kit.name}: {error}") from None
     ib2 = [c * 1e6 * diode / i2_fingers for c in i2]
     r13 = tail13.drop_v / (diode * unit_a)
     r2 = tail2.drop_v / (ib2[search.DEFAULT_CODE] * 1e-6)

@@ -1,0 +1,1 @@
+# Triplet core layout

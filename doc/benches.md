@@ -54,7 +54,7 @@ The decks write their sweeps with wrdata into the run folder. The post script, `
 
 Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
 
-Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its run on the committed parameter files the two paths agreed within 0.18 uV (SKY130 -0.4384 and -0.5809 mV, SG13G2 -0.1740 and +0.8099 mV at the default code and k = 7).
+Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 -0.4384 and -0.5809 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
 ## Two-tone, laser and noise benches
 
@@ -81,37 +81,37 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130, 13 um on SG13G2), before any layout, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
+These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130, 13 um on SG13G2), before any layout, each with its own run, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.460 (ff_hot_low) |
-| gm_zero (mS) | min 5.0 | 7.000 (ss_hot_low) | 7.723 (ff_hot_low) |
-| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.224 (ff_hot_low) |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.225 (ff_hot_low) |
-| tuning (dB) | min 10 | 13.16 (ss_hot_low) | 13.15 (ss_hot_low) |
-| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.888 (ff_hot_low) | 27.51 (ss_hot_low) |
-| offset_sigma (mV) | max 2.0 | 0.417 | 0.586 |
-| offset_sigma_top_code (mV) | max 2.0 | 0.891 | 1.477 |
-| offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | below 3e-4 |
+| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.039 (ff_hot_low) |
+| gm_zero (mS) | min 5.0 | 7.000 (ss_hot_low) | 6.824 (ff_hot_low) |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.165 (ff_hot_low) |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.172 (ff_hot_low) |
+| tuning (dB) | min 10 | 13.16 (ss_hot_low) | 13.79 (ss_hot_low) |
+| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.888 (ff_hot_low) | 3.404 (ff_hot_low) |
+| offset_sigma (mV) | max 2.0 | 0.417 | 0.679 |
+| offset_sigma_top_code (mV) | max 2.0 | 0.891 | 1.469 |
+| offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | -0.0114 (ff_cold_high) |
 | tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | +2.03 (ff_hot_low) |
 | tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | +1.36 (ff_hot_low) |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.85 (ff_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.55 at code 1, missed | 9.84 at code 1, missed |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.72 (ff_hot_low), missed |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.55 at code 1, missed | 13.27 at code 1 |
 
 The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs:
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 14.24 | 13.45 | 2.45 | 28.26 | 11.71 | 6.19 |
-| ss_hot_low | 13.16 | 13.15 | 1.99 | 27.51 | 16.31 | 7.51 |
-| ff_cold_high | 14.36 | 13.75 | 2.74 | 30.10 | 8.85 | 5.10 |
-| ss_cold_low | 14.77 | 13.99 | 2.92 | 32.25 | 9.40 | 4.69 |
-| ff_hot_low | 13.21 | 13.61 | 1.89 | 29.18 | 17.48 | 8.97 |
+| tt | 14.24 | 13.97 | 2.45 | 43.64 | 11.71 | 5.11 |
+| ss_hot_low | 13.16 | 13.79 | 1.99 | 40.38 | 16.31 | 6.69 |
+| ff_cold_high | 14.36 | 14.12 | 2.74 | above 50 | 8.85 | 4.01 |
+| ss_cold_low | 14.77 | 14.05 | 2.92 | above 50 | 9.40 | 3.94 |
+| ff_hot_low | 13.21 | 14.10 | 1.89 | 3.40 | 17.48 | 7.52 |
 
-The SG13G2 band no longer ends by the dip at ff_hot_low that the 5 um point showed (3.46 GHz there); at every corner it ends far above the row.
+The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_cold_low |gm| stays within 3 dB up to the ac sweep's end at 50 GHz. At ff_hot_low it ends at 3.40 GHz by the dip that follows the capacitors' wcs corner, as the 5 um point's did (3.46 GHz).
 
-The ac bench also reads the pin capacitance: 7.98 to 8.26 pF at each SKY130 pin and 8.34 to 8.77 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen 0.13 um point has 2.2 times its pair width. With the 50 ohm sources either kit's pins make a pole near 400 MHz. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
+The ac bench also reads the pin capacitance: 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
 The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.634 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 2 % over the budget's 1.6 mV.
 
@@ -123,7 +123,7 @@ The tables below come from `make variants KIT=...`, which runs the ac bench at t
 
 On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (to -2.75 % at a quarter). Ideal tails give 2.47 GHz and 15.42 dB at tt, so the cascode tails cost 1 % of the band and 1.2 dB of tuning there. Without the neutralisers the band widens to 3.77 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.02 dB. The tuning is the closer row, so the neutralisers stay.
 
-On SG13G2 too the tails' length moves the band by less than 0.3 %, and the tail errors stay within 2.3 %. Without the neutralisers the band ends at 0.72 GHz at tt, from the gate-drain feedthrough of the wider pairs, so they are needed there. Ideal tails give 31.86 GHz and 14.03 dB at tt. The ideal-tail variant's I2 sink is its mirror ratio times the current of the bench's I2 reference, so it follows the code as the decks set it (by `alter` on the reference source); before that change it followed a code parameter that the decks no longer move, and a run of `make variants KIT=sky130` read 0.00 dB of tuning for it.
+On SG13G2 too the tails' length moves the band by less than 0.3 %, and the tail errors stay within 2.3 %. Without the neutralisers the band ends at 1.03 GHz at tt, from the gate-drain feedthrough, so they are needed there. Ideal tails end the band at 4.93 GHz at tt and 2.09 GHz at ss_hot_low and give 14.44 dB: Cx was sized against the cascodes' drain capacitance on the source nodes, and without it Cx over-compensates. The ideal-tail variant's I2 sink is its mirror ratio times the current of the bench's I2 reference, so it follows the code as the decks set it (by `alter` on the reference source); before that change it followed a code parameter that the decks no longer move, and a run of `make variants KIT=sky130` read 0.00 dB of tuning for it.
 
 SKY130:
 
@@ -142,18 +142,18 @@ SG13G2:
 <!-- variants sg13g2 begin: generated by make variants KIT=sg13g2; do not edit by hand -->
 | Variant | Change | gm band tt (GHz) | gm band ss_hot_low (GHz) | tuning tt (dB) | worst I1 + I3 error (%) | worst I2 error (%) |
 |---|---|---|---|---|---|---|
-| as drawn | the parameter file's core | 28.26 | 27.51 | 13.45 | +2.03 (ff_hot_low) | +1.36 (ff_hot_low) |
-| tails L/2 | mirror and diode fingers at half the length and width | 28.23 | 27.43 | 13.50 | +1.93 (ff_hot_low) | +1.50 (ff_hot_low) |
-| tails L/4 | mirror and diode fingers at a quarter of the length and width | 28.21 | 27.39 | 13.46 | +2.15 (ff_hot_low) | +2.21 (ff_hot_low) |
-| no neutralisers | the parameter file's core without MNA and MNB | 0.72 | 0.62 | 9.59 | +2.03 (ff_hot_low) | +1.36 (ff_hot_low) |
-| ideal tails | ideal sinks in place of the tails (ac and two-tone only) | 31.86 | 30.55 | 14.03 | not run | not run |
+| as drawn | the parameter file's core | 43.64 | 40.38 | 13.97 | +2.03 (ff_hot_low) | +1.36 (ff_hot_low) |
+| tails L/2 | mirror and diode fingers at half the length and width | 43.61 | 40.25 | 13.95 | +1.90 (ff_hot_low) | +1.49 (ff_hot_low) |
+| tails L/4 | mirror and diode fingers at a quarter of the length and width | 43.59 | 40.23 | 13.85 | +2.11 (ff_hot_low) | +2.21 (ff_hot_low) |
+| no neutralisers | the parameter file's core without MNA and MNB | 1.03 | 0.83 | 11.23 | +2.03 (ff_hot_low) | +1.36 (ff_hot_low) |
+| ideal tails | ideal sinks in place of the tails (ac and two-tone only) | 4.93 | 2.09 | 14.44 | not run | not run |
 <!-- variants sg13g2 end -->
 
 ## Corner crossings
 
 The five corners of the specification are the crossings that the ranges allow. `make crossings KIT=sky130` (or `KIT=sg13g2`) runs the dc and ac benches once at every point of the full grid, outside CI: tt, ss and ff, against the supply at 90, 100 and 110 % of nominal, against -40, 27 and 125 C, with typical passives. At the four transistor extremes (ss at low supply and -40 C, ss at low supply and 125 C, ff at low supply and 125 C, ff at high supply and -40 C) it runs the passives at both of their corners too, 35 points in all. It runs the points in parallel, one ngspice thread a run (`SIZING_JOBS` sets how many at once), and judges each point against the binding rows of the locked table that a dc or ac run decides. A point whose run fails, or that prints no figure for a row, shows as failing. The command ends with exit status 1 when a point fails. The two-tone, ramp, offset, laser and noise benches are not run on the grid, so the tuning, the ramp expansion and the offset sigma rows are judged at the five corners only.
 
-Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.978 mS, at ff, high supply and 125 C (7.000 mS at ss_hot_low), and the band is narrowest, 1.872 GHz, at ff, low supply and 125 C with the passives low (1.888 GHz at ff_hot_low). On SG13G2 the expansion is lowest, 1.217, at ff, low supply and 125 C with typical passives (1.224 at ff_hot_low), the band is narrowest, 24.6 GHz, at ss, high supply and 125 C, and I1 + I3 reads +2.47 % at ff, low supply and 125 C with bcs (+2.03 % at ff_hot_low). The dip that ended the band of the 5 um SG13G2 point at ff, low supply and 125 C is gone. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.585 and 9.781 mS and a band of 2.451 and 28.26 GHz.
+Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.978 mS, at ff, high supply and 125 C (7.000 mS at ss_hot_low), and the band is narrowest, 1.872 GHz, at ff, low supply and 125 C with the passives low (1.888 GHz at ff_hot_low). On SG13G2 gm(0) is lowest, 6.824 mS, the expansion lowest, 1.165, and the band narrowest, 3.404 GHz, all at ff, low supply and 125 C with the capacitors at wcs, as at ff_hot_low; I1 + I3 reads +2.44 % at the same point with bcs (+2.03 % at ff_hot_low). The band's dip there follows the capacitors' corner: 3.40 GHz with wcs against 40.0 GHz typical and 40.1 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.585 and 8.719 mS and a band of 2.451 and 43.64 GHz.
 
 SKY130:
 
@@ -206,41 +206,41 @@ SG13G2:
 
 | Point | Process | VDD (V) | T (C) | Passives | supply_current | gm_zero | expansion_pos | expansion_neg | gm_bandwidth | offset_systematic | offset_systematic_top_code | tail13_error | tail2_error | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_low_-40 | tt | 1.08 | -40 | typical | 3.373 | 11.38 | 1.357 | 1.383 | 31.61 | 3.086e-09 | -0.0005095 | 0.2084 | 0.2785 | met |
-| tt_low_27 | tt | 1.08 | 27 | typical | 3.385 | 9.691 | 1.299 | 1.312 | 29.36 | 2.256e-09 | -4.515e-11 | 0.4562 | 0.4476 | met |
-| tt_low_125 | tt | 1.08 | 125 | typical | 3.427 | 7.862 | 1.238 | 1.228 | 27.68 | 1.44e-09 | -0.0002448 | 1.555 | 1.06 | met |
-| tt_nominal_-40 | tt | 1.2 | -40 | typical | 3.374 | 11.52 | 1.369 | 1.37 | 30.68 | -1.31e-10 | -4.279e-11 | 0.223 | 0.2889 | met |
-| tt_nominal_27 | tt | 1.2 | 27 | typical | 3.385 | 9.781 | 1.321 | 1.321 | 28.26 | 2.409e-09 | -1.976e-11 | 0.4751 | 0.4609 | met |
-| tt_nominal_125 | tt | 1.2 | 125 | typical | 3.428 | 7.923 | 1.235 | 1.235 | 26.27 | 1.573e-09 | -5.488e-11 | 1.585 | 1.08 | met |
-| tt_high_-40 | tt | 1.32 | -40 | typical | 3.374 | 11.68 | 1.403 | 1.403 | 30.16 | 3.579e-09 | 1.339e-10 | 0.2352 | 0.2976 | met |
-| tt_high_27 | tt | 1.32 | 27 | typical | 3.386 | 9.865 | 1.328 | 1.341 | 27.57 | 2.54e-09 | -0.0003836 | 0.4909 | 0.4719 | met |
-| tt_high_125 | tt | 1.32 | 125 | typical | 3.429 | 7.96 | 1.243 | 1.243 | 25.31 | -0.007694 | 6.281e-11 | 1.61 | 1.096 | met |
-| ss_low_-40 | ss | 1.08 | -40 | typical | 3.364 | 12.48 | 1.408 | 1.382 | 31.11 | 4.273e-09 | 1.038e-10 | -0.03115 | 0.1174 | met |
-| ss_low_27 | ss | 1.08 | 27 | typical | 3.373 | 10.43 | 1.346 | 1.346 | 28.69 | -0.01205 | 8.622e-12 | 0.2033 | 0.3064 | met |
-| ss_low_125 | ss | 1.08 | 125 | typical | 3.406 | 8.37 | 1.251 | 1.251 | 26.83 | -0.007778 | -0.0002699 | 1.123 | 0.8192 | met |
-| ss_nominal_-40 | ss | 1.2 | -40 | typical | 3.364 | 12.65 | 1.404 | 1.417 | 30.25 | -0.01549 | 2.418e-11 | -0.01713 | 0.1271 | met |
-| ss_nominal_27 | ss | 1.2 | 27 | typical | 3.373 | 10.58 | 1.35 | 1.363 | 27.64 | 3.771e-09 | -0.0004155 | 0.2248 | 0.3198 | met |
-| ss_nominal_125 | ss | 1.2 | 125 | typical | 3.407 | 8.419 | 1.249 | 1.249 | 25.5 | -0.008354 | -0.0002784 | 1.164 | 0.8423 | met |
-| ss_high_-40 | ss | 1.32 | -40 | typical | 3.365 | 12.79 | 1.416 | 1.406 | 29.73 | 3.036e-11 | 2.127e-11 | -0.005313 | 0.1353 | met |
-| ss_high_27 | ss | 1.32 | 27 | typical | 3.374 | 10.66 | 1.359 | 1.36 | 26.96 | 4.001e-09 | -0.0004308 | 0.2427 | 0.331 | met |
-| ss_high_125 | ss | 1.32 | 125 | typical | 3.408 | 8.504 | 1.262 | 1.262 | 24.6 | 2.885e-09 | -6.402e-11 | 1.199 | 0.8613 | met |
-| ff_low_-40 | ff | 1.08 | -40 | typical | 3.384 | 11.1 | 1.348 | 1.375 | 32.49 | 2.61e-09 | -8.713e-11 | 0.4114 | 0.4063 | met |
-| ff_low_27 | ff | 1.08 | 27 | typical | 3.398 | 9.459 | 1.307 | 1.307 | 30.27 | -0.01026 | -0.0003491 | 0.691 | 0.5828 | met |
-| ff_low_125 | ff | 1.08 | 125 | typical | 3.458 | 7.716 | 1.236 | 1.217 | 28.65 | 1.022e-09 | -0.0002385 | 2.081 | 1.396 | met |
-| ff_nominal_-40 | ff | 1.2 | -40 | typical | 3.385 | 11.22 | 1.361 | 1.387 | 31.54 | 8.067e-12 | -0.000453 | 0.4258 | 0.4166 | met |
-| ff_nominal_27 | ff | 1.2 | 27 | typical | 3.399 | 9.576 | 1.299 | 1.311 | 29.12 | -0.01017 | -0.0004181 | 0.7082 | 0.5953 | met |
-| ff_nominal_125 | ff | 1.2 | 125 | typical | 3.458 | 7.775 | 1.242 | 1.243 | 27.16 | -0.007274 | -0.0002839 | 2.102 | 1.41 | met |
-| ff_high_-40 | ff | 1.32 | -40 | typical | 3.385 | 11.4 | 1.365 | 1.381 | 31 | -3.744e-11 | 3.789e-11 | 0.4378 | 0.4252 | met |
-| ff_high_27 | ff | 1.32 | 27 | typical | 3.399 | 9.652 | 1.319 | 1.332 | 28.42 | -0.01048 | -7.197e-11 | 0.7224 | 0.6055 | met |
-| ff_high_125 | ff | 1.32 | 125 | typical | 3.459 | 7.83 | 1.248 | 1.238 | 26.17 | 1.197e-09 | -0.0002519 | 2.12 | 1.422 | met |
-| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 3.363 | 12.49 | 1.407 | 1.381 | 29.89 | -0.01476 | -2.402e-11 | -0.05003 | 0.1274 | met |
-| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 3.364 | 12.48 | 1.408 | 1.382 | 32.25 | 3.874e-09 | -8.274e-11 | -0.02658 | 0.1143 | met |
-| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 3.415 | 8.435 | 1.249 | 1.249 | 26.17 | -0.00772 | -0.0002638 | 1.576 | 1.019 | met |
-| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 3.401 | 8.314 | 1.254 | 1.254 | 27.51 | 1.814e-09 | -0.0002746 | 0.8399 | 0.702 | met |
-| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 3.464 | 7.775 | 1.233 | 1.224 | 28.16 | 1.405e-09 | -0.006063 | 2.465 | 1.525 | met |
-| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 3.46 | 7.723 | 1.224 | 1.225 | 29.18 | 8.98e-10 | -0.0002414 | 2.035 | 1.36 | met |
-| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 3.382 | 11.4 | 1.365 | 1.381 | 30.1 | 6.884e-12 | 1.168e-10 | 0.45 | 0.4355 | met |
-| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 3.391 | 11.39 | 1.366 | 1.382 | 31.84 | -2.858e-11 | -2.577e-11 | 0.4716 | 0.4246 | met |
+| tt_low_-40 | tt | 1.08 | -40 | typical | 2.962 | 10.3 | 1.292 | 1.293 | 50 | -0.01028 | -2.204e-11 | 0.1852 | 0.2515 | met |
+| tt_low_27 | tt | 1.08 | 27 | typical | 2.972 | 8.633 | 1.239 | 1.239 | 46.5 | 1.57e-09 | -0.0002481 | 0.4346 | 0.4203 | met |
+| tt_low_125 | tt | 1.08 | 125 | typical | 3.009 | 6.87 | 1.179 | 1.172 | 39.44 | -0.00537 | -0.0001666 | 1.531 | 1.034 | met |
+| tt_nominal_-40 | tt | 1.2 | -40 | typical | 2.962 | 10.45 | 1.301 | 1.302 | 50 | -0.01085 | -0.0003432 | 0.1975 | 0.2603 | met |
+| tt_nominal_27 | tt | 1.2 | 27 | typical | 2.973 | 8.719 | 1.251 | 1.251 | 43.64 | -0.008485 | -0.0002622 | 0.4511 | 0.4319 | met |
+| tt_nominal_125 | tt | 1.2 | 125 | typical | 3.01 | 6.948 | 1.177 | 1.17 | 36.43 | -0.005588 | -0.000189 | 1.558 | 1.052 | met |
+| tt_high_-40 | tt | 1.32 | -40 | typical | 2.963 | 10.59 | 1.311 | 1.312 | 50 | -1.092e-11 | -0.0003483 | 0.2077 | 0.2677 | met |
+| tt_high_27 | tt | 1.32 | 27 | typical | 2.973 | 8.817 | 1.26 | 1.26 | 41.98 | -3.65e-11 | -2.73e-11 | 0.4646 | 0.4414 | met |
+| tt_high_125 | tt | 1.32 | 125 | typical | 3.011 | 7.023 | 1.184 | 1.184 | 34.7 | -0.005845 | -0.0001836 | 1.581 | 1.067 | met |
+| ss_low_-40 | ss | 1.08 | -40 | typical | 2.953 | 10.83 | 1.296 | 1.297 | 50 | -0.01025 | 8.447e-13 | -0.04833 | 0.09488 | met |
+| ss_low_27 | ss | 1.08 | 27 | typical | 2.961 | 8.98 | 1.237 | 1.236 | 48.6 | -0.008033 | 2.305e-11 | 0.1895 | 0.2847 | met |
+| ss_low_125 | ss | 1.08 | 125 | typical | 2.991 | 7.09 | 1.175 | 1.175 | 40.32 | 1.544e-09 | -0.0001698 | 1.11 | 0.7937 | met |
+| ss_nominal_-40 | ss | 1.2 | -40 | typical | 2.953 | 10.96 | 1.309 | 1.31 | 50 | -0.0113 | -0.0003336 | -0.03572 | 0.1035 | met |
+| ss_nominal_27 | ss | 1.2 | 27 | typical | 2.962 | 9.073 | 1.258 | 1.268 | 45.75 | -0.008859 | -1.547e-11 | 0.2091 | 0.2968 | met |
+| ss_nominal_125 | ss | 1.2 | 125 | typical | 2.992 | 7.175 | 1.181 | 1.182 | 37.47 | 1.639e-09 | -1.336e-12 | 1.149 | 0.8151 | met |
+| ss_high_-40 | ss | 1.32 | -40 | typical | 2.954 | 11.11 | 1.331 | 1.32 | 50 | -0.01202 | -0.0003582 | -0.02541 | 0.1107 | met |
+| ss_high_27 | ss | 1.32 | 27 | typical | 2.962 | 9.183 | 1.277 | 1.268 | 44.04 | -0.009343 | -1.99e-11 | 0.2252 | 0.3068 | met |
+| ss_high_125 | ss | 1.32 | 125 | typical | 2.992 | 7.255 | 1.189 | 1.189 | 35.79 | -0.00607 | -0.0001886 | 1.181 | 0.8326 | met |
+| ff_low_-40 | ff | 1.08 | -40 | typical | 2.972 | 10.18 | 1.294 | 1.295 | 50 | -0.01029 | -0.0003096 | 0.387 | 0.3789 | met |
+| ff_low_27 | ff | 1.08 | 27 | typical | 2.984 | 8.534 | 1.242 | 1.243 | 46.66 | 1.276e-09 | -7.022e-12 | 0.6714 | 0.5594 | met |
+| ff_low_125 | ff | 1.08 | 125 | typical | 3.036 | 6.829 | 1.173 | 1.173 | 40.04 | -0.005377 | -0.0001816 | 2.069 | 1.388 | met |
+| ff_nominal_-40 | ff | 1.2 | -40 | typical | 2.972 | 10.32 | 1.301 | 1.302 | 50 | -1.208e-11 | -0.0003279 | 0.399 | 0.3875 | met |
+| ff_nominal_27 | ff | 1.2 | 27 | typical | 2.985 | 8.635 | 1.249 | 1.25 | 43.53 | -0.008408 | -0.0002834 | 0.6862 | 0.5701 | met |
+| ff_nominal_125 | ff | 1.2 | 125 | typical | 3.037 | 6.901 | 1.177 | 1.177 | 36.65 | -0.005564 | -0.0001739 | 2.088 | 1.401 | met |
+| ff_high_-40 | ff | 1.32 | -40 | typical | 2.973 | 10.46 | 1.301 | 1.312 | 50 | -0.01142 | -0.0003497 | 0.4088 | 0.3946 | met |
+| ff_high_27 | ff | 1.32 | 27 | typical | 2.985 | 8.731 | 1.268 | 1.259 | 41.75 | -0.00882 | -0.0002782 | 0.6983 | 0.5788 | met |
+| ff_high_125 | ff | 1.32 | 125 | typical | 3.038 | 6.975 | 1.183 | 1.184 | 34.75 | -0.005802 | -0.0001825 | 2.104 | 1.411 | met |
+| ss_low_-40_bcs | ss | 1.08 | -40 | bcs | 2.953 | 10.8 | 1.3 | 1.3 | 50 | -0.01066 | -0.0003116 | -0.07686 | 0.1027 | met |
+| ss_low_-40_wcs | ss | 1.08 | -40 | wcs | 2.952 | 10.8 | 1.3 | 1.311 | 50 | -0.01067 | 5.582e-11 | -0.04219 | 0.09257 | met |
+| ss_low_125_bcs | ss | 1.08 | 125 | bcs | 2.999 | 7.14 | 1.174 | 1.174 | 40.31 | -0.005489 | -0.0001663 | 1.555 | 0.9841 | met |
+| ss_low_125_wcs | ss | 1.08 | 125 | wcs | 2.986 | 7.058 | 1.176 | 1.169 | 40.38 | 1.064e-09 | -0.0001723 | 0.8319 | 0.6837 | met |
+| ff_low_125_bcs | ff | 1.08 | 125 | bcs | 3.042 | 6.864 | 1.172 | 1.172 | 40.13 | -0.005351 | -0.0001642 | 2.442 | 1.507 | met |
+| ff_low_125_wcs | ff | 1.08 | 125 | wcs | 3.039 | 6.824 | 1.173 | 1.165 | 3.404 | -0.005381 | -0.0001687 | 2.026 | 1.361 | met |
+| ff_high_-40_bcs | ff | 1.32 | -40 | bcs | 2.969 | 10.46 | 1.312 | 1.312 | 50 | -0.01142 | -0.0003467 | 0.4192 | 0.404 | met |
+| ff_high_-40_wcs | ff | 1.32 | -40 | wcs | 2.978 | 10.46 | 1.311 | 1.311 | 50 | -0.01141 | -0.000353 | 0.443 | 0.3946 | met |
 <!-- crossings sg13g2 end -->
 
 ## Faults

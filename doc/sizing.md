@@ -37,10 +37,10 @@ The study fixes the finger before its search, which tries several lengths, so th
 | SKY130 | 0.18 | 10.72 | ff_hot_low |
 | SKY130 | 0.25 | 11.24 | ff_hot_low |
 | SKY130 | 0.35 | 11.82 | ff_hot_low |
-| SG13G2 | 0.13 | 13.41 | ff_hot_low |
-| SG13G2 | 0.15 | 14.20 | ff_hot_low |
-| SG13G2 | 0.2 | 15.82 | ff_hot_low |
-| SG13G2 | 0.3 | 17.93 | ff_hot_low |
+| SG13G2 | 0.13 | 13.38 | ff_hot_low |
+| SG13G2 | 0.15 | 14.16 | ff_hot_low |
+| SG13G2 | 0.2 | 15.71 | ff_hot_low |
+| SG13G2 | 0.3 | 17.64 | ff_hot_low |
 
 So the fingers are 10.5 um on SKY130 and 13 um on SG13G2, against 5 um before. The study's fingers were chosen from the same measurement at the current density of the 5 um parameter files (10.60 and 13.29 um at the shortest lengths). The table is the run of `tests/test_sizing_gate.py` on the committed parameter files, at their own density; the test checks the study's finger at every length, and that the next 0.5 um step fails at some length. The same test holds the formula to a hand calculation and the third to an RC ladder of 40 segments in ngspice (333.4 ohm against 333.3 for a 1 kohm line).
 
@@ -133,20 +133,23 @@ The study does not extract any layout, and it carries the layout's wiring only a
 
 ## Results
 
-Both kits found their point in the first attempt, with a static tuning target of 13 dB, and every figure below that names no other run comes from `make sizing KIT=sky130` and `make sizing KIT=sg13g2` on this commit's code.
+Every figure below that names no other run comes from `make sizing KIT=sky130` and `make sizing KIT=sg13g2`. The SG13G2 tables come from this commit's code. The SKY130 tables and parameter file come from the run of the study before it held W2 to an even count and the neutralisers to an even finger group, which is why its inner pair has 69 fingers a side (see the misses below).
 
-On SKY130 only L = 0.25 and 0.35 um met the search's targets with the 10.5 um finger. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the expansion at ss_hot_low (1.131 against 1.12) is the closest. Its tuning at 700 MHz rose from 12.47 to 13.16 dB at the worst corner against the 5 um point. The 0.25 um point needs 6.8 pF of Cx and loses about 4 dB of its static tuning at 700 MHz, so it missed by 27 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
+On SKY130 that run met the search's targets at L = 0.25 and 0.35 um with the 10.5 um finger, in its first attempt with a static tuning target of 13 dB. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the expansion at ss_hot_low (1.131 against 1.12) is the closest. Its tuning at 700 MHz rose from 12.47 to 13.16 dB at the worst corner against the 5 um point. The 0.25 um point needs 6.8 pF of Cx and loses about 4 dB of its static tuning at 700 MHz, so it missed by 27 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
 
-On SG13G2 every length met the search's targets with the 13 um finger. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 5.2 % and the 0.2 um point by 1.4 % (3.16 GHz at ff_hot_low, where the band ends by the dip that follows Cx). The 0.13 um point holds every target with 8.9 % to spare and was chosen, although its pairs have 2.2 times the gate area of the 0.2 um point. Its search margins are thin where the benches do not look: the pair drain-source voltage over saturation is 0.052 V against 0.05 and the source nodes 0.158 V over the tails' need against 0.15, both at the study model's 1 % margin.
+With W2 held even, the SKY130 search's first attempt chose Wu = 25, W2 = 70 and I1 = 1.24 mA at L = 0.35 um with the outputs lowered to VDD - 0.5 V, which missed the tuning at 700 MHz (10.71 dB at ff_hot_low). The study now puts such a point on the benches again with its outputs at their highest: at VDD - 0.2 V it missed by 0.3 % (11.97 dB at ff_hot_low against 12). Its second attempt, at a static target of 14 dB, offered Wu = 29 and W2 = 100 (750 instances), which missed by 18.8 % with lowered outputs and by 4.3 % with raised ones. The third attempt, at 15 dB, was stopped before its search ended, for want of time in the session that made these runs. So no SKY130 point with an even W2 has held every bench target yet.
 
-The wider fingers cut the SKY130 netlist from 552 to 302 instances and its pairs and neutralisers from 2184 to 1052 fingers. On SG13G2 the chosen point has more fingers than the 5 um one had: 912 instances against 768 and 1164 pair and neutraliser fingers against 962, because its pairs are 2.2 times as wide. README, "CI time", gives the run times before and after.
+On SG13G2 every length met the search's targets with the 13 um finger, in the first attempt. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 18.6 %. The 0.2 um point holds every target with 4.1 % to spare and was chosen (Wu = 22, W2 = 32, I1 = 1.16 mA); its gm band at ff_hot_low, where the band ends by a dip that follows the capacitors' wcs corner, is the closest. The 0.13 um point holds them with 8.9 % but has 2.4 times the pair width.
+
+The wider fingers cut the SKY130 netlist from 552 to 302 instances and its pairs and neutralisers from 2184 to 1052 fingers, and the SG13G2 netlist from 768 to 492 instances and its pairs and neutralisers from 962 to 632 fingers. README, "CI time", gives the run times before and after.
 
 These weaknesses are known and are not judged by any row:
 
-- The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 8.34 to 8.77 pF at each SG13G2 pin, where the 5 um point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz, so at 700 MHz the pins see about half of the source's voltage. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 6.2 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
-- gm at k = 7 falls to 3.83 mS on SKY130 and 3.85 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
+- The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin, where the 5 um SG13G2 point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 5.1 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
+- gm at k = 7 falls to 3.83 mS on SKY130 and 3.72 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
 - The SKY130 I2 reference at k = 0 is 0.16 uA, for an I2 of 5 uA. No row judges I2 below the default code.
-- The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.634 mV, 2.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV. The SG13G2 one gives 1.475 mV.
+- The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.634 mV, 2.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV.
+- The SKY130 inner pair's 69 + 69 fingers admit no exact common centroid in any array (a strict expected failure of `tests/test_parameters.py`), so its layout must wait for a SKY130 point with an even W2.
 - The band estimate does not see the dip of |gm| that ends the SG13G2 band by a fall at ff_hot_low. The estimate there is 27.6 GHz and the ac bench gives 3.46 GHz, so the Cx edge of the estimate (1.51 pF) is too high by more than the 1.25 margin. At tt the estimate is within 11 % of the ac bench on both kits.
 
 <!-- sizing sg13g2 begin: Generated by the sizing run (make sizing KIT=sg13g2); do not edit by hand -->
@@ -156,22 +159,22 @@ The chosen point, written to design/triplet_sg13g2.toml by `make sizing KIT=sg13
 
 | Quantity | Value |
 |---|---|
-| L of the pairs and neutralisers | 0.13 um |
+| L of the pairs and neutralisers | 0.2 um |
 | Finger width | 13.0 um |
-| Wu (M1B, M3A) | 40 fingers, 520 um |
-| A x Wu (M1A, M3B) | 320 fingers, 4160 um |
-| W2 (M2A, M2B) | 80 fingers, 1040 um |
-| Neutraliser (each) | 142 fingers, 1846 um |
-| I1 = I3 | 1.320 mA |
-| I2, k = 0 to 7 | 0.055, 0.145, 0.235, 0.325, 0.415, 0.505, 0.595, 0.685 mA |
+| Wu (M1B, M3A) | 22 fingers, 286 um |
+| A x Wu (M1A, M3B) | 176 fingers, 2288 um |
+| W2 (M2A, M2B) | 32 fingers, 416 um |
+| Neutraliser (each) | 86 fingers, 1118 um |
+| I1 = I3 | 1.160 mA |
+| I2, k = 0 to 7 | 0.035, 0.115, 0.195, 0.275, 0.355, 0.435, 0.515, 0.595 mA |
 | Mirror finger | W = 10 um, L = 4 um, 10 uA |
 | I1 and I3 cascode finger | W = 2.5 um, L = 0.25 um |
 | I2 cascode finger | W = 10 um, L = 1 um |
-| I1 and I3 outputs, IB13 reference | 132 fingers each, 2 fingers at 20 uA |
-| I2 output, IB2 reference | 69 fingers, 2 fingers at 1.59 to 19.86 uA |
-| Bias resistors (RB13, RB2) | 15.00 and 15.92 kohm, 0.5 um wide, 29.25 and 31.1 um long |
-| Cx (CX1, CX3) | 1.074 pF, 26.7 by 26.7 um |
-| Input common mode | 0.85 V |
+| I1 and I3 outputs, IB13 reference | 116 fingers each, 2 fingers at 20 uA |
+| I2 output, IB2 reference | 60 fingers, 2 fingers at 1.17 to 19.83 uA |
+| Bias resistors (RB13, RB2) | 15.00 and 16.36 kohm, 0.5 um wide, 29.25 and 31.95 um long |
+| Cx (CX1, CX3) | 1.714 pF, 33.75 by 33.75 um |
+| Input common mode | 0.8 V |
 | Outputs | VDD - 0.2 V |
 
 Attempt 1, static tuning target 13 dB: each row is that length's smallest point with 1 % margin on every target of the search, or its best point when none has, at the input common mode of its window that gives the smallest one and the largest output drop that keeps it (`make sizing KIT=sg13g2`):
@@ -180,53 +183,53 @@ Attempt 1, static tuning target 13 dB: each row is that length's smallest point 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0.13 | yes | 40 | 80 | 1.320 | 0.055 to 0.685 | 0.85 | 0.2 | 7.58 | 1.225 | 13.1 | 1.584 | 3.325 | 0.158 | 0.052 | 1.0 |
 | 0.15 | yes | 74 | 86 | 1.040 | 0.035 to 0.595 | 0.8 | 0.2 | 6.07 | 1.272 | 13.5 | 1.581 | 2.675 | 0.152 | 0.058 | 1.0 |
-| 0.2 | yes | 20 | 52 | 0.960 | 0.045 to 0.465 | 0.8 | 0.2 | 5.56 | 1.189 | 13.2 | 1.470 | 2.385 | 0.154 | 0.057 | 1.1 |
-| 0.3 | yes | 12 | 43 | 1.320 | 0.140 to 0.630 | 0.8 | 0.2 | 5.85 | 1.134 | 13.5 | 1.571 | 3.270 | 0.163 | 0.079 | 1.2 |
+| 0.2 | yes | 22 | 32 | 1.160 | 0.035 to 0.595 | 0.8 | 0.2 | 6.72 | 1.173 | 13.1 | 1.526 | 2.915 | 0.152 | 0.065 | 1.1 |
+| 0.3 | yes | 12 | 42 | 1.320 | 0.140 to 0.630 | 0.8 | 0.2 | 5.86 | 1.133 | 13.4 | 1.564 | 3.270 | 0.163 | 0.080 | 1.1 |
 
 The smallest of them on the benches at every corner, with their tails and Cx (`make sizing KIT=sg13g2`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.3 | 0.3 | 1.53 | 5.9 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 15 (ff_hot_low) | 3.03 (ff_hot_low) | 2 (ff_hot_low) | 1.25 (ff_hot_low) | 3.4 (ff_hot_low) | -5.2 |  |
-| a1_l0.2 | 0.2 | 1.49 | 5.65 (ff_hot_low) | 1.19 (ff_hot_low) | 1.19 (ff_hot_low) | 14 (ss_hot_low) | 3.16 (ff_hot_low) | 2.05 (ff_hot_low) | 1.37 (ff_hot_low) | 2.49 (ff_hot_low) | -1.4 |  |
-| a1_l0.13 | 0.13 | 1.07 | 7.72 (ff_hot_low) | 1.22 (ff_hot_low) | 1.23 (ff_hot_low) | 13.1 (ss_hot_low) | 27.5 (ss_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.46 (ff_hot_low) | 8.9 | chosen |
+| a1_l0.3 | 0.3 | 1.58 | 5.91 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 14.9 (ff_hot_low) | 2.61 (ff_hot_low) | 2 (ff_hot_low) | 1.25 (ff_hot_low) | 3.4 (ff_hot_low) | -18.6 |  |
+| a1_l0.2 | 0.2 | 1.71 | 6.82 (ff_hot_low) | 1.17 (ff_hot_low) | 1.17 (ff_hot_low) | 13.8 (ss_hot_low) | 3.4 (ff_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.04 (ff_hot_low) | 4.1 | chosen |
+| a1_l0.13 | 0.13 | 1.07 | 7.72 (ff_hot_low) | 1.22 (ff_hot_low) | 1.23 (ff_hot_low) | 13.1 (ss_hot_low) | 27.5 (ss_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.46 (ff_hot_low) | 8.9 |  |
 
 The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sg13g2`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 7.723 | ff_hot_low | met |
-| gm(+40 mV)/gm(0) | min 1.12 | 1.224 | ff_hot_low | met |
-| gm(-40 mV)/gm(0) | min 1.12 | 1.225 | ff_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 13.150 | ss_hot_low | met |
-| supply, k = 7 (mA) | max 3.8 | 3.460 | ff_hot_low | met |
-| I1 + I3 error (%) | magnitude 4 | 2.035 | ff_hot_low | met |
-| I2 error (%) | magnitude 4 | 1.360 | ff_hot_low | met |
-| gm band (GHz) | min 3.2 | 27.509 | ss_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.824 | ff_hot_low | met |
+| gm(+40 mV)/gm(0) | min 1.12 | 1.173 | ff_hot_low | met |
+| gm(-40 mV)/gm(0) | min 1.12 | 1.165 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.791 | ss_hot_low | met |
+| supply, k = 7 (mA) | max 3.8 | 3.039 | ff_hot_low | met |
+| I1 + I3 error (%) | magnitude 4 | 2.026 | ff_hot_low | met |
+| I2 error (%) | magnitude 4 | 1.361 | ff_hot_low | met |
+| gm band (GHz) | min 3.2 | 3.404 | ff_hot_low | met |
 
 The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sg13g2`):
 
 | Figure | Target | Worst | Status |
 |---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 7.580 | met |
-| gm(+40 mV)/gm(0) | min 1.12 | 1.225 | met |
-| gm(-40 mV)/gm(0) | min 1.12 | 1.225 | met |
-| static tuning, k = 0 to 7 (dB) | min 13 | 13.136 | met |
-| supply, k = 7 (mA) | max 3.8 | 3.365 | met |
-| tails, k = 7 (mA) | max 3.55 | 3.325 | met |
-| source nodes over the tails' need (V) | min 0.15 | 0.158 | met |
-| pair drain-source over saturation (V) | min 0.05 | 0.052 | met |
-| offset sigma budget, k = 7 (mV) | max 1.6 | 1.584 | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.715 | met |
+| gm(+40 mV)/gm(0) | min 1.12 | 1.173 | met |
+| gm(-40 mV)/gm(0) | min 1.12 | 1.173 | met |
+| static tuning, k = 0 to 7 (dB) | min 13 | 13.144 | met |
+| supply, k = 7 (mA) | max 3.8 | 2.955 | met |
+| tails, k = 7 (mA) | max 3.55 | 2.915 | met |
+| source nodes over the tails' need (V) | min 0.15 | 0.152 | met |
+| pair drain-source over saturation (V) | min 0.05 | 0.065 | met |
+| offset sigma budget, k = 7 (mV) | max 1.6 | 1.526 | met |
 
 Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg13g2`):
 
 | Corner | gm(0) k=0 | gm(0) k=1 | gm(0) k=2 | gm(0) k=3 | gm(0) k=4 | gm(0) k=5 | gm(0) k=6 | gm(0) k=7 | exp +40 | exp -40 | IMD3 k=0 | IMD3 k=7 | tuning | source min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.48 | 12.20 | 10.95 | 9.71 | 8.50 | 7.31 | 6.14 | 4.98 | 1.323 | 1.323 | -40.3 | -27.1 | 13.1 | 0.473 |
-| ss_hot_low | 11.43 | 10.35 | 9.29 | 8.25 | 7.22 | 6.20 | 5.20 | 4.22 | 1.253 | 1.253 | -42.1 | -28.9 | 13.2 | 0.485 |
-| ff_cold_high | 15.73 | 14.23 | 12.75 | 11.31 | 9.90 | 8.52 | 7.17 | 5.85 | 1.383 | 1.383 | -39.3 | -26.0 | 13.3 | 0.480 |
-| ss_cold_low | 17.41 | 15.70 | 14.05 | 12.45 | 10.91 | 9.41 | 7.96 | 6.55 | 1.396 | 1.396 | -39.8 | -25.8 | 14.0 | 0.370 |
-| ff_hot_low | 10.50 | 9.51 | 8.54 | 7.58 | 6.63 | 5.70 | 4.77 | 3.86 | 1.225 | 1.225 | -43.0 | -29.8 | 13.2 | 0.587 |
+| tt | 12.03 | 10.86 | 9.75 | 8.68 | 7.67 | 6.70 | 5.76 | 4.86 | 1.249 | 1.249 | -43.4 | -30.0 | 13.3 | 0.460 |
+| ss_hot_low | 9.69 | 8.75 | 7.85 | 7.00 | 6.18 | 5.39 | 4.64 | 3.91 | 1.177 | 1.177 | -46.0 | -32.8 | 13.3 | 0.476 |
+| ff_cold_high | 14.47 | 13.05 | 11.71 | 10.43 | 9.22 | 8.07 | 6.97 | 5.92 | 1.310 | 1.310 | -42.1 | -28.5 | 13.6 | 0.464 |
+| ss_cold_low | 15.03 | 13.52 | 12.12 | 10.82 | 9.59 | 8.43 | 7.34 | 6.29 | 1.297 | 1.297 | -43.1 | -29.1 | 14.0 | 0.363 |
+| ff_hot_low | 9.29 | 8.40 | 7.54 | 6.72 | 5.92 | 5.16 | 4.43 | 3.71 | 1.173 | 1.173 | -46.0 | -32.9 | 13.1 | 0.568 |
 
 gm is in mS, IMD3 in dBc for two 20 mV tones from the odd fit over +-50 mV, tuning in dB and the source minimum in V over every code at Vin = 0 and +-40 mV.
 
@@ -234,11 +237,11 @@ The same point swept directly in ngspice with ideal tails (`make sizing KIT=sg13
 
 | Corner | gm(0) k=3 (mS) | fitted minus direct (%) | exp +40 | exp -40 | tuning (dB) | source min (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.71 | 0.01 | 1.323 | 1.323 | 13.1 | 0.473 |
-| ss_hot_low | 8.25 | 0.01 | 1.254 | 1.254 | 13.2 | 0.485 |
-| ff_cold_high | 11.31 | 0.01 | 1.383 | 1.383 | 13.3 | 0.480 |
-| ss_cold_low | 12.45 | 0.01 | 1.397 | 1.397 | 14.0 | 0.370 |
-| ff_hot_low | 7.58 | 0.01 | 1.225 | 1.225 | 13.2 | 0.587 |
+| tt | 8.68 | 0.00 | 1.250 | 1.250 | 13.3 | 0.460 |
+| ss_hot_low | 7.00 | 0.00 | 1.177 | 1.177 | 13.3 | 0.476 |
+| ff_cold_high | 10.43 | 0.00 | 1.310 | 1.310 | 13.6 | 0.464 |
+| ss_cold_low | 10.82 | 0.00 | 1.298 | 1.298 | 14.0 | 0.363 |
+| ff_hot_low | 6.72 | 0.00 | 1.173 | 1.173 | 13.1 | 0.568 |
 
 Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sg13g2`):
 
@@ -265,95 +268,95 @@ Each tail's need (the output voltage below which it loses 1 % against its satura
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.245 | 0.195 | 0.473 to 0.500 | 0.480 to 0.562 |
-| ss_hot_low | 0.305 | 0.247 | 0.485 to 0.511 | 0.491 to 0.585 |
-| ff_cold_high | 0.210 | 0.165 | 0.480 to 0.507 | 0.487 to 0.560 |
-| ss_cold_low | 0.212 | 0.170 | 0.370 to 0.397 | 0.377 to 0.443 |
-| ff_hot_low | 0.302 | 0.245 | 0.587 to 0.612 | 0.592 to 0.691 |
+| tt | 0.245 | 0.195 | 0.463 to 0.490 | 0.460 to 0.551 |
+| ss_hot_low | 0.305 | 0.247 | 0.483 to 0.509 | 0.476 to 0.583 |
+| ff_cold_high | 0.210 | 0.165 | 0.465 to 0.492 | 0.464 to 0.542 |
+| ss_cold_low | 0.212 | 0.170 | 0.364 to 0.390 | 0.363 to 0.437 |
+| ff_hot_low | 0.302 | 0.245 | 0.575 to 0.601 | 0.568 to 0.678 |
 
-The worst tail errors over those ranges are +2.22 % for I1 and I3 (ff_hot_low, 0.612 V), +1.52 % for I2 at the default code (ff_hot_low, 0.691 V) and +3.11 % for I2 at k = 7 (ff_hot_low, 0.691 V), against 4 %.
+The worst tail errors over those ranges are +2.19 % for I1 and I3 (ff_hot_low, 0.601 V), +1.53 % for I2 at the default code (ff_hot_low, 0.678 V) and +3.26 % for I2 at k = 7 (ff_hot_low, 0.678 V), against 4 %.
 
 Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sg13g2`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.881 | 0.397 | 0.256 | 1.534 | 3.75 | 47.86 (none) | 28.26 |
-| ss_hot_low | 0.982 | 0.477 | 0.292 | 1.750 | 2.79 | 47.86 (none) | 27.51 |
-| ff_cold_high | 0.797 | 0.366 | 0.232 | 1.395 | 4.81 | 47.86 (none) | 30.10 |
-| ss_cold_low | 0.964 | 0.393 | 0.271 | 1.629 | 4.57 | 47.86 (none) | 32.25 |
-| ff_hot_low | 0.813 | 0.401 | 0.243 | 1.457 | 3.07 | 47.86 (none) | 29.18 |
+| tt | 0.496 | 0.354 | 0.170 | 1.020 | 4.96 | 37.50 (rise) | 43.64 |
+| ss_hot_low | 0.552 | 0.423 | 0.195 | 1.170 | 3.48 | 30.25 (rise) | 40.38 |
+| ff_cold_high | 0.451 | 0.325 | 0.155 | 0.932 | 6.54 | 37.49 (rise) | 50.00 |
+| ss_cold_low | 0.546 | 0.350 | 0.179 | 1.076 | 5.89 | 29.07 (rise) | 50.00 |
+| ff_hot_low | 0.461 | 0.358 | 0.164 | 0.983 | 3.98 | 27.21 (rise) | 3.40 |
 
-Cx is 1.07 pF by the estimate, against (A - 1)/2 C_S = 5.37 pF at tt. Its worst-corner band estimate is 47.86 GHz (tt), and the band first falls short by a fall at 3.01 pF. The drawn plate is 26.7 um square, 1.074 pF at tt.
+Cx is 1.71 pF by the estimate, against (A - 1)/2 C_S = 3.57 pF at tt. Its worst-corner band estimate is 27.21 GHz (ff_hot_low), and the band first falls short by a fall at 2.14 pF. The drawn plate is 33.75 um square, 1.714 pF at tt.
 
 Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sg13g2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | yes | 40 | 80 | 1.320 | 0.85 | 27.4 | 0.66 | 1.225 | 1.584 | 1.534 | 3.75 | chosen |
+| 0.13 | yes | 40 | 80 | 1.320 | 0.85 | 27.4 | 0.66 | 1.225 | 1.584 | 1.534 | 3.75 |  |
 | 0.15 | yes | 74 | 86 | 1.040 | 0.8 | 28.9 | 0.31 | 1.272 | 1.581 | 2.328 | 2.05 |  |
-| 0.2 | yes | 20 | 52 | 0.960 | 0.8 | 27.7 | 0.92 | 1.189 | 1.470 | 0.889 | 4.76 |  |
-| 0.3 | yes | 12 | 43 | 1.320 | 0.8 | 23.9 | 1.49 | 1.134 | 1.571 | 0.840 | 5.97 |  |
+| 0.2 | yes | 22 | 32 | 1.160 | 0.8 | 27.4 | 1.12 | 1.173 | 1.526 | 1.020 | 4.96 | chosen |
+| 0.3 | yes | 12 | 42 | 1.320 | 0.8 | 23.9 | 1.50 | 1.133 | 1.564 | 0.837 | 5.99 |  |
 
 Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sg13g2`):
 
 | Contribution | k = 3 | k = 7 | Budget at k = 7 |
 |---|---|---|---|
-| outer pairs (M1A, M1B, M3A, M3B) | 0.609 | 1.187 |  |
-| inner pair (M2A, M2B) | 0.257 | 1.033 |  |
-| all pairs | 0.661 | 1.573 | 1.3 |
-| I1 against I3 | 0.093 | 0.182 | 0.8 |
+| outer pairs (M1A, M1B, M3A, M3B) | 0.613 | 1.095 |  |
+| inner pair (M2A, M2B) | 0.296 | 1.049 |  |
+| all pairs | 0.680 | 1.516 | 1.3 |
+| I1 against I3 | 0.098 | 0.174 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
-| total | 0.667 | 1.584 | 1.6 |
+| total | 0.687 | 1.526 | 1.6 |
 
-The terms of one pair finger (13 um by 0.13 um) as read from the kit by `make sizing KIT=sg13g2`:
+The terms of one pair finger (13 um by 0.2 um) as read from the kit by `make sizing KIT=sg13g2`:
 
 | Term | Sigma | Read from |
 |---|---|---|
-| vth_v | 3.000 mV | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm` |
-| factuo_rel | 0.385 % | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_factuo_mm` |
+| vth_v | 2.419 mV | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm` |
+| factuo_rel | 0.310 % | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_factuo_mm` |
 | dw_um | 4.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm` |
 | dl_um | 2.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dl_mm` |
 
-One mirror finger against another has a current sigma of 0.72 % at gm/ID = 11.5 /V, so each tail of 132 fingers has 0.062 %.
+One mirror finger against another has a current sigma of 0.72 % at gm/ID = 11.5 /V, so each tail of 116 fingers has 0.066 %.
 
 Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sg13g2`):
 
 | Models | Samples | sigma k=3 (mV) | sigma k=7 (mV) | mean k=7 (mV) |
 |---|---|---|---|---|
-| combined library (threshold only) | 40 | 0.615 | 1.475 | 0.143 |
+| combined library (threshold only) | 40 | 0.624 | 1.449 | -0.046 |
 
 Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sg13g2`):
 
 | Quantity | Value |
 |---|---|
-| Outer finger, on | 7.823 fF |
-| Inner finger, on | 7.789 fF |
-| Neutraliser finger, off | 15.485 fF |
-| Net feedthrough of one input without neutralisers | 2193.1 fF |
-| Residual with the neutralisers | -5.66 fF (-0.3 %) |
+| Outer finger, on | 8.044 fF |
+| Inner finger, on | 7.958 fF |
+| Neutraliser finger, off | 15.401 fF |
+| Net feedthrough of one input without neutralisers | 1338.1 fF |
+| Residual with the neutralisers | 13.64 fF (1.0 %) |
 
 The two planted faults, from the fitted curves (`make sizing KIT=sg13g2`):
 
 | Corner | A = 1: exp +40 | A = 1: exp -40 | inner un-crossed: tuning (dB) |
 |---|---|---|---|
-| tt | 0.856 | 0.856 | -21.8 |
-| ss_hot_low | 0.886 | 0.886 | -30.6 |
-| ff_cold_high | 0.837 | 0.837 | -13.6 |
-| ss_cold_low | 0.850 | 0.850 | -6.2 |
-| ff_hot_low | 0.895 | 0.895 | -46.6 |
+| tt | 0.913 | 0.913 | -12.6 |
+| ss_hot_low | 0.940 | 0.940 | -15.9 |
+| ff_cold_high | 0.891 | 0.891 | -7.6 |
+| ss_cold_low | 0.904 | 0.904 | -3.4 |
+| ff_hot_low | 0.937 | 0.937 | -20.0 |
 
 a3/a1 at tt against I2/I1 (`make sizing KIT=sg13g2`):
 
 | Code | I2/I1 | fitted, odd fit (1/V2) | square law (1/V2) |
 |---|---|---|---|
-| 0 | 0.042 | 33.25 | 40.75 |
-| 1 | 0.110 | 42.28 | 23.91 |
-| 2 | 0.178 | 52.94 | 17.93 |
-| 3 | 0.246 | 65.82 | 14.51 |
-| 4 | 0.314 | 81.80 | 12.15 |
-| 5 | 0.383 | 102.31 | 10.33 |
-| 6 | 0.451 | 129.76 | 8.82 |
-| 7 | 0.519 | 168.71 | 7.49 |
+| 0 | 0.030 | 23.12 | 25.32 |
+| 1 | 0.099 | 31.52 | 10.43 |
+| 2 | 0.168 | 40.72 | 5.73 |
+| 3 | 0.237 | 51.02 | 2.98 |
+| 4 | 0.306 | 62.85 | 0.99 |
+| 5 | 0.375 | 76.86 | -0.64 |
+| 6 | 0.444 | 94.04 | -2.07 |
+| 7 | 0.513 | 116.00 | -3.40 |
 <!-- sizing sg13g2 end -->
 
 <!-- sizing sky130 begin: Generated by the sizing run (make sizing KIT=sky130); do not edit by hand -->
