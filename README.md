@@ -204,7 +204,7 @@ What changed since that table, and what each change did:
 
 Earlier changes stand: the SG13G2 tail mirrors, their cascodes and the neutralisers are one instance each whose m repeats one finger (doc/benches.md, "Netlists"), the decks set their codes with `alter` on the reference sources, and the two-tone window holds 2048 samples. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
 
-A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1664 s (27.7 minutes) of wall time, with `make test` at 586 s (747 passed, 4 expected failures) and the two core configurations, run at once, at 1007 s. CI_AFTER
+A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1664 s (27.7 minutes) of wall time, with `make test` at 586 s (747 passed, 4 expected failures) and the two core configurations, run at once, at 1007 s. The same run of commit 39f5fec, with the sizes, benches and time table of this guide, took 1092 s (18.2 minutes), with `make test` at 496 s (785 passed, 4 expected failures) and the two core configurations, run at once, at 536 s.
 
 ### Projection of the full CI
 
