@@ -37,8 +37,9 @@ signoff: primitives
 	signoff run signoff/primitives_$(KIT).toml
 
 # Size the triplet core of one kit; writes design/triplet_$(KIT).toml and its part of doc/sizing.md
+# (POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP checks that point in place of the search)
 sizing: install
-	$(PYTHON) -m tisane_tiles.sizing --kit $(KIT) --build $(BUILD)
+	$(PYTHON) -m tisane_tiles.sizing --kit $(KIT) --build $(BUILD) $(if $(POINT),--point $(POINT))
 
 # Compare the gm band and the tail errors of core variants; writes the kit's table in doc/benches.md
 variants: install

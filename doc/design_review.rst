@@ -331,8 +331,9 @@ the run that covers it now.
        centroid (``tests/test_sizing_tails.py``), and its runs gave
        136 + 136 + 2 on SKY130 and 116 + 116 + 2 on SG13G2, which
        ``tests/test_parameters.py`` holds. The study now holds W2 and the
-       neutralisers to even counts too; the SKY130 inner pair (69 + 69, from
-       the run before that rule) is a strict expected failure of that test. To come: the centroid check on the
+       neutralisers to even counts too, and the same test holds both inner
+       pairs (70 + 70 on SKY130, from ``make sizing KIT=sky130 POINT=...``,
+       the check of one given point). To come: the centroid check on the
        core with its layout (the SKY130 core layout issue).
      - ``triplet_KIT:*`` (no layout)
    * - 18

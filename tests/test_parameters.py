@@ -137,14 +137,7 @@ def test_shortest_row_passes(tmp_path):
     assert read_changed(tmp_path, "sg13g2", "groups", "row", "2")["groups"]["row"] == 2
 
 
-# A listed miss: the SKY130 parameter file comes from the sizing run before the study held W2 to an even count,
-# and its inner pair's 69 + 69 fingers have no exact common centroid in any array
-PAIR_COUNT_MISS = {"sky130": "the SKY130 inner pair has 69 + 69 fingers, from the sizing run before W2 was held even; "
-                             "the study with the even W2 has not yet given a SKY130 point that holds every bench target"}
-
-
-@pytest.mark.parametrize("kit_name", [pytest.param(kit, marks=pytest.mark.xfail(strict=True, reason=PAIR_COUNT_MISS[kit]))
-                                      if kit in PAIR_COUNT_MISS else kit for kit in KIT_NAMES])
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_pair_arrays_admit_an_exact_centroid(kit_name):
     pairs = tomllib.loads((DESIGNS / f"triplet_{kit_name}.toml").read_text())["pairs"]
     sets = {"pair 1": {"M1A": pairs["ratio"] * pairs["wu_fingers"], "M1B": pairs["wu_fingers"]},

@@ -197,3 +197,47 @@ def test_judge_keeps_a_missing_corner_as_a_miss():
     bad = search.judge({"tt": FlatTables(table, inner), "ss_hot_low": FlatTables(broken, inner)}, design, (0.01, 1e-5), 4e-5)
     assert np.isfinite(good["source_min_v"][0])
     assert np.isnan(bad["source_min_v"][0]) and bad["score"][0] == -np.inf
+
+
+def test_given_point_spreads_i2_over_the_codes():
+    from tisane_tiles.sizing.study import given_point
+    print("reading a given point to check in place of the search")
+    kit = study_kit("sky130")
+    entry = given_point(kit, "0.35,25,70,1.36,0.005,0.635,1.3,0.2")
+    design = entry["design"]
+    assert (int(design.wu[0]), int(design.w2[0])) == (25, 70)
+    assert design.i1[0] == pytest.approx(1.36e-3)
+    i2 = [float(c[0]) for c in design.i2]
+    assert len(i2) == search.CODES
+    assert i2[0] == pytest.approx(5e-6) and i2[-1] == pytest.approx(0.635e-3)
+    assert i2[search.DEFAULT_CODE] == pytest.approx(0.275e-3)
+    assert (entry["l"], entry["vcm"], entry["drop"]) == (0.35, 1.3, 0.2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.35,25,70,1.36,0.005,0.635,1.3", "is not"),
+    ("0.35,25,seventy,1.36,0.005,0.635,1.3,0.2", "is not"),
+    ("0.36,25,70,1.36,0.005,0.635,1.3,0.2", "not one of the study's lengths"),
+    ("0.35,25,70.5,1.36,0.005,0.635,1.3,0.2", "whole finger counts"),
+    ("0.35,25,70,1.36,0.635,0.005,1.3,0.2", "no rising I2 span"),
+    ("0.35,25,70,1.36,0.005,0.635,3.0,0.2", "outside"),
+])
+def test_garbled_given_point_fails(text, message):
+    from tisane_tiles.sizing.study import given_point
+    print(f"checking that the point {text} is refused")
+    with pytest.raises(StudyError, match=message):
+        given_point(study_kit("sky130"), text)
+
+
+@pytest.mark.parametrize("margin, missed", [(-0.003, True), (0.0, False), (0.01, False)])
+def test_tuning_missed_reads_the_tuning_margin(margin, missed):
+    from tisane_tiles.sizing.study import tuning_missed
+    print(f"judging a candidate with a tuning margin of {margin}")
+    item = {"bench": {"imd3_tuning_db": {"margin": margin}, "gm0_ms": {"margin": -0.5}}}
+    assert tuning_missed(item) is missed
+
+
+def test_failed_candidate_is_no_tuning_miss():
+    from tisane_tiles.sizing.study import tuning_missed
+    print("checking that a candidate that never ran is not taken for a tuning miss")
+    assert not tuning_missed({"failed": "ngspice stopped", "bench": {}})

@@ -239,8 +239,8 @@ def ratio_one_figures(kit, sweeps, l, point):
     return corner_figures(equal, search.Design(point.wu, point.w2, point.i1, point.i2, 1))
 
 
-def size(kit_name, build="build", resweep=False, workers=None):
-    """Sweep, choose the tails, search every length and confirm the smallest candidates on the benches."""
+def prepare(kit_name, build="build", resweep=False):
+    """Sweep the unit fingers, choose the cascode tails and read the passives of the kit."""
     kit = study_kit(kit_name)
     folder = Path(build) / "sizing" / kit.name
     sweeps = folder / "sweeps"
@@ -265,6 +265,14 @@ def size(kit_name, build="build", resweep=False, workers=None):
     parts = {"kit": kit, "folder": folder, "sweeps": sweeps, "mismatch": mismatch, "unit": unit, "unit_a": unit_a,
              "reference_a": reference_a, "resistor": resistor, "mim": mim, "tail13": tail13, "tail2": tail2,
              "scan13": scan13, "scan2": scan2, "needs": needs}
+    return parts
+
+
+def size(kit_name, build="build", resweep=False, workers=None):
+    """Sweep, choose the tails, search every length and confirm the smallest candidates on the benches."""
+    parts = prepare(kit_name, build, resweep)
+    kit, folder, sweeps, mismatch = parts["kit"], parts["folder"], parts["sweeps"], parts["mismatch"]
+    unit, unit_a, reference_a, needs = parts["unit"], parts["unit_a"], parts["reference_a"], parts["needs"]
 
     # Search and confirm, raising the static tuning target after a two-tone miss
     targets = dict(search.TARGETS)
@@ -298,6 +306,51 @@ def size(kit_name, build="build", resweep=False, workers=None):
     if chosen is None:
         raise StudyError(f"no length of {kit.name} gave a point to put on the benches")
     parts.update(attempts=attempts, chosen=chosen, targets=targets)
+    return parts
+
+
+def given_point(kit, text):
+    """A point written as L, Wu, W2, I1 in mA, lowest and highest I2 in mA, input common mode and output drop."""
+    try:
+        l, wu, w2, i1, i2_low, i2_high, vcm, drop = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise StudyError(f"point {text!r} is not L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP") from None
+    if l not in kit.lengths:
+        raise StudyError(f"length {l} um is not one of the study's lengths {kit.lengths} on {kit.name}")
+    if wu != int(wu) or w2 != int(w2) or wu < 1 or w2 < 1:
+        raise StudyError(f"point {text!r} has Wu and W2 that are not whole finger counts")
+    if not 0 < i2_low < i2_high:
+        raise StudyError(f"point {text!r} has no rising I2 span")
+    kit.at(vcm, drop)
+    step = (i2_high - i2_low) / (search.CODES - 1)
+    i2 = [1e-3 * (i2_low + k * step) for k in range(search.CODES)]
+    return {"l": l, "vcm": vcm, "drop": drop, "design": single(int(wu), int(w2), i1 * 1e-3, i2)}
+
+
+def check(kit_name, text, build="build", resweep=False):
+    """Judge one given point by the study's model and confirm it on the benches, in place of the search."""
+    parts = prepare(kit_name, build, resweep)
+    kit = parts["kit"]
+    entry = given_point(kit, text)
+    targets = dict(search.TARGETS)
+    sigmas = parts["mismatch"].terms(kit.finger_w, entry["l"])
+
+    # Judge the point at every corner as the search judges its own
+    functionals = load_functionals(kit.at(entry["vcm"], entry["drop"]), parts["sweeps"], entry["l"], sigmas)
+    figures = plain(search.judge(functionals, entry["design"], (parts["unit"].sigma_rel, parts["unit_a"]),
+                                 parts["reference_a"], True, parts["needs"], targets))
+    entry.update(figures=figures, met=figures["score"] >= search.MODEL_MARGIN,
+                 tried=[{"vcm": entry["vcm"], "drop": entry["drop"], "score": figures["score"],
+                         "met": figures["score"] >= search.MODEL_MARGIN, "fingers": float(search.area(entry["design"])[0])}])
+
+    # Put it on the benches
+    parts["checked"] = text
+    item = confirm_or_fail(parts, entry, f"check_l{entry['l']:g}")
+    record = {"attempt": "check", "static_tuning_db": targets["tuning_db"][1], "lengths": [entry],
+              "confirmed": [item], "chosen": item}
+    if "failed" in item:
+        raise StudyError(f"the given point could not be put on the benches: {item['failed']}")
+    parts.update(attempts=[record], chosen=item, targets=targets)
     return parts
 
 
@@ -438,7 +491,7 @@ def confirm_candidate(parts, entry, tag):
     # Write the parameter file, netlist it and run the benches
     design_dir = work / "design"
     design_dir.mkdir(parents=True, exist_ok=True)
-    (design_dir / f"triplet_{kit.name}.toml").write_text(report.design_text(kit, values))
+    (design_dir / f"triplet_{kit.name}.toml").write_text(report.design_text(kit, values, parts.get("checked")))
     netlist, conditions = build_core(kit.name, work / "build", design_dir, ROOT / "xschem")
     figures = candidates.bench_runs(kit, work / "benches", netlist, conditions)
     rows, least = candidates.judge(figures, kit.name)
@@ -448,7 +501,7 @@ def confirm_candidate(parts, entry, tag):
             "ranges2": ranges2, "nodes": {c: node_summary(n) for c, n in nodes.items()}, "inner_gm": inner,
             "cx": {k: v for k, v in cx.items() if k != "sweep"}, "cx_sweep": cx["sweep"], "cx_scale": scale,
             "band_estimate": estimate, "bench": rows, "figures": figures, "least_margin": least,
-            "design_text": report.design_text(kit, values)}
+            "design_text": report.design_text(kit, values, parts.get("checked"))}
 
 
 def node_summary(node):
@@ -458,9 +511,10 @@ def node_summary(node):
             "cds_wide": node.cds_wide}
 
 
-def run(kit_name, build="build", samples=40, resweep=False, design_dir="design", guide="doc/sizing.md"):
-    """The whole sizing run of one kit: tails, search, bench confirmation, checks, parameter file and tables."""
-    parts = size(kit_name, build, resweep)
+def run(kit_name, build="build", samples=40, resweep=False, design_dir="design", guide="doc/sizing.md", point=None):
+    """The whole sizing run of one kit: tails, search (or the check of a given point), bench confirmation,
+    checks, parameter file and tables."""
+    parts = check(kit_name, point, build, resweep) if point else size(kit_name, build, resweep)
     return finish(parts, samples=samples, design_dir=design_dir, guide=guide)
 
 
@@ -527,13 +581,15 @@ def finish(parts, samples=40, design_dir="design", guide="doc/sizing.md"):
                "scan13": scan_summary(parts["scan13"]), "scan2": scan_summary(parts["scan2"]),
                "resistor": {"ohm_per_um": parts["resistor"].ohm_per_um, "offset_ohm": parts["resistor"].offset_ohm},
                "chosen": {k: v for k, v in chosen.items() if k not in ("entry", "figures", "design_text")},
-               "bench_figures": chosen["figures"], "trade": trade, "targets": {k: list(v) for k, v in parts["targets"].items()}}
+               "bench_figures": chosen["figures"], "trade": trade, "targets": {k: list(v) for k, v in parts["targets"].items()},
+               "checked": parts.get("checked")}
 
     # Write the parameter file, the report and the guide's tables
     Path(design_dir).mkdir(parents=True, exist_ok=True)
     (Path(design_dir) / f"triplet_{kit.name}.toml").write_text(chosen["design_text"])
     (folder / "report.json").write_text(json.dumps(summary, indent=1, default=json_default))
-    report.replace_block(guide, kit.name, report.tables(kit, summary))
+    generated = report.CHECKED % parts["checked"] if parts.get("checked") else report.GENERATED
+    report.replace_block(guide, kit.name, report.tables(kit, summary), generated=generated)
     print(f"sizing: wrote {design_dir}/triplet_{kit.name}.toml and the {kit.name} tables of {guide}", flush=True)
     return summary
 

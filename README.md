@@ -24,7 +24,7 @@ You need two commands.
 
 `make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
 
-`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last runs swept their devices afresh for the wider pair fingers (10.5 um on SKY130, 13 um on SG13G2, by the gate RC rule of `doc/sizing.md`), each pinned to 3 cores with `SIZING_JOBS=3`: SKY130 took about 14 minutes of sweeps and 26 minutes of search and bench runs, and the last SG13G2 run 22 minutes after its sweeps, so CI does not run it. The SKY130 parameter file comes from the run before the study held W2 to an even count (`doc/sizing.md`, "Results"). The tests check the committed parameter files against ngspice instead.
+`make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last runs swept their devices afresh for the wider pair fingers (10.5 um on SKY130, 13 um on SG13G2, by the gate RC rule of `doc/sizing.md`), each pinned to 3 cores with `SIZING_JOBS=3`: SKY130 took about 14 minutes of sweeps and 26 minutes of search and bench runs, and the last SG13G2 run 22 minutes after its sweeps, so CI does not run it. `make sizing KIT=... POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP` checks one point in place of the search; the SKY130 parameter file comes from such a check (`doc/sizing.md`, "Results"), which took about 13 minutes on 3 cores with its sweeps read back. The tests check the committed parameter files against ngspice instead.
 
 ## Tools
 
@@ -154,7 +154,7 @@ A cell says which checks apply to it. The stand-alone guard rings hold one devic
 
 Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
 
-`make test` keeps four known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. The SKY130 inner pair has 69 + 69 fingers, which no array places about one exact centroid (`tests/test_parameters.py`): the SKY130 parameter file comes from the sizing run before the study held W2 to an even count, and the study with that rule has not yet given a SKY130 point that holds every bench target (`doc/sizing.md`). On the committed SG13G2 core the dc bench's 4 mV sweep puts the systematic offset 8.5 uV from a 1 mV sweep's, past the test's 5 uV (0.85 % of the row's 1 mV), while gm(0), the expansion and the odd fit stay within 2 % (`tests/test_benches.py`). On the same core gm(0) from the 4 mV sweep reads 0.19 % below the default code's +-5 mV sweep in 1 mV steps (8.719 against 8.736 mS at tt), past that test's 0.1 %. Each fails CI the day it closes, so that it is taken off the list. Three misses closed with the last sizing runs: the un-crossed SG13G2 core now turns the static tuning negative, the study's band estimate of the SG13G2 core meets the ac bench at tt within 25 % (38.6 against 43.6 GHz), and the parameter files' I1, I3 and IB13 counts, no longer 125 + 125 + 2 and 105 + 105 + 2, keep the count rule of `tisane_tiles.layout.rows.common_centroid_counts` (136 + 136 + 2 and 116 + 116 + 2, `tests/test_parameters.py`).
+`make test` keeps three known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. On the committed SG13G2 core the dc bench's 4 mV sweep puts the systematic offset 8.5 uV from a 1 mV sweep's, past the test's 5 uV (0.85 % of the row's 1 mV), while gm(0), the expansion and the odd fit stay within 2 % (`tests/test_benches.py`). On the same core gm(0) from the 4 mV sweep reads 0.19 % below the default code's +-5 mV sweep in 1 mV steps (8.719 against 8.736 mS at tt), past that test's 0.1 %. Each fails CI the day it closes, so that it is taken off the list. The SKY130 inner pair's 69 + 69 fingers, which no array centres, closed with the check of a SKY130 point at 70 + 70 (`doc/sizing.md`). Three misses closed with the sizing runs before: the un-crossed SG13G2 core now turns the static tuning negative, the study's band estimate of the SG13G2 core meets the ac bench at tt within 25 % (38.6 against 43.6 GHz), and the parameter files' I1, I3 and IB13 counts, no longer 125 + 125 + 2 and 105 + 105 + 2, keep the count rule of `tisane_tiles.layout.rows.common_centroid_counts` (136 + 136 + 2 and 116 + 116 + 2, `tests/test_parameters.py`).
 
 ### LVS on SG13G2
 
@@ -166,22 +166,22 @@ signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, an
 
 CI must end within 60 minutes on 2 cores, and the two core configurations may take 30 of them, so that the layouts, the extraction and the SG13G2 primitives fit in the rest. A configuration is counted as its runs times the time per run, over 2 cores.
 
-The time per run below is the mean ngspice time of one run with its own core. Each core configuration ran with `signoff run signoff/triplet_KIT.toml` on this machine, on the netlists of this commit (302 instances on SKY130, 492 on SG13G2), while other jobs used other cores. Every run folder of its benches was then run again with ngspice, four at a time on four cores of their own, and timed (one-off script, not in the repository; 132 runs, none failed). The faults' run folders could not be run again, because signoff removes the patched copies that they include, so each fault is counted at the time of the bench that it runs. The post scripts add 0.3 s a run.
+The time per run below is the mean ngspice time of one run with its own core. Each core configuration ran with `signoff run signoff/triplet_KIT.toml` on this machine, on the netlists of this commit (276 instances on SKY130, 492 on SG13G2), while other jobs used other cores. Every run folder of its benches was then run again with ngspice, four at a time on four cores of their own, and timed (one-off script, not in the repository; 132 runs, none failed; the SKY130 runs again after the inner pair went to 70 + 70, 66 runs, none failed). The faults' run folders could not be run again, because signoff removes the patched copies that they include, so each fault is counted at the time of the bench that it runs. The post scripts add 0.3 s a run.
 
 | Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
 | primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 66 s | 66 s, in `make test` (measured in an earlier pinned `make test`) |
 | primitives_sg13g2 | the same on SG13G2 | 1 | 25 s | 25 s, in `make test` (measured in an earlier pinned `make test`) |
-| triplet_sky130 | dc, 5 corners | 5 | 3.8 s | 10 s |
+| triplet_sky130 | dc, 5 corners | 5 | 3.4 s | 9 s |
 | triplet_sky130 | ramp, 5 corners | 5 | 4.8 s | 13 s |
-| triplet_sky130 | ac, 5 corners | 5 | 2.2 s | 6 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 8.9 s | 23 s |
-| triplet_sky130 | laser, tt | 1 | 11.0 s | 6 s |
-| triplet_sky130 | noise, 5 corners | 5 | 2.1 s | 6 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 2.0 s | 47 s |
-| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 3.8 s | 10 s |
-| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 8.9 s | 23 s |
-| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 3.8 s | 10 s |
+| triplet_sky130 | ac, 5 corners | 5 | 2.0 s | 6 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 9.6 s | 25 s |
+| triplet_sky130 | laser, tt | 1 | 10.1 s | 5 s |
+| triplet_sky130 | noise, 5 corners | 5 | 2.0 s | 6 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 2.3 s | 52 s |
+| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 3.4 s | 9 s |
+| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 9.6 s | 25 s |
+| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 3.4 s | 9 s |
 | triplet_sg13g2 | dc, 5 corners | 5 | 7.2 s | 19 s |
 | triplet_sg13g2 | ramp, 5 corners | 5 | 13.6 s | 35 s |
 | triplet_sg13g2 | ac, 5 corners | 5 | 1.6 s | 5 s |
@@ -193,11 +193,11 @@ The time per run below is the mean ngspice time of one run with its own core. Ea
 | triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 31.1 s | 78 s |
 | triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 7.2 s | 19 s |
 
-Counted this way, triplet_sky130 takes 154 s and triplet_sg13g2 312 s: 466 s, 7.8 minutes for both, against the 30 minutes that they may take (13.4 minutes in the table that this one replaces).
+Counted this way, triplet_sky130 takes 159 s and triplet_sg13g2 312 s: 471 s, 7.9 minutes for both, against the 30 minutes that they may take (13.4 minutes in the table that this one replaces).
 
 What changed since that table, and what each change did:
 
-- The pair and neutraliser fingers are as wide as the gate RC rule allows (10.5 um on SKY130 and 13 um on SG13G2 against 5 um; `doc/sizing.md`, "The pair finger"), and the sizing study chose both points again. The SKY130 netlist fell from 552 to 302 instances, and one two-tone run at tt from 20.7 s to 8.5 s. The SG13G2 netlist fell from 768 to 492 instances, and its two-tone run at tt from 55.4 s to 29.4 s. The runs before the change were one-off ngspice runs of the previous commit's netlists (`signoff sim ... twotone --corner tt --schematic`, then the run folder again by hand, each pinned to one core, while other jobs ran on the other cores); those after are the tt runs of the table.
+- The pair and neutraliser fingers are as wide as the gate RC rule allows (10.5 um on SKY130 and 13 um on SG13G2 against 5 um; `doc/sizing.md`, "The pair finger"), and the sizing study chose both points again. The SKY130 netlist fell from 552 to 302 instances, and one two-tone run at tt from 20.7 s to 8.5 s (276 instances and 8.5 s again with the 70 + 70 inner pair). The SG13G2 netlist fell from 768 to 492 instances, and its two-tone run at tt from 55.4 s to 29.4 s. The runs before the change were one-off ngspice runs of the previous commit's netlists (`signoff sim ... twotone --corner tt --schematic`, then the run folder again by hand, each pinned to one core, while other jobs ran on the other cores); those after are the tt runs of the table.
 - The offset bench finds each sample's offset from one operating point a code, with a servo loop in the bench, instead of a sweep of 81 points (doc/benches.md): 2.0 s a run against 5.6 s on SKY130, and 1.7 s against 3.5 s on SG13G2, on netlists of different size.
 - The dc bench sweeps its default-code input in 4 mV steps instead of 1 mV, the coarsest step tried whose gm(0), expansion and odd fit stay within 2 % of the 1 mV sweep on both kits at tt (`tests/test_benches.py`; 5 mV moved the SG13G2 a3 by 2.7 %). The dc runs went from 10.7 s to 3.8 s (SKY130) and from 13.4 s to 7.2 s (SG13G2).
 - Each fault already ran only the bench that shows it (its `fails` names one row, and signoff simulates that row alone).

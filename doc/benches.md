@@ -54,7 +54,7 @@ The decks write their sweeps with wrdata into the run folder. The post script, `
 
 Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
 
-Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 -0.4384 and -0.5809 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
+Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
 ## Two-tone, laser and noise benches
 
@@ -81,39 +81,39 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130, 13 um on SG13G2), before any layout, each with its own run, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
+These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130 with 70 + 70 inner fingers, 13 um on SG13G2), before any layout, each with its own run, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.039 (ff_hot_low) |
-| gm_zero (mS) | min 5.0 | 7.000 (ss_hot_low) | 6.824 (ff_hot_low) |
+| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.824 (ff_hot_low) |
 | expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.165 (ff_hot_low) |
 | expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.172 (ff_hot_low) |
-| tuning (dB) | min 10 | 13.16 (ss_hot_low) | 13.79 (ss_hot_low) |
-| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.888 (ff_hot_low) | 3.404 (ff_hot_low) |
-| offset_sigma (mV) | max 2.0 | 0.417 | 0.679 |
-| offset_sigma_top_code (mV) | max 2.0 | 0.891 | 1.469 |
+| tuning (dB) | min 10 | 13.14 (ss_hot_low) | 13.79 (ss_hot_low) |
+| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.876 (ff_hot_low) | 3.404 (ff_hot_low) |
+| offset_sigma (mV) | max 2.0 | 0.438 | 0.679 |
+| offset_sigma_top_code (mV) | max 2.0 | 0.996 | 1.469 |
 | offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | -0.0114 (ff_cold_high) |
 | tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | +2.03 (ff_hot_low) |
 | tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | +1.36 (ff_hot_low) |
 | gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.72 (ff_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.55 at code 1, missed | 13.27 at code 1 |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.49 at code 1, missed | 13.27 at code 1 |
 
 The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs:
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 14.24 | 13.97 | 2.45 | 43.64 | 11.71 | 5.11 |
-| ss_hot_low | 13.16 | 13.79 | 1.99 | 40.38 | 16.31 | 6.69 |
-| ff_cold_high | 14.36 | 14.12 | 2.74 | above 50 | 8.85 | 4.01 |
-| ss_cold_low | 14.77 | 14.05 | 2.92 | above 50 | 9.40 | 3.94 |
-| ff_hot_low | 13.21 | 14.10 | 1.89 | 3.40 | 17.48 | 7.52 |
+| tt | 14.25 | 13.97 | 2.43 | 43.64 | 11.73 | 5.11 |
+| ss_hot_low | 13.14 | 13.79 | 1.98 | 40.38 | 16.32 | 6.69 |
+| ff_cold_high | 14.38 | 14.12 | 2.72 | above 50 | 8.86 | 4.01 |
+| ss_cold_low | 14.79 | 14.05 | 2.90 | above 50 | 9.42 | 3.94 |
+| ff_hot_low | 13.17 | 14.10 | 1.88 | 3.40 | 17.49 | 7.52 |
 
 The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_cold_low |gm| stays within 3 dB up to the ac sweep's end at 50 GHz. At ff_hot_low it ends at 3.40 GHz by the dip that follows the capacitors' wcs corner, as the 5 um point's did (3.46 GHz).
 
-The ac bench also reads the pin capacitance: 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
+The ac bench also reads the pin capacitance: 8.00 to 8.28 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
-The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.634 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 2 % over the budget's 1.6 mV.
+The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.602 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 0.1 % over the budget's 1.6 mV.
 
 ## The gm band, the tails and Cx
 
@@ -121,7 +121,7 @@ The first core had simple long tails, and the band missed on both kits: the mirr
 
 The tables below come from `make variants KIT=...`, which runs the ac bench at tt and ss_hot_low, the two-tone bench at tt and the dc bench at every corner on variants of the drawn netlist. The ideal-tail variant's I2 sink follows the code, so its tuning is comparable.
 
-On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (to -2.75 % at a quarter). Ideal tails give 2.47 GHz and 15.42 dB at tt, so the cascode tails cost 1 % of the band and 1.2 dB of tuning there. Without the neutralisers the band widens to 3.77 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.02 dB. The tuning is the closer row, so the neutralisers stay.
+On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (to -2.75 % at a quarter). Ideal tails give 2.45 GHz and 15.43 dB at tt, so the cascode tails cost 1 % of the band and 1.2 dB of tuning there. Without the neutralisers the band widens to 3.84 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.08 dB. The tuning is the closer row, so the neutralisers stay.
 
 On SG13G2 too the tails' length moves the band by less than 0.3 %, and the tail errors stay within 2.3 %. Without the neutralisers the band ends at 1.03 GHz at tt, from the gate-drain feedthrough, so they are needed there. Ideal tails end the band at 4.93 GHz at tt and 2.09 GHz at ss_hot_low and give 14.44 dB: Cx was sized against the cascodes' drain capacitance on the source nodes, and without it Cx over-compensates. The ideal-tail variant's I2 sink is its mirror ratio times the current of the bench's I2 reference, so it follows the code as the decks set it (by `alter` on the reference source); before that change it followed a code parameter that the decks no longer move, and a run of `make variants KIT=sky130` read 0.00 dB of tuning for it.
 
@@ -130,11 +130,11 @@ SKY130:
 <!-- variants sky130 begin: generated by make variants KIT=sky130; do not edit by hand -->
 | Variant | Change | gm band tt (GHz) | gm band ss_hot_low (GHz) | tuning tt (dB) | worst I1 + I3 error (%) | worst I2 error (%) |
 |---|---|---|---|---|---|---|
-| as drawn | the parameter file's core | 2.45 | 1.99 | 14.24 | -0.99 (ff_cold_high) | -0.63 (ff_cold_high) |
-| tails L/2 | mirror and diode fingers at half the length and width | 2.44 | 1.99 | 14.13 | -1.34 (ff_cold_high) | -1.32 (ff_cold_high) |
-| tails L/4 | mirror and diode fingers at a quarter of the length and width | 2.44 | 2.00 | 14.07 | -2.34 (ff_cold_high) | -2.75 (ff_cold_high) |
-| no neutralisers | the parameter file's core without MNA and MNB | 3.77 | 3.27 | 13.02 | -0.99 (ff_cold_high) | -0.63 (ff_cold_high) |
-| ideal tails | ideal sinks in place of the tails (ac and two-tone only) | 2.47 | 2.00 | 15.42 | not run | not run |
+| as drawn | the parameter file's core | 2.43 | 1.98 | 14.25 | -0.99 (ff_cold_high) | -0.63 (ff_cold_high) |
+| tails L/2 | mirror and diode fingers at half the length and width | 2.43 | 1.98 | 14.13 | -1.34 (ff_cold_high) | -1.32 (ff_cold_high) |
+| tails L/4 | mirror and diode fingers at a quarter of the length and width | 2.42 | 1.98 | 14.08 | -2.34 (ff_cold_high) | -2.75 (ff_cold_high) |
+| no neutralisers | the parameter file's core without MNA and MNB | 3.84 | 3.33 | 13.08 | -0.99 (ff_cold_high) | -0.63 (ff_cold_high) |
+| ideal tails | ideal sinks in place of the tails (ac and two-tone only) | 2.45 | 1.98 | 15.43 | not run | not run |
 <!-- variants sky130 end -->
 
 SG13G2:
@@ -153,7 +153,7 @@ SG13G2:
 
 The five corners of the specification are the crossings that the ranges allow. `make crossings KIT=sky130` (or `KIT=sg13g2`) runs the dc and ac benches once at every point of the full grid, outside CI: tt, ss and ff, against the supply at 90, 100 and 110 % of nominal, against -40, 27 and 125 C, with typical passives. At the four transistor extremes (ss at low supply and -40 C, ss at low supply and 125 C, ff at low supply and 125 C, ff at high supply and -40 C) it runs the passives at both of their corners too, 35 points in all. It runs the points in parallel, one ngspice thread a run (`SIZING_JOBS` sets how many at once), and judges each point against the binding rows of the locked table that a dc or ac run decides. A point whose run fails, or that prints no figure for a row, shows as failing. The command ends with exit status 1 when a point fails. The two-tone, ramp, offset, laser and noise benches are not run on the grid, so the tuning, the ramp expansion and the offset sigma rows are judged at the five corners only.
 
-Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.978 mS, at ff, high supply and 125 C (7.000 mS at ss_hot_low), and the band is narrowest, 1.872 GHz, at ff, low supply and 125 C with the passives low (1.888 GHz at ff_hot_low). On SG13G2 gm(0) is lowest, 6.824 mS, the expansion lowest, 1.165, and the band narrowest, 3.404 GHz, all at ff, low supply and 125 C with the capacitors at wcs, as at ff_hot_low; I1 + I3 reads +2.44 % at the same point with bcs (+2.03 % at ff_hot_low). The band's dip there follows the capacitors' corner: 3.40 GHz with wcs against 40.0 GHz typical and 40.1 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.585 and 8.719 mS and a band of 2.451 and 43.64 GHz.
+Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.976 mS, at ff, high supply and 125 C (6.998 mS at ss_hot_low), and the band is narrowest, 1.859 GHz, at ff, low supply and 125 C with the passives low (1.876 GHz at ff_hot_low). On SG13G2 gm(0) is lowest, 6.824 mS, the expansion lowest, 1.165, and the band narrowest, 3.404 GHz, all at ff, low supply and 125 C with the capacitors at wcs, as at ff_hot_low; I1 + I3 reads +2.44 % at the same point with bcs (+2.03 % at ff_hot_low). The band's dip there follows the capacitors' corner: 3.40 GHz with wcs against 40.0 GHz typical and 40.1 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.583 and 8.719 mS and a band of 2.433 and 43.64 GHz.
 
 SKY130:
 
@@ -162,41 +162,41 @@ SKY130:
 
 | Point | Process | VDD (V) | T (C) | Passives | supply_current | gm_zero | expansion_pos | expansion_neg | gm_bandwidth | offset_systematic | offset_systematic_top_code | tail13_error | tail2_error | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_low_-40 | tt | 1.62 | -40 | typical | 3.388 | 9.853 | 1.237 | 1.237 | 2.833 | 4.145e-08 | 4.321e-08 | -0.197 | -0.01054 | met |
-| tt_low_27 | tt | 1.62 | 27 | typical | 3.388 | 8.596 | 1.185 | 1.185 | 2.448 | 4.975e-09 | 1.293e-08 | -0.1969 | -0.003415 | met |
-| tt_low_125 | tt | 1.62 | 125 | typical | 3.391 | 7 | 1.132 | 1.132 | 1.932 | -2.33e-08 | -1.794e-08 | -0.1207 | 0.004205 | met |
-| tt_nominal_-40 | tt | 1.8 | -40 | typical | 3.388 | 9.838 | 1.237 | 1.237 | 2.827 | -2.423e-08 | -5.454e-08 | -0.1952 | -0.01037 | met |
-| tt_nominal_27 | tt | 1.8 | 27 | typical | 3.388 | 8.585 | 1.185 | 1.185 | 2.451 | -1.08e-08 | 5.152e-10 | -0.1944 | -0.003247 | met |
-| tt_nominal_125 | tt | 1.8 | 125 | typical | 3.391 | 6.991 | 1.132 | 1.132 | 1.972 | 3.42e-09 | 2.989e-08 | -0.1173 | 0.004399 | met |
-| tt_high_-40 | tt | 1.98 | -40 | typical | 3.388 | 9.823 | 1.237 | 1.237 | 2.822 | 1.694e-08 | 5.216e-08 | -0.1933 | -0.01006 | met |
-| tt_high_27 | tt | 1.98 | 27 | typical | 3.388 | 8.574 | 1.186 | 1.186 | 2.448 | -6.573e-09 | -4.003e-08 | -0.192 | -0.003038 | met |
-| tt_high_125 | tt | 1.98 | 125 | typical | 3.391 | 6.981 | 1.133 | 1.133 | 1.981 | 4.783e-09 | 2.506e-09 | -0.114 | 0.004595 | met |
-| ss_low_-40 | ss | 1.62 | -40 | typical | 3.405 | 9.844 | 1.233 | 1.233 | 2.911 | 1.394e-08 | 3.896e-08 | 0.3616 | 0.6012 | met |
-| ss_low_27 | ss | 1.62 | 27 | typical | 3.405 | 8.595 | 1.181 | 1.181 | 2.514 | 1.452e-08 | -1.491e-08 | 0.3426 | 0.5169 | met |
-| ss_low_125 | ss | 1.62 | 125 | typical | 3.407 | 7.009 | 1.13 | 1.13 | 1.986 | -2.042e-08 | -7.76e-08 | 0.4125 | 0.4286 | met |
-| ss_nominal_-40 | ss | 1.8 | -40 | typical | 3.405 | 9.829 | 1.233 | 1.233 | 2.906 | -4.465e-08 | -4.841e-08 | 0.3634 | 0.6014 | met |
-| ss_nominal_27 | ss | 1.8 | 27 | typical | 3.405 | 8.585 | 1.182 | 1.182 | 2.517 | 2.286e-08 | 1.676e-09 | 0.3454 | 0.5171 | met |
-| ss_nominal_125 | ss | 1.8 | 125 | typical | 3.407 | 7.001 | 1.13 | 1.13 | 2.025 | -1.085e-08 | 3.39e-08 | 0.4163 | 0.4288 | met |
-| ss_high_-40 | ss | 1.98 | -40 | typical | 3.406 | 9.814 | 1.233 | 1.233 | 2.9 | 1.519e-08 | 1.996e-08 | 0.3655 | 0.6017 | met |
-| ss_high_27 | ss | 1.98 | 27 | typical | 3.405 | 8.573 | 1.182 | 1.182 | 2.513 | 2.81e-08 | 2.329e-08 | 0.3481 | 0.5173 | met |
-| ss_high_125 | ss | 1.98 | 125 | typical | 3.407 | 6.992 | 1.13 | 1.13 | 2.034 | 3.436e-08 | 9.202e-08 | 0.4199 | 0.4291 | met |
-| ff_low_-40 | ff | 1.62 | -40 | typical | 3.371 | 9.867 | 1.241 | 1.241 | 2.76 | -1.515e-08 | -3.566e-08 | -0.7126 | -0.6227 | met |
-| ff_low_27 | ff | 1.62 | 27 | typical | 3.373 | 8.604 | 1.188 | 1.188 | 2.388 | 1.669e-08 | 2.665e-08 | -0.6611 | -0.5241 | met |
-| ff_low_125 | ff | 1.62 | 125 | typical | 3.378 | 6.997 | 1.134 | 1.134 | 1.884 | 4.185e-09 | -4.394e-08 | -0.556 | -0.421 | met |
-| ff_nominal_-40 | ff | 1.8 | -40 | typical | 3.371 | 9.852 | 1.241 | 1.241 | 2.756 | -3.945e-09 | -4.076e-09 | -0.7109 | -0.6225 | met |
-| ff_nominal_27 | ff | 1.8 | 27 | typical | 3.373 | 8.593 | 1.189 | 1.189 | 2.392 | 5.7e-09 | 1.121e-10 | -0.6588 | -0.524 | met |
-| ff_nominal_125 | ff | 1.8 | 125 | typical | 3.378 | 6.988 | 1.135 | 1.135 | 1.924 | 1.096e-08 | 1.44e-08 | -0.5529 | -0.4208 | met |
-| ff_high_-40 | ff | 1.98 | -40 | typical | 3.371 | 9.838 | 1.241 | 1.241 | 2.751 | 9.904e-09 | 4.422e-08 | -0.709 | -0.6223 | met |
-| ff_high_27 | ff | 1.98 | 27 | typical | 3.373 | 8.582 | 1.189 | 1.189 | 2.389 | -1.434e-08 | -1.329e-08 | -0.6566 | -0.5238 | met |
-| ff_high_125 | ff | 1.98 | 125 | typical | 3.378 | 6.978 | 1.135 | 1.135 | 1.933 | -4.983e-08 | -7.628e-08 | -0.55 | -0.4206 | met |
-| ss_low_-40_low | ss | 1.62 | -40 | low | 3.405 | 9.843 | 1.233 | 1.233 | 2.891 | -1.413e-08 | -5.378e-08 | 0.2888 | 0.5967 | met |
-| ss_low_-40_high | ss | 1.62 | -40 | high | 3.404 | 9.845 | 1.233 | 1.233 | 2.919 | -1.373e-08 | -2.489e-08 | 0.3951 | 0.6031 | met |
-| ss_low_125_low | ss | 1.62 | 125 | low | 3.409 | 7.021 | 1.129 | 1.129 | 1.969 | -2.285e-08 | -5.541e-08 | 0.4653 | 0.4338 | met |
-| ss_low_125_high | ss | 1.62 | 125 | high | 3.406 | 7 | 1.13 | 1.13 | 1.995 | 1.585e-08 | 6.891e-08 | 0.3682 | 0.4268 | met |
-| ff_low_125_low | ff | 1.62 | 125 | low | 3.373 | 6.988 | 1.134 | 1.134 | 1.872 | -2.477e-08 | 1.168e-08 | -0.747 | -0.4165 | met |
-| ff_low_125_high | ff | 1.62 | 125 | high | 3.381 | 7.002 | 1.134 | 1.134 | 1.888 | -2.019e-08 | -8.108e-08 | -0.4479 | -0.4227 | met |
-| ff_high_-40_low | ff | 1.98 | -40 | low | 3.365 | 9.811 | 1.241 | 1.241 | 2.736 | 3.961e-08 | 5.766e-08 | -0.9854 | -0.6252 | met |
-| ff_high_-40_high | ff | 1.98 | -40 | high | 3.372 | 9.849 | 1.241 | 1.241 | 2.753 | -1.32e-08 | -1.967e-08 | -0.5973 | -0.6211 | met |
+| tt_low_-40 | tt | 1.62 | -40 | typical | 3.388 | 9.848 | 1.237 | 1.237 | 2.811 | -2.442e-08 | -4.455e-08 | -0.197 | -0.0105 | met |
+| tt_low_27 | tt | 1.62 | 27 | typical | 3.388 | 8.593 | 1.185 | 1.185 | 2.43 | -1.122e-08 | -1.127e-08 | -0.1969 | -0.003362 | met |
+| tt_low_125 | tt | 1.62 | 125 | typical | 3.391 | 6.998 | 1.132 | 1.132 | 1.919 | 3.653e-08 | 5.773e-08 | -0.1207 | 0.004276 | met |
+| tt_nominal_-40 | tt | 1.8 | -40 | typical | 3.388 | 9.834 | 1.238 | 1.238 | 2.806 | 2.207e-08 | 3.992e-08 | -0.1952 | -0.01033 | met |
+| tt_nominal_27 | tt | 1.8 | 27 | typical | 3.388 | 8.583 | 1.186 | 1.186 | 2.433 | -1.062e-08 | -2.66e-08 | -0.1944 | -0.003194 | met |
+| tt_nominal_125 | tt | 1.8 | 125 | typical | 3.391 | 6.989 | 1.132 | 1.132 | 1.958 | 3.115e-08 | 5.283e-08 | -0.1173 | 0.00447 | met |
+| tt_high_-40 | tt | 1.98 | -40 | typical | 3.388 | 9.818 | 1.238 | 1.238 | 2.8 | -1.704e-08 | -2.638e-08 | -0.1933 | -0.01001 | met |
+| tt_high_27 | tt | 1.98 | 27 | typical | 3.388 | 8.571 | 1.186 | 1.186 | 2.43 | 2.557e-08 | 6.708e-08 | -0.192 | -0.002986 | met |
+| tt_high_125 | tt | 1.98 | 125 | typical | 3.391 | 6.979 | 1.133 | 1.133 | 1.967 | -1.753e-08 | -2.043e-08 | -0.114 | 0.004666 | met |
+| ss_low_-40 | ss | 1.62 | -40 | typical | 3.405 | 9.84 | 1.233 | 1.233 | 2.888 | 2.448e-08 | 5.122e-08 | 0.3616 | 0.6012 | met |
+| ss_low_27 | ss | 1.62 | 27 | typical | 3.405 | 8.592 | 1.182 | 1.182 | 2.495 | -8.077e-09 | -2.915e-08 | 0.3426 | 0.5169 | met |
+| ss_low_125 | ss | 1.62 | 125 | typical | 3.407 | 7.008 | 1.13 | 1.13 | 1.972 | 3.669e-08 | 5.076e-08 | 0.4125 | 0.4287 | met |
+| ss_nominal_-40 | ss | 1.8 | -40 | typical | 3.405 | 9.825 | 1.234 | 1.234 | 2.882 | -2.8e-08 | -5.481e-08 | 0.3634 | 0.6014 | met |
+| ss_nominal_27 | ss | 1.8 | 27 | typical | 3.405 | 8.582 | 1.182 | 1.182 | 2.498 | -2.438e-08 | -4.075e-08 | 0.3454 | 0.5171 | met |
+| ss_nominal_125 | ss | 1.8 | 125 | typical | 3.407 | 7 | 1.13 | 1.13 | 2.011 | 3.734e-08 | 5.86e-08 | 0.4163 | 0.4289 | met |
+| ss_high_-40 | ss | 1.98 | -40 | typical | 3.406 | 9.809 | 1.234 | 1.234 | 2.877 | -4.538e-09 | -4.033e-09 | 0.3655 | 0.6017 | met |
+| ss_high_27 | ss | 1.98 | 27 | typical | 3.405 | 8.571 | 1.183 | 1.183 | 2.494 | 6.276e-09 | -9.65e-09 | 0.3481 | 0.5173 | met |
+| ss_high_125 | ss | 1.98 | 125 | typical | 3.407 | 6.99 | 1.13 | 1.13 | 2.02 | -4.315e-09 | 3.51e-08 | 0.4199 | 0.4291 | met |
+| ff_low_-40 | ff | 1.62 | -40 | typical | 3.371 | 9.862 | 1.241 | 1.241 | 2.74 | 1.305e-09 | 3.557e-09 | -0.7126 | -0.6227 | met |
+| ff_low_27 | ff | 1.62 | 27 | typical | 3.373 | 8.601 | 1.188 | 1.188 | 2.371 | -1.197e-08 | -2.21e-08 | -0.6611 | -0.5241 | met |
+| ff_low_125 | ff | 1.62 | 125 | typical | 3.378 | 6.996 | 1.134 | 1.134 | 1.872 | 4.037e-08 | 6.905e-08 | -0.556 | -0.4209 | met |
+| ff_nominal_-40 | ff | 1.8 | -40 | typical | 3.371 | 9.848 | 1.241 | 1.241 | 2.735 | 1.382e-08 | 1.546e-08 | -0.7109 | -0.6225 | met |
+| ff_nominal_27 | ff | 1.8 | 27 | typical | 3.373 | 8.591 | 1.189 | 1.189 | 2.375 | -9.085e-09 | -6.206e-09 | -0.6588 | -0.5239 | met |
+| ff_nominal_125 | ff | 1.8 | 125 | typical | 3.378 | 6.987 | 1.135 | 1.135 | 1.911 | -2.017e-08 | -4.579e-08 | -0.5529 | -0.4207 | met |
+| ff_high_-40 | ff | 1.98 | -40 | typical | 3.371 | 9.833 | 1.242 | 1.242 | 2.731 | 1.705e-08 | 3.97e-08 | -0.709 | -0.6222 | met |
+| ff_high_27 | ff | 1.98 | 27 | typical | 3.373 | 8.579 | 1.189 | 1.189 | 2.372 | -2.309e-08 | -4.372e-08 | -0.6566 | -0.5237 | met |
+| ff_high_125 | ff | 1.98 | 125 | typical | 3.378 | 6.976 | 1.135 | 1.135 | 1.92 | 1.146e-08 | -1.163e-09 | -0.55 | -0.4205 | met |
+| ss_low_-40_low | ss | 1.62 | -40 | low | 3.405 | 9.839 | 1.233 | 1.233 | 2.867 | 2.189e-08 | 5.544e-08 | 0.2888 | 0.5968 | met |
+| ss_low_-40_high | ss | 1.62 | -40 | high | 3.404 | 9.84 | 1.233 | 1.233 | 2.896 | 2.956e-08 | 4.086e-08 | 0.3951 | 0.6032 | met |
+| ss_low_125_low | ss | 1.62 | 125 | low | 3.409 | 7.02 | 1.129 | 1.129 | 1.955 | -3.48e-08 | -5.493e-08 | 0.4653 | 0.4339 | met |
+| ss_low_125_high | ss | 1.62 | 125 | high | 3.406 | 6.998 | 1.13 | 1.13 | 1.981 | -4.527e-08 | -8.401e-08 | 0.3682 | 0.4268 | met |
+| ff_low_125_low | ff | 1.62 | 125 | low | 3.373 | 6.986 | 1.134 | 1.134 | 1.859 | 2.053e-08 | 2.647e-08 | -0.747 | -0.4164 | met |
+| ff_low_125_high | ff | 1.62 | 125 | high | 3.381 | 7.001 | 1.134 | 1.134 | 1.876 | 1.724e-08 | 3.084e-08 | -0.4479 | -0.4226 | met |
+| ff_high_-40_low | ff | 1.98 | -40 | low | 3.365 | 9.806 | 1.242 | 1.242 | 2.716 | -2.396e-08 | -6.59e-08 | -0.9854 | -0.6251 | met |
+| ff_high_-40_high | ff | 1.98 | -40 | high | 3.372 | 9.844 | 1.241 | 1.241 | 2.733 | -2.499e-08 | -4.341e-08 | -0.5973 | -0.6211 | met |
 <!-- crossings sky130 end -->
 
 SG13G2:

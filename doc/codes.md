@@ -14,7 +14,7 @@ A phase of 0 deg means that the product is in phase with 2 phi1 - phi2 (695 MHz)
 
 On both kits IMD3 rises steadily with I2 and gm(0) falls, as sized. The products lag the expansive phase by 25 to 49 deg on SKY130 and by 8 to 13 deg on SG13G2, against 69 to 79 deg and about 37 deg for the first core with its simple tails. The cascode tails and Cx leave the source nodes S1 and S3 far less of the current that made the lag (doc/benches.md). On SKY130 the lag still grows with the code.
 
-The best code is 1 on both kits. It improves the laser's IMD3 by 9.6 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.3 dB on SG13G2. The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2. All figures here come from `make codes KIT=sky130` and `make codes KIT=sg13g2` on the committed parameter files.
+The best code is 1 on both kits. It improves the laser's IMD3 by 9.5 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.3 dB on SG13G2. The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2. All figures here come from `make codes KIT=sky130` and `make codes KIT=sg13g2` on the committed parameter files.
 
 ## SKY130 at tt
 
@@ -22,15 +22,15 @@ The best code is 1 on both kits. It improves the laser's IMD3 by 9.6 dB on SKY13
 | Code | I2 (mA) | gm(0) (mS) | IMD3 (dBc) | 695 MHz phase (deg) | 710 MHz phase (deg) | laser carrier, core over linear (dB) | laser IMD3 behind the core (dBc) | cancellation (dB) |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 0.005 | 11.80 | -56.8 | -25 | -29 | -1.1 | -56.7 | +7.9 |
-| 1 | 0.095 | 10.67 | -54.9 | -28 | -30 | -1.2 | -60.4 | +9.6 |
-| 2 | 0.185 | 9.61 | -52.9 | -30 | -32 | -1.3 | -58.3 | +5.7 |
+| 1 | 0.095 | 10.67 | -54.9 | -28 | -30 | -1.2 | -60.4 | +9.5 |
+| 2 | 0.185 | 9.60 | -52.9 | -30 | -32 | -1.3 | -58.3 | +5.6 |
 | 3 | 0.275 | 8.58 | -50.9 | -32 | -34 | -1.4 | -54.1 | -0.4 |
-| 4 | 0.365 | 7.58 | -48.8 | -35 | -36 | -1.5 | -50.6 | -5.8 |
-| 5 | 0.455 | 6.60 | -46.8 | -38 | -39 | -1.7 | -47.6 | -10.8 |
-| 6 | 0.545 | 5.64 | -44.7 | -42 | -43 | -1.9 | -45.1 | -15.5 |
-| 7 | 0.635 | 4.70 | -42.6 | -48 | -49 | -2.0 | -42.6 | -20.2 |
+| 4 | 0.365 | 7.57 | -48.8 | -35 | -36 | -1.5 | -50.5 | -5.9 |
+| 5 | 0.455 | 6.59 | -46.8 | -38 | -39 | -1.7 | -47.6 | -10.9 |
+| 6 | 0.545 | 5.63 | -44.8 | -42 | -43 | -1.8 | -45.1 | -15.5 |
+| 7 | 0.635 | 4.69 | -42.6 | -49 | -49 | -2.0 | -42.6 | -20.3 |
 
-Laser current gain 72.80 (from gm(0) = 8.59 mS at the default code). Behind the linear transconductor the laser gives -50.9 dBc with a drive of 15.4 mA peak. The best code is 1.
+Laser current gain 72.82 (from gm(0) = 8.58 mS at the default code). Behind the linear transconductor the laser gives -50.9 dBc with a drive of 15.4 mA peak. The best code is 1.
 <!-- codes sky130 end -->
 
 ## SG13G2 at tt

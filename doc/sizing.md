@@ -133,23 +133,25 @@ The study does not extract any layout, and it carries the layout's wiring only a
 
 ## Results
 
-Every figure below that names no other run comes from `make sizing KIT=sky130` and `make sizing KIT=sg13g2`. The SG13G2 tables come from this commit's code. The SKY130 tables and parameter file come from the run of the study before it held W2 to an even count and the neutralisers to an even finger group, which is why its inner pair has 69 fingers a side (see the misses below).
+Every figure below that names no other run comes from `make sizing KIT=sg13g2` and from `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`, the check of one given point that stands in for the search on SKY130 (below). Both come from this commit's code.
 
-On SKY130 that run met the search's targets at L = 0.25 and 0.35 um with the 10.5 um finger, in its first attempt with a static tuning target of 13 dB. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the expansion at ss_hot_low (1.131 against 1.12) is the closest. Its tuning at 700 MHz rose from 12.47 to 13.16 dB at the worst corner against the 5 um point. The 0.25 um point needs 6.8 pF of Cx and loses about 4 dB of its static tuning at 700 MHz, so it missed by 27 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
+You check one point in place of the search with `make sizing KIT=... POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP`. The study judges the point by its model at every corner as the search judges its own, sizes its neutralisers, tails and Cx, puts it on the dc, ac and two-tone benches at every corner and writes the parameter file and the tables as a search would, with the command in their headers. It refuses a length outside the study's, counts that are not whole, an I2 span that does not rise and a common mode or drop outside the kit's window, and it refuses a point whose finger counts admit no exact centroid.
 
-With W2 held even, the SKY130 search's first attempt chose Wu = 25, W2 = 70 and I1 = 1.24 mA at L = 0.35 um with the outputs lowered to VDD - 0.5 V, which missed the tuning at 700 MHz (10.71 dB at ff_hot_low). The study now puts such a point on the benches again with its outputs at their highest: at VDD - 0.2 V it missed by 0.3 % (11.97 dB at ff_hot_low against 12). Its second attempt, at a static target of 14 dB, offered Wu = 29 and W2 = 100 (750 instances), which missed by 18.8 % with lowered outputs and by 4.3 % with raised ones. The third attempt, at 15 dB, was stopped before its search ended, for want of time in the session that made these runs. So no SKY130 point with an even W2 has held every bench target yet.
+On SKY130 the run of the study before it held W2 to an even count (commit 7f3af90) met the search's targets at L = 0.25 and 0.35 um with the 10.5 um finger, in its first attempt with a static tuning target of 13 dB. The 0.35 um point is the smaller in gate area, and on the benches it holds every target at every corner with 0.9 % to spare; the expansion at ss_hot_low (1.131 against 1.12) is the closest. Its tuning at 700 MHz rose from 12.47 to 13.16 dB at the worst corner against the 5 um point. The 0.25 um point needs 6.8 pF of Cx and loses about 4 dB of its static tuning at 700 MHz, so it missed by 27 %. The shorter lengths meet the offset and the expansion only with wide pairs deep in weak inversion, which gives less gm per width, so their C_S is larger and their f_S lower (the trade-off table of each kit, below).
+
+With W2 held even, the SKY130 search's first attempt chose Wu = 25, W2 = 70 and I1 = 1.24 mA at L = 0.35 um with the outputs lowered to VDD - 0.5 V, which missed the tuning at 700 MHz (10.71 dB at ff_hot_low). The study now puts such a point on the benches again with its outputs at their highest: at VDD - 0.2 V it missed by 0.3 % (11.97 dB at ff_hot_low against 12). Its second attempt, at a static target of 14 dB, offered Wu = 29 and W2 = 100 (750 instances), which missed by 18.8 % with lowered outputs and by 4.3 % with raised ones. The third attempt, at 15 dB, was stopped before its search ended, for want of time in the session that made these runs. So no SKY130 point that the search found with an even W2 held every bench target. The SKY130 point is therefore the point of the run before the rule with one more inner finger a side, W2 = 70: Wu = 25, I1 = 1.36 mA, I2 from 0.005 to 0.635 mA, VCM 1.3 V, outputs at VDD - 0.2 V. Its check holds every bench target at every corner with 0.9 % to spare (the expansion at ss_hot_low, 1.130 against 1.12, is again the closest), and the tuning at ss_hot_low moved from 13.16 to 13.14 dB. The SKY130 tables below are that check's: one row for the given point in place of the attempts, and one length in the length trade-off. The searched tables of the run before the rule are in the guide of commit 7f3af90.
 
 On SG13G2 every length met the search's targets with the 13 um finger, in the first attempt. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 18.6 %. The 0.2 um point holds every target with 4.1 % to spare and was chosen (Wu = 22, W2 = 32, I1 = 1.16 mA); its gm band at ff_hot_low, where the band ends by a dip that follows the capacitors' wcs corner, is the closest. The 0.13 um point holds them with 8.9 % but has 2.4 times the pair width.
 
-The wider fingers cut the SKY130 netlist from 552 to 302 instances and its pairs and neutralisers from 2184 to 1052 fingers, and the SG13G2 netlist from 768 to 492 instances and its pairs and neutralisers from 962 to 632 fingers. README, "CI time", gives the run times before and after.
+The wider fingers cut the SKY130 netlist from 552 to 302 instances (276 with the 70 + 70 inner pair, which groups by 7) and its pairs and neutralisers from 2184 to 1052 fingers, and the SG13G2 netlist from 768 to 492 instances and its pairs and neutralisers from 962 to 632 fingers. README, "CI time", gives the run times before and after.
 
 These weaknesses are known and are not judged by any row:
 
 - The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin, where the 5 um SG13G2 point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 5.1 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
 - gm at k = 7 falls to 3.83 mS on SKY130 and 3.72 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
 - The SKY130 I2 reference at k = 0 is 0.16 uA, for an I2 of 5 uA. No row judges I2 below the default code.
-- The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.634 mV, 2.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV.
-- The SKY130 inner pair's 69 + 69 fingers admit no exact common centroid in any array (a strict expected failure of `tests/test_parameters.py`), so its layout must wait for a SKY130 point with an even W2.
+- The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.602 mV, 0.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV.
+- The SKY130 point is a checked point, not the search's: the search with the even W2 found none that holds the tuning at 700 MHz, because its model does not see the band's loss at 700 MHz closely enough to rank the points, so the even-W2 rule has not yet been shown to find a SKY130 point by itself.
 - The band estimate does not see the dip of |gm| that ends the SG13G2 band by a fall at ff_hot_low. The estimate there is 27.6 GHz and the ac bench gives 3.46 GHz, so the Cx edge of the estimate (1.51 pF) is too high by more than the 1.25 margin. At tt the estimate is within 11 % of the ac bench on both kits.
 
 <!-- sizing sg13g2 begin: Generated by the sizing run (make sizing KIT=sg13g2); do not edit by hand -->
@@ -359,10 +361,10 @@ a3/a1 at tt against I2/I1 (`make sizing KIT=sg13g2`):
 | 7 | 0.513 | 116.00 | -3.40 |
 <!-- sizing sg13g2 end -->
 
-<!-- sizing sky130 begin: Generated by the sizing run (make sizing KIT=sky130); do not edit by hand -->
+<!-- sizing sky130 begin: Generated by the sizing run (make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2); do not edit by hand -->
 ### SKY130
 
-The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky130`:
+The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`:
 
 | Quantity | Value |
 |---|---|
@@ -370,7 +372,7 @@ The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky1
 | Finger width | 10.5 um |
 | Wu (M1B, M3A) | 25 fingers, 262.5 um |
 | A x Wu (M1A, M3B) | 200 fingers, 2100 um |
-| W2 (M2A, M2B) | 69 fingers, 724.5 um |
+| W2 (M2A, M2B) | 70 fingers, 735 um |
 | Neutraliser (each) | 232 fingers, 2436 um |
 | I1 = I3 | 1.360 mA |
 | I2, k = 0 to 7 | 0.005, 0.095, 0.185, 0.275, 0.365, 0.455, 0.545, 0.635 mA |
@@ -384,77 +386,73 @@ The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky1
 | Input common mode | 1.3 V |
 | Outputs | VDD - 0.2 V |
 
-Attempt 1, static tuning target 13 dB: each row is that length's smallest point with 1 % margin on every target of the search, or its best point when none has, at the input common mode of its window that gives the smallest one and the largest output drop that keeps it (`make sizing KIT=sky130`):
+Check of the given point in place of the search, static tuning target 13 dB: the row is the point judged by the search's model at every corner; 'met' says whether it holds 1 % margin on every target of the search (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | I2 (mA) | VCM (V) | drop (V) | gm(0) | exp | static tuning | offset k=7 | tails k=7 | tail room | pair room | least margin (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | no | 80 | 122 | 1.280 | 0.005 to 0.635 | 1.3 | 0.2 | 7.32 | 1.181 | 12.5 | 1.660 | 3.195 | 0.345 | 0.325 | -4.1 |
-| 0.18 | no | 88 | 122 | 1.280 | 0.005 to 0.635 | 1.3 | 0.2 | 6.81 | 1.163 | 12.6 | 1.643 | 3.195 | 0.317 | 0.384 | -3.3 |
-| 0.25 | yes | 55 | 107 | 1.280 | 0.005 to 0.635 | 1.25 | 0.3 | 6.85 | 1.173 | 13.1 | 1.580 | 3.195 | 0.247 | 0.358 | 1.0 |
-| 0.35 | yes | 25 | 69 | 1.360 | 0.005 to 0.635 | 1.3 | 0.2 | 6.97 | 1.131 | 13.7 | 1.581 | 3.355 | 0.279 | 0.420 | 1.0 |
+| 0.35 | yes | 25 | 70 | 1.360 | 0.005 to 0.635 | 1.3 | 0.2 | 6.97 | 1.131 | 13.7 | 1.581 | 3.355 | 0.279 | 0.420 | 1.0 |
 
-The smallest of them on the benches at every corner, with their tails and Cx (`make sizing KIT=sky130`):
+The point on the benches at every corner, with its tails and Cx (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.35 | 0.35 | 4.18 | 7 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.2 (ss_hot_low) | 1.89 (ff_hot_low) | -0.985 (ff_cold_high) | -0.625 (ff_cold_high) | 3.41 (ss_hot_low) | 0.9 | chosen |
-| a1_l0.25 | 0.25 | 6.79 | 6.83 (ff_hot_low) | 1.17 (ff_hot_low) | 1.17 (ff_hot_low) | 8.8 (ff_hot_low) | 1.3 (ff_hot_low) | -1.04 (ff_cold_high) | -0.63 (ff_cold_high) | 3.24 (ss_hot_low) | -26.6 |  |
+| check_l0.35 | 0.35 | 4.18 | 7 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.1 (ss_hot_low) | 1.88 (ff_hot_low) | -0.985 (ff_cold_high) | -0.625 (ff_cold_high) | 3.41 (ss_hot_low) | 0.9 | chosen |
 
-The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sky130`):
+The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 7.000 | ss_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.998 | ss_hot_low | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 13.164 | ss_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.140 | ss_hot_low | met |
 | supply, k = 7 (mA) | max 3.8 | 3.406 | ss_hot_low | met |
 | I1 + I3 error (%) | magnitude 4 | -0.985 | ff_cold_high | met |
 | I2 error (%) | magnitude 4 | -0.625 | ff_cold_high | met |
-| gm band (GHz) | min 1.3 | 1.888 | ff_hot_low | met |
+| gm band (GHz) | min 1.3 | 1.876 | ff_hot_low | met |
 
-The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sky130`):
+The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Figure | Target | Worst | Status |
 |---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 6.972 | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.970 | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.131 | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.131 | met |
-| static tuning, k = 0 to 7 (dB) | min 13 | 13.697 | met |
+| static tuning, k = 0 to 7 (dB) | min 13 | 13.717 | met |
 | supply, k = 7 (mA) | max 3.8 | 3.395 | met |
 | tails, k = 7 (mA) | max 3.55 | 3.355 | met |
 | source nodes over the tails' need (V) | min 0.15 | 0.279 | met |
 | pair drain-source over saturation (V) | min 0.05 | 0.420 | met |
 | offset sigma budget, k = 7 (mV) | max 1.6 | 1.581 | met |
 
-Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sky130`):
+Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | gm(0) k=0 | gm(0) k=1 | gm(0) k=2 | gm(0) k=3 | gm(0) k=4 | gm(0) k=5 | gm(0) k=6 | gm(0) k=7 | exp +40 | exp -40 | IMD3 k=0 | IMD3 k=7 | tuning | source min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.83 | 10.69 | 9.63 | 8.60 | 7.60 | 6.62 | 5.65 | 4.70 | 1.187 | 1.187 | -45.7 | -31.6 | 14.1 | 0.564 |
-| ss_hot_low | 9.52 | 8.63 | 7.79 | 6.97 | 6.16 | 5.37 | 4.59 | 3.81 | 1.131 | 1.131 | -48.2 | -34.4 | 13.9 | 0.602 |
-| ff_cold_high | 13.72 | 12.34 | 11.09 | 9.90 | 8.75 | 7.62 | 6.51 | 5.43 | 1.243 | 1.243 | -43.7 | -29.6 | 14.0 | 0.538 |
-| ss_cold_low | 13.60 | 12.24 | 11.00 | 9.82 | 8.67 | 7.55 | 6.45 | 5.38 | 1.235 | 1.235 | -44.0 | -29.8 | 14.2 | 0.507 |
-| ff_hot_low | 9.59 | 8.70 | 7.85 | 7.03 | 6.22 | 5.42 | 4.63 | 3.85 | 1.135 | 1.135 | -47.9 | -34.2 | 13.7 | 0.632 |
+| tt | 11.83 | 10.69 | 9.63 | 8.60 | 7.59 | 6.61 | 5.65 | 4.70 | 1.187 | 1.187 | -45.7 | -31.5 | 14.1 | 0.564 |
+| ss_hot_low | 9.52 | 8.63 | 7.79 | 6.97 | 6.16 | 5.37 | 4.58 | 3.81 | 1.131 | 1.131 | -48.2 | -34.4 | 13.9 | 0.602 |
+| ff_cold_high | 13.72 | 12.34 | 11.09 | 9.90 | 8.74 | 7.61 | 6.50 | 5.42 | 1.244 | 1.244 | -43.7 | -29.6 | 14.0 | 0.538 |
+| ss_cold_low | 13.60 | 12.24 | 11.00 | 9.81 | 8.67 | 7.54 | 6.45 | 5.37 | 1.236 | 1.236 | -44.0 | -29.8 | 14.2 | 0.507 |
+| ff_hot_low | 9.59 | 8.70 | 7.85 | 7.03 | 6.21 | 5.41 | 4.62 | 3.84 | 1.135 | 1.135 | -47.9 | -34.1 | 13.7 | 0.632 |
 
 gm is in mS, IMD3 in dBc for two 20 mV tones from the odd fit over +-50 mV, tuning in dB and the source minimum in V over every code at Vin = 0 and +-40 mV.
 
-The same point swept directly in ngspice with ideal tails (`make sizing KIT=sky130`, without the neutralisers):
+The same point swept directly in ngspice with ideal tails (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`, without the neutralisers):
 
 | Corner | gm(0) k=3 (mS) | fitted minus direct (%) | exp +40 | exp -40 | tuning (dB) | source min (V) |
 |---|---|---|---|---|---|---|
 | tt | 8.60 | -0.01 | 1.187 | 1.187 | 14.1 | 0.564 |
 | ss_hot_low | 6.97 | -0.01 | 1.131 | 1.131 | 13.9 | 0.602 |
-| ff_cold_high | 9.90 | -0.00 | 1.243 | 1.243 | 14.0 | 0.538 |
-| ss_cold_low | 9.82 | -0.01 | 1.235 | 1.235 | 14.2 | 0.507 |
+| ff_cold_high | 9.90 | -0.00 | 1.244 | 1.244 | 14.0 | 0.538 |
+| ss_cold_low | 9.81 | -0.01 | 1.236 | 1.236 | 14.2 | 0.507 |
 | ff_hot_low | 7.03 | -0.01 | 1.135 | 1.135 | 13.7 | 0.632 |
 
-Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sky130`):
+Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Cascode W/L (um) | resistor drop (V) | worst error (%) | at | largest need (V) |  |
 |---|---|---|---|---|---|
 | 2.5/0.25 | 0.15 | -1.39 | ss_cold_low | 0.407 | kept |
-| 2.5/0.25 | 0.2 | -0.97 | ff_cold_high | 0.350 | kept |
+| 2.5/0.25 | 0.2 | -0.96 | ff_cold_high | 0.350 | kept |
 | 2.5/0.25 | 0.25 | -0.63 | ff_cold_high | 0.333 | kept |
 | 2.5/0.25 | 0.3 | -0.32 | ff_cold_high | 0.330 | kept |
 | 2.5/0.5 | 0.15 | -0.94 | ff_cold_high | 0.386 | kept |
@@ -462,59 +460,56 @@ Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each
 | 2.5/0.5 | 0.25 | -0.38 | ff_cold_high | 0.363 | kept |
 | 2.5/0.5 | 0.3 | -0.19 | ff_cold_high | 0.359 | kept |
 | 5/0.5 | 0.15 | -0.73 | ff_cold_high | 0.326 | kept |
-| 5/0.5 | 0.2 | -0.36 | ff_cold_high | 0.325 | kept |
+| 5/0.5 | 0.2 | -0.36 | ff_cold_high | 0.324 | kept |
 | 5/0.5 | 0.25 | -0.18 | ff_cold_high | 0.328 | kept |
 | 5/0.5 | 0.3 | -0.10 | ff_cold_high | 0.335 | kept |
 | 5/1 | 0.15 | -0.60 | ff_cold_high | 0.345 | kept |
-| 5/1 | 0.2 | -0.30 | ff_cold_high | 0.349 | kept |
+| 5/1 | 0.2 | -0.30 | ff_cold_high | 0.348 | kept |
 | 5/1 | 0.25 | -0.14 | ff_cold_high | 0.350 | kept |
 | 5/1 | 0.3 | -0.08 | ff_cold_high | 0.354 | kept |
 
-Each tail's need (the output voltage below which it loses 1 % against its saturated line) and its worst error over the output range that the chosen point gives it (`make sizing KIT=sky130`):
+Each tail's need (the output voltage below which it loses 1 % against its saturated line) and its worst error over the output range that the chosen point gives it (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.278 | 0.228 | 0.564 to 0.590 | 0.586 to 0.749 |
-| ss_hot_low | 0.333 | 0.277 | 0.602 to 0.628 | 0.626 to 0.833 |
-| ff_cold_high | 0.247 | 0.193 | 0.538 to 0.564 | 0.559 to 0.695 |
-| ss_cold_low | 0.227 | 0.216 | 0.507 to 0.532 | 0.527 to 0.664 |
-| ff_hot_low | 0.326 | 0.279 | 0.632 to 0.658 | 0.656 to 0.862 |
+| tt | 0.277 | 0.228 | 0.564 to 0.590 | 0.586 to 0.750 |
+| ss_hot_low | 0.333 | 0.276 | 0.602 to 0.628 | 0.627 to 0.834 |
+| ff_cold_high | 0.247 | 0.193 | 0.538 to 0.564 | 0.559 to 0.696 |
+| ss_cold_low | 0.228 | 0.216 | 0.507 to 0.532 | 0.527 to 0.664 |
+| ff_hot_low | 0.326 | 0.279 | 0.632 to 0.658 | 0.657 to 0.863 |
 
-The worst tail errors over those ranges are -0.31 % for I1 and I3 (ff_cold_high, 0.538 V), +0.02 % for I2 at the default code (ff_hot_low, 0.862 V) and -0.63 % for I2 at k = 7 (ss_cold_low, 0.527 V), against 4 %.
+The worst tail errors over those ranges are -0.31 % for I1 and I3 (ff_cold_high, 0.538 V), +0.02 % for I2 at the default code (ff_hot_low, 0.863 V) and -0.63 % for I2 at k = 7 (ss_cold_low, 0.527 V), against 4 %.
 
-Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sky130`):
+Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.153 | 0.312 | 0.293 | 1.758 | 2.73 | 2.37 (rise) | 2.45 |
-| ss_hot_low | 1.283 | 0.326 | 0.322 | 1.931 | 2.00 | 2.01 (rise) | 1.99 |
-| ff_cold_high | 1.018 | 0.307 | 0.265 | 1.590 | 3.50 | 2.60 (rise) | 2.74 |
-| ss_cold_low | 1.295 | 0.307 | 0.321 | 1.923 | 2.87 | 2.52 (rise) | 2.92 |
-| ff_hot_low | 1.010 | 0.280 | 0.258 | 1.548 | 2.51 | 2.08 (rise) | 1.89 |
+| tt | 1.153 | 0.312 | 0.293 | 1.758 | 2.73 | 2.37 (rise) | 2.43 |
+| ss_hot_low | 1.283 | 0.326 | 0.322 | 1.931 | 2.00 | 2.01 (rise) | 1.98 |
+| ff_cold_high | 1.018 | 0.307 | 0.265 | 1.590 | 3.50 | 2.60 (rise) | 2.72 |
+| ss_cold_low | 1.295 | 0.307 | 0.321 | 1.923 | 2.87 | 2.52 (rise) | 2.90 |
+| ff_hot_low | 1.010 | 0.280 | 0.258 | 1.548 | 2.51 | 2.08 (rise) | 1.88 |
 
 Cx is 4.18 pF by the estimate, against (A - 1)/2 C_S = 6.15 pF at tt. Its worst-corner band estimate is 2.01 GHz (ss_hot_low), and the band first falls short by a fall at 5.29 pF. The drawn plate is 45.6 um square, 4.186 pF at tt.
 
-Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sky130`):
+Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | no | 80 | 122 | 1.280 | 1.3 | 25.7 | 0.41 | 1.181 | 1.660 | 3.213 | 1.63 |  |
-| 0.18 | no | 88 | 122 | 1.280 | 1.3 | 24.1 | 0.35 | 1.163 | 1.643 | 3.838 | 1.28 |  |
-| 0.25 | yes | 55 | 107 | 1.280 | 1.25 | 23.9 | 0.54 | 1.173 | 1.580 | 3.131 | 1.56 |  |
-| 0.35 | yes | 25 | 69 | 1.360 | 1.3 | 22.1 | 1.13 | 1.131 | 1.581 | 1.758 | 2.73 | chosen |
+| 0.35 | yes | 25 | 70 | 1.360 | 1.3 | 22.1 | 1.13 | 1.131 | 1.581 | 1.758 | 2.73 | chosen |
 
-Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sky130`):
+Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Contribution | k = 3 | k = 7 | Budget at k = 7 |
 |---|---|---|---|
-| outer pairs (M1A, M1B, M3A, M3B) | 0.702 | 1.284 |  |
-| inner pair (M2A, M2B) | 0.236 | 0.898 |  |
+| outer pairs (M1A, M1B, M3A, M3B) | 0.703 | 1.286 |  |
+| inner pair (M2A, M2B) | 0.235 | 0.895 |  |
 | all pairs | 0.741 | 1.567 | 1.3 |
 | I1 against I3 | 0.116 | 0.212 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
 | total | 0.750 | 1.581 | 1.6 |
 
-The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make sizing KIT=sky130`:
+The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`:
 
 | Term | Sigma | Read from |
 |---|---|---|
@@ -523,43 +518,43 @@ The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make 
 
 One mirror finger against another has a current sigma of 0.78 % at gm/ID = 10.9 /V, so each tail of 136 fingers has 0.067 %.
 
-Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sky130`):
+Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Models | Samples | sigma k=3 (mV) | sigma k=7 (mV) | mean k=7 (mV) |
 |---|---|---|---|---|
-| combined library (threshold only) | 40 | 0.456 | 1.030 | 0.042 |
-| per-bin library (threshold and voff) | 40 | 0.752 | 1.634 | 0.617 |
+| combined library (threshold only) | 40 | 0.459 | 1.030 | 0.025 |
+| per-bin library (threshold and voff) | 40 | 0.739 | 1.602 | 0.651 |
 
-Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sky130`):
+Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Quantity | Value |
 |---|---|
 | Outer finger, on | 7.467 fF |
-| Inner finger, on | 6.848 fF |
+| Inner finger, on | 6.840 fF |
 | Neutraliser finger, off | 5.175 fF |
-| Net feedthrough of one input without neutralisers | 1207.6 fF |
-| Residual with the neutralisers | 7.08 fF (0.6 %) |
+| Net feedthrough of one input without neutralisers | 1201.3 fF |
+| Residual with the neutralisers | 0.80 fF (0.1 %) |
 
-The two planted faults, from the fitted curves (`make sizing KIT=sky130`):
+The two planted faults, from the fitted curves (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | A = 1: exp +40 | A = 1: exp -40 | inner un-crossed: tuning (dB) |
 |---|---|---|---|
-| tt | 0.923 | 0.923 | -17.3 |
-| ss_hot_low | 0.944 | 0.944 | -23.3 |
-| ff_cold_high | 0.896 | 0.896 | -16.5 |
-| ss_cold_low | 0.903 | 0.903 | -15.1 |
-| ff_hot_low | 0.941 | 0.941 | -26.7 |
+| tt | 0.923 | 0.923 | -17.1 |
+| ss_hot_low | 0.944 | 0.944 | -23.0 |
+| ff_cold_high | 0.896 | 0.896 | -16.3 |
+| ss_cold_low | 0.903 | 0.903 | -15.0 |
+| ff_hot_low | 0.941 | 0.941 | -26.3 |
 
-a3/a1 at tt against I2/I1 (`make sizing KIT=sky130`):
+a3/a1 at tt against I2/I1 (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Code | I2/I1 | fitted, odd fit (1/V2) | square law (1/V2) |
 |---|---|---|---|
-| 0 | 0.004 | 17.64 | 156.96 |
-| 1 | 0.070 | 24.02 | 39.54 |
-| 2 | 0.136 | 30.74 | 30.26 |
-| 3 | 0.202 | 38.52 | 26.44 |
-| 4 | 0.268 | 47.93 | 24.51 |
-| 5 | 0.335 | 59.68 | 23.55 |
-| 6 | 0.401 | 74.93 | 23.24 |
-| 7 | 0.467 | 95.72 | 23.48 |
+| 0 | 0.004 | 17.64 | 160.60 |
+| 1 | 0.070 | 24.03 | 40.69 |
+| 2 | 0.136 | 30.76 | 31.26 |
+| 3 | 0.202 | 38.57 | 27.42 |
+| 4 | 0.268 | 48.01 | 25.51 |
+| 5 | 0.335 | 59.81 | 24.61 |
+| 6 | 0.401 | 75.14 | 24.40 |
+| 7 | 0.467 | 96.06 | 24.77 |
 <!-- sizing sky130 end -->
