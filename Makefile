@@ -5,10 +5,13 @@ PYTHON ?= python3
 BUILD ?= build
 LVS_JOBS ?= 2
 
-.PHONY: all install primitives check-layout klayout-lvs pictures netlists signoff sizing variants codes crossings test lock clean
+# Kits whose triplet core is laid out; SG13G2's is not yet
+CORE_KITS = sky130
 
-# Build the default kit's library and sign it off
-all: install primitives signoff
+.PHONY: all install primitives core rc-limits signoff-rc check-layout klayout-lvs pictures netlists signoff sizing variants codes crossings test lock clean
+
+# Build the default kit's library and core, and sign them off
+all: install primitives netlists $(if $(filter $(KIT),$(CORE_KITS)),core) signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -17,24 +20,39 @@ install:
 primitives:
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.build primitives --kit $(KIT) --build $(BUILD)
 
-# Run the centroid and guard ring checks on every built primitive
-check-layout:
+# Lay out the triplet core from its parameter file
+core:
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.build core --kit $(KIT) --build $(BUILD)
+
+# Run the centroid and guard ring checks on every built primitive and on the core where it is drawn
+check-layout: $(if $(filter $(KIT),$(CORE_KITS)),core)
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.checks --kit $(KIT) --build $(BUILD)
 
 # Run the kit's own KLayout LVS deck on every built primitive, beside signoff's LVS; SG13G2 has one
 klayout-lvs:
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.klayout_lvs --kit $(KIT) --build $(BUILD) --jobs $(LVS_JOBS)
 
-# Render one pair and one mirror into doc/ with the kit's layer properties
-pictures: primitives
-	PYTHONPATH=src $(PYTHON) -m tisane_tiles.pictures pair_r8_medium cascode_n_medium --kit $(KIT) --build $(BUILD) --out doc
+# Render one pair, one mirror and, where it is drawn, the core into doc/ with the kit's layer properties
+pictures: primitives $(if $(filter $(KIT),$(CORE_KITS)),core)
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.pictures pair_r8_medium cascode_n_medium $(if $(filter $(KIT),$(CORE_KITS)),triplet_core) --kit $(KIT) --build $(BUILD) --out doc
 
 # Netlist the core schematic from its parameter file; the copy's own sources, so a fault's copy builds its own
 netlists:
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.build netlists --kit $(KIT) --build $(BUILD)
 
-signoff: primitives
+# Sign off the kit's primitive library and its core
+signoff: primitives netlists $(if $(filter $(KIT),$(CORE_KITS)),core)
 	signoff run signoff/primitives_$(KIT).toml
+	signoff run signoff/triplet_$(KIT).toml
+
+# Write the dc rows' limits of the RC configuration from the locked table
+rc-limits:
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.rcsignoff limits --kit $(KIT)
+
+# Sign off every row of the laid-out core on its RC-extracted netlist, outside CI
+signoff-rc: netlists core
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.rcsignoff config --kit $(KIT) --out $(BUILD)/signoff_rc/triplet_$(KIT)_rc_full.toml
+	signoff run $(BUILD)/signoff_rc/triplet_$(KIT)_rc_full.toml
 
 # Size the triplet core of one kit; writes design/triplet_$(KIT).toml and its part of doc/sizing.md
 # (POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP checks that point in place of the search)

@@ -76,8 +76,8 @@ Findings of the design review
        On SKY130 signoff draws the threshold term only, so the per-bin Monte
        Carlo of the sizing study stands in. Not built yet: the row after
        extraction.
-     - ``triplet_KIT:spec:offset_sigma`` (no layout; on SKY130 also a
-       'tool:' row)
+     - ``triplet_sg13g2:spec:offset_sigma`` (no layout),
+       ``triplet_sky130:spec:offset_sigma`` (a 'tool:' row)
    * - 2
      - With a one-finger reference diode, a lost I1 output finger moves
        I1 + I3 by only 2.5 %. That is inside the 5 % window, and a lower
@@ -104,7 +104,7 @@ Findings of the design review
        gm_zero and supply_current at the five corners on both kits in CI, with
        the cascode tails (worst 7.00 mS and 3.41 mA on SKY130, 6.82 mS and
        3.04 mA on SG13G2, signoff runs).
-     - ``triplet_KIT:spec:gm_zero`` and ``supply_current`` (no layout)
+     - ``triplet_sg13g2:spec:gm_zero`` and ``supply_current`` (no layout)
    * - 4
      - The first SG13G2 targets were wrong. The stated point gives 10.1 mS,
        an expansion of 1.064 and 5.8 dB of tuning at tt. Wider devices reach
@@ -121,7 +121,7 @@ Findings of the design review
        neutralisers (``doc/benches.md``). With the cascode tails and Cx the
        band is met at schematic level on both kits (worst 1.89 GHz on SKY130
        against 1.0 GHz, 3.40 GHz on SG13G2 against 2.5 GHz, signoff runs).
-     - ``triplet_KIT:spec:gm_bandwidth`` (no layout)
+     - ``triplet_sg13g2:spec:gm_bandwidth`` (no layout)
    * - 5
      - With the SG13G2 input common mode at 0.65 V, the source nodes sit only
        0.09 to 0.13 V above VSS at ss_cold_low, and a 1.5 mA tail mirror runs
@@ -136,7 +136,7 @@ Findings of the design review
        corner in CI. With the cascode tails the worst errors of I1 + I3 and
        of I2 are -1.11 % and -0.49 % on SKY130 and +2.04 % and +1.37 % on
        SG13G2 (signoff runs).
-     - ``triplet_KIT:spec:tail13_error`` and ``tail2_error`` (no layout)
+     - ``triplet_sg13g2:spec:tail13_error`` and ``tail2_error`` (no layout)
    * - 6
      - At a large input (+500 mV) the source nodes sit 0.11 to 0.21 V higher
        than at zero input. A tail measured there passes even if it falls into
@@ -200,7 +200,7 @@ Findings of the design review
      - ac bench, whose band ends by a rise or a fall.
        ``tests/test_post.py`` checks the edge against a hand calculation on an
        ideal transconductor with a known feedthrough capacitor.
-     - ``triplet_KIT:spec:gm_bandwidth`` (no layout)
+     - ``triplet_sg13g2:spec:gm_bandwidth`` (no layout)
 
 Second review of the plan
 -------------------------
@@ -233,7 +233,7 @@ when it is built.
        7.00 and 7.05 MHz with the dc bench's odd fit, and the laser bench
        behind an ideal core with a hand number. signoff judges the tuning row
        at every corner in CI.
-     - ``triplet_KIT:spec:tuning`` (no layout)
+     - ``triplet_sg13g2:spec:tuning`` (no layout)
    * - Offset is judged only at the default code k = 3, but the input-referred
        offset grows at high I2 codes. In the first sizes gm(0) falls from
        about 5.5 mS at k = 3 to about 3.2 mS at k = 7. The I1 against I3 part
@@ -245,7 +245,8 @@ when it is built.
      - The sizing study's budget at k = 7 is built (``make sizing``,
        ``doc/sizing.md``). The dc bench judges offset_systematic_top_code and
        the offset bench offset_sigma_top_code in CI on both kits.
-     - ``triplet_KIT:spec:offset_sigma_top_code`` (no layout)
+     - ``triplet_sg13g2:spec:offset_sigma_top_code`` (no layout),
+       ``triplet_sky130:spec:offset_sigma_top_code`` (a 'tool:' row)
 
 Third review of the plan
 ------------------------
@@ -294,7 +295,7 @@ the run that covers it now.
        SG13G2 3.40 GHz, signoff runs), and ``tests/test_sizing_models.py``
        compares the study's band estimate with the ac bench at tt within
        25 % on both kits.
-     - ``triplet_KIT:spec:gm_bandwidth`` (no layout)
+     - ``triplet_sg13g2:spec:gm_bandwidth`` (no layout)
    * - 15
      - The 12 dB tuning budget was out of reach with the first I2 span, and a
        wider span lowers gm at k = 7, which raises the offset there.
@@ -307,7 +308,9 @@ the run that covers it now.
        bench judges the tuning row at every corner in CI (worst SKY130
        13.16 dB, SG13G2 13.79 dB, signoff runs), and the offset bench the
        offset rows at k = 7.
-     - ``triplet_KIT:spec:tuning``, ``offset_sigma_top_code`` (no layout)
+     - ``triplet_sg13g2:spec:tuning``, ``offset_sigma_top_code`` (no layout),
+       ``triplet_sky130:spec:offset_sigma_top_code`` (a 'tool:' row),
+       ``triplet_sky130:rc:*``
    * - 16
      - Nominal tails of 3.67 mA at k = 7 with a +4 % tail error exceed the
        3.7 mA tails line, and with IB13 the 3.8 mA supply line.
@@ -316,7 +319,7 @@ the run that covers it now.
      - Run: ``make sizing`` holds the tails at k = 7 as a target (SKY130
        3.36 mA, SG13G2 2.91 mA). The dc bench judges supply_current at every
        corner in CI (worst SKY130 3.41 mA, SG13G2 3.04 mA).
-     - ``triplet_KIT:spec:supply_current`` (no layout)
+     - ``triplet_sg13g2:spec:supply_current`` (no layout)
    * - 17
      - With 125 + 125 + 2 fingers, the I1, I3 and IB13 diode array has no
        finger position at its centroid, so the clean core would fail the
@@ -333,9 +336,13 @@ the run that covers it now.
        ``tests/test_parameters.py`` holds. The study now holds W2 and the
        neutralisers to even counts too, and the same test holds both inner
        pairs (70 + 70 on SKY130, from ``make sizing KIT=sky130 POINT=...``,
-       the check of one given point). To come: the centroid check on the
-       core with its layout (the SKY130 core layout issue).
-     - ``triplet_KIT:*`` (no layout)
+       the check of one given point). Run: ``make check-layout KIT=sky130``
+       (in CI) on the SKY130 core: ``centroid triplet_core PASS (worst 0.000
+       um, M1A/M1B, limit 0.005 um)`` over the eight matched sets that the core
+       declares, the I1 and I3 outputs with the IB13 diode among them;
+       ``tests/test_core.py`` runs the same check and fails a core drawn with
+       69 + 69 inner fingers. The SG13G2 core is not laid out yet.
+     - ``triplet_sg13g2:*`` (no layout)
    * - 18
      - tail_output_finger is caught at two corners of five only, by 19 to
        25 %, on offset_systematic at the default code.
@@ -353,9 +360,15 @@ the run that covers it now.
      - The dc bench's rows are signed off on the RC netlist as a
        configuration of their own, and ``make signoff-rc`` runs every row with
        RC outside CI.
-     - To come: the triplet_KIT_rc configurations and ``make signoff-rc``,
-       with the core's layout.
-     - ``triplet_KIT:*`` (no layout)
+     - Run: ``signoff run signoff/triplet_sky130_rc.toml`` (in CI), the dc
+       bench on the RC netlist of the SKY130 core, SIGNOFF PASS: the
+       systematic offset reads -0.097 mV at the default code and -0.153 mV at
+       k = 7 (ss_cold_low), where capacitance only reads 0, and I1 + I3 reads
+       1.16 % low at ff_cold_high (``doc/benches.md``, "The extracted core").
+       ``make signoff-rc`` is built (``tests/test_rcsignoff.py``) but has run
+       at tt alone, where the two-tone tuning read 11.32 and 3.94 dB in two
+       extractions of one layout. The SG13G2 core is not laid out yet.
+     - ``triplet_sky130:rc:*``, ``triplet_sg13g2:*`` (no layout)
    * - 20
      - The kits' current limits hold for 90 C, while the specification runs
        to 125 C, and SKY130 gives no limit for li1 and licon.
@@ -367,9 +380,12 @@ the run that covers it now.
        names its unchecked layers (licon and li on SKY130, Cont on SG13G2).
        ``tests/test_primitives.py`` judges a large cascode mirror's record,
        whose SG13G2 T jumper was widened to meet its derated limit and whose
-       SKY130 rail lands on the ring with two cuts a side. To come: the core's
-       record with its layout.
-     - ``triplet_KIT:*`` (no layout)
+       SKY130 rail lands on the ring with two cuts a side.
+       ``tests/test_core.py`` judges the SKY130 core's record: every strap,
+       trunk and via2 array within its derated limit, the most loaded a tail
+       row's VSS strap at 0.999, and each VSS trunk sized for the 3.40 mA of
+       the tails and references. The SG13G2 core is not laid out yet.
+     - ``triplet_sg13g2:*`` (no layout)
    * - 21
      - The guard ring check merged the metal over the tap into the ring, so a
        strap tied to the ring on two sides gave it two holes.
@@ -378,7 +394,11 @@ the run that covers it now.
      - ``tests/test_checks.py``: a strap tied to the ring on two sides
        passes, a tap strip is not taken for a ring, and a tap gap that metal
        closes fails. The fault ring_open fails the check on both primitive
-       libraries (signoff runs). ring_open on the core comes with its layout.
+       libraries (signoff runs). Run: ``make check-layout KIT=sky130`` (in CI)
+       on the SKY130 core: ``guard_ring triplet_core PASS (2 rings with one
+       hole, 1858 device shapes inside, 28 tap strips apart)``, the p-tap
+       strips under the rows' VSS straps left aside as strips. No fault opens
+       the core's own ring yet.
      - none
 
 The review did not work the cascode bias over corners or its start-up.

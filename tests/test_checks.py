@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from tisane_tiles.checks import check_cell, run_check
+from tisane_tiles.core import core_cells
 from tisane_tiles.kits import KitError, get_kit
 from tisane_tiles.primitives import library
 
@@ -438,7 +439,7 @@ def test_cell_declarations(sky130, tmp_path):
 @pytest.fixture(scope="module")
 def built(sky130, tmp_path_factory):
     build = tmp_path_factory.mktemp("checked")
-    for cell in library(sky130):
+    for cell in library(sky130) + core_cells(sky130):
         print(f"building {cell.name}", flush=True)
         cell.build(build / "sky130")
     return build
@@ -474,6 +475,7 @@ def test_command_exit_codes(built, tmp_path):
     lines = result.stdout.splitlines()
     assert all(" PASS (" in line or " N/A (" in line for line in lines[:-1])
     assert "check-layout: centroid pair_r8_small PASS (worst 0.000 um, A/B, limit 0.005 um)" in lines
+    assert any(line.startswith("check-layout: centroid triplet_core PASS") for line in lines)
     assert lines[-1].endswith(": PASS")
 
     # Fail a cell whose GDS was never built

@@ -351,13 +351,15 @@ def test_core_netlist_follows_parameter_file(cores, kit_name):
             assert width == pytest.approx(tails["bias_w_um"] * unit, rel=1e-9)
             assert settings["b"] == "0"
 
-    # Check the input capacitors, top plate on the input and bottom plate on the source node
+    # Check the input capacitors: on SKY130 the top plate on the source node and the metal 3 bottom plate on the
+    # input, as the layout draws them; on SG13G2, not laid out yet, the first terminal on the input
     cx = design["cx"]
     for index, plus in (("1", "INP"), ("3", "INN")):
         capacitor = singles[f"XCX{index}"]
         settings = capacitor["settings"]
         assert capacitor["model"] == kit.capacitor
-        assert capacitor["nodes"] == (plus, f"S{index}")
+        wanted = (f"S{index}", plus) if kit_name == "sky130" else (plus, f"S{index}")
+        assert capacitor["nodes"] == wanted
         sides = [evaluate(settings[key], params) for key in ("w", "l")]
         assert sides == [pytest.approx(cx["w_um"] * unit, rel=1e-9), pytest.approx(cx["l_um"] * unit, rel=1e-9)]
         if kit_name == "sky130":
@@ -443,7 +445,9 @@ def test_inner_uncrossed_fault_swaps_the_inner_drains(tmp_path, kit_name):
     patch = ROOT / "tests" / "faults" / f"inner_uncrossed_{kit_name}.patch"
     copy = tmp_path / "copy"
     shutil.copytree(SCHEMATICS, copy / "xschem")
-    print(f"applying {patch.name} to a copy of the schematics")
+    # Copy the core generator too, which the SKY130 patch also turns
+    shutil.copytree(ROOT / "src" / "tisane_tiles" / "core", copy / "src" / "tisane_tiles" / "core")
+    print(f"applying {patch.name} to a copy of the schematics and the core generator")
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     netlist, _ = build_core(kit_name, tmp_path / "build", DESIGNS, copy / "xschem")

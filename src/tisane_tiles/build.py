@@ -21,9 +21,22 @@ def build_primitives(kit_name, build_dir="build"):
     return names
 
 
+def build_triplet(kit_name, build_dir="build"):
+    """Draw the triplet core of a kit from its parameter file and write its GDS and placement record."""
+    from .core import core_cells
+
+    kit = get_kit(kit_name, build_dir)
+    cells = core_cells(kit)
+    if not cells:
+        raise ValueError(f"the {kit_name} core is not laid out yet; only its schematic is signed off")
+    core = cells[0]
+    print(f"build: {kit_name} {core.name} from {core.design}", flush=True)
+    return core.build(Path(build_dir) / kit_name)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tisane-tiles")
-    parser.add_argument("target", choices=["primitives", "netlists"])
+    parser.add_argument("target", choices=["primitives", "netlists", "core"])
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
@@ -32,6 +45,9 @@ def main(argv=None):
             build_core(args.kit, args.build)
             if args.kit in primitive_kits():
                 build_schematics(args.kit, args.build)
+            return 0
+        if args.target == "core":
+            build_triplet(args.kit, args.build)
             return 0
         names = build_primitives(args.kit, args.build)
     except (KitError, SchematicError, ValueError) as error:

@@ -16,7 +16,7 @@ T {Dummy fingers at the row ends, every terminal on VSS: MXO1, MXI, MXO3 (pair r
 T {Tails: MT1 and MT3 mirror the IB13 reference, MT2 the IB2 one; the cascodes MC1, MC2, MC3 sit between each mirror and its source node} 0 220 0 0 0.25 0.25 {}
 T {References, self-biased wide-swing cascode: RB from the pin to VB, MR (gate on the pin) from VB to X, MD (gate on VB) from X to VSS} 1400 220 0 0 0.25 0.25 {}
 T {Dummy fingers of the mirror rows: MXT13 (I1 and I3), MXT2 (I2)} 0 580 0 0 0.25 0.25 {}
-T {Input capacitors (cap_mim_m3_1): pin c0 is the capm top plate, on INP and INN; pin c1 is the metal3 bottom plate, on S1 and S3} 1400 -360 0 0 0.25 0.25 {}
+T {Input capacitors (cap_mim_m3_1): pin c0 is the capm top plate, on S1 and S3; pin c1 is the metal3 bottom plate, on INP and INN, so that its substrate capacitance loads the driven input} 1400 -360 0 0 0.25 0.25 {}
 T {Every bulk on VSS; VDD has no device} 0 680 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -200 -370 0 0 {name=p2 lab=INN}
@@ -457,13 +457,13 @@ W=\{wcx\}
 L=\{lcx\}
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l_CX1_c0 lab=INP}
-C {devices/lab_pin.sym} 1500 -210 0 1 {name=l_CX1_c1 lab=S1}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l_CX1_c0 lab=S1}
+C {devices/lab_pin.sym} 1500 -210 0 1 {name=l_CX1_c1 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -240 0 0 {name=CX3
 model=cap_mim_m3_1
 W=\{wcx\}
 L=\{lcx\}
 MF=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -270 0 1 {name=l_CX3_c0 lab=INN}
-C {devices/lab_pin.sym} 1800 -210 0 1 {name=l_CX3_c1 lab=S3}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l_CX3_c0 lab=S3}
+C {devices/lab_pin.sym} 1800 -210 0 1 {name=l_CX3_c1 lab=INN}

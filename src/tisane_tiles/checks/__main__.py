@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from ..core import core_cells
 from ..kits import KitError, get_kit
 from ..primitives import library, pick
 from . import check_cell
@@ -10,7 +11,8 @@ from . import check_cell
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="check-layout",
-                                     description="Run the centroid and guard ring checks on built GDS.")
+                                     description="Run the centroid and guard ring checks on built GDS: the "
+                                                 "primitives and, where it is drawn, the core.")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--build", default="build")
     parser.add_argument("--cells", nargs="+", metavar="NAME", help="check only these cells of the library")
@@ -19,7 +21,7 @@ def main(argv=None):
     # Load the kit and pick the cells
     try:
         kit = get_kit(args.kit, args.build)
-        cells = pick(library(kit), args.cells, args.kit)
+        cells = pick(library(kit) + core_cells(kit), args.cells, args.kit)
     except (KitError, ValueError) as error:
         print(f"check-layout: {error}", file=sys.stderr)
         return 2

@@ -65,6 +65,17 @@ RULES = {
     "via_enclosure_end": 0.085,
 }
 
+# Cuts between the metals of the core's wiring: cut size and space, and the enclosure that the lower and the
+# upper metal give it on every side (the larger of each rule's two values), from the SKY130 periphery rules
+VIAS = {
+    "via1": {"lower": "met1", "upper": "met2", "size": 0.15, "space": 0.17, "enclosure": (0.085, 0.085)},
+    "via2": {"lower": "met2", "upper": "met3", "size": 0.2, "space": 0.2, "enclosure": (0.085, 0.065)},
+    "via3": {"lower": "met3", "upper": "met4", "size": 0.2, "space": 0.2, "enclosure": (0.09, 0.065)},
+}
+
+# Narrowest width and space of each metal, in um, from the same rules
+METALS = {"met1": (0.14, 0.14), "met2": (0.14, 0.14), "met3": (0.3, 0.3), "met4": (0.3, 0.3)}
+
 # Guard ring stack, as frames of (layer, width) and cuts of (layer, size, space).
 # The tap is 0.41 um so that a 0.17 um contact has 0.12 um of tap on each side,
 # and the well is 0.91 um so that it clears the tap by more than 0.18 um.
@@ -93,6 +104,8 @@ def pdk_root():
 class Sky130(KitAdapter):
     name = "sky130"
     rules = RULES
+    vias = VIAS
+    metals = METALS
     models = MODELS
     row_fill = ROW_FILL
     ring = RING

@@ -24,6 +24,7 @@ class Canvas:
         self.name = name
         self.placements = []
         self.labels = []
+        self.names = []
         self.straps = []
         self.vias = []
 
@@ -83,6 +84,28 @@ class Canvas:
             self.via(x, centre)
         return centres
 
+    def cut_array(self, cut, x, y, nx=1, ny=1):
+        """Draw an nx by ny array of one cut layer centred at (x, y), with both metals' pads around it; return
+        the pads' box."""
+        rule = self.kit.vias[cut]
+        size, space = rule["size"], rule["space"]
+        pitch = math.ceil((size + space) / self.grid - 1e-9) * self.grid
+        x, y = self.snap(x), self.snap(y)
+        span_x, span_y = (nx - 1) * pitch + size, (ny - 1) * pitch + size
+        left, bottom = x - span_x / 2, y - span_y / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(cut, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+        for metal, enclosure in zip((rule["lower"], rule["upper"]), rule["enclosure"]):
+            self.rect(metal, left - enclosure, bottom - enclosure, left + span_x + enclosure, bottom + span_y + enclosure)
+        return db.DBox(left, bottom, left + span_x, bottom + span_y)
+
+    def cuts_across(self, cut, width):
+        """How many cuts of one layer fit side by side in a wire of the given width, with the wider enclosure."""
+        rule = self.kit.vias[cut]
+        room = width - 2 * max(rule["enclosure"]) + rule["space"]
+        return max(0, int(room / (rule["size"] + rule["space"]) + 1e-9))
+
     def via_pad_height(self):
         rules = self.kit.rules
         return rules["via"] + 2 * rules["via_enclosure_end"]
@@ -93,6 +116,12 @@ class Canvas:
         self.shapes(f"{metal}.label").insert(db.DText(net, db.DTrans(centre.x, centre.y)))
         self.shapes(f"{metal}.pin").insert(box)
         self.labels.append({"net": net, "metal": metal, "x": centre.x, "y": centre.y})
+
+    def name_net(self, net, metal, box):
+        """Name an inner net with a text on its metal, without a pin, so simulations can probe it by name."""
+        centre = box.center()
+        self.shapes(f"{metal}.label").insert(db.DText(net, db.DTrans(centre.x, centre.y)))
+        self.names.append({"net": net, "metal": metal, "x": centre.x, "y": centre.y})
 
     def bbox(self):
         return self.top.dbbox()
@@ -111,6 +140,8 @@ class Canvas:
                 "bbox_um": [box.left, box.bottom, box.right, box.top],
                 "devices": self.placements, "labels": self.labels,
             }
+            if self.names:
+                record["names"] = self.names
             if self.vias:
                 record["vias"] = self.vias
             if self.straps:

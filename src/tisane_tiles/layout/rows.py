@@ -118,3 +118,43 @@ class StrapStack:
             canvas.rect("met1", pin.left, y - pad, pin.right, pin.top)
         canvas.via(x, y)
         return db.DPoint(x, y)
+
+
+class Tracks:
+    """Horizontal straps in tracks stacked away from a row edge, where a track holds one net across the row or
+    several nets side by side.
+
+    levels lists the tracks from the edge outward, each as a list of (net, left, right) segments; heights gives
+    a net a wider strap than height. The attributes y, heights and layer serve land_on_ring as a StrapStack's do.
+    """
+
+    def __init__(self, canvas, levels, edge, direction, height=0.5, space=0.3, clearance=0.6, layer="met2",
+                 heights=None):
+        self.canvas = canvas
+        self.layer = layer
+        self.y, self.heights, self.boxes = {}, {}, {}
+
+        # Stack the tracks outward, each as wide as its widest strap
+        near = edge + direction * clearance
+        for level in levels:
+            width = max(snap_up((heights or {}).get(net, height), canvas.grid) for net, _, _ in level)
+            centre = canvas.snap(near + direction * width / 2)
+            for net, left, right in level:
+                if net in self.y:
+                    raise ValueError(f"net {net} has two tracks in one stack of {canvas.name}")
+                half = snap_up((heights or {}).get(net, height), canvas.grid) / 2
+                self.y[net] = centre
+                self.heights[net] = 2 * half
+                self.boxes[net] = canvas.rect(layer, left, centre - half, right, centre + half)
+            near = centre + direction * (width / 2 + space)
+        self.outer = near - direction * space
+
+    @staticmethod
+    def depth(levels, heights=None, height=0.5, space=0.3, clearance=0.6):
+        """Room that a stack of these tracks takes from its row edge to its far side, in um."""
+        widths = [max((heights or {}).get(net, height) for net in level) for level in levels]
+        return clearance + sum(widths) + space * (len(levels) - 1)
+
+    def connect(self, pin, net):
+        """Run a lower-metal stripe from a pin to the strap of its net and drop a via."""
+        return StrapStack.connect(self, pin, net)

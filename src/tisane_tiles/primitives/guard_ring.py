@@ -65,6 +65,20 @@ def tap_ring(canvas, inner, kind):
     return centre
 
 
+def tap_strip(canvas, y, left, right, kind="ptap"):
+    """Draw a straight tap strip centred on y from left to right, with the ring's frames, cuts and implant."""
+    ring = canvas.kit.ring
+    tap_width = ring["frames"][0][1]
+    for layer, width in ring["frames"]:
+        canvas.rect(layer, left, y - width / 2, right, y + width / 2)
+    if kind in ring["implant"]:
+        enclosure = canvas.kit.rules["implant_enclosure"]
+        canvas.rect(ring["implant"][kind], left - enclosure, y - tap_width / 2 - enclosure, right + enclosure,
+                    y + tap_width / 2 + enclosure)
+    for layer, size, space in ring["cuts"]:
+        cut_row(canvas, layer, size, space, left + size + space, right - size - space, y, True)
+
+
 def guard_ring(canvas, inner, nwell=False):
     """Close a p-tap ring around inner and, on request, an n-well ring outside it."""
     rings = {"VSS": tap_ring(canvas, inner, "ptap")}

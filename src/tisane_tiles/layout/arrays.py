@@ -1,6 +1,8 @@
-# Common-centroid arrays of the core
+# Common-centroid arrays of unit devices
 
 import math
+
+from .rows import common_centroid_counts
 
 # Kind of the dummy units that square an array's rows
 DUMMY = "D"
@@ -67,9 +69,11 @@ def interleave(counts):
 
 def palindrome_row(counts):
     """One row whose order reads the same both ways: half, the one odd kind at the centre, the half reversed."""
-    odd = sorted(kind for kind, count in counts.items() if count % 2)
-    if len(odd) > 1:
-        raise ArrayError(f"a row of {counts} has {len(odd)} odd kinds ({', '.join(odd)}), and a row has one centre")
+    try:
+        common_centroid_counts(counts)
+    except ValueError as error:
+        raise ArrayError(f"a row of {counts}: {error}") from None
+    odd = [kind for kind, count in counts.items() if count % 2]
     half = interleave({kind: count // 2 for kind, count in counts.items() if count // 2})
     return half + odd + half[::-1]
 

@@ -1,11 +1,11 @@
-# Common-centroid arrays of the core
+# Common-centroid arrays of unit devices
 
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from tisane_tiles.core.arrays import ArrayError, DUMMY, centroids, plan, split_over_rows, worst_offset
+from tisane_tiles.layout.arrays import ArrayError, DUMMY, centroids, plan, split_over_rows, worst_offset
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,7 +39,7 @@ def test_rows_are_squared_with_a_centre_dummy_and_end_pairs():
 
 
 @pytest.mark.parametrize("groups, rows, message", [
-    ({"I1": 125, "I3": 125, "IB": 2}, 1, "odd kinds"),
+    ({"I1": 125, "I3": 125, "IB": 2}, 1, "no exact common centroid"),
     ({"A": 3}, 2, "no two mirrored rows"),
     ({"A": 0}, 1, "at least 1"),
     ({"A": True}, 1, "at least 1"),

@@ -1,0 +1,204 @@
+# Triplet core layout tests
+
+import json
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tisane_tiles.checks import check_cell
+from tisane_tiles.checks.straps import check_straps
+from tisane_tiles.core import core_cells
+from tisane_tiles.core.triplet import TripletCore, read_design
+from tisane_tiles.layout.canvas import Canvas
+from tisane_tiles.layout.rows import Tracks
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "triplet_sky130.toml"
+
+
+@pytest.fixture(scope="module")
+def core(sky130, unit_build):
+    """The SKY130 core, built once from the committed parameter file."""
+    print("building the SKY130 triplet core")
+    cell = TripletCore(sky130)
+    cell.build(unit_build / "sky130")
+    record = json.loads((unit_build / "sky130" / "place" / "triplet_core.json").read_text())
+    return cell, record
+
+
+def kinds(record):
+    """Count the placed units of each kind, a unit's kind being its name without the trailing count."""
+    counts = {}
+    for device in record["devices"]:
+        kind = device["name"].rstrip("0123456789")
+        counts[kind] = counts.get(kind, 0) + 1
+    return counts
+
+
+def test_core_places_every_finger_of_the_parameter_file(core):
+    print("counting the core's units against the parameter file")
+    _, record = core
+    values = tomllib.loads(DESIGN.read_text())
+    pairs, tails = values["pairs"], values["tails"]
+    counts = kinds(record)
+    wu, w2, neutralisers = pairs["wu_fingers"], pairs["w2_fingers"], pairs["neutraliser_fingers"]
+    expected = {"M1A": pairs["ratio"] * wu, "M1B": wu, "M3A": wu, "M3B": pairs["ratio"] * wu, "M2A": w2, "M2B": w2,
+                "MNA": neutralisers, "MNB": neutralisers, "MTA": tails["i1_fingers"], "MTB": tails["i3_fingers"],
+                "MDA": tails["diode13_fingers"], "MCA": tails["i1_fingers"], "MCB": tails["i3_fingers"],
+                "MRA": tails["diode13_fingers"], "MTC": tails["i2_fingers"], "MDC": tails["diode2_fingers"],
+                "MCC": tails["i2_fingers"], "MRC": tails["diode2_fingers"], "RB": 2, "CX": 2}
+    for kind, count in expected.items():
+        assert counts.get(kind) == count, kind
+    dummies = [kind for kind in counts if kind.startswith("MX")]
+    print(f"dummy kinds {sorted(dummies)}")
+    assert set(counts) - set(expected) == set(dummies)
+
+
+def test_core_labels_every_port_on_metal(core):
+    print("reading the core's port labels")
+    cell, record = core
+    labelled = sorted(label["net"] for label in record["labels"])
+    assert labelled == sorted(cell.ports)
+    assert all(label["net"] in cell.ports for label in record["labels"])
+
+
+def test_core_passes_the_centroid_and_guard_ring_checks(core, sky130, unit_build):
+    cell, _ = core
+    outcomes = check_cell(sky130, cell, unit_build)
+    for outcome in outcomes:
+        print(outcome.line())
+    assert [outcome.status for outcome in outcomes] == ["PASS", "PASS"]
+
+
+def test_core_straps_and_vias_hold_their_limits(core):
+    print("judging every strap, trunk and via of the core against its derated limit")
+    _, record = core
+    worst, over = check_straps(record)
+    print(f"worst load {worst[0]:.3f} on {worst[2]['net']} {worst[2]['layer']}")
+    assert over == []
+    nets = {entry["net"] for entry in record["straps"]}
+    assert {"S1", "S3", "S2", "OUTP", "OUTN", "VSS", "T1", "T3"} <= nets
+
+
+def test_core_carries_the_tails_vss_current(core):
+    print("finding the VSS trunks' current against the tails' sum")
+    cell, record = core
+    values = cell.values
+    tails = sum(values["currents"][key] if key != "i2_ma" else max(values["currents"]["i2_ma"])
+                for key in ("i1_ma", "i3_ma", "i2_ma"))
+    trunks = [entry for entry in record["straps"] if entry["net"] == "VSS" and entry["layer"] == "met3"]
+    assert len(trunks) == 2
+    assert all(entry["current_ma"] >= tails for entry in trunks)
+
+
+def test_core_pairs_are_mirror_images_about_the_axis(core):
+    print("comparing pair 1's units with pair 3's mirrored about x = 0")
+    _, record = core
+    swap = {"M1A": "M3B", "M1B": "M3A"}
+    first = {(round(-d["x"], 3), round(d["y"], 3), swap[d["name"].rstrip("0123456789")])
+             for d in record["devices"] if d["name"].rstrip("0123456789") in swap}
+    third = {(round(d["x"], 3), round(d["y"], 3), d["name"].rstrip("0123456789"))
+             for d in record["devices"] if d["name"].rstrip("0123456789") in ("M3A", "M3B")}
+    assert first == third
+
+
+def test_matched_trunks_have_equal_lengths(core):
+    print("comparing the lengths of the INP and INN, and the OUTP and OUTN trunks")
+    cell, _ = core
+    boxes = cell.trunk_boxes
+    for first, second in (("INP", "INN"), ("OUTP", "OUTN")):
+        assert boxes[first].height() == pytest.approx(boxes[second].height())
+        assert -boxes[first].center().x == pytest.approx(boxes[second].center().x)
+
+
+def test_design_missing_a_table_or_key_fails(tmp_path):
+    print("reading parameter files without a table, without a key and garbled")
+    text = DESIGN.read_text()
+    cases = {"no_cx.toml": text.replace("[cx]", "[cy]"),
+             "no_key.toml": text.replace("w2_fingers =", "w2_count ="),
+             "garbled.toml": text.replace("[pairs]", "[pairs")}
+    for name, body in cases.items():
+        (tmp_path / name).write_text(body)
+        with pytest.raises(ValueError, match="parameter file"):
+            read_design(tmp_path / name)
+    with pytest.raises(ValueError, match="cannot be read"):
+        read_design(tmp_path / "missing.toml")
+
+
+def test_counts_without_a_centroid_are_drawn_and_fail_the_check(sky130, tmp_path):
+    print("laying out a core whose inner pair has 69 + 69 fingers, and checking its centroids")
+    design = tmp_path / "odd.toml"
+    values = tomllib.loads(DESIGN.read_text())
+    design.write_text(DESIGN.read_text().replace(f"w2_fingers = {values['pairs']['w2_fingers']}", "w2_fingers = 69"))
+    cell = TripletCore(sky130, design)
+    cell.build(tmp_path / "sky130")
+    record = json.loads((tmp_path / "sky130" / "place" / "triplet_core.json").read_text())
+    assert kinds(record)["M2A"] == 69 and kinds(record)["M2B"] == 69
+    outcomes = check_cell(sky130, cell, tmp_path)
+    for outcome in outcomes:
+        print(outcome.line())
+    assert outcomes[0].check == "centroid" and outcomes[0].status == "FAIL" and "M2A/M2B" in outcomes[0].detail
+
+
+def test_kit_without_a_core_layout_is_refused(sg13g2):
+    print("asking for the SG13G2 core, which is not laid out yet")
+    assert core_cells(sg13g2) == []
+    with pytest.raises(ValueError, match="gives no vias"):
+        TripletCore(sg13g2)
+
+
+def test_cut_array_against_the_rules(sky130):
+    print("drawing a 3 by 1 array of via2 and measuring its pads")
+    canvas = Canvas(sky130, "cuts")
+    pads = canvas.cut_array("via2", 0.0, 0.0, 3, 1)
+    rule = sky130.vias["via2"]
+
+    # Hand calculation: 3 cuts of 0.2 um at 0.4 um pitch span 1.0 um; metal 2 adds 0.085 um and metal 3 0.065 um
+    assert pads.width() == pytest.approx(1.0) and pads.height() == pytest.approx(0.2)
+    cuts = db.Region(canvas.top.begin_shapes_rec(canvas.layout.layer(*sky130.layers["via2"])))
+    assert cuts.count() == 3
+    for metal, enclosure in zip(("met2", "met3"), rule["enclosure"]):
+        box = db.Region(canvas.top.begin_shapes_rec(canvas.layout.layer(*sky130.layers[metal]))).bbox()
+        assert box.width() * canvas.layout.dbu == pytest.approx(1.0 + 2 * enclosure)
+    assert canvas.cuts_across("via2", 1.0) == 2
+    assert canvas.cuts_across("via2", 1.17) == 3
+
+
+def test_tracks_refuse_a_net_on_two_tracks(sky130):
+    print("stacking one net on two tracks of one stack")
+    canvas = Canvas(sky130, "tracks")
+    with pytest.raises(ValueError, match="two tracks"):
+        Tracks(canvas, [[("A", 0, 10)], [("A", 0, 10)]], 0.0, +1)
+
+
+def test_ratio_one_core_is_drawn_with_apart_trunks(sky130, tmp_path):
+    print("laying out the core with A = 1, as the fault outer_ratio_one does")
+    design = tmp_path / "ratio_one.toml"
+    design.write_text(DESIGN.read_text().replace("ratio = 8", "ratio = 1"))
+    cell = TripletCore(sky130, design)
+    cell.build(tmp_path / "sky130")
+    record = json.loads((tmp_path / "sky130" / "place" / "triplet_core.json").read_text())
+    assert kinds(record)["M1A"] == kinds(record)["M1B"] == tomllib.loads(DESIGN.read_text())["pairs"]["wu_fingers"]
+    boxes = cell.trunk_boxes
+    for first, second in (("INP", "OUTP"), ("OUTP", "S1"), ("INN", "OUTN"), ("OUTN", "S3")):
+        gap = max(boxes[second].left - boxes[first].right, boxes[first].left - boxes[second].right)
+        print(f"{first} to {second}: {gap:.3f} um")
+        assert gap >= sky130.metals["met3"][1]
+
+
+@pytest.mark.parametrize("gap, refused", [(0.3, False), (0.295, True), (-1.0, True)])
+def test_trunks_closer_than_the_metal_space_are_refused(core, gap, refused):
+    print(f"two trunks of different nets {gap} um apart")
+    cell, _ = core
+    saved = cell.trunk_boxes
+    cell.trunk_boxes = {"A": db.DBox(0, 0, 1, 10), "B": db.DBox(1 + gap, 5, 2 + gap, 20)}
+    try:
+        if refused:
+            with pytest.raises(ValueError, match="closer than"):
+                cell.check_trunks()
+        else:
+            cell.check_trunks()
+    finally:
+        cell.trunk_boxes = saved

@@ -2,7 +2,7 @@
 
 tisane-tiles is a Python library of analog layout primitives for SKY130 and SG13G2, and the tuneable third-order distortion generator built from them, the triplet-core multi-tanh transconductor of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.3.3). The generator predistorts the drive of a directly modulated laser in a radio-over-fibre remote unit.
 
-Today the library holds the SKY130 and SG13G2 kit adapters, the placement and wiring code, and the primitives on both kits (the ratioed differential pair, the simple and cascode current mirrors, the guard rings and the MIM capacitor). It also holds the sizing study that sizes the triplet core on both kits, and the core's xschem schematics, with cascode tail mirrors and the source-node capacitors Cx, and their dc, ramp, ac, offset, two-tone, laser, noise and start-up benches. The core's layout is not built yet. What is missing or unmet is listed in `signoff/pending`.
+Today the library holds the SKY130 and SG13G2 kit adapters, the placement and wiring code, and the primitives on both kits (the ratioed differential pair, the simple and cascode current mirrors, the guard rings and the MIM capacitor). It also holds the sizing study that sizes the triplet core on both kits, and the core's xschem schematics, with cascode tail mirrors and the source-node capacitors Cx, and their dc, ramp, ac, offset, two-tone, laser, noise and start-up benches. The SKY130 core is laid out, clean in DRC and LVS and signed off on its extracted netlist; the SG13G2 core is signed off at schematic level until its layout is drawn. What is missing or unmet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,19 +10,22 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, builds every primitive on the default kit (SKY130) and runs `signoff run signoff/primitives_sky130.toml` |
+| `make` | installs the package, builds every primitive on the default kit (SKY130), netlists and lays out the core, and runs `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/triplet_sky130.toml` |
 | `make test` | installs the package, runs the unit tests, builds every primitive at three sizes on both kits and signs both libraries off with `signoff` |
 
-`make KIT=sg13g2` builds and signs off the SG13G2 library instead. A kit that is not on this machine is refused with a clear error. These commands take the same `KIT`:
+`make KIT=sg13g2` builds and signs off the SG13G2 library and its core, at schematic level, instead. A kit that is not on this machine is refused with a clear error. These commands take the same `KIT`:
 
 | Command | What it does |
 |---|---|
 | `make primitives KIT=...` | draws every primitive of the kit into `build/KIT/` |
-| `make check-layout KIT=...` | runs the centroid and guard ring checks on the built primitives |
+| `make core KIT=sky130` | lays out the triplet core from its parameter file into `build/sky130/gds/triplet_core.gds` |
+| `make rc-limits KIT=sky130` | writes `signoff/triplet_sky130_rc.limits.toml`, the dc bench's rows of the locked table, for the RC configuration; run it after `make lock` |
+| `make signoff-rc KIT=sky130` | writes the core's configuration with `parasitics = "rc"` into `build/signoff_rc/` and runs it whole, every bench at every corner, outside CI (hours: `doc/benches.md`) |
+| `make check-layout KIT=...` | runs the centroid and guard ring checks on the built primitives, and on SKY130 on the core |
 | `make klayout-lvs KIT=sg13g2` | runs the kit's own KLayout LVS deck on every built SG13G2 primitive |
-| `make pictures KIT=...` | draws the pair and mirror pictures of this guide into `doc/` |
+| `make pictures KIT=...` | draws the pair, mirror and, on SKY130, core pictures of this guide into `doc/` |
 
-`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
+`make netlists KIT=sky130` (or `KIT=sg13g2`) netlists the core's schematic with xschem from its parameter file, and the primitives' schematics too. `signoff run signoff/triplet_KIT.toml` then judges the core: on SKY130 on the netlist that it extracts from the layout (run `make core KIT=sky130` first), on SG13G2 at schematic level. The schematics and benches are described in `doc/benches.md`. `make variants KIT=...` writes that guide's table of the gm band, the tuning and the tail errors of core variants, outside CI. `make codes KIT=...` runs the two-tone and laser benches at all eight I2 codes at tt, outside CI. It writes `doc/codes.md` and the laser trim (current gain and best code) into the [laser] table of `design/triplet_KIT.toml`, which the laser bench in CI reads. Run it again after every sizing run, which drops that table. `make crossings KIT=...` runs the dc and ac benches on the full grid of processes, supplies and temperatures and at the passives' extremes, outside CI, and writes its table into `doc/benches.md`; it ends with exit status 1 when a point fails.
 
 `make sizing KIT=sky130` (or `KIT=sg13g2`) runs the sizing study of the triplet core. It writes the parameter file `design/triplet_KIT.toml` and that kit's tables in `doc/sizing.md`, which is its guide. It keeps its device sweeps in build/sizing/KIT/sweeps and sweeps again only when you run `python3 -m tisane_tiles.sizing --kit KIT --resweep`. It reads back the search and each candidate's bench runs when their inputs are unchanged. The last runs swept their devices afresh for the wider pair fingers (10.5 um on SKY130, 13 um on SG13G2, by the gate RC rule of `doc/sizing.md`), each pinned to 3 cores with `SIZING_JOBS=3`: SKY130 took about 14 minutes of sweeps and 26 minutes of search and bench runs, and the last SG13G2 run 22 minutes after its sweeps, so CI does not run it. `make sizing KIT=... POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP` checks one point in place of the search; the SKY130 parameter file comes from such a check (`doc/sizing.md`, "Results"), which took about 13 minutes on 3 cores with its sweeps read back. The tests check the committed parameter files against ngspice instead.
 
@@ -141,7 +144,7 @@ The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `
 
 ### Layout checks
 
-`make check-layout KIT=...` runs two checks on every built primitive GDS and prints one line a cell and check, ending with exit status 1 when one fails. `make test` runs both on the whole library, and CI runs the command on the build that the tests leave.
+`make check-layout KIT=...` runs two checks on every built primitive GDS, and on SKY130 on the core too (it draws the core first), and prints one line a cell and check, ending with exit status 1 when one fails. `make test` runs both on the whole library and the core, and CI runs the command on the build that the tests leave.
 
 | Check | Method | Fails when |
 |---|---|---|
@@ -149,6 +152,28 @@ The SG13G2 bench (`benches/mim_cap_sg13g2.sp`) compares each cell with one kit `
 | guard_ring | takes each ring's tap diffusion alone, so that metal tied to a ring on two sides neither opens nor closes it, and leaves a tap that is one plain rectangle aside as a strip | a ring's tap is not one polygon with one hole, a device shape lies outside a hole, or the cell has no ring |
 
 A cell says which checks apply to it. The stand-alone guard rings hold one device and skip the centroid check, and the MIM capacitors skip both, each with a printed reason.
+
+## Triplet core layout
+
+`make core KIT=sky130` draws the core, `triplet_core`, from `design/triplet_sky130.toml` into `build/sky130/gds/triplet_core.gds`, with its placement record in `build/sky130/place/triplet_core.json`. The generator (`src/tisane_tiles/core/triplet.py`) uses the library's unit devices, rows, guard ring and MIM plate through the kit adapter, so nothing above the adapter names a kit; the SG13G2 core is not laid out yet, and `make core KIT=sg13g2` says so. `make` and CI run it, and `make pictures` draws it into `doc/triplet_core_sky130.png`.
+
+![The SKY130 triplet core](doc/triplet_core_sky130.png)
+
+The floorplan, from the top:
+
+- The pair section: five rows of the 10.5 um by 0.35 um pair finger. Each row has three regions. Pair 1 (M1A and M1B) sits on the left and pair 3 (M3B and M3A) on the right, its mirror image about the vertical axis; the inner pair and the neutralisers share the centre region on the axis. `tisane_tiles.layout.arrays.plan` lays each region out: every row reads the same from both ends, and rows that mirror each other about the middle hold the same counts, so every matched set has one exact centroid. A dummy on VSS ends each region's row.
+- The I1, I3 and IB13 tail array: double rows of the 10 um by 4 um mirror finger under a turned row of the 2.5 um by 0.25 um cascode finger, one cascode over each mirror finger. The I1 and I3 outputs and the two-finger IB13 diode share the one array.
+- The I2 and IB2 tail array, the same with the 5 um by 1 um cascode, on the axis.
+- The bias resistors RB2 and RB13, laid flat along the bottom.
+- Cx1 beside pair 1 and Cx3 beside pair 3, each a MIM plate of the library. Its metal 3 bottom plate runs on metal 3 to its input, so that its substrate capacitance loads the driven input; its metal 4 top plate rises over the bottom plate's contact strip and drops through a via3 onto the source node.
+
+Every row's drains, sources and gates reach horizontal metal 2 straps above and below it on metal 1. Each net's straps are joined by one vertical metal 3 trunk in its own column, with via2 arrays where it crosses them: S1 and S3 run on their pair's straps and on one trunk each down to the cascode drains of their tail, S2 likewise on the axis. The INP and INN trunks, and the OUTP and OUTN trunks, are mirror images about the axis and of equal length. A p-tap strip lies under the outermost VSS strap of every row, so that every device lies within the 15 um of a substrate tap that Magic's rules ask (LU.2). A p-tap ring to VSS and an n-well ring to VDD close around the whole. The ports are labelled on their trunks on metal 3 (VSS on one of the two VSS trunks) and VDD on the n-well ring; the inner nets that the benches probe (S1, S2, S3, T1, T2, T3, VB13, VB2, X13, X2) carry a text on their trunks, so that a patched copy's extraction still names them.
+
+The placement record lists every strap, trunk and via2 array with its current, width or cuts and derated limit. A row's strap carries what its fingers would carry at most, each finger taking its whole tail (the narrow outer finger takes I1 / Wu), held to the net's whole current; each VSS trunk is sized for the tails' and references' 3.40 mA. In the last build the most loaded entry was a tail row's VSS strap at 0.999 of its limit, which its width is sized to. `tests/test_core.py` judges the record, counts every kind of finger against the parameter file, checks the ports, the mirror image of pairs 1 and 3 and the matched trunks, and runs both layout checks on the core; counts that admit no exact centroid (an odd inner pair, or A = 1 with an odd Wu) are still drawn, with one finger of each odd kind at the ends of the middle row, and the centroid check fails them.
+
+The last `make core KIT=sky130` drew a block of 375.2 um by 331.5 um, 124 366 um2 (signoff's area figure), with 1856 MOS fingers (1054 pair and neutraliser fingers, 340 mirror and 340 cascode fingers in the tails, 122 dummies), 2 bias resistors and 2 MIM plates, 1860 devices in the extracted netlist. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1858 device shapes inside, 28 tap strips apart)`.
+
+`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it; its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all four faults caught, tail_finger_lvs among them. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist, and its last run passed too. `doc/benches.md` ("The extracted core") puts the extracted figures beside the schematic's and the RC figures at tt beside the C figures. The layout took 1.2 to 2.0 dB of the tuning's margin (11.91 dB at ff_hot_low against 13.14 at schematic level), and an RC run of the two-tone bench at tt has read as low as 3.94 dB, which stays open on `signoff/pending` for the next issue.
 
 ## Sign-off
 
@@ -160,28 +185,34 @@ Each library and block has its configuration in `signoff/`. It includes a locked
 
 signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, and only its `SIGNOFF PASS` counts. On SG13G2 the kit's own KLayout LVS deck runs beside it. `make klayout-lvs KIT=sg13g2` writes each built cell's netlist as the element lines that the deck reads (`build/sg13g2/klayout_lvs/CELL/CELL.cdl`), runs the deck's `run_lvs.py` with `--run_mode=deep` on the cell's GDS in a folder of its own, two cells at a time, and prints one line a cell. A cell passes only when the deck's cross-reference (`CELL.lvsdb`) matches every net, device and pin of the top cell and the deck's log says that the netlists match. A missing GDS or database, a deck that exits with an error, or a log that does not say so fails the cell, and the command ends with exit status 1. The deck merges parallel fingers, so a pair reads 3 devices. CI runs the command on the build that the tests leave. In its last run all 28 SG13G2 primitives passed in 59 s, pinned to 2 cores.
 
-`.ci/run` installs what it uses, runs `make test`, runs the layout checks on both kits and the kit's KLayout LVS on SG13G2, netlists the core on both kits, runs `signoff run` on both core configurations at once, and prints the pending list.
+`.ci/run` installs what it uses, runs `make test`, runs the layout checks on both kits and the kit's KLayout LVS on SG13G2, netlists the core on both kits, lays out the SKY130 core, runs `signoff run` on the three core configurations at once (triplet_sky130, triplet_sky130_rc and triplet_sg13g2), and prints the pending list.
 
 ### CI time
 
-CI must end within 60 minutes on 2 cores, and the two core configurations may take 30 of them, so that the layouts, the extraction and the SG13G2 primitives fit in the rest. A configuration is counted as its runs times the time per run, over 2 cores.
+CI must end within 60 minutes on 2 cores. The plan gives the two core configurations after extraction 40 minutes of it and `make test` 10. A configuration is counted as its runs times the time per run, over 2 cores.
 
-The time per run below is the mean ngspice time of one run with its own core. Each core configuration ran with `signoff run signoff/triplet_KIT.toml` on this machine, on the netlists of this commit (276 instances on SKY130, 492 on SG13G2), while other jobs used other cores. Every run folder of its benches was then run again with ngspice, four at a time on four cores of their own, and timed (one-off script, not in the repository; 132 runs, none failed; the SKY130 runs again after the inner pair went to 70 + 70, 66 runs, none failed). The faults' run folders could not be run again, because signoff removes the patched copies that they include, so each fault is counted at the time of the bench that it runs. The post scripts add 0.3 s a run.
+The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They do not: one RC run at tt took 373 to 1638 s for the two-tone bench against 125 s with capacitance only, 617 to 691 s for the laser bench against 154 s, and the ramp did not end within signoff's 30 minutes against 58 s (`doc/benches.md`, "One tt run of each bench, RC beside C"). The 10 two-tone runs of triplet_sky130 alone would count about 1.4 hours with RC.
 
-| Configuration | Bench or fault | Runs | Time per run | Runs times time, on 2 cores |
+The time per run below is the ngspice time of one run with its own core. The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sky130_rc.toml` on the layout of this commit (1856 MOS fingers), with other jobs on other cores. Every run folder of their benches was then run again with ngspice and signoff's start-up file, four at a time on four cores of their own, and timed (one-off script, not in the repository; 71 runs, none failed). The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 32 s for its build and extraction. DRC, LVS and extraction are the times that signoff printed. The triplet_sg13g2 rows are those of the table that this one replaces, whose netlists this issue did not change. The post scripts add 0.3 s a run.
+
+| Configuration | Bench, step or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 66 s | 66 s, in `make test` (measured in an earlier pinned `make test`) |
-| primitives_sg13g2 | the same on SG13G2 | 1 | 25 s | 25 s, in `make test` (measured in an earlier pinned `make test`) |
-| triplet_sky130 | dc, 5 corners | 5 | 3.4 s | 9 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 4.8 s | 13 s |
-| triplet_sky130 | ac, 5 corners | 5 | 2.0 s | 6 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 9.6 s | 25 s |
-| triplet_sky130 | laser, tt | 1 | 10.1 s | 5 s |
-| triplet_sky130 | noise, 5 corners | 5 | 2.0 s | 6 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 2.3 s | 52 s |
-| triplet_sky130 | fault outer_ratio_one (dc, 5 corners) | 5 | 3.4 s | 9 s |
-| triplet_sky130 | fault inner_uncrossed (twotone, 5 corners) | 5 | 9.6 s | 25 s |
-| triplet_sky130 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 3.4 s | 9 s |
+| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 87 s | 44 s, in `make test` (measured in the pinned `make test` below) |
+| primitives_sg13g2 | the same on SG13G2 | 1 | 80 s | 40 s, in `make test` (the same) |
+| triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 62 s, 29 s, 29 s | 60 s |
+| triplet_sky130 | dc, 5 corners | 5 | 31.4 s | 79 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 60.1 s | 151 s |
+| triplet_sky130 | ac, 5 corners | 5 | 7.1 s | 19 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 130.0 s | 326 s |
+| triplet_sky130 | laser, tt | 1 | 154.4 s | 77 s |
+| triplet_sky130 | noise, 5 corners | 5 | 8.5 s | 22 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 5.7 s | 120 s |
+| triplet_sky130 | fault outer_ratio_one (build, extraction, dc at 5 corners) | 1 + 5 | 32 s + 31.4 s | 95 s |
+| triplet_sky130 | fault inner_uncrossed (build, extraction, twotone at 5 corners) | 1 + 5 | 32 s + 130.0 s | 342 s |
+| triplet_sky130 | fault inner_uncrossed_expansion (build, extraction, dc at 5 corners) | 1 + 5 | 32 s + 31.4 s | 95 s |
+| triplet_sky130 | fault tail_finger_lvs (build, lvs) | 1 | 32 s | 16 s |
+| triplet_sky130_rc | DRC, LVS and RC extraction | 3 | 62 s, 31 s, 126 s | 110 s |
+| triplet_sky130_rc | dc with RC, 5 corners | 5 | 116.3 s | 292 s |
 | triplet_sg13g2 | dc, 5 corners | 5 | 7.2 s | 19 s |
 | triplet_sg13g2 | ramp, 5 corners | 5 | 13.6 s | 35 s |
 | triplet_sg13g2 | ac, 5 corners | 5 | 1.6 s | 5 s |
@@ -193,40 +224,10 @@ The time per run below is the mean ngspice time of one run with its own core. Ea
 | triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 31.1 s | 78 s |
 | triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 7.2 s | 19 s |
 
-Counted this way, triplet_sky130 takes 159 s and triplet_sg13g2 312 s: 471 s, 7.9 minutes for both, against the 30 minutes that they may take (13.4 minutes in the table that this one replaces).
+Counted this way, triplet_sky130 takes 1402 s and triplet_sg13g2 312 s: 1714 s, 28.6 minutes for the two core configurations against their 40. triplet_sky130_rc adds 402 s, which brings the three to 2116 s, 35.3 minutes. The projection that this table replaces counted 16.5 minutes for triplet_sky130 with capacitance only; the extracted runs are slower than its proxy of 74 pair cells had them, and the two-tone runs (10 of them, with the fault's) weigh most, 48 % of triplet_sky130.
 
-What changed since that table, and what each change did:
+One setting moved the RC count: the RC configuration takes branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
 
-- The pair and neutraliser fingers are as wide as the gate RC rule allows (10.5 um on SKY130 and 13 um on SG13G2 against 5 um; `doc/sizing.md`, "The pair finger"), and the sizing study chose both points again. The SKY130 netlist fell from 552 to 302 instances, and one two-tone run at tt from 20.7 s to 8.5 s (276 instances and 8.5 s again with the 70 + 70 inner pair). The SG13G2 netlist fell from 768 to 492 instances, and its two-tone run at tt from 55.4 s to 29.4 s. The runs before the change were one-off ngspice runs of the previous commit's netlists (`signoff sim ... twotone --corner tt --schematic`, then the run folder again by hand, each pinned to one core, while other jobs ran on the other cores); those after are the tt runs of the table.
-- The offset bench finds each sample's offset from one operating point a code, with a servo loop in the bench, instead of a sweep of 81 points (doc/benches.md): 2.0 s a run against 5.6 s on SKY130, and 1.7 s against 3.5 s on SG13G2, on netlists of different size.
-- The dc bench sweeps its default-code input in 4 mV steps instead of 1 mV, the coarsest step tried whose gm(0), expansion and odd fit stay within 2 % of the 1 mV sweep on both kits at tt (`tests/test_benches.py`; 5 mV moved the SG13G2 a3 by 2.7 %). The dc runs went from 10.7 s to 3.8 s (SKY130) and from 13.4 s to 7.2 s (SG13G2).
-- Each fault already ran only the bench that shows it (its `fails` names one row, and signoff simulates that row alone).
+A `make test` of this commit, pinned to 2 cores with `taskset -c 4,5` while other jobs ran on the other cores, took 632 s (10.5 minutes, 821 passed, 3 expected failures, and 2 failures of `tests/test_schematics.py` that this commit mends), past the plan's 10 minutes. Its slowest tests are the two primitive sign-offs (87 and 80 s), the SG13G2 start-up bench (42 s) and the SKY130 band estimate against the ac bench (31 s).
 
-Earlier changes stand: the SG13G2 tail mirrors, their cascodes and the neutralisers are one instance each whose m repeats one finger (doc/benches.md, "Netlists"), the decks set their codes with `alter` on the reference sources, and the two-tone window holds 2048 samples. The two-tone settling time (20 ns of each 220 ns transient) was not shortened, because it is under a tenth of a run. Decks do not share one model load, because signoff runs every bench at every corner and sample as an ngspice run of its own.
-
-A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1664 s (27.7 minutes) of wall time, with `make test` at 586 s (747 passed, 4 expected failures) and the two core configurations, run at once, at 1007 s. The same run of commit 39f5fec, with the sizes, benches and time table of this guide, took 1092 s (18.2 minutes), with `make test` at 496 s (785 passed, 4 expected failures) and the two core configurations, run at once, at 536 s.
-
-### Projection of the full CI
-
-Once the core is laid out, signoff judges every row on the extracted netlist alone, one instance a finger, and the SG13G2 primitives and the extractor come in too. What follows projects that CI from measured parts; nothing of it is measured on a core layout, which does not exist yet.
-
-The measured parts, each run once with its own core on this machine:
-
-| Part | Measured |
-|---|---|
-| 74 copies of the SKY130 `pair_r8_large`, RC-extracted by `signoff run signoff/primitives_sky130.toml` (2812 one-finger instances, 413 000 resistors, 160 000 capacitors) | operating point 7.2 s; dc sweep of 101 points 41.2 s; one two-tone window (2253 steps) 283.3 s; ac sweep of 186 points 19.6 s |
-| the same 74 copies from the schematic, without parasitics | dc sweep 11.7 s; two-tone window 53.2 s |
-| the same 74 copies extracted with signoff's default `parasitics = "c"` (15 capacitors a copy, no resistors) | operating point 7.4 s; dc sweep 17.3 s; two-tone window 67.7 s |
-| the SG13G2 core of this commit at one instance a finger (1240 instances), at tt, four runs at a time on four cores of their own (one-off script, not in the repository) | dc 18.5 s, ramp 38.1 s, two-tone 101.3 s, laser 114.0 s, offset 4.2 s, ac 3.4 s, noise 3.4 s |
-| `signoff run signoff/primitives_sky130.toml` | DRC 5.4 s, LVS 1.9 s, extraction 3.7 s, benches 4.6 s for 12 cells of 109 fingers |
-
-The extracted SKY130 core will have about 1742 fingers (588 in the pairs, 464 in the neutralisers, 340 mirror and 340 cascode fingers in the tails, 10 dummies), against 2816 with the 5 um fingers. A run of it is taken as the proxy's operating point plus its time per sweep point (0.34 s with RC, 0.098 s with C only) or per transient step (0.123 s and 0.027 s), times the points and steps of the deck, scaled by 1742 / 2812 fingers: dc 206 points, ramp 2000 steps, two-tone 2 x 2253 steps, laser 4507 steps, offset two operating points, ac and noise as the proxy's ac sweep. An extracted SG13G2 run is taken as its one-instance-a-finger schematic run above times the proxy's ratio of extracted to schematic time (5.3 for a transient and 3.5 for a dc sweep with RC; 1.27 and 1.48 with C only; the dc ratio for ac, noise and offset), since its extractor is not built. The extracted configurations add two layout faults that run the dc bench at 5 corners (tail_finger_current, tail_output_finger).
-
-| Configuration, after extraction | Runs | With RC, on 2 cores | With C only, on 2 cores |
-|---|---|---|---|
-| triplet_sky130 | 25 dc, 5 ramp, 5 ac, 5 noise, 40 offset, 10 two-tone, 1 laser | 3129 s (52 min) | 988 s (16.5 min) |
-| triplet_sg13g2 | the same | 4654 s (78 min) | 1328 s (22 min) |
-| DRC, LVS and extraction of both cores | 2 | about 150 s (300 s of one core, scaled by fingers from the primitives; a flat core may grow faster) | about 150 s |
-| primitives_sky130 and primitives_sg13g2 | 2 | 91 s (66 s and 25 s measured in a pinned `make test`) | 91 s |
-
-With capacitance only, the two core configurations count 38.6 minutes on 2 cores against the 40 that the plan allows them after extraction, and the RC rows of the dc bench in configurations of their own (triplet_KIT_rc, 5 dc runs each, 118 s and 162 s) bring that to 43.3 minutes. With `make test` (about 10 minutes) and the rest on top, the full CI would count about 57 minutes with capacitance only and 2.4 hours with RC, against 60 (the same sum as the table that this one replaces, which counted 76 minutes and 3.7 hours). The SKY130 part has come down from 35 to 16.5 minutes and the SG13G2 part from 26 to 22 minutes with capacitance only; the two-tone runs (10 a configuration) weigh most, 48 % of the SG13G2 count with C only and 58 % with RC. These figures are projections of the SKY130 layout issues' first measurement, which replaces them.
+A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1484 s (24.7 minutes) of wall time, with `make test` at 704 s (797 passed, 3 expected failures) and the two core configurations at schematic level, run at once, at 689 s (triplet_sg13g2) and 394 s (triplet_sky130).

@@ -21,7 +21,7 @@ Each tail is a self-biased wide-swing cascode mirror. The reference current flow
 | S1, S3 | sources of the outer pairs, drains of MC1 and MC3, bottom plates of CX1 and CX3 |
 | S2 | sources of the inner pair, drain of MC2 |
 
-Each reference branch has two fingers of MR and two of MD, so a lost finger doubles the tail. The pair devices put their drains at the ends of each finger group and the cascodes put their sources there, so the source nodes carry the smaller share of diffusion. On SG13G2, where every finger is its own instance, each pair finger and each cascode finger carries its share of a row of `groups.row` fingers as explicit junction areas. The capacitors are the kits' MIM devices (sky130_fd_pr__cap_mim_m3_1 and cap_cmim), each with its bottom plate on the source node.
+Each reference branch has two fingers of MR and two of MD, so a lost finger doubles the tail. The pair devices put their drains at the ends of each finger group and the cascodes put their sources there, so the source nodes carry the smaller share of diffusion. On SG13G2, where every finger is its own instance, each pair finger and each cascode finger carries its share of a row of `groups.row` fingers as explicit junction areas. The capacitors are the kits' MIM devices (sky130_fd_pr__cap_mim_m3_1 and cap_cmim). On SKY130 the top plate (c0) is on the source node and the metal 3 bottom plate (c1) on the input, as the layout draws them, so that the bottom plate's capacitance to the substrate loads the driven input; the kit's model is a plain capacitor with the plate's series resistance, so the turn changes no simulated figure beyond that resistance's side. The SG13G2 schematic still has its bottom plate on the source node; its layout issue turns it.
 
 ## Netlists
 
@@ -114,6 +114,49 @@ The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_c
 The ac bench also reads the pin capacitance: 8.00 to 8.28 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
 The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.602 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 0.1 % over the budget's 1.6 mV.
+
+## The extracted core
+
+From this issue on, `signoff run signoff/triplet_sky130.toml` judges the SKY130 core on the netlist that it extracts from `build/sky130/gds/triplet_core.gds` (`make core KIT=sky130`, README, "Triplet core layout"), with capacitance only (`parasitics = "c"`, 1856 MOS fingers, 2 resistors, 2 MIM devices and 98 wiring capacitors). The dc bench's rows are judged again on the RC netlist (about 24 000 resistors) in `signoff/triplet_sky130_rc.toml`, whose limits `make rc-limits` copies from the locked table. The README's "CI time" says why CI takes capacitance only.
+
+The last runs, on the layout of this commit: `signoff run signoff/triplet_sky130.toml` ended in SIGNOFF PASS (drc, lvs and pex passed, 15 of 15 spec items, 4 of 4 faults caught), and `signoff run signoff/triplet_sky130_rc.toml` ended in SIGNOFF PASS (9 of 9 spec items). Every row is the worst over the five corners, with its corner; the schematic column is the table above.
+
+| Row | Limit | Schematic | Extracted, C | Extracted, RC (dc rows) |
+|---|---|---|---|---|
+| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.394 (ff_hot_low) | 3.377 (ff_hot_low) |
+| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.973 (ss_hot_low) | 6.895 (ss_hot_low) |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.130 (ss_hot_low) |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | not run |
+| tuning (dB) | min 10 | 13.14 (ss_hot_low) | 11.91 (ff_hot_low) | not run |
+| gm_bandwidth (GHz) | min 1.0 | 1.876 (ff_hot_low) | 2.322 (ff_hot_low) | not run |
+| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.438 | 0.424 | not run |
+| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.996 | 0.871 | not run |
+| offset_systematic (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.097 (ss_cold_low) |
+| offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.153 (ss_cold_low) |
+| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | -0.29 (ff_cold_high) | -1.16 (ff_cold_high) |
+| tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | -0.011 (ss_cold_low) | -0.12 (ff_cold_high) |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.82 (ss_hot_low), missed | 3.75 (ss_hot_low), missed |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.49 at code 1, missed | 2.26, missed | not run |
+
+With capacitance only the netlist is as symmetric as the layout, so the systematic offset reads 0. The wiring resistance of the tails' sources and of the S nodes is what moves it: -0.097 mV at the default code and -0.153 mV at k = 7, and I1 + I3 1.16 % low at ff_cold_high. The extracted tuning at each corner, 12.49 (tt), 11.98 (ss_hot_low), 12.57 (ff_cold_high), 12.79 (ss_cold_low) and 11.91 dB (ff_hot_low), lies 1.2 to 2.0 dB under the schematic's, so the layout has taken most of the margin that the budget kept (12 dB at schematic level). The band rose after extraction, 2.94 GHz at tt against 2.43 at schematic level; the schematic gives each pair finger's share of its row as junction area, and the layout's diffusions are smaller. The laser trim was chosen on the schematic; at the same code and current gain the extracted core cancels 2.26 dB.
+
+The RC configuration sets `abstol=1e-10` in its `[spice]` options. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
+
+### One tt run of each bench, RC beside C
+
+Each C figure and time is the tt run folder of the signoff run above, run again with ngspice pinned to one core, four at a time, with signoff's start-up file (one-off script, not in the repository). The RC figures come from `signoff sim` at tt on the configuration that `make signoff-rc` writes, each bench with its own core: the dc bench from the run folder of `triplet_sky130_rc`, timed the same way, and the others from two `signoff sim` runs, each of which extracted the layout again (126 to 131 s of RC extraction, against 29 s with capacitance only).
+
+| Bench | Figure at tt | C | RC | C time | RC time |
+|---|---|---|---|---|---|
+| dc | gm0 (mS), expansion at +40 mV, offset (mV), tail13 error (%) | 8.594, 1.187, 0, -0.19 | 8.480, 1.185, -0.091, -0.93 | 26.0 s | 92.6 s |
+| ramp | expansion_ramp_pos | 1.187 | not measured: not ended after 30 minutes | 57.7 s | over 1800 s |
+| ac | gm band (GHz), gm at 10 MHz (mS) | 2.94, 8.59 | 2.53 and 2.66 (two extractions), 8.47 | 5.2 s | 10 to 12 s |
+| twotone | tuning (dB), IMD3 at k = 0 and 7 (dBc) | 12.49 | 11.32 (-62.2, -50.9) and 3.94 (-57.3, -53.4), two extractions | 125.4 s | 373 s and 1638 s |
+| laser | cancellation (dB) | 2.26 | 1.64 and 1.66 | 154.4 s | 617 s and 691 s |
+| noise | input noise at 700 MHz (nV/rtHz) | 10.25 | 10.58 and 10.60 | 8.6 s | 10 to 24 s |
+| offset | samples 1 and 2: offset at the default code and at k = 7 (mV) | 0.142 and -0.128; 0.133 and -0.125 | 0.055 and -0.271; 0.053 and -0.247 | 5.7 s a sample (mean of 40) | 10 and 22 s |
+
+The two RC extractions of one layout are not the same netlist: Magic names and joins the nodes of the resistor network differently from run to run, with the same number of resistors and capacitors and the same sums. The ac band moved by 5 % between them and the two-tone IMD3 at the lowest code by 5 dB, which took the tuning from 11.32 to 3.94 dB. With capacitance only the netlist is the same from run to run. The next issue runs `make signoff-rc` at every corner and finds which of the two the layout deserves; until then the RC rows outside the dc bench stay on `signoff/pending` (`triplet_sky130:rc:*`).
 
 ## The gm band, the tails and Cx
 
@@ -248,3 +291,7 @@ SG13G2:
 The fault outer_ratio_one sets A = 1 in design/triplet_KIT.toml (tests/faults/outer_ratio_one_KIT.patch). signoff applies it to a copy, runs `make netlists KIT=...` there, and requires spec:expansion_pos to fail. It is caught on both kits, with the expansion at 0.90 to 0.94 on SKY130 and 0.97 on SG13G2 at every corner.
 
 The fault inner_uncrossed swaps the drains of the inner pair in the schematic (tests/faults/inner_uncrossed_KIT.patch), so the inner pair adds to the outer pairs in place of being subtracted. signoff requires spec:tuning to fail, and the fault inner_uncrossed_expansion requires spec:expansion_pos to fail under the same patch. Both are caught on both kits. Under the patch the tuning falls to -26.2 to -18.3 dB on SKY130 and to -5.4 dB at ff_hot_low on SG13G2, where it stays above 10 dB at one corner, and the expansion falls to 1.02 to 1.03 on SKY130 and 0.94 to 1.00 on SG13G2. These figures come from the signoff runs of the results above.
+
+On SKY130 the faults now run on the extracted core: signoff applies each patch to a copy, runs `make netlists core KIT=sky130` there, and extracts the copy's layout. In the last `signoff run signoff/triplet_sky130.toml` ("The extracted core") all four were caught: outer_ratio_one with the expansion at 0.896 to 0.944, inner_uncrossed with the tuning at -20.1 to -14.7 dB and inner_uncrossed_expansion with the expansion at 1.022 to 1.028, each at all five corners. The patch of inner_uncrossed turns the inner pair's drains in the layout generator too (`PAIR_NETS` in `src/tisane_tiles/core/triplet.py`), so that the copy's layout still matches its schematic.
+
+The fault tail_finger_lvs (tests/faults/tail_finger_lvs_sky130.patch) leaves out one column of the IB13 reference branch in the layout alone, one of the diode's two fingers and the cascode finger above it, and must fail lvs. It was caught: netgen reported XMR13 at W = 2.5 um in the layout against 5 um in the schematic and XMD13 at 10 um against 20 um.
