@@ -203,25 +203,14 @@ class TripletCore(Primitive):
         return spots, nets
 
     def record_strap(self, canvas, net, layer, box, current, vertical=False):
-        """Write a strap's width, current and current density into the placement record."""
-        if current <= 0:
-            return
-        width = box.width() if vertical else box.height()
-        canvas.straps.append({
-            "net": net, "layer": layer, "width_um": round(width, 4), "current_ma": round(current, 6),
-            "density_ma_per_um": round(current / width, 6),
-            "limit_ma_per_um": round(self.kit.current_limits[layer], 6),
-            "rated_limit_ma_per_um": self.kit.rated_limits[layer],
-            "box_um": [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)]})
+        """Write a strap that carries current into the placement record."""
+        if current > 0:
+            canvas.record_strap(net, layer, box, current, vertical)
 
     def record_via(self, canvas, net, kind, layer, x, y, cuts, current):
-        """Write a via array's cuts, current and limit into the placement record."""
-        if current <= 0:
-            return
-        canvas.vias.append({
-            "net": net, "kind": kind, "layer": layer, "cuts": cuts, "current_ma": round(current, 6),
-            "limit_ma_per_cut": round(self.kit.current_limits[layer], 6),
-            "rated_limit_ma_per_cut": self.kit.rated_limits[layer], "x_um": round(x, 4), "y_um": round(y, 4)})
+        """Write a via array that carries current into the placement record."""
+        if current > 0:
+            canvas.record_via(net, kind, layer, x, y, cuts, current)
 
     def strip_under(self, canvas, tracks):
         """Lay a p-tap strip under a stack's outermost VSS strap, so every device lies near a substrate tap."""
@@ -441,18 +430,26 @@ class TripletCore(Primitive):
         grid = 2 * self.kit.rules["grid"]
         return round(x / grid) * grid
 
+    def via2_cuts(self, current):
+        """Cuts that a via2 array takes for a current within the derated limit a cut."""
+        return max(1, math.ceil(current / self.kit.current_limits["via2"] - 1e-9))
+
+    def trunk_width(self, current, taps):
+        """Width of a trunk: its net's current within the metal 3 limit, and room for its widest via2 array."""
+        rule = self.kit.vias["via2"]
+        cuts = max(self.via2_cuts(tap[3]) for tap in taps)
+        needed = cuts * (rule["size"] + rule["space"]) - rule["space"] + 2 * max(rule["enclosure"])
+        return max(TRUNK_MIN, snap_up(current / self.kit.current_limits["met3"], 2 * self.kit.rules["grid"]),
+                   snap_up(needed, 0.01))
+
     def trunks(self, canvas):
         """Join every net's straps with a vertical metal 3 trunk in its column and record it."""
-        limits = self.kit.current_limits
-        rule = self.kit.vias["via2"]
         for net, taps in sorted(self.taps.items()):
             if net == "VSS":
                 continue
             x = self.columns[net]
             current = self.net_ma[net]
-            cuts = {id(tap): max(1, math.ceil(tap[3] / limits["via2"] - 1e-9)) for tap in taps}
-            needed = max(cuts.values()) * (rule["size"] + rule["space"]) - rule["space"] + 2 * max(rule["enclosure"])
-            width = max(TRUNK_MIN, snap_up(current / limits["met3"], 2 * self.kit.rules["grid"]), snap_up(needed, 0.01))
+            width = self.trunk_width(current, taps)
             low = min(tap[0] for tap in taps) - 0.5
             high = max(tap[0] for tap in taps) + 0.5
             box = canvas.rect("met3", x - width / 2, low, x + width / 2, high)
@@ -464,7 +461,7 @@ class TripletCore(Primitive):
                     continue
                 if not (tap_left <= x - width / 2 and x + width / 2 <= tap_right):
                     raise ValueError(f"trunk of {net} at x = {x} um misses its strap at y = {y} um")
-                n = cuts[id(tap)]
+                n = self.via2_cuts(tap_ma)
                 canvas.cut_array("via2", x, y, n, 1)
                 self.record_via(canvas, net, "trunk", "via2", x, y, n, tap_ma)
 
@@ -482,12 +479,8 @@ class TripletCore(Primitive):
     def vss_trunks(self, canvas):
         """Join the tail rows' VSS straps with two trunks, one each side of the axis, that carry the tails' VSS."""
         taps = self.taps.get("VSS", [])
-        limits = self.kit.current_limits
         current = self.net_ma["VSS"]
-        rule = self.kit.vias["via2"]
-        cuts = max(max(1, math.ceil(tap[3] / limits["via2"] - 1e-9)) for tap in taps)
-        needed = cuts * (rule["size"] + rule["space"]) - rule["space"] + 2 * max(rule["enclosure"])
-        width = max(TRUNK_MIN, snap_up(current / limits["met3"], 2 * self.kit.rules["grid"]), snap_up(needed, 0.01))
+        width = self.trunk_width(current, taps)
         boxes = []
         for name in ("VSS", "VSSR"):
             x = self.columns[name]
@@ -498,8 +491,7 @@ class TripletCore(Primitive):
             self.trunk_boxes[name] = box
             self.record_strap(canvas, "VSS", "met3", box, current, vertical=True)
             for y, _, _, tap_ma in taps:
-                n = max(1, math.ceil(tap_ma / limits["via2"] - 1e-9))
-                n = min(n, canvas.cuts_across("via2", width))
+                n = min(self.via2_cuts(tap_ma), canvas.cuts_across("via2", width))
                 canvas.cut_array("via2", x, y, n, 1)
                 self.record_via(canvas, "VSS", "trunk", "via2", x, y, n, tap_ma)
         return boxes

@@ -117,6 +117,25 @@ class Canvas:
         self.shapes(f"{metal}.pin").insert(box)
         self.labels.append({"net": net, "metal": metal, "x": centre.x, "y": centre.y})
 
+    def record_strap(self, net, layer, box, current, vertical=False):
+        """Write a strap's width, current and current density against the kit's derated limit into the record."""
+        width = box.width() if vertical else box.height()
+        self.straps.append({
+            "net": net, "layer": layer, "width_um": round(width, 4),
+            "current_ma": round(current, 6), "density_ma_per_um": round(current / width, 6),
+            "limit_ma_per_um": round(self.kit.current_limits[layer], 6),
+            "rated_limit_ma_per_um": self.kit.rated_limits[layer],
+            "box_um": [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)],
+        })
+
+    def record_via(self, net, kind, layer, x, y, cuts, current):
+        """Write a via array's cuts and current against the kit's derated limit a cut into the record."""
+        self.vias.append({
+            "net": net, "kind": kind, "layer": layer, "cuts": cuts, "current_ma": round(current, 6),
+            "limit_ma_per_cut": round(self.kit.current_limits[layer], 6),
+            "rated_limit_ma_per_cut": self.kit.rated_limits[layer], "x_um": round(x, 4), "y_um": round(y, 4),
+        })
+
     def name_net(self, net, metal, box):
         """Name an inner net with a text on its metal, without a pin, so simulations can probe it by name."""
         centre = box.center()

@@ -114,24 +114,11 @@ class CurrentMirror(Primitive):
 
     def record_via(self, canvas, net, kind, x, y, cuts):
         """Write a via column's cuts, current and limit into the placement record."""
-        current = self.strap_currents().get(net, 0.0)
-        canvas.vias.append({
-            "net": net, "kind": kind, "layer": "via1", "cuts": cuts, "current_ma": round(current, 6),
-            "limit_ma_per_cut": round(self.kit.current_limits["via1"], 6),
-            "rated_limit_ma_per_cut": self.kit.rated_limits["via1"], "x_um": round(x, 4), "y_um": round(y, 4),
-        })
+        canvas.record_via(net, kind, "via1", x, y, cuts, self.strap_currents().get(net, 0.0))
 
     def record_strap(self, canvas, net, layer, box, vertical=False):
         """Write a strap's width, current and current density into the placement record."""
-        current = self.strap_currents().get(net, 0.0)
-        width = box.width() if vertical else box.height()
-        canvas.straps.append({
-            "net": net, "layer": layer, "width_um": round(width, 4),
-            "current_ma": round(current, 6), "density_ma_per_um": round(current / width, 6),
-            "limit_ma_per_um": round(self.kit.current_limits[layer], 6),
-            "rated_limit_ma_per_um": self.kit.rated_limits[layer],
-            "box_um": [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)],
-        })
+        canvas.record_strap(net, layer, box, self.strap_currents().get(net, 0.0), vertical)
 
     def layout(self):
         kit = self.kit
