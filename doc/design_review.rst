@@ -399,7 +399,7 @@ the run that covers it now.
        hole, 1858 device shapes inside, 28 tap strips apart)``, the p-tap
        strips under the rows' VSS straps left aside as strips. No fault opens
        the core's own ring yet.
-     - none
+     - ``fault:ring_open`` (the core)
 
 The review did not work the cascode bias over corners or its start-up.
 ``tests/test_startup.py`` ramps VDD and both references from zero at every
