@@ -310,7 +310,7 @@ the run that covers it now.
        offset rows at k = 7.
      - ``triplet_sg13g2:spec:tuning``, ``offset_sigma_top_code`` (no layout),
        ``triplet_sky130:spec:offset_sigma_top_code`` (a 'tool:' row),
-       ``triplet_sky130:rc:*``
+       ``triplet_sky130-rc:spec:*``
    * - 16
      - Nominal tails of 3.67 mA at k = 7 with a +4 % tail error exceed the
        3.7 mA tails line, and with IB13 the 3.8 mA supply line.
@@ -368,7 +368,7 @@ the run that covers it now.
        ``make signoff-rc`` is built (``tests/test_rcsignoff.py``) but has run
        at tt alone, where the two-tone tuning read 11.32 and 3.94 dB in two
        extractions of one layout. The SG13G2 core is not laid out yet.
-     - ``triplet_sky130:rc:*``, ``triplet_sg13g2:*`` (no layout)
+     - ``triplet_sky130-rc:spec:*``, ``triplet_sg13g2:*`` (no layout)
    * - 20
      - The kits' current limits hold for 90 C, while the specification runs
        to 125 C, and SKY130 gives no limit for li1 and licon.

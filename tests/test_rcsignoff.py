@@ -61,10 +61,10 @@ def test_garbled_table_is_refused(damage, message):
 
 def test_full_rc_configuration_keeps_every_row_and_drops_the_faults():
     print("turning the SKY130 core configuration into its RC form")
-    text = full_rc_config(CONFIG.read_text(), "triplet_sky130_rc_full")
+    text = full_rc_config(CONFIG.read_text(), "triplet_sky130-rc")
     config = tomllib.loads(text)
     main = tomllib.loads(CONFIG.read_text())
-    assert config["name"] == "triplet_sky130_rc_full"
+    assert config["name"] == "triplet_sky130-rc"
     assert config["cell"][0]["parasitics"] == "rc"
     assert "fault" in main and "fault" not in config
     assert config["bench"] == main["bench"] and config["include"] == main["include"]

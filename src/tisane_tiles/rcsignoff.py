@@ -80,7 +80,7 @@ def main(argv=None):
             config = ROOT / "signoff" / f"triplet_{args.kit}.toml"
             out = Path(args.out or f"build/signoff_rc/triplet_{args.kit}_rc_full.toml")
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(full_rc_config(config.read_text(), f"triplet_{args.kit}_rc_full"))
+            out.write_text(full_rc_config(config.read_text(), f"triplet_{args.kit}-rc"))
     except (OSError, RcError) as error:
         print(f"rcsignoff: {error}", file=sys.stderr)
         return 2

@@ -156,7 +156,7 @@ Each C figure and time is the tt run folder of the signoff run above, run again 
 | noise | input noise at 700 MHz (nV/rtHz) | 10.25 | 10.58 and 10.60 | 8.6 s | 10 to 24 s |
 | offset | samples 1 and 2: offset at the default code and at k = 7 (mV) | 0.142 and -0.128; 0.133 and -0.125 | 0.055 and -0.271; 0.053 and -0.247 | 5.7 s a sample (mean of 40) | 10 and 22 s |
 
-The two RC extractions of one layout are not the same netlist: Magic names and joins the nodes of the resistor network differently from run to run, with the same number of resistors and capacitors and the same sums. The ac band moved by 5 % between them and the two-tone IMD3 at the lowest code by 5 dB, which took the tuning from 11.32 to 3.94 dB. With capacitance only the netlist is the same from run to run. The next issue runs `make signoff-rc` at every corner and finds which of the two the layout deserves; until then the RC rows outside the dc bench stay on `signoff/pending` (`triplet_sky130:rc:*`).
+The two RC extractions of one layout are not the same netlist: Magic names and joins the nodes of the resistor network differently from run to run, with the same number of resistors and capacitors and the same sums. The ac band moved by 5 % between them and the two-tone IMD3 at the lowest code by 5 dB, which took the tuning from 11.32 to 3.94 dB. With capacitance only the netlist is the same from run to run. The next issue runs `make signoff-rc` at every corner and finds which of the two the layout deserves; until then the RC rows outside the dc bench stay on `signoff/pending` (`triplet_sky130-rc:spec:*`).
 
 ## The gm band, the tails and Cx
 
