@@ -81,6 +81,38 @@ alter iib2 dc = ib2
 dc vdif -0.04 0.04 0.04
 wrdata dc_sources_default v(xdut.s1) v(xdut.s2) v(xdut.s3)
 
+* Take one operating point at zero input for every code with both references on, into a plot of its own whose
+* scale is the code. Each op makes a plot of its own, so the rows are put by plot name into that plot.
+setplot new
+set codeplot = $curplot
+let code = vector(8)
+let total = vector(8)
+let iref2 = vector(8)
+let ratio2 = vector(8)
+let code_default = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  let ib2 = $i2min + $k * $i2step
+  alter iib2 dc = ib2
+  op
+  let {$codeplot}.total[$k] = i(vap) + i(van)
+  let {$codeplot}.iref2[$k] = i(vref2)
+  let {$codeplot}.ratio2[$k] = v(pr2)
+  let {$codeplot}.code_default[$k] = v(pcode)
+end
+
+* Read the output current at zero input with IB2 off, the same for every code
+alter iib2 dc = 0
+op
+let off = i(vap) + i(van)
+set offplot = $curplot
+
+* Write the codes and restore IB2 to the default code
+setplot $codeplot
+let total_ib2_off = 0 * code + {$offplot}.off
+wrdata dc_tail2_codes total iref2 ratio2 total_ib2_off code_default
+let ib2 = $i2min + $kdef * $i2step
+alter iib2 dc = ib2
+
 * Read the output current at -40, 0 and +40 mV with both references on, with IB2 off and with IB13 off.
 * Each tail is the drop that its own reference's turn-off gives, so the drain leakage of the tails that
 * are turned off (tens of uA at ff_hot_low) is never counted as the other tail's current.

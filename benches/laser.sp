@@ -2,8 +2,9 @@
 * The two tones of the two-tone bench drive the core at the stored best code. Its differential output
 * current, scaled by an ideal current gain, modulates a polynomial model of a DFB laser. A linear
 * transconductor of the core's own small-signal gm, scaled by the same gain, drives a second copy of the
-* laser. Both photodetected currents are sampled over the two-tone window; the post script
-* (tisane_tiles.post laser) reads the IMD3 of each and the cancellation.
+* laser. Both photodetected currents are written at the simulator's own time points over the two-tone
+* window; the post script (tisane_tiles.post laser) resamples them onto the fixed step and reads the IMD3
+* of each and the cancellation.
 
 .param code={laser_code}
 .param f1=700meg
@@ -62,8 +63,9 @@ rpd_linear pd_linear 0 50 noisy=0
 vf1 pf1 0 {f1}
 vf2 pf2 0 {f2}
 
-* Sample the window at a fixed step, and take no larger step inside it
-.tran {twindow / samples} {tsettle + twindow} {tsettle} {twindow / samples}
+* Take no step over the window's fixed step, and write from four steps before the window, so that the
+* post script's resampling has points on both sides of the window's first sample
+.tran {twindow / samples} {tsettle + twindow} {tsettle - 4 * twindow / samples} {twindow / samples}
 
 * Keep the default Sparse solver: with KLU the laser model's B-sources overflowed on SG13G2 at tt
 
@@ -86,13 +88,13 @@ set gm = "$&gm"
 alterparam gm_linear = $gm
 reset
 
-* Run the two tones through both lasers and resample the window onto the fixed step
+* Run the two tones through both lasers and write the records at the simulator's time points; linearize
+* is left out, as in the two-tone bench
 run
 let iout = i(vap) - i(van)
 let pd = v(pd) / 50
 let pd_linear = v(pd_linear) / 50
 let drive = i(vdrive_linear)
-linearize iout pd pd_linear drive
 wrdata laser_records iout pd pd_linear drive
 .endc
 .end

@@ -4,6 +4,7 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,17 @@ TAIL13_ERRORS = [0.5, -1.2, 0.8]
 TAIL2_ERRORS = [2.1, 0.3, -0.6]
 THREE_INPUTS = [-0.04, 0.0, 0.04]
 RATIO13, RATIO2 = 155.0, 28.5
-IREF13, IREF2 = 20e-6, 0.35e-6 + 3 * 2.8e-6
+IB2_MIN, IB2_STEP, DEFAULT_CODE = 0.35e-6, 2.8e-6, 3
+IREF13, IREF2 = 20e-6, IB2_MIN + DEFAULT_CODE * IB2_STEP
+
+# I2 errors in percent at zero input at every code, each under the three inputs' worst of 2.1 %, and code 3's as
+# the three inputs' zero
+CODE2_ERRORS = [0.9, -0.4, 0.2, 0.3, -0.1, 0.5, -0.7, 1.1]
+CODE2_COLUMNS = ["total", "iref2", "ratio2", "total_ib2_off", "code_default"]
+
+# Allowance of a code's I2 error in percent: the writer's nine digits of a 3 mA total are 1e-11 A, 1e-4 % of code 0's
+# 10 uA
+CODE2_TOLERANCE = 1e-3
 SOURCE_NODES = ["v(xdut.s1)", "v(xdut.s2)", "v(xdut.s3)"]
 SOURCE_FLOOR_V = 0.40
 
@@ -85,6 +96,20 @@ def write_tails(folder, errors13=TAIL13_ERRORS, errors2=TAIL2_ERRORS, leak13=0.0
     write_wrdata(folder / "dc_tails_ib13_off", [("v-sweep", THREE_INPUTS), ("total", i2 + leak13)])
 
 
+def write_tail2_codes(folder, errors=CODE2_ERRORS, leak=0.0, codes=range(8), default_code=DEFAULT_CODE,
+                      overrides=None):
+    """Write the operating points of every code, I2 off the mirror ratio times its reference by its error."""
+    codes = np.asarray(codes, dtype=float)
+    iref2 = IB2_MIN + codes * IB2_STEP
+    i13 = RATIO13 * IREF13
+    columns = {"total": i13 + RATIO2 * iref2 * (1 + np.asarray(errors)[codes.astype(int) % 8] / 100),
+               "iref2": iref2, "ratio2": np.full(len(codes), RATIO2),
+               "total_ib2_off": np.full(len(codes), i13 + leak),
+               "code_default": np.full(len(codes), float(default_code))}
+    columns.update(overrides or {})
+    write_wrdata(folder / "dc_tail2_codes", [("code", codes)] + list(columns.items()))
+
+
 def write_sources(folder, name, nodes):
     write_wrdata(folder / name, [("v-sweep", THREE_INPUTS)] + list(zip(SOURCE_NODES, nodes)))
 
@@ -101,6 +126,7 @@ def write_dc_folder(folder):
     for code in range(8):
         write_code(folder, code)
     write_tails(folder)
+    write_tail2_codes(folder)
     write_sources(folder, "dc_sources_default", source_nodes(0.05))
     write_sources(folder, "dc_sources_top", source_nodes(0.0))
     return folder
@@ -226,9 +252,12 @@ def test_dc_figures_recover_the_cubic(tmp_path):
         assert figures[f"gm0_k{code}_ms"] == pytest.approx(CODE_GM[code] * 1e3, rel=1e-7)
     assert figures["offset_k7_mv"] == pytest.approx(CODE_ZERO_V[7] * 1e3, abs=1e-7)
 
-    # Check the tails and the lowest source node
+    # Check the tails, every code's I2, and the lowest source node
     assert figures["tail13_error_pct"] == pytest.approx(-1.2, abs=1e-5)
     assert figures["tail2_error_pct"] == pytest.approx(2.1, abs=1e-5)
+    assert figures["tail2_error_code"] == DEFAULT_CODE
+    for code in range(8):
+        assert figures[f"tail2_error_k{code}_pct"] == pytest.approx(CODE2_ERRORS[code], abs=CODE2_TOLERANCE)
     assert figures["source_min_v"] == pytest.approx(SOURCE_FLOOR_V, abs=1e-9)
 
 
@@ -275,6 +304,7 @@ def test_worst_tail_error_keeps_sign(tmp_path, tail, errors, worst):
     figures = post.dc_figures(folder)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-5)
+    assert figures["tail2_error_code"] == DEFAULT_CODE
 
 
 def test_worst_takes_the_first_of_a_tie():
@@ -299,6 +329,18 @@ def test_leak_of_a_tail_turned_off_stays_with_it(tmp_path):
     assert figures["tail2_error_pct"] == pytest.approx(worst2, abs=1e-5)
 
 
+def test_leak_with_ib2_off_stays_with_each_code(tmp_path):
+    print("checking that 0.1 uA leaking with IB2 off takes the same current from every code's I2")
+    folder = write_dc_folder(tmp_path)
+    write_tail2_codes(folder, leak=0.1e-6)
+    figures = post.dc_figures(folder)
+    for code in range(8):
+        expected2 = RATIO2 * (IB2_MIN + code * IB2_STEP)
+        error = 100 * ((expected2 * (1 + CODE2_ERRORS[code] / 100) - 0.1e-6) / expected2 - 1)
+        print(f"  code {code}: {figures[f'tail2_error_k{code}_pct']:+.4f} %, expected {error:+.4f} %")
+        assert figures[f"tail2_error_k{code}_pct"] == pytest.approx(error, abs=CODE2_TOLERANCE)
+
+
 @pytest.mark.parametrize("column", ["iref13", "iref2", "ratio13", "ratio2"])
 @pytest.mark.parametrize("middle", [0.0, -1.0], ids=["zero", "negative"])
 def test_tail_expected_must_be_positive(tmp_path, column, middle):
@@ -316,6 +358,141 @@ def test_tail_sweeps_must_share_inputs(tmp_path, inputs):
     folder = write_dc_folder(tmp_path)
     write_wrdata(folder / "dc_tails_ib13_off", [("v-sweep", inputs), ("total", np.full(len(inputs), 2.5e-4))])
     with pytest.raises(PostError, match=r"the three tail sweeps do not share their input points"):
+        post.dc_figures(folder)
+
+
+# Worst I2 error over the three inputs and the codes
+
+@pytest.mark.parametrize("inputs, codes, worst, code", [
+    ([2.1, 0.3, -0.6], {0: -3.5}, -3.5, 0),
+    ([-3.5, 0.3, -0.6], {0: 2.1}, -3.5, DEFAULT_CODE),
+    ([-3.0, 0.3, 1.0], {1: 4.2}, 4.2, 1),
+    ([4.2, 0.3, 1.0], {6: -3.0}, 4.2, DEFAULT_CODE),
+    ([2.1, 0.3, -0.6], {0: 3.0, 7: -4.0}, -4.0, 7),
+    ([2.1, 0.3, -0.6], {0: -4.0, 7: 3.0}, -4.0, 0),
+    ([2.1, 0.3, -0.6], {5: -2.09}, 2.1, DEFAULT_CODE),
+    ([2.1, 0.3, -0.6], {5: -2.11}, -2.11, 5),
+], ids=["low_code", "default_code", "low_code_pos", "default_code_pos", "top_code_worse", "code_0_worse",
+        "code_just_under", "code_just_over"])
+def test_tail2_worst_over_inputs_and_codes(tmp_path, inputs, codes, worst, code):
+    print(f"checking that three-input errors {inputs} and code errors {codes} give {worst:+g} % at code {code}")
+    folder = write_dc_folder(tmp_path)
+    write_tails(folder, errors2=inputs)
+    errors = list(CODE2_ERRORS)
+    for k, error in codes.items():
+        errors[k] = error
+    write_tail2_codes(folder, errors=errors)
+    figures = post.dc_figures(folder)
+    print(f"  tail2_error_pct = {figures['tail2_error_pct']:+.6f}, tail2_error_code = {figures['tail2_error_code']}")
+    assert figures["tail2_error_pct"] == pytest.approx(worst, abs=CODE2_TOLERANCE)
+    assert figures["tail2_error_code"] == code
+    for k, error in codes.items():
+        assert figures[f"tail2_error_k{k}_pct"] == pytest.approx(error, abs=CODE2_TOLERANCE)
+
+
+def test_worst_with_code_takes_the_first_of_a_tie():
+    print("checking that a tie of magnitude goes to the first pair, the three inputs' at the default code")
+    assert post.worst_with_code([(2.1, 3), (-2.1, 5), (1.0, 0)]) == (2.1, 3)
+    assert post.worst_with_code([(-2.1, 3), (2.1, 5)]) == (-2.1, 3)
+    assert post.worst_with_code([(1.0, 3), (-2.1, 5), (2.1, 0)]) == (-2.1, 5)
+    with pytest.raises(PostError, match=r"no tail errors"):
+        post.worst_with_code([])
+
+
+def tail2_row():
+    """The locked limits of the tail2_error row."""
+    limits = tomllib.loads((ROOT / "signoff" / "triplet_sky130.limits.toml").read_text())
+    return next(row for row in limits["spec"] if row["name"] == "tail2_error")
+
+
+@pytest.mark.parametrize("code, error", [(0, 5.01), (7, -5.01), (DEFAULT_CODE, 5.01)])
+def test_tail2_code_just_past_the_row_is_the_figure(tmp_path, code, error):
+    row = tail2_row()
+    print(f"checking that {error:+g} % at code {code} is the figure, outside the row's {row['min']:g} to "
+          f"{row['max']:g} %")
+    folder = write_dc_folder(tmp_path)
+    errors = list(CODE2_ERRORS)
+    errors[code] = error
+    write_tail2_codes(folder, errors=errors)
+    figures = post.dc_figures(folder)
+    print(f"  tail2_error_pct = {figures['tail2_error_pct']:+.6f}, tail2_error_code = {figures['tail2_error_code']}")
+    assert figures["tail2_error_pct"] == pytest.approx(error, abs=CODE2_TOLERANCE)
+    assert figures["tail2_error_code"] == code
+    assert not row["min"] <= figures["tail2_error_pct"] <= row["max"]
+
+
+@pytest.mark.parametrize("codes, message", [
+    ([0, 1, 2, 3, 5, 6, 7], r"code 4 is missing"),
+    ([0, 1, 2, 3, 4, 5, 6, 6], r"code 7 is missing"),
+    ([0, 1, 2, 3, 4, 5, 6, 7, 7], r"not \[0, 1, 2, 3, 4, 5, 6, 7\] once each$"),
+    ([0, 1, 2, 3, 4.5, 5, 6, 7], r"a code is not a whole number"),
+    ([], r"0 rows, at least 1 needed"),
+], ids=["gap", "repeat", "extra", "fraction", "empty"])
+def test_tail2_codes_must_be_every_code_once(tmp_path, codes, message):
+    print(f"checking that the codes {codes} are refused")
+    folder = write_dc_folder(tmp_path)
+    write_tail2_codes(folder, codes=codes)
+    with pytest.raises(PostError, match=rf"dc_tail2_codes: .*{message}"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("column", CODE2_COLUMNS)
+def test_tail2_codes_need_every_column(tmp_path, column):
+    print(f"checking that dc_tail2_codes without {column} is refused")
+    folder = write_dc_folder(tmp_path)
+    path = folder / "dc_tail2_codes"
+    table = post.read_table(path)
+    write_wrdata(path, [(name, values) for name, values in table.items() if name != column])
+    with pytest.raises(PostError, match=rf"dc_tail2_codes: no vector {column}"):
+        post.dc_figures(folder)
+
+
+def test_tail2_codes_file_missing(tmp_path):
+    print("checking that a folder without dc_tail2_codes is refused")
+    folder = write_dc_folder(tmp_path)
+    (folder / "dc_tail2_codes").unlink()
+    with pytest.raises(PostError, match=r"dc_tail2_codes: cannot be read"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("2.8", "2.8x", r"dc_tail2_codes:\d+: not a number"),
+    ("e-03 ", "e-03 1.0 ", r"dc_tail2_codes:\d+: 7 values under 6 names"),
+], ids=["garbled", "long_row"])
+def test_tail2_codes_garbled_row(tmp_path, old, new, message):
+    print(f"checking that a row of dc_tail2_codes with {old!r} made {new!r} is refused")
+    folder = write_dc_folder(tmp_path)
+    path = folder / "dc_tail2_codes"
+    lines = path.read_text().splitlines()
+    assert old in lines[3]
+    lines[3] = lines[3].replace(old, new, 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(PostError, match=message):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("column", ["iref2", "ratio2"])
+@pytest.mark.parametrize("scale", [0.0, -1.0], ids=["zero", "negative"])
+def test_tail2_code_expected_must_be_positive(tmp_path, column, scale):
+    print(f"checking that {column} of {scale:g} times its value at code 2 is refused")
+    folder = write_dc_folder(tmp_path)
+    values = (IB2_MIN + np.arange(8) * IB2_STEP) if column == "iref2" else np.full(8, RATIO2)
+    values[2] *= scale
+    write_tail2_codes(folder, overrides={column: values})
+    with pytest.raises(PostError, match=r"dc_tail2_codes: code 2: an expected tail current is not positive"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("column, values, message", [
+    ("total_ib2_off", RATIO13 * IREF13 + np.array([0, 0, 0, 0, 0, 1e-9, 0, 0]), r"the rows differ"),
+    ("code_default", np.array([3.0, 3, 3, 3, 4, 3, 3, 3]), r"the rows differ"),
+    ("code_default", np.full(8, 8.0), r"the default code 8 is not one of"),
+], ids=["off_current", "default_code", "default_out_of_range"])
+def test_tail2_codes_shared_values(tmp_path, column, values, message):
+    print(f"checking that {column} = {values.tolist()} is refused")
+    folder = write_dc_folder(tmp_path)
+    write_tail2_codes(folder, overrides={column: values})
+    with pytest.raises(PostError, match=rf"dc_tail2_codes: {message}"):
         post.dc_figures(folder)
 
 

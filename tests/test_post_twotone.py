@@ -127,12 +127,19 @@ def impulses(folder):
     write_record(folder, 7, times(), iout)
 
 
+def backwards(folder):
+    time = times()
+    time[1500], time[1501] = time[1501], time[1500]
+    write_record(folder, 7, time, cubic(time, A3))
+
+
 FAILURES = {
-    "uneven step": (uneven, "not fixed"),
+    "a step half as long again as the window's": (uneven, "time step reaches"),
     "step of 200 ns / 4000": (lambda folder: write_record(folder, 7, times(step=200e-9 / 4000), np.ones(ROWS)),
-                              "periods"),
-    "one row short": (lambda folder: write_record(folder, 7, times(ROWS - 2), cubic(times(ROWS - 2), A3)), "samples"),
-    "two rows over": (lambda folder: write_record(folder, 7, times(ROWS + 1), cubic(times(ROWS + 1), A3)), "samples"),
+                              "covers"),
+    "one row short": (lambda folder: write_record(folder, 7, times(ROWS - 2), cubic(times(ROWS - 2), A3)), "covers"),
+    "time points that run back": (backwards, "backwards"),
+    "five time points": (lambda folder: write_record(folder, 7, times(5), cubic(times(5), A3)), "too few"),
     "no twotone_k7": (lambda folder: (folder / "twotone_k7").unlink(), "missing"),
     "no twotone_tones": (lambda folder: (folder / "twotone_tones").unlink(), "cannot be read"),
     "garbled line": (garble, "not a number"),
@@ -150,6 +157,50 @@ def test_failure(tmp_path, case):
     with pytest.raises(PostError, match=word) as error:
         post.twotone_figures(tmp_path)
     print(f"  {error.value}", flush=True)
+
+
+def simulator_times(offset=0.48, cuts=25, seed=3):
+    """Time points as ngspice takes them: off the window's grid by a fraction of a step, with steps cut short."""
+    rng = np.random.default_rng(seed)
+    steps = np.full(ROWS + 8 + cuts, STEP)
+    for at in rng.choice(np.arange(10, ROWS), cuts, replace=False):
+        steps[at] = STEP * rng.choice([1 / 16, 1 / 4, 1 / 2])
+    time = START - 4 * STEP + offset * STEP + np.concatenate([[0.0], np.cumsum(steps)])
+
+    # End on the window's last instant, as the simulator does at its stop time
+    end = START + 200e-9
+    return np.append(time[time < end - 1e-3 * STEP], end)
+
+
+@pytest.mark.parametrize("a3", [0.1, 0.01])
+def test_simulator_time_points_are_resampled_without_a_skirt(tmp_path, a3):
+    print(f"checking IMD3 of a cubic stage with a3 = {a3} written at uneven, off-grid time points", flush=True)
+    time = simulator_times()
+    write_wrdata(tmp_path / "twotone_tones", ["v(pf1)", "v(pf2)"], [(F1, F2)])
+    for code in (0, 7):
+        write_record(tmp_path, code, time, cubic(time, a3))
+    figures = post.twotone_figures(tmp_path)
+
+    # Compare with the hand number, and with linear interpolation of the same points, which must miss it
+    grid = time[-1] - 200e-9 + STEP * np.arange(post.WINDOW_SAMPLES)
+    linear = post.two_tone_lines(np.interp(grid, time, cubic(time, a3)))["dbc"]
+    hand = expected_dbc(a3)
+    print(f"  imd3 {figures['imd3_k0_dbc']:.3f} dBc, hand {hand:.3f} dBc, linear interpolation {linear:.3f} dBc",
+          flush=True)
+    assert figures["imd3_k0_dbc"] == pytest.approx(hand, abs=0.05)
+    assert off(figures["imd3_k0_phase_low_deg"], 0.0) < 0.5
+    assert abs(linear - hand) > 0.5
+
+
+def test_longer_record_is_read_over_its_last_window(tmp_path):
+    print("checking that a record with 100 more rows before its window gives the same figures", flush=True)
+    write_folder(tmp_path, {0: A3, 7: 3 * A3})
+    short = post.twotone_figures(tmp_path)
+    longer = START + STEP * np.arange(-100, ROWS)
+    write_record(tmp_path, 7, longer, cubic(longer, 3 * A3))
+    figures = post.twotone_figures(tmp_path)
+    print(f"  imd3_k7_dbc {short['imd3_k7_dbc']:.5f} and {figures['imd3_k7_dbc']:.5f}", flush=True)
+    assert figures["imd3_k7_dbc"] == pytest.approx(short["imd3_k7_dbc"], abs=1e-6)
 
 
 def test_tones_disagree(tmp_path):

@@ -26,8 +26,13 @@ LASER_SAMPLES = 4096
 TONE_BINS = (140, 141)
 PRODUCT_BINS = (139, 142)
 
-# Codes of the tuning figure
+# Time points of the polynomial that resamples a record onto the window's fixed step. A cubic (4) left the
+# test's cubic stage 0.6 dB off at -70 dBc on time points cut to 1/16 of a step; a quintic (6) kept it within 0.03 dB
+RESAMPLE_POINTS = 6
+
+# Codes of the tuning figure, and every code that the I2 tail is judged at
 TUNING_CODES = (0, 7)
+CODES = tuple(range(8))
 
 # Least ratio of the two tones, and the IMD3 under which a product is only rounding
 TONE_BALANCE = 0.5
@@ -138,6 +143,13 @@ def worst(errors):
     return max(errors, key=abs)
 
 
+def worst_with_code(pairs):
+    """The (error, code) pair of largest error magnitude, sign kept; the first such one on a tie."""
+    if len(pairs) == 0:
+        raise PostError("no tail errors to pick from")
+    return max(pairs, key=lambda pair: abs(pair[0]))
+
+
 def tail_error(measured, expected):
     """Worst error in percent of a measured tail current against the mirror ratio times the reference."""
     measured, expected = np.asarray(measured), np.asarray(expected)
@@ -163,6 +175,38 @@ def tail_errors(folder):
     without13 = need(tables["dc_tails_ib13_off"], folder / "dc_tails_ib13_off", "total")[0]
     return (tail_error(total - without13, ratio13 * iref13),
             tail_error(total - without2, ratio2 * iref2))
+
+
+def tail2_code_errors(folder):
+    """I2 at zero input at every code, each the drop in output current when IB2 is turned off, and the default code."""
+    path = Path(folder) / "dc_tail2_codes"
+    table = read_table(path, 1)
+    code, total, iref2, ratio2, without2, default = need(table, path, "code", "total", "iref2", "ratio2",
+                                                         "total_ib2_off", "code_default")
+
+    # Hold the rows to the codes 0 to 7, each once
+    if np.any(np.abs(code - np.round(code)) > 1e-9):
+        raise PostError(f"{path.name}: a code is not a whole number in {list(code)}")
+    codes = [int(round(value)) for value in code]
+    missing = [k for k in CODES if k not in codes]
+    if missing or len(codes) != len(CODES):
+        raise PostError(f"{path.name}: the codes {codes} are not {list(CODES)} once each"
+                        + (f", so code {missing[0]} is missing" if missing else ""))
+
+    # Take the one IB2-off current and the default code, which every row repeats
+    if np.any(without2 != without2[0]) or np.any(default != default[0]):
+        raise PostError(f"{path.name}: the rows differ in total_ib2_off or code_default, which are one value each")
+    if default[0] not in CODES:
+        raise PostError(f"{path.name}: the default code {default[0]:g} is not one of {list(CODES)}")
+
+    # Take each code's error against its own reference
+    errors = {}
+    for row, k in sorted(enumerate(codes), key=lambda pair: pair[1]):
+        try:
+            errors[k] = tail_error([total[row] - without2[row]], [ratio2[row] * iref2[row]])
+        except PostError as error:
+            raise PostError(f"{path.name}: code {k}: {error}") from None
+    return errors, int(default[0])
 
 
 def dc_figures(folder):
@@ -193,7 +237,14 @@ def dc_figures(folder):
             figures["offset_k7_mv"] = zero_crossing(vpin, iout) * 1e3
 
     # Pick the worst tail error of the three inputs
-    figures["tail13_error_pct"], figures["tail2_error_pct"] = tail_errors(folder)
+    figures["tail13_error_pct"], default_error = tail_errors(folder)
+
+    # Pick the worst I2 error over the three inputs and every code, with its code; a tie goes to the three inputs
+    code_errors, default_code = tail2_code_errors(folder)
+    for code, error in code_errors.items():
+        figures[f"tail2_error_k{code}_pct"] = error
+    candidates = [(default_error, default_code), *((error, code) for code, error in code_errors.items())]
+    figures["tail2_error_pct"], figures["tail2_error_code"] = worst_with_code(candidates)
 
     # Take the lowest source node over both codes and the three inputs
     lowest = []
@@ -260,20 +311,61 @@ def tone_frequencies(folder, name="twotone_tones"):
     return float(f1[0]), float(f2[0])
 
 
+def lagrange_resample(time, signal, grid, points=RESAMPLE_POINTS):
+    """The signal at the grid's times, each from the polynomial through the time points around it."""
+    index = np.clip(np.searchsorted(time, grid, side="right") - points // 2, 0, len(time) - points)
+    values = np.zeros(len(grid))
+    for a in range(points):
+        term = signal[index + a].astype(float)
+        for b in range(points):
+            if b != a:
+                term = term * (grid - time[index + b]) / (time[index + a] - time[index + b])
+        values += term
+
+    # Take a time point's own value where the grid falls on it within rounding
+    nearest = np.clip(np.searchsorted(time, grid), 1, len(time) - 1)
+    nearest = np.where(np.abs(time[nearest - 1] - grid) < np.abs(time[nearest] - grid), nearest - 1, nearest)
+    spacing = np.min(np.diff(time))
+    on = np.abs(time[nearest] - grid) <= 1e-9 * spacing
+    values[on] = signal[nearest[on]]
+    return values
+
+
 def coherent_window(time, signal, f1, f2, samples=WINDOW_SAMPLES):
-    """The window of the given number of samples, after checking its step and length against the tones."""
-    if len(time) not in (samples, samples + 1):
-        raise PostError(f"{len(time)} samples, the window needs {samples} (or one more, its end point)")
+    """The last window of the record that holds TONE_BINS periods of the tones, resampled to a fixed step.
+
+    The decks write the simulator's own time points. ngspice's linearize would interpolate them linearly, and
+    wherever the simulator cut its step the error changes, which spreads the tones over their neighbouring bins;
+    on the RC-extracted SKY130 core that skirt reached -50 dBc, at the products' bins.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    span = TONE_BINS[0] / f1
+    periods = f2 * span
+    if abs(periods - TONE_BINS[1]) > 1e-6 * TONE_BINS[1]:
+        raise PostError(f"a window of {TONE_BINS[0]} periods of {f1:g} Hz holds {periods:.6g} periods of "
+                        f"{f2:g} Hz, not {TONE_BINS[1]}")
+
+    # Drop the repeated time points that the simulator writes at a breakpoint, and refuse any that run back
+    if len(time) < RESAMPLE_POINTS:
+        raise PostError(f"{len(time)} time points, too few to resample")
     steps = np.diff(time)
-    step = steps[0]
-    if not step > 0 or np.any(np.abs(steps - step) > 1e-6 * step):
-        raise PostError("the time step is not fixed over the window")
-    span = step * samples
-    for frequency, expected in zip((f1, f2), TONE_BINS):
-        periods = frequency * span
-        if abs(periods - expected) > 1e-6 * expected:
-            raise PostError(f"the window holds {periods:.6g} periods of {frequency:g} Hz, not {expected}")
-    return signal[:samples]
+    if np.any(steps < 0):
+        raise PostError("the time points run backwards")
+    keep = np.concatenate([steps > 0, [True]])
+    time, signal = time[keep], signal[keep]
+
+    # Lay the window's grid back from the last time point and check that the record covers it finely enough
+    step = span / samples
+    grid = time[-1] - span + step * np.arange(samples)
+    if time[0] > grid[0] + 1e-6 * step:
+        raise PostError(f"the record covers {1e9 * (time[-1] - time[0]):.4g} ns, the window needs "
+                        f"{1e9 * span:.4g} ns")
+    inside = time >= grid[0] - step
+    widest = np.max(np.diff(time[inside])) if np.count_nonzero(inside) > 1 else np.inf
+    if widest > step * (1 + 1e-6):
+        raise PostError(f"the record's time step reaches {1e12 * widest:.4g} ps, over the window's "
+                        f"{1e12 * step:.4g} ps")
+    return lagrange_resample(time, signal, grid)
 
 
 def wrapped_degrees(angle):
