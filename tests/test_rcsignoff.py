@@ -68,14 +68,21 @@ def test_full_rc_configuration_keeps_every_row_and_drops_the_faults():
     assert config["cell"][0]["parasitics"] == "rc"
     assert "fault" in main and "fault" not in config
     assert config["bench"] == main["bench"] and config["include"] == main["include"]
+    assert config["spice"]["options"] == "abstol=1e-10" and config["spice"]["include"] == main["spice"]["include"]
+    assert config["patience"] == 3 and "patience" not in main
 
 
-@pytest.mark.parametrize("damage, message", [("no_parasitics", 'parasitics = "c"'), ("no_include", "includes no limits")])
+@pytest.mark.parametrize("damage, message", [("no_parasitics", 'parasitics = "c"'), ("no_include", "includes no limits"),
+                                             ("no_spice", r"no one \[spice\]"), ("own_options", "options or patience")])
 def test_configuration_without_c_or_limits_is_refused(damage, message):
     print(f"turning a configuration with {damage} into its RC form")
     text = CONFIG.read_text()
     if damage == "no_parasitics":
         text = text.replace('parasitics = "c"\n', "")
+    elif damage == "no_spice":
+        text = text.replace("[spice]\n", "")
+    elif damage == "own_options":
+        text = text.replace("[spice]\n", '[spice]\noptions = "reltol=1e-4"\n')
     else:
         text = re.sub(r"(?m)^include = .*\n", "", text)
     with pytest.raises(RcError, match=message):

@@ -52,17 +52,28 @@ def bench_rows(text, bench, kit):
     return GENERATED.format(kit=kit) + body + "".join(block.rstrip("\n") + "\n\n" for block in corners + rows).rstrip("\n") + "\n"
 
 
+# Settings of the full RC configuration: the RC configuration's convergence option, and three times signoff's
+# time-outs, because one RC ramp at tt did not end within the 30 minutes that signoff gives a run
+RC_OPTIONS = "abstol=1e-10"
+RC_PATIENCE = 3
+
+
 def full_rc_config(text, name):
-    """The core's configuration with RC extraction under its own name, every row and no fault."""
+    """The core's configuration with RC extraction under its own name, every row, no fault, and the RC settings."""
     if not re.search(r'(?m)^parasitics\s*=\s*"c"\s*$', text):
         raise RcError('the configuration sets no parasitics = "c" to turn into RC')
     text = re.sub(r'(?m)^parasitics\s*=\s*"c"\s*$', 'parasitics = "rc"', text)
     head, rest = blocks(text)
     if not re.search(r'(?m)^include\s*=', head):
         raise RcError("the configuration includes no limits")
+    if re.search(r'(?m)^(options|patience)\s*=', text):
+        raise RcError("the configuration sets options or patience of its own, which the RC settings would repeat")
+    if len(re.findall(r'(?m)^\[spice\]\s*$', text)) != 1:
+        raise RcError("the configuration has no one [spice] table to add the RC options to")
     kept = [block for block in rest if not re.search(r"(?m)^\[\[fault\]\]", block)]
-    named = re.sub(r'(?m)^(include\s*=.*)$', rf'\1\nname = "{name}"', head, count=1)
-    return named + "".join(kept)
+    named = re.sub(r'(?m)^(include\s*=.*)$', rf'\1\nname = "{name}"\npatience = {RC_PATIENCE}', head, count=1)
+    body = re.sub(r'(?m)^\[spice\]\s*$', f'[spice]\noptions = "{RC_OPTIONS}"', "".join(kept), count=1)
+    return named + body
 
 
 def main(argv=None):
