@@ -8,7 +8,7 @@ LVS_JOBS ?= 2
 # Kits whose triplet core is laid out; SG13G2's is not yet
 CORE_KITS = sky130
 
-.PHONY: all install primitives core rc-limits signoff-rc check-layout klayout-lvs pictures netlists signoff sizing variants codes crossings test lock clean
+.PHONY: all install primitives core rc-limits signoff-rc offset-mc check-layout klayout-lvs pictures netlists signoff sizing variants codes crossings test lock clean
 
 # Build the default kit's library and core, and sign them off
 all: install primitives netlists $(if $(filter $(KIT),$(CORE_KITS)),core) signoff
@@ -54,6 +54,11 @@ signoff-rc: netlists core
 	PYTHONPATH=src $(PYTHON) -m tisane_tiles.rcsignoff config --kit $(KIT) --out $(BUILD)/signoff_rc/triplet_$(KIT)_rc_full.toml
 	signoff run $(BUILD)/signoff_rc/triplet_$(KIT)_rc_full.toml
 
+# Run the per-bin Monte Carlo of the offset on the extracted core of signoff's offset run, outside CI; sky130 only
+# (LIBRARY=combined draws as signoff does, CELLS=path takes another extracted core, JOBS=N samples at once)
+offset-mc: netlists
+	PYTHONPATH=src $(PYTHON) -m tisane_tiles.montecarlo --kit $(KIT) --build $(BUILD) $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CELLS),--cells $(CELLS)) $(if $(JOBS),--jobs $(JOBS))
+
 # Size the triplet core of one kit; writes design/triplet_$(KIT).toml and its part of doc/sizing.md
 # (POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP checks that point in place of the search)
 sizing: install
@@ -71,8 +76,18 @@ codes: install
 crossings: install
 	$(PYTHON) -m tisane_tiles.crossings --kit $(KIT) --build $(BUILD)
 
+# Test files of the first group, about half of the suite's time; the second group runs every other file
+test: TEST_FIRST = tests/test_signoff.py tests/test_startup.py tests/test_sizing_checks.py tests/test_sizing_gate.py tests/test_kits_sg13g2.py tests/test_klayout_lvs.py tests/test_offset_servo.py
+
+# Run the two groups at once, each line prefixed with its group, and fail if either fails
+test: SHELL = /bin/bash
+test: .SHELLFLAGS = -o pipefail -c
 test: install
-	$(PYTHON) -m pytest -v -rx
+	( $(PYTHON) -m pytest -v -rx $(TEST_FIRST) 2>&1 | sed -u 's/^/[first] /' ) & first=$$!; \
+	( $(PYTHON) -m pytest -v -rx $(addprefix --ignore=,$(TEST_FIRST)) 2>&1 | sed -u 's/^/[second] /' ) & second=$$!; \
+	wait $$first; first_status=$$?; wait $$second; second_status=$$?; \
+	echo "test: first group exited $$first_status, second group exited $$second_status"; \
+	[ $$first_status -eq 0 ] && [ $$second_status -eq 0 ]
 
 # Refresh the locked specification; the pending list stays the project's own
 lock:
