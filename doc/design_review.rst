@@ -73,11 +73,12 @@ Findings of the design review
        ``doc/sizing.md``. ``tests/test_sizing_study.py`` compares its
        arithmetic with a hand calculation. The offset bench runs 40 mismatch
        samples at tt in CI on both kits, at the default code and at k = 7.
-       On SKY130 signoff draws the threshold term only, so the per-bin Monte
-       Carlo of the sizing study stands in. Not built yet: the row after
-       extraction.
-     - ``triplet_sg13g2:spec:offset_sigma`` (no layout),
-       ``triplet_sky130:spec:offset_sigma`` (a 'tool:' row)
+       On SKY130 signoff draws the threshold term only. Run: ``signoff run
+       signoff/triplet_sky130.toml`` on the extracted core, 0.424 mV, and
+       ``make offset-mc KIT=sky130`` on the same extracted core with the
+       per-bin library, 0.884 mV at the default code over 40 samples
+       (``doc/benches.md``, "The extracted core").
+     - ``triplet_sg13g2:spec:offset_sigma`` (no layout)
    * - 2
      - With a one-finger reference diode, a lost I1 output finger moves
        I1 + I3 by only 2.5 %. That is inside the 5 % window, and a lower
@@ -244,9 +245,11 @@ when it is built.
        The sizing study budgets the offset at k = 7.
      - The sizing study's budget at k = 7 is built (``make sizing``,
        ``doc/sizing.md``). The dc bench judges offset_systematic_top_code and
-       the offset bench offset_sigma_top_code in CI on both kits.
-     - ``triplet_sg13g2:spec:offset_sigma_top_code`` (no layout),
-       ``triplet_sky130:spec:offset_sigma_top_code`` (a 'tool:' row)
+       the offset bench offset_sigma_top_code in CI on both kits. On the
+       extracted SKY130 core signoff reads 0.871 mV at k = 7 and the per-bin
+       Monte Carlo (``make offset-mc KIT=sky130``) 1.890 mV, under the row
+       with 5.5 % of margin.
+     - ``triplet_sg13g2:spec:offset_sigma_top_code`` (no layout)
 
 Third review of the plan
 ------------------------
@@ -306,11 +309,11 @@ the run that covers it now.
      - Run: ``make sizing`` (candidates on the benches, offset budget and
        40-sample Monte Carlo at k = 7 in ``doc/sizing.md``). The two-tone
        bench judges the tuning row at every corner in CI (worst SKY130
-       13.16 dB, SG13G2 13.79 dB, signoff runs), and the offset bench the
-       offset rows at k = 7.
-     - ``triplet_sg13g2:spec:tuning``, ``offset_sigma_top_code`` (no layout),
-       ``triplet_sky130:spec:offset_sigma_top_code`` (a 'tool:' row),
-       ``triplet_sky130-rc:spec:*``
+       12.51 dB on the extracted core, signoff run, and 11.44 dB with RC,
+       ``make signoff-rc``; SG13G2 13.89 dB at schematic level), and the
+       offset bench the offset rows at k = 7.
+     - ``triplet_sg13g2:spec:tuning``, ``offset_sigma_top_code`` (no
+       layout)
    * - 16
      - Nominal tails of 3.67 mA at k = 7 with a +4 % tail error exceed the
        3.7 mA tails line, and with IB13 the 3.8 mA supply line.
@@ -349,9 +352,16 @@ the run that covers it now.
      - medium
      - The fault must fail offset_systematic_top_code, where it reads 1.52 to
        2.23 mV at every corner.
-     - To come: the fault tail_output_finger in both core configurations,
-       with the core's layout.
-     - ``fault:tail_finger_current``
+     - Run: ``signoff run signoff/triplet_sky130.toml`` (SIGNOFF PASS, 7 of
+       7 faults caught). Its fault tail_output_finger, one column of the I1
+       output left out of the layout (135 fingers against I3's 136), reads
+       offset_systematic_top_code at 1.45 to 2.05 mV over the five corners,
+       so it fails at every corner. The hand number at tt, 7/9 x 10 uA over
+       gm at k = 7 (4.69 mS), is 1.66 mV, and the run read 1.664 mV. The
+       same run's fault tail_finger_current, the tail_finger_lvs patch
+       through the dc bench, reads tail13_error at +98.7 to +99.4 %. The
+       SG13G2 core is not laid out yet.
+     - ``fault:tail_finger_current`` (SG13G2, no layout)
    * - 19
      - Wider fingers do not shrink the RC network, so CI signs off with
        capacitance only, which reads zero for the tails' source wiring that
@@ -365,10 +375,18 @@ the run that covers it now.
        systematic offset reads -0.097 mV at the default code and -0.153 mV at
        k = 7 (ss_cold_low), where capacitance only reads 0, and I1 + I3 reads
        1.16 % low at ff_cold_high (``doc/benches.md``, "The extracted core").
-       ``make signoff-rc`` is built (``tests/test_rcsignoff.py``) but has run
-       at tt alone, where the two-tone tuning read 11.32 and 3.94 dB in two
-       extractions of one layout. The SG13G2 core is not laid out yet.
-     - ``triplet_sky130-rc:spec:*``, ``triplet_sg13g2:*`` (no layout)
+       Run: ``make signoff-rc KIT=sky130`` (outside CI, SIGNOFF OPEN): 13 of
+       15 rows met with RC at every corner, the tuning at 11.44 dB
+       (ff_hot_low), the band at 1.91 GHz (ss_hot_low), the offsets and
+       tails as the RC dc configuration reads them. The ramp rows are open,
+       because 4 of 5 RC ramp runs did not end within 90 minutes
+       (``doc/benches.md``, "The extracted core"). The two-tone records are
+       now resampled from ngspice's time points, which took the spread of
+       two extractions at tt from 11.32 against 3.94 dB to 12.17 against
+       11.76 dB. The SG13G2 core is not laid out yet.
+     - ``triplet_sky130-rc:spec:expansion_ramp_pos``,
+       ``triplet_sky130-rc:spec:expansion_ramp_neg``, ``triplet_sg13g2:*``
+       (no layout)
    * - 20
      - The kits' current limits hold for 90 C, while the specification runs
        to 125 C, and SKY130 gives no limit for li1 and licon.
@@ -397,9 +415,11 @@ the run that covers it now.
        libraries (signoff runs). Run: ``make check-layout KIT=sky130`` (in CI)
        on the SKY130 core: ``guard_ring triplet_core PASS (2 rings with one
        hole, 1858 device shapes inside, 28 tap strips apart)``, the p-tap
-       strips under the rows' VSS straps left aside as strips. No fault opens
-       the core's own ring yet.
-     - ``fault:ring_open`` (the core)
+       strips under the rows' VSS straps left aside as strips. The fault
+       ring_open of ``signoff/triplet_sky130.toml`` opens every ring, the
+       core's own among them, and ``make check-layout`` then reports
+       ``guard_ring triplet_core FAIL`` (signoff run, 7 of 7 faults caught).
+     - ``fault:ring_open`` (SG13G2, no layout)
 
 The review did not work the cascode bias over corners or its start-up.
 ``tests/test_startup.py`` ramps VDD and both references from zero at every

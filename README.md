@@ -21,6 +21,7 @@ You need two commands.
 | `make core KIT=sky130` | lays out the triplet core from its parameter file into `build/sky130/gds/triplet_core.gds` |
 | `make rc-limits KIT=sky130` | writes `signoff/triplet_sky130_rc.limits.toml`, the dc bench's rows of the locked table, for the RC configuration; run it after `make lock` |
 | `make signoff-rc KIT=sky130` | writes the core's configuration with `parasitics = "rc"` into `build/signoff_rc/` and runs it whole, every bench at every corner, outside CI (hours: `doc/benches.md`) |
+| `make offset-mc KIT=sky130` | runs benches/offset.sp on the extracted core of signoff's last offset run with the kit's per-bin mismatch library, 40 samples at tt, and writes `build/offset_mc/per_bin/report.json`; `LIBRARY=combined` draws as signoff does, `CELLS=...` takes another extracted core, `JOBS=N` runs N samples at once |
 | `make check-layout KIT=...` | runs the centroid and guard ring checks on the built primitives, and on SKY130 on the core |
 | `make klayout-lvs KIT=sg13g2` | runs the kit's own KLayout LVS deck on every built SG13G2 primitive |
 | `make pictures KIT=...` | draws the pair, mirror and, on SKY130, core pictures of this guide into `doc/` |
@@ -173,7 +174,7 @@ The placement record lists every strap, trunk and via2 array with its current, w
 
 The last `make core KIT=sky130` drew a block of 375.2 um by 331.5 um, 124 366 um2 (signoff's area figure), with 1856 MOS fingers (1054 pair and neutraliser fingers, 340 mirror and 340 cascode fingers in the tails, 122 dummies), 2 bias resistors and 2 MIM plates, 1860 devices in the extracted netlist. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1858 device shapes inside, 28 tap strips apart)`.
 
-`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it; its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all four faults caught, tail_finger_lvs among them. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist, and its last run passed too. `doc/benches.md` ("The extracted core") puts the extracted figures beside the schematic's and the RC figures at tt beside the C figures. The layout took 1.2 to 2.0 dB of the tuning's margin (11.91 dB at ff_hot_low against 13.14 at schematic level), and an RC run of the two-tone bench at tt has read as low as 3.94 dB, which stays open on `signoff/pending` for the next issue.
+`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.890 mV at k = 7 against 2.0). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. The layout took 0.7 to 1.8 dB of the tuning (12.51 dB at ff_hot_low with capacitance only, 11.44 dB with RC).
 
 ## Sign-off
 
@@ -193,41 +194,31 @@ CI must end within 60 minutes on 2 cores. The plan gives the two core configurat
 
 The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They do not: one RC run at tt took 373 to 1638 s for the two-tone bench against 125 s with capacitance only, 617 to 691 s for the laser bench against 154 s, and the ramp did not end within signoff's 30 minutes against 58 s (`doc/benches.md`, "One tt run of each bench, RC beside C"). The 10 two-tone runs of triplet_sky130 alone would count about 1.4 hours with RC.
 
-The time per run below is the ngspice time of one run with its own core. The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sky130_rc.toml` on the layout of this commit (1856 MOS fingers), with other jobs on other cores. Every run folder of their benches was then run again with ngspice and signoff's start-up file, four at a time on four cores of their own, and timed (one-off script, not in the repository; 71 runs, none failed). The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 32 s for its build and extraction. DRC, LVS and extraction are the times that signoff printed. The triplet_sg13g2 rows are those of the table that this one replaces, whose netlists this issue did not change. The post scripts add 0.3 s a run.
+The time per run below is the ngspice time of one run with its own core. The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` on the layout of this commit (1856 MOS fingers) and with `make signoff-rc KIT=sky130`, with other jobs on other cores. Every run folder of triplet_sky130's benches was then run again with ngspice and signoff's start-up file, three at a time on three cores of their own, and timed (one-off script, not in the repository; 66 runs, none failed), and the five dc run folders of the RC run one at a time on one core. The dc bench of triplet_sky130_rc is the RC run's dc bench, with the same deck, options and limits. The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 32 s for its build and extraction. DRC, LVS and extraction are the times that signoff printed. triplet_sg13g2 is counted at the wall time of its whole `signoff run`, pinned to one core (778 s), because its benches changed in this issue and were not timed one by one. The post scripts add 0.3 s a run.
 
 | Configuration | Bench, step or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
-| primitives_sky130 | DRC, LVS and extraction of 28 cells, pair, mirror and MIM benches at 5 corners, 2 layout faults | 1 | 87 s | 44 s, in `make test` (measured in the pinned `make test` below) |
-| primitives_sg13g2 | the same on SG13G2 | 1 | 80 s | 40 s, in `make test` (the same) |
-| triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 62 s, 29 s, 29 s | 60 s |
-| triplet_sky130 | dc, 5 corners | 5 | 31.4 s | 79 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 60.1 s | 151 s |
-| triplet_sky130 | ac, 5 corners | 5 | 7.1 s | 19 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 130.0 s | 326 s |
-| triplet_sky130 | laser, tt | 1 | 154.4 s | 77 s |
-| triplet_sky130 | noise, 5 corners | 5 | 8.5 s | 22 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 5.7 s | 120 s |
-| triplet_sky130 | fault outer_ratio_one (build, extraction, dc at 5 corners) | 1 + 5 | 32 s + 31.4 s | 95 s |
-| triplet_sky130 | fault inner_uncrossed (build, extraction, twotone at 5 corners) | 1 + 5 | 32 s + 130.0 s | 342 s |
-| triplet_sky130 | fault inner_uncrossed_expansion (build, extraction, dc at 5 corners) | 1 + 5 | 32 s + 31.4 s | 95 s |
+| primitives_sky130, primitives_sg13g2 | DRC, LVS and extraction of 28 cells a kit, pair, mirror and MIM benches at 5 corners, 2 layout faults a kit | 2 | | in `make test` (below) |
+| triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 82 s, 39 s, 39 s | 80 s |
+| triplet_sky130 | dc, 5 corners | 5 | 33.0 s | 83 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 51.3 s | 129 s |
+| triplet_sky130 | ac, 5 corners | 5 | 6.5 s | 17 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 103.6 s | 260 s |
+| triplet_sky130 | laser, tt | 1 | 117.7 s | 59 s |
+| triplet_sky130 | noise, 5 corners | 5 | 8.3 s | 22 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 5.0 s | 106 s |
+| triplet_sky130 | faults outer_ratio_one, inner_uncrossed_expansion, tail_finger_current and tail_output_finger (each build, extraction, dc at 5 corners) | 4 x (1 + 5) | 32 s + 33.0 s | 4 x 99 s |
+| triplet_sky130 | fault inner_uncrossed (build, extraction, twotone at 5 corners) | 1 + 5 | 32 s + 103.6 s | 276 s |
 | triplet_sky130 | fault tail_finger_lvs (build, lvs) | 1 | 32 s | 16 s |
-| triplet_sky130_rc | DRC, LVS and RC extraction | 3 | 62 s, 31 s, 126 s | 110 s |
-| triplet_sky130_rc | dc with RC, 5 corners | 5 | 116.3 s | 292 s |
-| triplet_sg13g2 | dc, 5 corners | 5 | 7.2 s | 19 s |
-| triplet_sg13g2 | ramp, 5 corners | 5 | 13.6 s | 35 s |
-| triplet_sg13g2 | ac, 5 corners | 5 | 1.6 s | 5 s |
-| triplet_sg13g2 | twotone, codes 0 and 7, 5 corners | 5 | 31.1 s | 78 s |
-| triplet_sg13g2 | laser, tt | 1 | 32.0 s | 16 s |
-| triplet_sg13g2 | noise, 5 corners | 5 | 1.5 s | 4 s |
-| triplet_sg13g2 | offset, 40 samples at tt | 40 | 1.7 s | 39 s |
-| triplet_sg13g2 | fault outer_ratio_one (dc, 5 corners) | 5 | 7.2 s | 19 s |
-| triplet_sg13g2 | fault inner_uncrossed (twotone, 5 corners) | 5 | 31.1 s | 78 s |
-| triplet_sg13g2 | fault inner_uncrossed_expansion (dc, 5 corners) | 5 | 7.2 s | 19 s |
+| triplet_sky130 | fault ring_open (build, `make check-layout` on the patched and on a clean copy) | 1 | 4 s + 2 x 6.4 s | 9 s |
+| triplet_sky130_rc | DRC, LVS and RC extraction | 3 | 80 s, 39 s, 167 s | 143 s |
+| triplet_sky130_rc | dc with RC, 5 corners | 5 | 177.8 s | 445 s |
+| triplet_sg13g2 | every bench and its 3 faults at schematic level | 1 | 778 s | 389 s |
 
-Counted this way, triplet_sky130 takes 1402 s and triplet_sg13g2 312 s: 1714 s, 28.6 minutes for the two core configurations against their 40. triplet_sky130_rc adds 402 s, which brings the three to 2116 s, 35.3 minutes. The projection that this table replaces counted 16.5 minutes for triplet_sky130 with capacitance only; the extracted runs are slower than its proxy of 74 pair cells had them, and the two-tone runs (10 of them, with the fault's) weigh most, 48 % of triplet_sky130.
+Counted this way, triplet_sky130 takes 1453 s and triplet_sg13g2 389 s: 1842 s, 30.7 minutes for the two core configurations against their 40. triplet_sky130_rc adds 588 s, which brings the three to 2430 s, 40.5 minutes, and `make test` (below) about 8 minutes more. The dc runs with RC grew from 116.3 s to 177.8 s with the operating point at every code that the I2 row now needs (271 s at ss_cold_low). The two-tone runs with capacitance only went from 130.0 s to 103.6 s; the records that ngspice now writes at its own time points cost less than `linearize`.
 
-One setting moved the RC count: the RC configuration takes branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
+One setting moved the RC count: the RC configurations take branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
 
-A `make test` of this commit, pinned to 2 cores with `taskset -c 4,5` while other jobs ran on the other cores, took 632 s (10.5 minutes, 821 passed, 3 expected failures, and 2 failures of `tests/test_schematics.py` that this commit mends), past the plan's 10 minutes. Its slowest tests are the two primitive sign-offs (87 and 80 s), the SG13G2 start-up bench (42 s) and the SKY130 band estimate against the ac bench (31 s).
+`make test` runs its files as two pytest processes at once, one per core, each line of their output prefixed with its group (`[first]`, `[second]`), and fails when either group fails, collects nothing or crashes. The first group holds the two primitive sign-offs, the start-up benches and the other slow files that the Makefile names; the second runs every other file, so a new test file falls into it. Two runs of `make test` in clean clones, pinned to 2 cores with `taskset -c 0,1` and an empty HOME while other jobs ran on the other cores, took 450 and 491 s (823 passed, 3 expected failures, before this issue's new tests), against 625 s for one pytest process in the same conditions. Tests that run two workers of their own now share the cores, so the saving is less than half.
 
-A `.ci/run` of the commit before this one, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 1484 s (24.7 minutes) of wall time, with `make test` at 704 s (797 passed, 3 expected failures) and the two core configurations at schematic level, run at once, at 689 s (triplet_sg13g2) and 394 s (triplet_sky130).
+A `.ci/run` of the commit before this issue, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 3078 s (51.3 minutes) of wall time, with `make test` at 648 s (823 passed, 3 expected failures, one pytest process) and the three core configurations, run at once on the same 2 cores, at 2338 s (triplet_sky130), 1645 s (triplet_sky130_rc) and 1225 s (triplet_sg13g2).

@@ -42,7 +42,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, source_min_v, a1_ms, a3 |
+| dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV, and one at zero input for every code | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, tail2_error_code, tail2_error_k0_pct to tail2_error_k7_pct, source_min_v, a1_ms, a3 |
 | ramp | transient ramp from -100 to 100 mV in 10 us, 5 ns steps, default code | gm0_ms, expansion_p40, expansion_m40 |
 | ac | 10 MHz to 50 GHz, 50 points a decade, default code | gm_10mhz_ms, gm_bw_ghz, gm_bw_rise, cin_ff |
 | offset | a servo loop that drives the input until the output current difference is zero, one operating point at the default code and one at k = 7 | offset_mv, offset_k7_mv |
@@ -52,15 +52,15 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
-Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
+Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. Its reference of 0.156 uA on SKY130 drops only 5 to 7 mV across RB2, so the I2 mirror devices run in weak inversion with 16 to 27 mV of drain voltage against a saturation voltage of 36 to 60 mV, and the output cascode, at a higher drain voltage than the reference cascode, lifts T2 above X2. I2 then reads 1.2 to 4.0 % high at code 0 over the corners of the extracted core (4.7 % at ss_hot_low on the schematic), inside the row but with the least margin of any tail figure. At codes 6 and 7 the I2 cascode leaves saturation at tt and at the cold and slow corners as S2 falls, while the mirror device stays saturated, so the error stays within -0.63 %. The operating points were read from the extracted netlist's run folders with one-off decks that are not in the repository. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
 
 Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
 ## Two-tone, laser and noise benches
 
-The two-tone bench drives the differential source with two sines of 20 mV peak, at 700 and 705 MHz. The .tran card samples at 200 ns / 2048 from 20 ns to 220 ns and takes no larger internal step, and `linearize` puts the output current on that grid. The window then holds exactly 140 and 141 periods of the tones. The post script takes the FFT of the first 2048 samples and reads the tones at bins 140 and 141 and the third-order products at bins 139 (695 MHz) and 142 (710 MHz). IMD3 is the mean magnitude of the two products over the mean magnitude of the two tones. It also reports the phase of the 695 MHz product against 2 phi1 - phi2 of the output tones, and of the 710 MHz product against 2 phi2 - phi1. An expansive memoryless core gives 0 deg and a compressive one 180 deg. The script refuses a record whose step is not fixed, whose length is not 2048 samples (or 2049 with the end point), whose window does not hold whole periods of the frequencies that the deck wrote, whose tones differ by more than 6 dB, or whose products lie under -160 dBc. The deck runs codes 0 and 7 in CI. It sets each code by `alter` on the I2 reference source and runs the .tran again. The dc and offset benches set their codes and turn the references off the same way. `alterparam` would need a `reset`, which sets up every device again: 2.6 s a time on the SKY130 core and 1.6 s on the SG13G2 one, twelve times in the dc bench. One-off runs at tt of both kits (and at ff_hot_low of the SKY130 two-tone bench) gave the same figures both ways to four significant digits, and the SKY130 dc bench took 11 s against 39 s. The window held 4096 samples before; on the SG13G2 core at tt, one-off runs of the deck with 4096 and with 2048 samples gave the same IMD3 within 0.002 dB at k = 0 and 0.08 dB at k = 7, and the shorter run took 101 s against 184 s. `make codes` runs each code on its own (doc/codes.md).
+The two-tone bench drives the differential source with two sines of 20 mV peak, at 700 and 705 MHz. The .tran card takes no internal step over 200 ns / 2048 and writes the output current at ngspice's own time points from four such steps before 20 ns to 220 ns. The post script lays a grid of 2048 samples at that step back from the last time point, so the window holds exactly 140 and 141 periods of the tones, and resamples the record onto it with a polynomial through the six time points around each sample. It takes the FFT and reads the tones at bins 140 and 141 and the third-order products at bins 139 (695 MHz) and 142 (710 MHz). IMD3 is the mean magnitude of the two products over the mean magnitude of the two tones. ngspice's `linearize` is not used. It interpolates linearly, and ngspice's time points lie up to half a step off the grid, by an offset that changes wherever ngspice cuts its step (25 times in the window of one RC run). The interpolation error, about 2 % of the signal at 14.6 samples a period, then changes along the window and spreads the tones into the neighbouring bins, where the products lie. On the RC-extracted SKY130 core at tt, the bins beside the products read -50 to -75 dBc with `linearize`, and two extractions of one layout gave a tuning of 11.32 and 3.94 dB. The same record of the first extraction, written at ngspice's time points and resampled, read those bins at -88 to -99 dBc, and the deck as it now stands gave a tuning of 12.17 and 11.76 dB on the two extractions (IMD3 -63.90 and -63.40 dBc at k = 0, -51.73 and -51.64 dBc at k = 7). These were one-off ngspice runs of the signoff run folders, each on its own core with signoff's start-up file, with scripts that are not in the repository. tests/test_post_twotone.py writes a cubic stage at time points 0.48 of a step off the grid, with 25 steps cut to 1/16, 1/4 or 1/2 of a step. The resampled IMD3 lies within 0.03 dB of the hand number at -50.5 and -70.5 dBc, where linear interpolation of the same points misses by 1.9 and 11.8 dB. It also reports the phase of the 695 MHz product against 2 phi1 - phi2 of the output tones, and of the 710 MHz product against 2 phi2 - phi1. An expansive memoryless core gives 0 deg and a compressive one 180 deg. The script refuses a record whose time points run backwards, that does not cover the window, whose step inside the window exceeds the grid's, whose window does not hold whole periods of the frequencies that the deck wrote, whose tones differ by more than 6 dB, or whose products lie under -160 dBc. The deck runs codes 0 and 7 in CI. It sets each code by `alter` on the I2 reference source and runs the .tran again. The dc and offset benches set their codes and turn the references off the same way. `alterparam` would need a `reset`, which sets up every device again: 2.6 s a time on the SKY130 core and 1.6 s on the SG13G2 one, twelve times in the dc bench. One-off runs at tt of both kits (and at ff_hot_low of the SKY130 two-tone bench) gave the same figures both ways to four significant digits, and the SKY130 dc bench took 11 s against 39 s. The window held 4096 samples before; on the SG13G2 core at tt, one-off runs of the deck with 4096 and with 2048 samples gave the same IMD3 within 0.002 dB at k = 0 and 0.08 dB at k = 7, and the shorter run took 101 s against 184 s. `make codes` runs each code on its own (doc/codes.md).
 
-The laser bench is the two-tone bench with two copies of the laser model. It keeps a window of 4096 samples and the post script reads it so, because the drive peak is read from the samples themselves: behind an ideal core (tests/test_benches.py) 2048 samples read it 2.4 % low. The model is the polynomial of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.2.1, Table 2.2), a B-source that turns the RF drive current into photodetected current into 50 ohm. The core's output current i(vap) - i(van) drives one copy through an ideal current gain. A linear transconductor at the input pins, whose gm the deck sets to the core's own from a +-1 mV sweep at the same code, drives the other copy through the same gain. The gain gives 25 mA peak into the laser behind a linear gm equal to the core's default-code gm(0) at tt, at the 40 mV two-tone peak. `make codes` stores it in the [laser] table of design/triplet_KIT.toml with the best code, and `make netlists` writes both into the bench conditions. The polynomial is written in Horner form, because ngspice's power operator takes the magnitude of a negative base outside its HSPICE mode, so a cubic written with ^ turned even in the SG13G2 runs, which do not use that mode. imd3_cancel_db is the laser's IMD3 behind the linear transconductor minus its IMD3 behind the core. laser_carrier_db is the laser's tone level behind the core over that behind the linear transconductor.
+The laser bench is the two-tone bench with two copies of the laser model, and its records are written and resampled the same way. It keeps a window of 4096 samples and the post script reads it so, because the drive peak is read from the samples themselves: behind an ideal core (tests/test_benches.py) 2048 samples read it 2.4 % low. The model is the polynomial of "Amplifier-Based Tuneable RF Predistortion for Radio-over-Fibre Systems" (Section 2.2.1, Table 2.2), a B-source that turns the RF drive current into photodetected current into 50 ohm. The core's output current i(vap) - i(van) drives one copy through an ideal current gain. A linear transconductor at the input pins, whose gm the deck sets to the core's own from a +-1 mV sweep at the same code, drives the other copy through the same gain. The gain gives 25 mA peak into the laser behind a linear gm equal to the core's default-code gm(0) at tt, at the 40 mV two-tone peak. `make codes` stores it in the [laser] table of design/triplet_KIT.toml with the best code, and `make netlists` writes both into the bench conditions. The polynomial is written in Horner form, because ngspice's power operator takes the magnitude of a negative base outside its HSPICE mode, so a cubic written with ^ turned even in the SG13G2 runs, which do not use that mode. imd3_cancel_db is the laser's IMD3 behind the linear transconductor minus its IMD3 behind the core. laser_carrier_db is the laser's tone level behind the core over that behind the linear transconductor.
 
 The noise bench refers the noise of v(no), which two 1 ohm transresistances make from i(vap) - i(van), to the differential source at 700 MHz. The two 50 ohm resistors are noiseless (noisy=0), so vn_nv_rthz is the core's own input-referred density, referred to the source and not to the pins. At 700 MHz the pin capacitance and Cx carry noise back into the 50 ohm sources and the pins see only part of the source's voltage, which a hand estimate cannot follow, so the hand check runs the same deck at 70 MHz. It sums 4kT gamma gm of the pair devices and of the I1 and I3 mirror devices (these through the outer pairs' unbalance), refers the sum to the pins by gm(0) and to the source through the 50 ohm and the pin capacitance that the ac bench measured. It overstates the unequal outer pairs and leaves out the cascodes and the kits' excess noise of short channels. The errors partly cancel, so the check catches a bench that is off by a factor of 2, not by 30 %. tests/test_noise.py printed a ratio of simulated over hand of 1.20 on SKY130 (4.49 against 3.75 nV/rtHz) and 0.76 on SG13G2 (2.93 against 3.86 nV/rtHz) at tt and 70 MHz.
 
@@ -81,7 +81,7 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sg13g2.toml` on the netlists of the committed parameter files (10.5 um pair fingers on SKY130 with 70 + 70 inner fingers, 13 um on SG13G2), before any layout, each with its own run, with the two-tone window at 2048 samples and the SG13G2 tails and neutralisers repeated by m. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on both kits, and every schematic figure keeps the margin of the architecture's budgets (gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 %, offset sigma at k = 7 1.6 mV). The one figure over its budget is not signoff's: the SKY130 offset sigma at k = 7 as the sizing study's per-bin Monte Carlo gives it (below).
+The SKY130 figures come from `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` on the netlists of the committed parameter file (10.5 um pair fingers, 70 + 70 inner fingers), with the two-tone records resampled and the I2 tail judged at every code as described above. The SG13G2 figures come from `signoff run signoff/triplet_sg13g2.toml` at schematic level (13 um fingers, tails and neutralisers repeated by m), its tuning, tail2 and laser rows from the runs of this issue (`signoff sim signoff/triplet_sg13g2.toml dc twotone` and the signoff run), the others from the run before it, whose netlists and benches did not change for them. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on SKY130. On SG13G2 the tail2 row, now judged at every code, misses at code 0, and stays on `signoff/pending` with the core's other rows until its layout. The architecture's budgets are gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 % and offset sigma at k = 7 1.6 mV. The SKY130 tail2 figure at code 0 (4.73 %) is over its 4 % budget, and so is the SKY130 offset sigma at k = 7 as the per-bin Monte Carlo gives it (below and in "The extracted core").
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -89,80 +89,109 @@ These figures come from `signoff run signoff/triplet_sky130.toml` and `signoff r
 | gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.824 (ff_hot_low) |
 | expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.165 (ff_hot_low) |
 | expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.172 (ff_hot_low) |
-| tuning (dB) | min 10 | 13.14 (ss_hot_low) | 13.79 (ss_hot_low) |
+| tuning (dB) | min 10 | 13.37 (ss_hot_low) | 13.89 (ss_hot_low) |
 | gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.876 (ff_hot_low) | 3.404 (ff_hot_low) |
 | offset_sigma (mV) | max 2.0 | 0.438 | 0.679 |
 | offset_sigma_top_code (mV) | max 2.0 | 0.996 | 1.469 |
 | offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | -0.0114 (ff_cold_high) |
 | tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | +2.03 (ff_hot_low) |
-| tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | +1.36 (ff_hot_low) |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.72 (ff_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.49 at code 1, missed | 13.27 at code 1 |
+| tail2_error (%), every code | -5 to 5 | +4.73 (ss_hot_low, code 0) | +9.64 (ss_hot_low, code 0), missed |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ff_hot_low), missed | 3.72 (ff_hot_low), missed |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.54 at code 1, missed | 13.30 at code 1 |
 
-The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs:
+The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs (the SG13G2 band and noise from the run before this issue's):
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 14.25 | 13.97 | 2.43 | 43.64 | 11.73 | 5.11 |
-| ss_hot_low | 13.14 | 13.79 | 1.98 | 40.38 | 16.32 | 6.69 |
-| ff_cold_high | 14.38 | 14.12 | 2.72 | above 50 | 8.86 | 4.01 |
-| ss_cold_low | 14.79 | 14.05 | 2.90 | above 50 | 9.42 | 3.94 |
-| ff_hot_low | 13.17 | 14.10 | 1.88 | 3.40 | 17.49 | 7.52 |
+| tt | 14.43 | 14.03 | 2.43 | 43.64 | 11.73 | 5.11 |
+| ss_hot_low | 13.37 | 13.89 | 1.98 | 40.38 | 16.32 | 6.69 |
+| ff_cold_high | 14.53 | 14.17 | 2.72 | above 50 | 8.86 | 4.01 |
+| ss_cold_low | 14.95 | 14.11 | 2.90 | above 50 | 9.42 | 3.94 |
+| ff_hot_low | 13.37 | 14.20 | 1.88 | 3.40 | 17.49 | 7.52 |
 
 The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_cold_low |gm| stays within 3 dB up to the ac sweep's end at 50 GHz. At ff_hot_low it ends at 3.40 GHz by the dip that follows the capacitors' wcs corner, as the 5 um point's did (3.46 GHz).
 
 The ac bench also reads the pin capacitance: 8.00 to 8.28 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
-The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.602 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 0.1 % over the budget's 1.6 mV.
+The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.602 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 0.1 % over the budget's 1.6 mV. The same draw on the whole extracted core is in "The extracted core".
 
 ## The extracted core
 
-From this issue on, `signoff run signoff/triplet_sky130.toml` judges the SKY130 core on the netlist that it extracts from `build/sky130/gds/triplet_core.gds` (`make core KIT=sky130`, README, "Triplet core layout"), with capacitance only (`parasitics = "c"`, 1856 MOS fingers, 2 resistors, 2 MIM devices and 98 wiring capacitors). The dc bench's rows are judged again on the RC netlist (about 24 000 resistors) in `signoff/triplet_sky130_rc.toml`, whose limits `make rc-limits` copies from the locked table. The README's "CI time" says why CI takes capacitance only.
+`signoff run signoff/triplet_sky130.toml` judges the SKY130 core on the netlist that it extracts from `build/sky130/gds/triplet_core.gds` (`make core KIT=sky130`, README, "Triplet core layout"), with capacitance only (`parasitics = "c"`, 1856 MOS fingers, 2 resistors, 2 MIM devices and 98 wiring capacitors). The dc bench's rows are judged again on the RC netlist (about 24 000 resistors) in `signoff/triplet_sky130_rc.toml`, whose limits `make rc-limits` copies from the locked table, and `make signoff-rc KIT=sky130` runs every bench on the RC netlist outside CI. The README's "CI time" says why CI takes capacitance only.
 
-The last runs, on the layout of this commit: `signoff run signoff/triplet_sky130.toml` ended in SIGNOFF PASS (drc, lvs and pex passed, 15 of 15 spec items, 4 of 4 faults caught), and `signoff run signoff/triplet_sky130_rc.toml` ended in SIGNOFF PASS (9 of 9 spec items). Every row is the worst over the five corners, with its corner; the schematic column is the table above.
+The table puts each row's worst figure over the five corners, with its corner, from four runs on the layout of this issue:
 
-| Row | Limit | Schematic | Extracted, C | Extracted, RC (dc rows) |
-|---|---|---|---|---|
-| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.394 (ff_hot_low) | 3.377 (ff_hot_low) |
-| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.973 (ss_hot_low) | 6.895 (ss_hot_low) |
-| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.130 (ss_hot_low) |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | not run |
-| tuning (dB) | min 10 | 13.14 (ss_hot_low) | 11.91 (ff_hot_low) | not run |
-| gm_bandwidth (GHz) | min 1.0 | 1.876 (ff_hot_low) | 2.322 (ff_hot_low) | not run |
-| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.438 | 0.424 | not run |
-| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.996 | 0.871 | not run |
-| offset_systematic (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.097 (ss_cold_low) |
-| offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.153 (ss_cold_low) |
-| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | -0.29 (ff_cold_high) | -1.16 (ff_cold_high) |
-| tail2_error (%) | -5 to 5 | -0.63 (ff_cold_high) | -0.011 (ss_cold_low) | -0.12 (ff_cold_high) |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.83 (ff_hot_low), missed | 3.82 (ss_hot_low), missed | 3.75 (ss_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.49 at code 1, missed | 2.26, missed | not run |
+| Column | Run |
+|---|---|
+| Schematic | `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` ("Results at schematic level") |
+| Extracted, C | `signoff run signoff/triplet_sky130.toml`: SIGNOFF PASS, drc, lvs and pex passed, 15 of 15 spec items, 7 of 7 faults caught |
+| Extracted, RC | `make signoff-rc KIT=sky130`, the configuration `triplet_sky130-rc` (SIGNOFF OPEN: 13 of 15 spec items met, the ramp rows open because 4 of 5 ramp runs did not end within 90 minutes) |
+| Per-bin Monte Carlo | `make offset-mc KIT=sky130 CELLS=...` on the C-extracted core of a `signoff sim signoff/triplet_sky130.toml offset --corner tt` run, 40 samples, seeds 1 to 40, with the per-bin library (`tt_mm`) |
 
-With capacitance only the netlist is as symmetric as the layout, so the systematic offset reads 0. The wiring resistance of the tails' sources and of the S nodes is what moves it: -0.097 mV at the default code and -0.153 mV at k = 7, and I1 + I3 1.16 % low at ff_cold_high. The extracted tuning at each corner, 12.49 (tt), 11.98 (ss_hot_low), 12.57 (ff_cold_high), 12.79 (ss_cold_low) and 11.91 dB (ff_hot_low), lies 1.2 to 2.0 dB under the schematic's, so the layout has taken most of the margin that the budget kept (12 dB at schematic level). The band rose after extraction, 2.94 GHz at tt against 2.43 at schematic level; the schematic gives each pair finger's share of its row as junction area, and the layout's diffusions are smaller. The laser trim was chosen on the schematic; at the same code and current gain the extracted core cancels 2.26 dB.
-
-The RC configuration sets `abstol=1e-10` in its `[spice]` options. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
-
-### One tt run of each bench, RC beside C
-
-Each C figure and time is the tt run folder of the signoff run above, run again with ngspice pinned to one core, four at a time, with signoff's start-up file (one-off script, not in the repository). The RC figures come from `signoff sim` at tt on the configuration that `make signoff-rc` writes, each bench with its own core: the dc bench from the run folder of `triplet_sky130_rc`, timed the same way, and the others from two `signoff sim` runs, each of which extracted the layout again (126 to 131 s of RC extraction, against 29 s with capacitance only).
-
-| Bench | Figure at tt | C | RC | C time | RC time |
+| Row | Limit | Schematic | Extracted, C | Extracted, RC | Per-bin Monte Carlo |
 |---|---|---|---|---|---|
-| dc | gm0 (mS), expansion at +40 mV, offset (mV), tail13 error (%) | 8.594, 1.187, 0, -0.19 | 8.480, 1.185, -0.091, -0.93 | 26.0 s | 92.6 s |
-| ramp | expansion_ramp_pos | 1.187 | not measured: not ended after 30 minutes | 57.7 s | over 1800 s |
-| ac | gm band (GHz), gm at 10 MHz (mS) | 2.94, 8.59 | 2.53 and 2.66 (two extractions), 8.47 | 5.2 s | 10 to 12 s |
-| twotone | tuning (dB), IMD3 at k = 0 and 7 (dBc) | 12.49 | 11.32 (-62.2, -50.9) and 3.94 (-57.3, -53.4), two extractions | 125.4 s | 373 s and 1638 s |
-| laser | cancellation (dB) | 2.26 | 1.64 and 1.66 | 154.4 s | 617 s and 691 s |
-| noise | input noise at 700 MHz (nV/rtHz) | 10.25 | 10.58 and 10.60 | 8.6 s | 10 to 24 s |
-| offset | samples 1 and 2: offset at the default code and at k = 7 (mV) | 0.142 and -0.128; 0.133 and -0.125 | 0.055 and -0.271; 0.053 and -0.247 | 5.7 s a sample (mean of 40) | 10 and 22 s |
+| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.394 (ff_hot_low) | 3.377 (ff_hot_low) | |
+| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.973 (ss_hot_low) | 6.895 (ss_hot_low) | |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.130 (ss_hot_low) | |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.241 at ff_cold_high, the one corner that ended; open at the other four | |
+| tuning (dB) | min 10 | 13.37 (ss_hot_low) | 12.51 (ff_hot_low) | 11.44 (ff_hot_low) | |
+| gm_bandwidth (GHz) | min 1.0 | 1.876 (ff_hot_low) | 2.322 (ff_hot_low) | 1.912 (ss_hot_low) | |
+| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.438 | 0.424 | 0.426 | 0.884 |
+| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.996 | 0.871 | 0.884 | 1.890 |
+| offset_systematic (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.097 (ss_cold_low) | |
+| offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.153 (ss_cold_low) | |
+| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | -0.29 (ff_cold_high) | -1.16 (ff_cold_high) | |
+| tail2_error (%), every code | -5 to 5 | +4.73 (ss_hot_low, code 0) | +4.02 (ff_hot_low, code 0) | +3.94 (ff_hot_low, code 0) | |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ff_hot_low), missed | 3.82 (ss_hot_low), missed | 3.75 (ss_hot_low), missed | |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.54 at code 1, missed | 2.28, missed | 1.67, missed | |
 
-The two RC extractions of one layout are not the same netlist: Magic names and joins the nodes of the resistor network differently from run to run, with the same number of resistors and capacitors and the same sums. The ac band moved by 5 % between them and the two-tone IMD3 at the lowest code by 5 dB, which took the tuning from 11.32 to 3.94 dB. With capacitance only the netlist is the same from run to run. The next issue runs `make signoff-rc` at every corner and finds which of the two the layout deserves; until then the RC rows outside the dc bench stay on `signoff/pending` (`triplet_sky130-rc:spec:*`).
+Every binding row holds with capacitance only and with RC at every corner, except the ramp rows with RC, which gave a figure at ff_cold_high alone: a time step of the RC netlist costs about 2 s (below), and the ramp's 2000 steps outran signoff's 90 minutes at the other four corners. The dc bench reads the same expansion with RC at every corner (1.130 at ss_hot_low), so the ramp rows are open for their run time, not for a figure. The RC wiring costs a further 0.3 to 1.2 dB of tuning against capacitance only, to 11.44 dB at ff_hot_low, and the band falls to 1.91 GHz at ss_hot_low, both within their rows. With the records resampled, the two RC extractions of one layout gave 12.17 and 11.76 dB at tt in one-off runs and 12.19 dB in this run, where `linearize` had read 11.32 and 3.94 dB ("Two-tone, laser and noise benches"). The laser trim was chosen on the schematic, and at the same code and current gain the extracted core cancels 2.28 dB (C) and 1.67 dB (RC); the stretch row stays missed until `make codes` runs on the extracted netlist.
+
+The tuning at each corner, schematic, C and RC:
+
+| Corner | Schematic (dB) | C (dB) | RC (dB) |
+|---|---|---|---|
+| tt | 14.43 | 12.96 | 12.19 |
+| ss_hot_low | 13.37 | 12.72 | 11.53 |
+| ff_cold_high | 14.53 | 12.90 | 12.56 |
+| ss_cold_low | 14.95 | 13.18 | 12.41 |
+| ff_hot_low | 13.37 | 12.51 | 11.44 |
+
+### Where the layout costs margin
+
+The layout costs tuning and leaves the other rows with their margins. The tuning fell by 0.7 to 1.8 dB from the schematic, to 12.51 dB at ff_hot_low against the 12 dB that the budget keeps at schematic level. To find where, the C-extracted run folders at ff_hot_low were run again with groups of the 98 wiring capacitors taken out of the netlist (one-off ngspice runs, each on its own core, scripts not in the repository):
+
+| Netlist at ff_hot_low | tuning (dB) | IMD3 at k = 0 and 7 (dBc) | gm band (GHz) | pin capacitance (pF) |
+|---|---|---|---|---|
+| schematic | 13.37 | -58.6, -45.3 | 1.876 | 8.22 |
+| extracted, every wiring capacitor out | 12.64 | -59.9, -47.2 | 1.834 | 8.22 |
+| extracted, outputs to S1, S2, S3 out (1.67 pF) | 11.49 | -63.5, -52.0 | 1.562 | 9.19 |
+| extracted, inputs to S1 and S3 out (0.50 pF) | 12.39 | -65.3, -52.9 | 2.278 | 9.09 |
+| extracted, as signed off | 12.51 | -65.2, -52.7 | 2.322 | 9.19 |
+
+So 0.73 dB of the loss comes with the devices as extracted, before any wiring: the layout's diffusions and their junction areas differ from the schematic's. The wiring takes only 0.14 dB more, from two couplings that pull against each other. The outputs' wiring over the source nodes (OUTP to S1 592 fF, OUTN to S3 567 fF, and 283 and 230 fF to S2) lowers IMD3 at both codes by 5 to 6 dB and adds 1.0 dB of tuning and 0.76 GHz of band, as a second feedthrough path beside Cx. The metal over the Cx plates (249 and 248 fF from each input to its source node, about 6 % of Cx) adds 0.12 dB. The 836 fF between OUTP and OUTN loads no figure, because the benches hold both outputs. The band gained 0.45 GHz over the schematic. The wiring costs 0.14 dB of tuning and no other row's margin, and every row holds after extraction, so the layout and the sizing were left as they are.
+
+The tails' source wiring shows only with RC. It moves the systematic offset to -0.097 mV at the default code and -0.153 mV at k = 7, and I1 + I3 to 1.16 % low at ff_cold_high, against 0 and -0.29 % with capacitance only. Both keep most of their margin.
+
+### The I2 tail at code 0
+
+The tail2 row now judges I2 at every code, and the worst is always code 0 (I2 = 5 uA): +4.73 % on the schematic, +4.02 % with capacitance only and +3.94 % with RC. The mirror leaves saturation there ("Benches" above). It is met at every corner, but it is the tail figure nearest its limit and over the 4 % budget on the schematic. Mending it means a larger I2 at code 0, which narrows the tuning span, so the sizing is left as it is and the figure is listed.
+
+### The offset with the per-bin library
+
+signoff draws SKY130 mismatch from the combined library, which varies the threshold only, so its offset rows read 0.424 and 0.871 mV. `make offset-mc` runs the same offset bench on the same extracted core with the kit's per-bin library, which also draws the subthreshold offset (voff). Over 40 samples at tt it gave 0.884 mV at the default code and 1.890 mV at k = 7 (means -0.035 and -0.091 mV, worst sample 4.48 mV at k = 7, seed 2), under the 2.0 mV row but over the budget's 1.6 mV. The margin at k = 7 is 5.5 %, well inside the spread of a sigma from 40 samples (about 1.55 to 2.43 mV at 95 %), so another set of seeds can read over the row. With the combined library (`LIBRARY=combined`) the tool gave 0.424 and 0.871 mV, signoff's own figures, and `tests/test_montecarlo.py` holds its first two samples to signoff's at every printed digit. The sizing study's Monte Carlo of the pairs alone on ideal tails gave 1.602 mV at k = 7; the tails and the wiring add the rest. Since signoff's rows pass, the per-bin figure stands here and the rows carry no pending entry.
+
+### Convergence on the RC netlist
+
+The RC configurations set `abstol=1e-10` in their `[spice]` options. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the dc configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
+
+A time step of the RC netlist costs about 2 s against 0.1 s with capacitance only: a 250 ns slice of the ramp bench at tt took 105 s with RC (193 s with `method=gear`) and 5.7 s with capacitance only, model load included (one-off runs on one core each). The ramp's 2000 steps then take over an hour a corner, which is why `make signoff-rc` gives signoff three times its time-outs.
 
 ## The gm band, the tails and Cx
 
 The first core had simple long tails, and the band missed on both kits: the mirrors' drain capacitance sat on the source nodes S1 and S3, and because the outer pairs are unequal their source nodes follow the input, so the current into that capacitance was steered mostly through the wide device and gm rose. Now the source nodes see only the cascodes' drains, and Cx from each input to the source node of the opposite outer pair feeds that current from the other side. The band is met on both kits at every corner, and on SKY130 it still ends by a rise at every corner. The sizing study chose Cx below the value at which the band ends by a fall (doc/sizing.md).
 
-The tables below come from `make variants KIT=...`, which runs the ac bench at tt and ss_hot_low, the two-tone bench at tt and the dc bench at every corner on variants of the drawn netlist. The ideal-tail variant's I2 sink follows the code, so its tuning is comparable.
+The tables below come from `make variants KIT=...`, which runs the ac bench at tt and ss_hot_low, the two-tone bench at tt and the dc bench at every corner on variants of the drawn netlist. Their last runs came before the two-tone records were resampled and before the I2 row judged every code, so their tuning reads up to 0.2 dB under, and their I2 error is the default code's (compare the schematic results above). The ideal-tail variant's I2 sink follows the code, so its tuning is comparable.
 
 On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (to -2.75 % at a quarter). Ideal tails give 2.45 GHz and 15.43 dB at tt, so the cascode tails cost 1 % of the band and 1.2 dB of tuning there. Without the neutralisers the band widens to 3.84 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.08 dB. The tuning is the closer row, so the neutralisers stay.
 
