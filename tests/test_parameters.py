@@ -17,8 +17,7 @@ KIT_NAMES = ("sky130", "sg13g2")
 # Keys that the core schematic needs beyond the sizing study's, on both kits
 NEW_KEYS = [
     ("tails", "cascode13_w_um"), ("tails", "cascode13_l_um"), ("tails", "cascode2_w_um"), ("tails", "cascode2_l_um"),
-    ("tails", "bias_w_um"), ("tails", "bias13_l_um"), ("tails", "bias13_kohm"), ("tails", "bias2_l_um"),
-    ("tails", "bias2_kohm"),
+    ("tails", "bias_w_um"), ("tails", "bias13_l_um"), ("tails", "bias13_kohm"),
     ("cx", "w_um"), ("cx", "l_um"), ("cx", "pf"),
     ("groups", "cascode13"), ("groups", "cascode2"),
     ("dummies", "outer"), ("dummies", "inner"), ("dummies", "neutraliser"), ("dummies", "tail13"),
@@ -31,8 +30,8 @@ GARBLED = [
     ("tails", "cascode13_w_um", '"wide"', "not a positive number"),
     ("tails", "cascode2_l_um", "0", "not a positive number"),
     ("tails", "bias13_kohm", "-12.0", "not a positive number"),
-    ("tails", "bias2_l_um", "true", "not a positive number"),
-    ("tails", "bias2_kohm", "nan", "not a positive number"),
+    ("tails", "bias13_l_um", "true", "not a positive number"),
+    ("tails", "bias13_kohm", "nan", "not a positive number"),
     ("cx", "pf", "inf", "not a positive number"),
     ("cx", "w_um", "[35.0]", "not a positive number"),
     ("groups", "cascode13", "2.5", "not a whole number"),

@@ -228,14 +228,14 @@ def expected_transistors(design):
         ("MNB", "OUTP", "INN", "OUTP", pair, neutraliser, groups["neutraliser"], "single"),
         ("MC1", "S1", "IB13", "T1", cascode13, i1, groups["cascode13"], "cascode"),
         ("MC3", "S3", "IB13", "T3", cascode13, i3, groups["cascode13"], "cascode"),
-        ("MC2", "S2", "IB2", "T2", cascode2, i2, groups["cascode2"], "cascode"),
+        ("MC2", "S2", "IB13", "T2", cascode2, i2, groups["cascode2"], "cascode"),
         ("MT1", "T1", "VB13", "VSS", mirror, i1, groups["tail13"], "single"),
         ("MT3", "T3", "VB13", "VSS", mirror, i3, groups["tail13"], "single"),
-        ("MT2", "T2", "VB2", "VSS", mirror, i2, groups["tail2"], "single"),
+        ("MT2", "T2", "IB2", "VSS", mirror, i2, groups["tail2"], "single"),
         ("MR13", "VB13", "IB13", "X13", cascode13, d13, 1, None),
         ("MD13", "X13", "VB13", "VSS", mirror, d13, 1, None),
-        ("MR2", "VB2", "IB2", "X2", cascode2, d2, 1, None),
-        ("MD2", "X2", "VB2", "VSS", mirror, d2, 1, None),
+        ("MR2", "IB2", "IB13", "X2", cascode2, d2, 1, None),
+        ("MD2", "X2", "IB2", "VSS", mirror, d2, 1, None),
         ("MXO1", "VSS", "VSS", "VSS", pair, dummies["outer"], 1, None),
         ("MXO3", "VSS", "VSS", "VSS", pair, dummies["outer"], 1, None),
         ("MXI", "VSS", "VSS", "VSS", pair, dummies["inner"], 1, None),
@@ -334,22 +334,21 @@ def test_core_netlist_follows_parameter_file(cores, kit_name):
         for key in ("ad", "as", "pd", "ps"):
             assert drawn[key] == pytest.approx(wanted[key], rel=1e-9), f"{device['name']} {key}"
 
-    # Check the bias resistors, each from its reference pin to its VB node, body on VSS
+    # Check the bias resistor, from the IB13 pin to VB13, body on VSS; the IB2 branch has none
     tails = design["tails"]
-    assert sorted(singles) == ["XCX1", "XCX3", "XRB13", "XRB2"]
-    for branch in ("13", "2"):
-        resistor = singles[f"XRB{branch}"]
-        settings = resistor["settings"]
-        assert resistor["model"] == kit.resistor
-        assert sorted(resistor["nodes"][:2]) == sorted([f"IB{branch}", f"VB{branch}"])
-        assert resistor["nodes"][2:] == ("VSS",)
-        assert re.fullmatch(r"\{[^{}]+\}", settings["l"]), f"XRB{branch} is sized by hand"
-        length = evaluate(settings["l"], params)
-        assert length == pytest.approx(tails[f"bias{branch}_l_um"] * unit, rel=1e-9)
-        if kit_name == "sg13g2":
-            width = evaluate(settings["w"], params)
-            assert width == pytest.approx(tails["bias_w_um"] * unit, rel=1e-9)
-            assert settings["b"] == "0"
+    assert sorted(singles) == ["XCX1", "XCX3", "XRB13"]
+    resistor = singles["XRB13"]
+    settings = resistor["settings"]
+    assert resistor["model"] == kit.resistor
+    assert sorted(resistor["nodes"][:2]) == ["IB13", "VB13"]
+    assert resistor["nodes"][2:] == ("VSS",)
+    assert re.fullmatch(r"\{[^{}]+\}", settings["l"]), "XRB13 is sized by hand"
+    length = evaluate(settings["l"], params)
+    assert length == pytest.approx(tails["bias13_l_um"] * unit, rel=1e-9)
+    if kit_name == "sg13g2":
+        width = evaluate(settings["w"], params)
+        assert width == pytest.approx(tails["bias_w_um"] * unit, rel=1e-9)
+        assert settings["b"] == "0"
 
     # Check the input capacitors: on SKY130 the top plate on the source node and the metal 3 bottom plate on the
     # input, as the layout draws them; on SG13G2, not laid out yet, the first terminal on the input
@@ -387,7 +386,7 @@ def test_bias_resistors_match_the_symbol_formula(cores, kit_name):
     tails = design["tails"]
 
     # Allow 3 %, because the parameter file rounds the value that the sizing chose
-    for branch in ("13", "2"):
+    for branch in ("13",):
         settings = singles[f"XRB{branch}"]["settings"]
         length = evaluate(settings["l"], params)
         if kit_name == "sky130":

@@ -47,7 +47,7 @@ SIZES = {
     "pairs": {"l_um": "l", "finger_w_um": "wf"},
     "tails": {"l_um": "lt", "finger_w_um": "wt", "cascode13_w_um": "wc13", "cascode13_l_um": "lc13",
               "cascode2_w_um": "wc2", "cascode2_l_um": "lc2", "bias_w_um": "wb", "bias13_l_um": "lb13",
-              "bias13_kohm": None, "bias2_l_um": "lb2", "bias2_kohm": None},
+              "bias13_kohm": None},
     "cx": {"w_um": "wcx", "l_um": "lcx", "pf": None},
 }
 
@@ -72,8 +72,8 @@ class SchematicKit:
     capacitor: str
 
     def singles(self):
-        """The core's resistors and capacitors, one instance each, and the subcircuit that each calls."""
-        return {"RB13": self.resistor, "RB2": self.resistor, "CX1": self.capacitor, "CX3": self.capacitor}
+        """The core's resistor and capacitors, one instance each, and the subcircuit that each calls."""
+        return {"RB13": self.resistor, "CX1": self.capacitor, "CX3": self.capacitor}
 
 
 KITS = {
@@ -241,7 +241,7 @@ def core_params(design, kit):
 
     return "\n".join([
         line(["l", "wf", "lt", "wt"]),
-        line(["wc13", "lc13", "wc2", "lc2", "wb", "lb13", "lb2", "wcx", "lcx", "z1", "z2"]),
+        line(["wc13", "lc13", "wc2", "lc2", "wb", "lb13", "wcx", "lcx", "z1", "z2"]),
         ".param " + " ".join(f"{name}={size}" for name, size in groups.items()),
     ])
 

@@ -13,8 +13,8 @@ T {Outer pairs: M1A and M3B are ratio x Wu wide, M1B and M3A Wu} 0 -120 0 0 0.25
 T {Inner pair, cross-coupled: M2A drives OUTN, M2B drives OUTP} 480 -120 0 0 0.25 0.25 {}
 T {Neutralisers, held off: gate on one input, drain and source on the opposite output} 480 -360 0 0 0.25 0.25 {}
 T {Dummy fingers at the row ends, every terminal on VSS: MXO1, MXI, MXO3 (pair rows), MXN (neutraliser rows)} 0 80 0 0 0.25 0.25 {}
-T {Tails: MT1 and MT3 mirror the IB13 reference, MT2 the IB2 one; the cascodes MC1, MC2, MC3 sit between each mirror and its source node} 0 220 0 0 0.25 0.25 {}
-T {References, self-biased wide-swing cascode: RB from the pin to VB, MR (gate on the pin) from VB to X, MD (gate on VB) from X to VSS} 1400 220 0 0 0.25 0.25 {}
+T {Tails: MT1 and MT3 mirror the IB13 reference, MT2 the IB2 one; the cascodes MC1, MC2, MC3 sit between each mirror and its source node, all three with their gates on IB13, so I2 depends on IB13 as well as on IB2} 0 220 0 0 0.25 0.25 {}
+T {IB13 reference, self-biased wide-swing cascode: RB13 from the pin to VB13, MR13 (gate on the pin) from VB13 to X13, MD13 (gate on VB13) from X13 to VSS. IB2 reference: MR2 (gate on IB13) from the pin to X2, MD2 (gate on the pin) from X2 to VSS, so the I2 cascode bias does not move with the code} 1400 220 0 0 0.25 0.25 {}
 T {Dummy fingers of the mirror rows: MXT13 (I1 and I3), MXT2 (I2)} 0 580 0 0 0.25 0.25 {}
 T {Input capacitors (cap_mim_m3_1): pin c0 is the capm top plate, on S1 and S3; pin c1 is the metal3 bottom plate, on INP and INN, so that its substrate capacitance loads the driven input} 1400 -360 0 0 0.25 0.25 {}
 T {Every bulk on VSS; VDD has no device} 0 680 0 0 0.25 0.25 {}
@@ -279,7 +279,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l_MC2_d lab=S2}
-C {devices/lab_pin.sym} 560 320 0 0 {name=l_MC2_g lab=IB2}
+C {devices/lab_pin.sym} 560 320 0 0 {name=l_MC2_g lab=IB13}
 C {devices/lab_pin.sym} 600 350 0 1 {name=l_MC2_s lab=T2}
 C {devices/lab_pin.sym} 600 320 0 1 {name=l_MC2_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 580 460 0 0 {name=MT2
@@ -296,7 +296,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l_MT2_d lab=T2}
-C {devices/lab_pin.sym} 560 460 0 0 {name=l_MT2_g lab=VB2}
+C {devices/lab_pin.sym} 560 460 0 0 {name=l_MT2_g lab=IB2}
 C {devices/lab_pin.sym} 600 490 0 1 {name=l_MT2_s lab=VSS}
 C {devices/lab_pin.sym} 600 460 0 1 {name=l_MT2_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 320 0 0 {name=MC3
@@ -409,14 +409,9 @@ C {devices/lab_pin.sym} 1500 570 0 1 {name=l_MD13_d lab=X13}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l_MD13_g lab=VB13}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l_MD13_s lab=VSS}
 C {devices/lab_pin.sym} 1500 600 0 1 {name=l_MD13_b lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 320 0 0 {name=RB2
-L=\{lb2\}
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1780 320 0 0 {name=l_RB2_b lab=VSS}
-C {devices/lab_pin.sym} 1800 290 0 1 {name=l_RB2_p lab=IB2}
-C {devices/lab_pin.sym} 1800 350 0 1 {name=l_RB2_m lab=VB2}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 460 0 0 {name=MR2
 L=\{lc2\}
 W=\{wc2*gd\}
@@ -430,8 +425,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 430 0 1 {name=l_MR2_d lab=VB2}
-C {devices/lab_pin.sym} 1760 460 0 0 {name=l_MR2_g lab=IB2}
+C {devices/lab_pin.sym} 1800 430 0 1 {name=l_MR2_d lab=IB2}
+C {devices/lab_pin.sym} 1760 460 0 0 {name=l_MR2_g lab=IB13}
 C {devices/lab_pin.sym} 1800 490 0 1 {name=l_MR2_s lab=X2}
 C {devices/lab_pin.sym} 1800 460 0 1 {name=l_MR2_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 600 0 0 {name=MD2
@@ -448,7 +443,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l_MD2_d lab=X2}
-C {devices/lab_pin.sym} 1760 600 0 0 {name=l_MD2_g lab=VB2}
+C {devices/lab_pin.sym} 1760 600 0 0 {name=l_MD2_g lab=IB2}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l_MD2_s lab=VSS}
 C {devices/lab_pin.sym} 1800 600 0 1 {name=l_MD2_b lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -240 0 0 {name=CX1
