@@ -113,25 +113,20 @@ wrdata dc_tail2_codes total iref2 ratio2 total_ib2_off code_default
 let ib2 = $i2min + $kdef * $i2step
 alter iib2 dc = ib2
 
-* Read the output current at -40, 0 and +40 mV with both references on, with IB2 off and with IB13 off.
-* Each tail is the drop that its own reference's turn-off gives, so the drain leakage of the tails that
-* are turned off (tens of uA at ff_hot_low) is never counted as the other tail's current.
+* Read the output current at -40, 0 and +40 mV with both references on and with IB2 off. I2 is the drop that
+* turning IB2 off gives, and I1 + I3 is the current left with IB2 off. IB13 is never turned off, because the I2
+* cascodes take their bias from it, so I2 would go as well. What the I2 mirror still leaks with IB2 off is read as
+* part of I1 + I3 (13 uA or 0.55 % on SG13G2 at ff_hot_low, 0.01 uA on SKY130).
 dc vdif -0.04 0.04 0.04
 let total = i(vap) + i(van)
-let iref13 = i(vref13)
 let iref2 = i(vref2)
-let ratio13 = v(pr13)
 let ratio2 = v(pr2)
-wrdata dc_tails_on total iref13 iref2 ratio13 ratio2
+wrdata dc_tails_on total iref2 ratio2
 alter iib2 dc = 0
 dc vdif -0.04 0.04 0.04
 let total = i(vap) + i(van)
-wrdata dc_tails_ib2_off total
-let ib2 = $i2min + $kdef * $i2step
-alter iib2 dc = ib2
-alter iib13 dc = 0
-dc vdif -0.04 0.04 0.04
-let total = i(vap) + i(van)
-wrdata dc_tails_ib13_off total
+let iref13 = i(vref13)
+let ratio13 = v(pr13)
+wrdata dc_tails_ib2_off total iref13 ratio13
 .endc
 .end

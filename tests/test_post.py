@@ -1,6 +1,7 @@
 # Bench post script tests
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -81,19 +82,21 @@ def write_code(folder, code, zero_v=None):
     write_wrdata(folder / f"dc_code_{code}", [("v-sweep", v), ("vpin", v), ("iout", iout)])
 
 
-def write_tails(folder, errors13=TAIL13_ERRORS, errors2=TAIL2_ERRORS, leak13=0.0, leak2=0.0,
-                overrides=None):
-    """Write the three tail sweeps, each tail off the mirror ratio times its reference by its errors."""
+def write_tails(folder, errors13=TAIL13_ERRORS, errors2=TAIL2_ERRORS, leak2=0.0, overrides=None):
+    """Write the two tail sweeps, each tail off the mirror ratio times its reference by its errors.
+
+    An override of iref13 or ratio13 goes into the IB2-off sweep, any other into the sweep with both on.
+    """
     i13 = RATIO13 * IREF13 * (1 + np.asarray(errors13) / 100)
     i2 = RATIO2 * IREF2 * (1 + np.asarray(errors2) / 100)
-    on = {"total": i13 + i2, "iref13": np.full(3, IREF13), "iref2": np.full(3, IREF2),
-          "ratio13": np.full(3, RATIO13), "ratio2": np.full(3, RATIO2)}
-    on.update(overrides or {})
-    write_wrdata(folder / "dc_tails_on", [("v-sweep", THREE_INPUTS)] + list(on.items()))
+    on = {"total": i13 + i2, "iref2": np.full(3, IREF2), "ratio2": np.full(3, RATIO2)}
 
-    # Let a tail whose reference is off still leak into the output
-    write_wrdata(folder / "dc_tails_ib2_off", [("v-sweep", THREE_INPUTS), ("total", i13 + leak2)])
-    write_wrdata(folder / "dc_tails_ib13_off", [("v-sweep", THREE_INPUTS), ("total", i2 + leak13)])
+    # Let the I2 mirror still leak into the output with IB2 off
+    off = {"total": i13 + leak2, "iref13": np.full(3, IREF13), "ratio13": np.full(3, RATIO13)}
+    for name, values in (overrides or {}).items():
+        (off if name in ("iref13", "ratio13") else on)[name] = values
+    write_wrdata(folder / "dc_tails_on", [("v-sweep", THREE_INPUTS)] + list(on.items()))
+    write_wrdata(folder / "dc_tails_ib2_off", [("v-sweep", THREE_INPUTS)] + list(off.items()))
 
 
 def write_tail2_codes(folder, errors=CODE2_ERRORS, leak=0.0, codes=range(8), default_code=DEFAULT_CODE,
@@ -315,17 +318,20 @@ def test_worst_takes_the_first_of_a_tie():
         post.worst([])
 
 
-def test_leak_of_a_tail_turned_off_stays_with_it(tmp_path):
-    print("checking that a tail leaking 30 uA with its reference off moves only its own error")
+def test_leak_with_ib2_off_moves_from_i2_to_i13(tmp_path):
+    print("checking that 30 uA leaking from the I2 mirror with IB2 off is read into I1 + I3 and out of I2")
     folder = write_dc_folder(tmp_path)
     write_tails(folder, leak2=30e-6)
     figures = post.dc_figures(folder)
 
-    # Expect the drop that IB2 gives to lose the leak, and tail13 to be untouched
+    # Expect the current left with IB2 off to gain the leak, and the drop that IB2 gives to lose it
+    i13 = RATIO13 * IREF13 * (1 + np.array(TAIL13_ERRORS) / 100)
     i2 = RATIO2 * IREF2 * (1 + np.array(TAIL2_ERRORS) / 100)
+    worst13 = post.worst(list(100 * ((i13 + 30e-6) / (RATIO13 * IREF13) - 1)))
     worst2 = post.worst(list(100 * ((i2 - 30e-6) / (RATIO2 * IREF2) - 1)))
+    print(f"  tail13_error_pct = {figures['tail13_error_pct']:.4f}, expected {worst13:.4f}")
     print(f"  tail2_error_pct = {figures['tail2_error_pct']:.4f}, expected {worst2:.4f}")
-    assert figures["tail13_error_pct"] == pytest.approx(-1.2, abs=1e-5)
+    assert figures["tail13_error_pct"] == pytest.approx(worst13, abs=1e-5)
     assert figures["tail2_error_pct"] == pytest.approx(worst2, abs=1e-5)
 
 
@@ -356,8 +362,122 @@ def test_tail_expected_must_be_positive(tmp_path, column, middle):
 def test_tail_sweeps_must_share_inputs(tmp_path, inputs):
     print(f"checking that a tail sweep over {inputs} V is refused against {THREE_INPUTS} V")
     folder = write_dc_folder(tmp_path)
-    write_wrdata(folder / "dc_tails_ib13_off", [("v-sweep", inputs), ("total", np.full(len(inputs), 2.5e-4))])
-    with pytest.raises(PostError, match=r"the three tail sweeps do not share their input points"):
+    write_wrdata(folder / "dc_tails_ib2_off", [("v-sweep", inputs), ("total", np.full(len(inputs), 3.1e-3)),
+                                               ("iref13", np.full(len(inputs), IREF13)),
+                                               ("ratio13", np.full(len(inputs), RATIO13))])
+    with pytest.raises(PostError, match=r"the two tail sweeps do not share their input points"):
+        post.dc_figures(folder)
+
+
+# A tail record worked by hand: IB13 = 20 uA and ratio13 = 100 expect 2 mA of I1 + I3, which reads 1.98, 2.03 and
+# 2.01 mA with IB2 off (-1, +1.5 and +0.5 %). IB2 = 7 uA at code 3 and ratio2 = 30 expect 210 uA of I2, which
+# drops 207.9, 210 and 214.2 uA when IB2 is turned off (-1, 0 and +2 %). At zero input the codes expect 30 to
+# 450 uA, and code 0 reads 30.3 uA (+1 %) and code 7 445.5 uA (-1 %).
+HAND_RECORD = {
+    "dc_tails_on": """\
+ v-sweep total iref2 ratio2
+ -4.0e-02 2.1879e-03 7.0e-06 30
+ 0.0e+00 2.2400e-03 7.0e-06 30
+ 4.0e-02 2.2242e-03 7.0e-06 30
+""",
+    "dc_tails_ib2_off": """\
+ v-sweep total iref13 ratio13
+ -4.0e-02 1.980e-03 2.0e-05 100
+ 0.0e+00 2.030e-03 2.0e-05 100
+ 4.0e-02 2.010e-03 2.0e-05 100
+""",
+    "dc_tail2_codes": """\
+ code total iref2 ratio2 total_ib2_off code_default
+ 0 2.0603e-03 1.0e-06 30 2.030e-03 3
+ 1 2.1200e-03 3.0e-06 30 2.030e-03 3
+ 2 2.1800e-03 5.0e-06 30 2.030e-03 3
+ 3 2.2400e-03 7.0e-06 30 2.030e-03 3
+ 4 2.3000e-03 9.0e-06 30 2.030e-03 3
+ 5 2.3600e-03 1.1e-05 30 2.030e-03 3
+ 6 2.4200e-03 1.3e-05 30 2.030e-03 3
+ 7 2.4755e-03 1.5e-05 30 2.030e-03 3
+""",
+}
+HAND_COLUMNS = [(name, column) for name, columns in (("dc_tails_on", ("v-sweep", "total", "iref2", "ratio2")),
+                                                    ("dc_tails_ib2_off", ("v-sweep", "total", "iref13", "ratio13")))
+                for column in columns]
+
+
+def write_hand_record(folder, drop=None, replace=None):
+    """Write the hand-worked tail record over a synthetic dc folder, less one (file, column) or with one edit."""
+    write_dc_folder(folder)
+    for name, text in HAND_RECORD.items():
+        rows = [line.split() for line in text.splitlines()]
+        if drop and drop[0] == name:
+            column = rows[0].index(drop[1])
+            rows = [row[:column] + row[column + 1:] for row in rows]
+        text = "\n".join(" " + " ".join(row) for row in rows) + "\n"
+        if replace and replace[0] == name:
+            assert replace[1] in text
+            text = text.replace(replace[1], replace[2], 1)
+        (folder / name).write_text(text)
+    return folder
+
+
+def test_tails_of_a_hand_record(tmp_path):
+    print("checking I1 + I3 and I2 of the hand-worked record against their hand numbers")
+    folder = write_hand_record(tmp_path)
+    tail13, tail2 = post.tail_errors(folder)
+    print(f"  I1 + I3 left with IB2 off: {tail13:+.6f} %, by hand +1.5 %")
+    print(f"  I2 dropped with IB2 off: {tail2:+.6f} %, by hand +2 %")
+    assert tail13 == pytest.approx(1.5, abs=1e-9)
+    assert tail2 == pytest.approx(2.0, abs=1e-9)
+
+    # Check the figures, where the three inputs' +2 % at code 3 outweighs every code's own
+    figures = post.dc_figures(folder)
+    codes = [figures[f"tail2_error_k{code}_pct"] for code in range(8)]
+    print(f"  tail13_error_pct = {figures['tail13_error_pct']:+.6f}, tail2_error_pct = "
+          f"{figures['tail2_error_pct']:+.6f} at code {figures['tail2_error_code']}, codes "
+          f"{', '.join(f'{error:+.3f}' for error in codes)} %")
+    assert figures["tail13_error_pct"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["tail2_error_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["tail2_error_code"] == 3
+    assert codes == pytest.approx([1.0, 0, 0, 0, 0, 0, 0, -1.0], abs=1e-9)
+
+    # Read 31.5 uA at code 0, +5 %, which then takes the I2 figure and leaves I1 + I3 alone
+    print("  moving code 0 to 31.5 uA, +5 %")
+    folder = write_hand_record(tmp_path / "code0", replace=("dc_tail2_codes", "2.0603e-03", "2.0615e-03"))
+    figures = post.dc_figures(folder)
+    print(f"  tail13_error_pct = {figures['tail13_error_pct']:+.6f}, tail2_error_pct = "
+          f"{figures['tail2_error_pct']:+.6f} at code {figures['tail2_error_code']}")
+    assert figures["tail13_error_pct"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["tail2_error_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["tail2_error_code"] == 0
+
+
+@pytest.mark.parametrize("name, column", HAND_COLUMNS, ids=[f"{n}-{c}" for n, c in HAND_COLUMNS])
+def test_hand_record_without_a_column_fails(tmp_path, name, column):
+    print(f"checking that the hand-worked record without {column} in {name} is refused")
+    folder = write_hand_record(tmp_path, drop=(name, column))
+    with pytest.raises(PostError, match=rf"{name}: no vector {re.escape(column)}"):
+        post.tail_errors(folder)
+    with pytest.raises(PostError, match=rf"{name}: no vector {re.escape(column)}"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("name", ["dc_tails_on", "dc_tails_ib2_off"])
+def test_hand_record_without_a_file_fails(tmp_path, name):
+    print(f"checking that the hand-worked record without {name} is refused")
+    folder = write_hand_record(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(PostError, match=rf"{name}: cannot be read"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("dc_tails_ib2_off", "2.030e-03", "2.030e-0x", r"dc_tails_ib2_off:3: not a number"),
+    ("dc_tails_on", " 2.2242e-03 7.0e-06 30", " 2.2242e-03 7.0e-06", r"dc_tails_on:4: 3 values under 4 names"),
+    ("dc_tails_ib2_off", " 4.0e-02 2.010e-03 2.0e-05 100\n", "", r"dc_tails_ib2_off: 2 rows, at least 3 needed"),
+], ids=["garbled", "short_row", "missing_row"])
+def test_hand_record_garbled_fails(tmp_path, name, old, new, message):
+    print(f"checking that {name} with {old.strip()!r} made {new.strip()!r} is refused")
+    folder = write_hand_record(tmp_path, replace=(name, old, new))
+    with pytest.raises(PostError, match=message):
         post.dc_figures(folder)
 
 
@@ -712,12 +832,12 @@ def test_command_line_good_folder(tmp_path):
 
 
 def test_command_line_missing_file(tmp_path):
-    print("checking that post dc on a folder without dc_tails_ib13_off exits non-zero and names the file")
+    print("checking that post dc on a folder without dc_tails_ib2_off exits non-zero and names the file")
     folder = write_dc_folder(tmp_path / "dc")
-    (folder / "dc_tails_ib13_off").unlink()
+    (folder / "dc_tails_ib2_off").unlink()
     result = run_post("dc", str(folder))
     assert result.returncode != 0
-    assert "dc_tails_ib13_off" in result.stderr
+    assert "dc_tails_ib2_off" in result.stderr
     assert result.stdout == ""
 
 

@@ -117,10 +117,10 @@ def test_dc_bench_gm_matches_the_study_at_the_bench_tails(sized, bench_runs):
     runs = bench_runs(kit.name)
     on = read_table(runs["folder"] / "dc" / "dc_tails_on")
     without2 = read_table(runs["folder"] / "dc" / "dc_tails_ib2_off")
-    without13 = read_table(runs["folder"] / "dc" / "dc_tails_ib13_off")
 
-    # Take the tails that the mirrors gave at zero input, the middle of the three points
-    i13 = float(on["total"][1] - without13["total"][1])
+    # Take the tails that the mirrors gave at zero input, the middle of the three points. I1 + I3 is the current
+    # left with IB2 off, and I2 is the drop that turning IB2 off gives.
+    i13 = float(without2["total"][1])
     i2 = float(on["total"][1] - without2["total"][1])
     pairs = design["pairs"]
     study = search.Design(np.array([pairs["wu_fingers"]]), np.array([pairs["w2_fingers"]]), np.array([i13 / 2]),

@@ -161,19 +161,21 @@ def tail_error(measured, expected):
 
 
 def tail_errors(folder):
-    """I1 + I3 and I2, each the drop in output current when its own reference is turned off."""
+    """I1 + I3 as the output current left with IB2 off, and I2 as the drop in output current when IB2 is turned off.
+
+    The I2 cascodes take their bias from IB13, so IB13 cannot be turned off to read I2 alone. The little that the
+    I2 mirror leaks with IB2 off is read as part of I1 + I3.
+    """
     folder = Path(folder)
-    names = ("dc_tails_on", "dc_tails_ib2_off", "dc_tails_ib13_off")
+    names = ("dc_tails_on", "dc_tails_ib2_off")
     tables = {name: read_table(folder / name, 3) for name in names}
     inputs = [need(tables[name], folder / name, "v-sweep")[0] for name in names]
     if any(len(v) != len(inputs[0]) or np.any(np.abs(v - inputs[0]) > 1e-9) for v in inputs):
-        raise PostError("the three tail sweeps do not share their input points")
-    on = tables["dc_tails_on"]
-    total, iref13, iref2, ratio13, ratio2 = need(on, folder / "dc_tails_on", "total", "iref13", "iref2",
-                                                 "ratio13", "ratio2")
-    without2 = need(tables["dc_tails_ib2_off"], folder / "dc_tails_ib2_off", "total")[0]
-    without13 = need(tables["dc_tails_ib13_off"], folder / "dc_tails_ib13_off", "total")[0]
-    return (tail_error(total - without13, ratio13 * iref13),
+        raise PostError("the two tail sweeps do not share their input points")
+    total, iref2, ratio2 = need(tables["dc_tails_on"], folder / "dc_tails_on", "total", "iref2", "ratio2")
+    without2, iref13, ratio13 = need(tables["dc_tails_ib2_off"], folder / "dc_tails_ib2_off", "total", "iref13",
+                                     "ratio13")
+    return (tail_error(without2, ratio13 * iref13),
             tail_error(total - without2, ratio2 * iref2))
 
 
