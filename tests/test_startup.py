@@ -78,14 +78,17 @@ def test_bias_starts_to_one_state(startup_runs, kit_name, corner):
 # A stand-in core whose references sink an N-shaped current, ib + k (v - 0.6)^3 - m (v - 0.6). IB13 sees two
 # stable states at 0.3 and 0.9 V at its nominal 20 uA. IB2's curve is centred on 10 uA, so at its nominal 20 uA
 # it has one state, and between its folds at 5 and 15 uA a sweep up and a sweep down take different branches.
+# As in the core, the IB2 branch sinks only while IB13 flows: its curve is scaled by the current through RB13
+# against the nominal 20 uA, so the IB13 sweep, which scales IB2 along, keeps IB2 at one state. RL2 keeps the
+# IB2 pin from floating with both references off.
 TOY_CORE = """.subckt triplet_core INP INN OUTP OUTN IB13 IB2 VDD VSS
 RB13 IB13 VB13 12k
 GN13 VB13 VSS cur='20u + 1.111m*(v(vb13,vss)-0.6)*(v(vb13,vss)-0.6)*(v(vb13,vss)-0.6) - 100u*(v(vb13,vss)-0.6)'
 CB13 VB13 VSS 10p
-RB2 IB2 VB2 12k
-GN2 VB2 VSS cur='10u + 481u*(v(vb2,vss)-0.6)*(v(vb2,vss)-0.6)*(v(vb2,vss)-0.6) - 43.3u*(v(vb2,vss)-0.6)'
-CB2 VB2 VSS 10p
-GOUT OUTP VSS cur='1m*(v(vb13,vss) + v(vb2,vss))'
+GN2 IB2 VSS cur='v(ib13,vb13)/0.24*(10u + 481u*(v(ib2,vss)-0.6)*(v(ib2,vss)-0.6)*(v(ib2,vss)-0.6) - 43.3u*(v(ib2,vss)-0.6))'
+CB2 IB2 VSS 10p
+RL2 IB2 VSS 100meg
+GOUT OUTP VSS cur='1m*(v(vb13,vss) + v(ib2,vss))'
 ROUTN OUTN VSS 1meg
 RX13 X13 VSS 1k
 RT1 T1 VSS 1k
@@ -130,11 +133,12 @@ def test_bench_finds_a_second_state_and_hysteresis(tmp_path):
 def clean_figures():
     values = {"expect_ua": 3350.0, "ratio13": 155.0, "ratio2": 28.5, "vdd": 1.8, "tran_settle_pct": 1e-5,
               "tran_settle_us": 4.5, "tran_stop_us": 10.0}
-    levels = dict(zip(NODES, (0.96, 0.72, 0.177, 0.173, 0.173, 0.46, 0.46, 0.83, 0.66, 0.111, 0.109, 0.51)))
+    levels = dict(zip(NODES, (0.96, 0.72, 0.177, 0.173, 0.173, 0.46, 0.46, 0.66, 0.111, 0.109, 0.51)))
     for solution in SOLUTIONS:
         values[f"{solution}_total_ua"] = 3334.0
         values.update({f"{solution}_{node}": level for node, level in levels.items()})
-    for name, nominal, other in (("13", 20.0, 250.0), ("2", 8.77, 3085.0)):
+    # Sweep IB13 with IB2 scaled along, from no current at all, and IB2 alone from the 3085 uA of I1 + I3
+    for name, nominal, other in (("13", 20.0, 0.0), ("2", 8.77, 3085.0)):
         up = [(nominal * k / 10, other + (3334.0 - other) * k / 10) for k in range(11)]
         for way, points in (("up", up), ("down", up[::-1])):
             for index, (ref, total) in enumerate(points):
@@ -153,11 +157,13 @@ def judge(values):
 
 
 def test_clean_figures_pass():
+    print("checking that a log that passes every check gives no failure")
     assert judge(clean_figures()) == []
 
 
 @pytest.mark.parametrize("past", [1.001, -1.001])
 def test_end_off_the_dc_solution_fails(past):
+    print(f"checking that the end of the cold start {past:+g} times the limit off the DC solution fails")
     values = clean_figures()
 
     # Move the end of the transient alone, so only the 2 % and 5 % checks can see it
@@ -171,15 +177,18 @@ def test_end_off_the_dc_solution_fails(past):
 @pytest.mark.parametrize("solution", SOLUTIONS)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_node_apart_by_one_millivolt_fails(solution, sign):
+    print(f"checking that x2 {1.01 * sign:+.2f} mV off in the {solution} solution fails, "
+          f"and {0.99 * sign:+.2f} mV passes")
     values = clean_figures()
-    values[f"{solution}_vb2"] += sign * NODE_SPREAD_MV * 1.01e-3
+    values[f"{solution}_x2"] += sign * NODE_SPREAD_MV * 1.01e-3
     failures = judge(values)
-    assert len(failures) == 1 and "vb2" in failures[0], failures
-    values[f"{solution}_vb2"] = clean_figures()[f"{solution}_vb2"] + sign * NODE_SPREAD_MV * 0.99e-3
+    assert len(failures) == 1 and "x2" in failures[0], failures
+    values[f"{solution}_x2"] = clean_figures()[f"{solution}_x2"] + sign * NODE_SPREAD_MV * 0.99e-3
     assert judge(values) == []
 
 
 def test_worst_node_is_picked_in_both_orders():
+    print("checking that the node furthest apart is picked whichever solution it is in")
     for first, second in (("op", "high"), ("high", "op")):
         values = clean_figures()
         values[f"{first}_x13"] += 0.4e-3
@@ -192,6 +201,8 @@ def test_worst_node_is_picked_in_both_orders():
 @pytest.mark.parametrize("solution", ["op", "low", "high"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_totals_apart_by_a_tenth_of_a_percent_fails(solution, sign):
+    print(f"checking that the {solution} total {0.101 * sign:+.3f} % off the others fails, "
+          f"and {0.099 * sign:+.3f} % passes")
     values = clean_figures()
     values[f"{solution}_total_ua"] = 3334.0 * (1 + sign * TOTAL_SPREAD_PCT * 1.01 / 100)
     failures = judge(values)
@@ -201,6 +212,7 @@ def test_totals_apart_by_a_tenth_of_a_percent_fails(solution, sign):
 
 
 def test_unsettled_transient_fails():
+    print("checking that a total still moving 0.101 % over the last tenth fails, and 0.099 % passes")
     values = clean_figures()
     values["tran_settle_pct"] = SETTLE_PCT * 1.01
     assert any("still moves" in failure for failure in judge(values))
@@ -209,6 +221,7 @@ def test_unsettled_transient_fails():
 
 
 def test_late_settling_fails():
+    print("checking that settling past 90 % of the transient fails, and just before it passes")
     values = clean_figures()
     values["tran_settle_us"] = SETTLE_SHARE * 10.0 * 1.001
     failures = judge(values)
@@ -220,6 +233,7 @@ def test_late_settling_fails():
 @pytest.mark.parametrize("way", ["up", "down"])
 @pytest.mark.parametrize("name", ["13", "2"])
 def test_hysteresis_past_a_tenth_of_a_percent_fails(way, name):
+    print(f"checking that the {way} sweep of IB{name} parting by 0.101 % fails, and 0.099 % passes")
     values = clean_figures()
     index = 4 if way == "up" else 6
     values[f"total_{way}{name}_{index}"] += 3334.0 * HYSTERESIS_PCT * 1.01 / 100
@@ -231,6 +245,7 @@ def test_hysteresis_past_a_tenth_of_a_percent_fails(way, name):
 
 
 def test_worst_hysteresis_is_picked_in_both_orders():
+    print("checking that the sweep that parts most is picked in either order")
     for first, second in (("13", "2"), ("2", "13")):
         values = clean_figures()
         values[f"total_up{first}_3"] += 1.0
@@ -242,6 +257,7 @@ def test_worst_hysteresis_is_picked_in_both_orders():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_total_off_the_mirror_ratios_fails(sign):
+    print(f"checking that a total {5.005 * sign:+.3f} % off the mirror ratios fails, and {4.995 * sign:+.3f} % passes")
     values = clean_figures()
 
     # Move every solution and the sweeps' tops together, so only the 5 % check can see it
@@ -253,6 +269,7 @@ def test_total_off_the_mirror_ratios_fails(sign):
 
 
 def test_bias_stuck_at_zero_reads_minus_hundred_percent():
+    print("checking that a bias stuck at zero reads -100 % against the mirror ratios and fails")
     values = clean_figures()
     for solution in SOLUTIONS:
         values[f"{solution}_total_ua"] = 1e-6
@@ -262,8 +279,9 @@ def test_bias_stuck_at_zero_reads_minus_hundred_percent():
 
 
 @pytest.mark.parametrize("name", ["expect_ua", "tran_total_ua", "high_s3", "tran_settle_pct", "tran_settle_us",
-                                  "ratio2", "total_down13_10", "ref_up2_0", "vdd"])
+                                  "ratio13", "ratio2", "total_down13_10", "total_up2_0", "ref_up2_0", "vdd"])
 def test_missing_figure_raises(name):
+    print(f"checking that a log without {name} is refused")
     values = clean_figures()
     del values[name]
     with pytest.raises(StartupError):
@@ -272,6 +290,7 @@ def test_missing_figure_raises(name):
 
 @pytest.mark.parametrize("garbled", ["", "nan", "3.3.4", "1e400", "= 2"])
 def test_garbled_figure_raises(garbled):
+    print(f"checking that low_t1 = {garbled!r} is refused")
     log = make_log(clean_figures()).replace("low_t1 = 0.173\n", f"low_t1 = {garbled}\n")
     assert "low_t1 = 0.173" not in log
     with pytest.raises(StartupError):
@@ -279,6 +298,7 @@ def test_garbled_figure_raises(garbled):
 
 
 def test_repeated_figure_raises():
+    print("checking that a figure given twice is refused")
     log = make_log(clean_figures()) + "op_total_ua = 3334\n"
     with pytest.raises(StartupError):
         startup_figures(log)
@@ -288,12 +308,14 @@ def test_repeated_figure_raises():
                                   "Error: RHS \"time ge 0.9 * stop\" invalid",
                                   "Warning: singular matrix:  check node nhigh_x13"])
 def test_failed_run_raises(line):
+    print(f"checking that a log with {line!r} is refused")
     log = make_log(clean_figures()) + line + "\n"
     with pytest.raises(StartupError):
         startup_figures(log)
 
 
 def test_sweeps_on_other_points_raise():
+    print("checking that sweeps up and down on different references, or with a point missing, are refused")
     values = clean_figures()
     values["ref_down2_3"] += 0.1
     with pytest.raises(StartupError):
@@ -302,6 +324,40 @@ def test_sweeps_on_other_points_raise():
     del values["total_up13_10"], values["ref_up13_10"]
     with pytest.raises(StartupError):
         startup_figures(make_log(values))
+
+
+def test_tails_are_read_as_the_dc_bench_reads_them():
+    print("checking that I1 + I3 is the total left with IB2 off and I2 the drop, each against its mirror ratio")
+    values = clean_figures()
+    figures = startup_figures(make_log(values))
+    tail13 = 100 * (3085.0 / (155.0 * 20.0) - 1)
+    tail2 = 100 * ((3334.0 - 3085.0) / (28.5 * 8.77) - 1)
+    print(f"  tail13_error_pct {figures['tail13_error_pct']:+.4f} %, by hand {tail13:+.4f} %")
+    print(f"  tail2_error_pct {figures['tail2_error_pct']:+.4f} %, by hand {tail2:+.4f} %")
+    assert figures["tail13_error_pct"] == pytest.approx(tail13, abs=1e-4)
+    assert figures["tail2_error_pct"] == pytest.approx(tail2, abs=1e-4)
+
+    # Leave 250 uA at the bottom of the IB13 sweep, which turns IB2 off as well and so sets neither tail
+    print("  leaving 250 uA at the bottom of the IB13 sweep")
+    values["total_up13_0"] = values["total_down13_10"] = 250.0
+    figures = startup_figures(make_log(values))
+    assert figures["tail13_error_pct"] == pytest.approx(tail13, abs=1e-4)
+    assert figures["tail2_error_pct"] == pytest.approx(tail2, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["13", "2"])
+def test_sweep_that_does_not_start_at_zero_raises(name):
+    values = clean_figures()
+    nominal = values[f"ref_up{name}_10"]
+    for share, fails in ((1.01e-4, True), (0.99e-4, False)):
+        print(f"checking that sweep {name} starting at {share:g} of its nominal {nominal:g} uA "
+              f"{'is refused' if fails else 'passes'}")
+        values[f"ref_up{name}_0"] = values[f"ref_down{name}_10"] = share * nominal
+        if fails:
+            with pytest.raises(StartupError, match=rf"sweep {name} starts at .* uA, not zero"):
+                startup_figures(make_log(values))
+        else:
+            assert judge(values) == []
 
 
 # A core as the netlister writes it, cut down to the tails and one pair device
@@ -316,31 +372,64 @@ XMT1[0] T1 VB13 VSS VSS nfet w=10 l=4
 XMC1[0] S1 IB13 T1 VSS nfet w=2.5 l=0.25
 XMT3[0] T3 VB13 VSS VSS nfet w=10 l=4
 XMC3[0] S3 IB13 T3 VSS nfet w=2.5 l=0.25
-RB2 IB2 VB2 20000
+XMR2[0] IB2 IB13 X2 VSS nfet w=2.5 l=0.25
+XMD2[0] X2 IB2 VSS VSS nfet w=10 l=4
+XMT2[0] T2 IB2 VSS VSS nfet w=10 l=4
+XMC2[0] S2 IB13 T2 VSS nfet w=2.5 l=0.25
+.ends
+"""
+
+# The I2 reference before its cascodes took their bias from IB13, with RB2 from the IB2 pin to VB2
+OLD_I2_REFERENCE = """RB2 IB2 VB2 20000
 XMR2[0] VB2 IB2 X2 VSS nfet w=2.5 l=0.25
 XMD2[0] X2 VB2 VSS VSS nfet w=10 l=4
 XMT2[0] T2 VB2 VSS VSS nfet w=10 l=4
 XMC2[0] S2 IB2 T2 VSS nfet w=2.5 l=0.25
-.ends
 """
 
 
 def test_core_with_cascoded_tails_passes(tmp_path):
+    print("checking that a core with both reference cascodes gated by IB13 passes")
     (tmp_path / "core.spice").write_text(CORE)
     check_core(tmp_path / "core.spice")
 
 
 @pytest.mark.parametrize("cut", ["XMR13[0] VB13 IB13 X13 VSS nfet w=2.5 l=0.25\n",
-                                 "XMR2[0] VB2 IB2 X2 VSS nfet w=2.5 l=0.25\n",
-                                 "XMT3[0] T3 VB13 VSS VSS nfet w=10 l=4\nXMC3[0] S3 IB13 T3 VSS nfet w=2.5 l=0.25\n"])
+                                 "XMR2[0] IB2 IB13 X2 VSS nfet w=2.5 l=0.25\n",
+                                 "XMT3[0] T3 VB13 VSS VSS nfet w=10 l=4\nXMC3[0] S3 IB13 T3 VSS nfet w=2.5 l=0.25\n"],
+                         ids=["MR13", "MR2", "T3"])
 def test_core_without_a_cascode_or_node_raises(tmp_path, cut):
+    print(f"checking that the core without {cut.split()[0]} is refused")
     assert cut in CORE
     (tmp_path / "core.spice").write_text(CORE.replace(cut, ""))
     with pytest.raises(StartupError):
         check_core(tmp_path / "core.spice")
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("XMR2[0] IB2 IB13 X2 ", "XMR2[0] IB2 IB2 X2 ", r"no MR2 from IB2 to X2 with its gate on IB13"),
+    ("XMR2[0] IB2 IB13 X2 ", "XMR2[0] X2 IB13 IB2 ", r"no MR2 from IB2 to X2 with its gate on IB13"),
+    ("XMR13[0] VB13 IB13 X13 ", "XMR13[0] VB13 VB13 X13 ", r"no MR13 from VB13 to X13 with its gate on IB13"),
+], ids=["MR2_gate_on_IB2", "MR2_turned", "MR13_gate_on_VB13"])
+def test_core_with_a_cascode_on_the_wrong_nets_raises(tmp_path, old, new, message):
+    print(f"checking that the core with {new.strip()!r} in place of {old.strip()!r} is refused")
+    assert CORE.count(old) == 1
+    (tmp_path / "core.spice").write_text(CORE.replace(old, new))
+    with pytest.raises(StartupError, match=message):
+        check_core(tmp_path / "core.spice")
+
+
+def test_core_with_the_old_i2_reference_raises(tmp_path):
+    print("checking that the I2 reference with RB2 and its cascode gate on IB2 is refused")
+    start = CORE.index("XMR2[0]")
+    end = CORE.index(".ends")
+    (tmp_path / "core.spice").write_text(CORE[:start] + OLD_I2_REFERENCE + CORE[end:])
+    with pytest.raises(StartupError, match=r"no MR2 from IB2 to X2 with its gate on IB13"):
+        check_core(tmp_path / "core.spice")
+
+
 def test_core_of_simple_mirrors_raises(tmp_path):
+    print("checking that a core of simple mirrors without cascodes is refused")
     simple = """.subckt triplet_core INP INN OUTP OUTN IB13 IB2 VDD VSS
 XMD13[0] IB13 IB13 VSS VSS nfet w=10 l=4
 XMT1[0] S1 IB13 VSS VSS nfet w=10 l=4

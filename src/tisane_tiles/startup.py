@@ -5,12 +5,12 @@ import re
 from pathlib import Path
 
 # Bias nodes that the start-up bench reads in every solution
-NODES = ("ib13", "vb13", "x13", "t1", "t3", "s1", "s3", "ib2", "vb2", "x2", "t2", "s2")
+NODES = ("ib13", "vb13", "x13", "t1", "t3", "s1", "s3", "ib2", "x2", "t2", "s2")
 
 # Solutions of the bench: the plain operating point, the end of the cold start, and the two nodeset starts
 SOLUTIONS = ("op", "tran", "low", "high")
 
-# Reference sweeps, each up from zero and down from nominal
+# Reference sweeps up from zero and down from nominal, of IB13 with IB2 scaled along and of IB2 alone
 SWEEPS = ("13", "2")
 
 # Limits of the checks
@@ -33,7 +33,10 @@ class StartupError(RuntimeError):
 
 
 def check_core(netlist):
-    """Refuse a core netlist without a bias node that the bench reads, or without its reference cascodes."""
+    """Refuse a core netlist without a bias node that the bench reads, or without its reference cascodes.
+
+    Both reference cascodes take their gates on IB13: MR13 from VB13 to X13, and MR2 from the IB2 pin to X2.
+    """
     text = Path(netlist).read_text()
     match = re.search(r"^\.subckt triplet_core\s.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
@@ -43,7 +46,7 @@ def check_core(netlist):
     missing = [node for node in NODES if node not in nodes]
     if missing:
         raise StartupError(f"the core in {netlist} has no node {', '.join(missing)}")
-    for cascode, drain, gate, source in (("MR13", "VB13", "IB13", "X13"), ("MR2", "VB2", "IB2", "X2")):
+    for cascode, drain, gate, source in (("MR13", "VB13", "IB13", "X13"), ("MR2", "IB2", "IB13", "X2")):
         if not re.search(rf"^X{cascode}\S*\s+{drain}\s+{gate}\s+{source}\s", core, re.M | re.I):
             raise StartupError(f"the core in {netlist} has no {cascode} from {drain} to {source} "
                                f"with its gate on {gate}")
@@ -119,6 +122,7 @@ def startup_figures(log):
 
     # Compare each sweep up with the same sweep down, point by point on the same reference
     worst = (-1.0, "")
+    ups = {}
     for name in SWEEPS:
         up, down = sweep(log, f"up{name}"), sweep(log, f"down{name}")[::-1]
         nominal = up[-1][0]
@@ -132,12 +136,15 @@ def startup_figures(log):
                 worst = (difference, f"IB{name} at {ref_up:.4g} uA")
         if abs(up[0][0]) > 1e-4 * nominal:
             raise StartupError(f"sweep {name} starts at {up[0][0]} uA, not zero")
-
-        # Take each tail as the drop of the total when its own reference is off, as the dc bench does
-        ratio = figure(log, f"ratio{name}")
-        figures[f"tail{name}_error_pct"] = 100 * ((up[-1][1] - up[0][1]) / (ratio * nominal) - 1)
+        ups[name] = up
     figures["hysteresis_pct"] = 100 * worst[0] / abs(dc)
     figures["hysteresis_at"] = worst[1]
+
+    # Take I2 as the drop of the total when IB2 is turned off and I1 + I3 as the total left, as the dc bench does.
+    # The IB13 sweep turns IB2 off with it, so it gives neither tail alone.
+    (_, without2), (nominal2, total) = ups["2"][0], ups["2"][-1]
+    figures["tail13_error_pct"] = 100 * (without2 / (figure(log, "ratio13") * ups["13"][-1][0]) - 1)
+    figures["tail2_error_pct"] = 100 * ((total - without2) / (figure(log, "ratio2") * nominal2) - 1)
 
     # Keep the headroom of the references below VDD, which an ideal source does not need
     vdd = figure(log, "vdd")
