@@ -19,7 +19,7 @@ AC_CORNERS = ("tt", "ss_hot_low")
 TWOTONE_CORNERS = ("tt",)
 
 
-# Instances of the tails: mirrors, cascodes, reference cascodes and diodes, bias resistors, mirror row dummies
+# Instances of the tails: mirrors, cascodes, reference cascodes and diodes, the IB13 resistor, mirror row dummies
 TAIL_DEVICES = r"X(MT|MC|MR|MD|MXT)\w*\[|XRB\w*\s"
 
 
@@ -58,13 +58,17 @@ def without_neutralisers(text):
 def ideal_tails(design):
     """Replace the tails by ideal sinks of the design's currents, with I2 following the bench's I2 reference.
 
-    Every tail device goes: mirrors, cascodes, reference devices and resistors, and the mirror rows' dummies.
+    Every tail device goes: mirrors, cascodes, reference devices, the IB13 resistor and the mirror rows' dummies.
     The IB13 pin then ends in 10 kohm, so that the bench's reference source does not feed an open node. The IB2
-    pin ends in a 0 V source whose current, times the I2 mirror's ratio, is the I2 sink, so I2 follows the code
-    however the bench sets it (the two-tone and dc decks alter the reference source).
+    pin, the top of the IB2 diode, ends in a 0 V source whose current, times the parameter file's mirror2_ratio,
+    is the I2 sink, so I2 follows the code however the bench sets it (the two-tone and dc decks alter the
+    reference source).
     """
     i1 = design["currents"]["i1_ma"] * 1e-3
-    ratio2 = design["tails"]["i2_fingers"] / design["tails"]["diode2_fingers"]
+    ratio2 = design["tails"].get("mirror2_ratio")
+    if isinstance(ratio2, bool) or not isinstance(ratio2, (int, float)) or not ratio2 > 0:
+        raise SchematicError(f"the parameter file's [tails] table gives mirror2_ratio = {ratio2!r}, "
+                             "not a positive number")
 
     def change(text):
         sinks = (f"IT1 S1 VSS {i1:g}\nIT3 S3 VSS {i1:g}\nVT2 IB2 VSS 0\nFT2 S2 VSS VT2 {ratio2:g}\n"
