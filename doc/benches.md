@@ -52,7 +52,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
-Each tail is measured as the drop in output current when its own reference is turned off, at -40, 0 and +40 mV, against the schematic's mirror ratio times the reference current. The worst of the three, with its sign, is the figure. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. Its reference of 0.156 uA on SKY130 drops only 5 to 7 mV across RB2, so the I2 mirror devices run in weak inversion with 16 to 27 mV of drain voltage against a saturation voltage of 36 to 60 mV, and the output cascode, at a higher drain voltage than the reference cascode, lifts T2 above X2. I2 then reads 1.2 to 4.0 % high at code 0 over the corners of the extracted core (4.7 % at ss_hot_low on the schematic), inside the row but with the least margin of any tail figure. At codes 6 and 7 the I2 cascode leaves saturation at tt and at the cold and slow corners as S2 falls, while the mirror device stays saturated, so the error stays within -0.63 %. The operating points were read from the extracted netlist's run folders with one-off decks that are not in the repository. The other way, turning the other reference off and reading what is left, counts the drain leakage of the tails that are turned off as part of the one that stays on. On SG13G2 at ff_hot_low that leakage is 43 uA into the outputs with both references off, which would have read I2 29 % high.
+The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. The IB2 pin sits at the gate voltage of MD2, which at a small reference lies close to X2, so MR2 runs in its linear region and the output cascode lifts T2 above X2. On the SKY130 schematic this happens at the hot corners, where MR2 keeps less than 3 mV of drain voltage at code 0 and T2 lies 130 to 170 mV above X2, and I2 reads at most 1.6 % high (ss_hot_low). I1 + I3 stays within -0.99 to +0.40 % over the five corners. On the SG13G2 schematic MR2 keeps less than 1 mV of drain voltage at code 0 and 7 to 22 mV at the default code at every corner. I2 then reads 10.1 to 16.7 % high at code 0 and up to 4.4 % high at the default code, and I1 + I3 reads up to 3.1 % high (ff_hot_low). These operating points were read with one-off decks at schematic level that are not in the repository.
 
 Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
@@ -75,7 +75,7 @@ These figures are checked against a second path in the tests:
 
 ## Start-up bench
 
-benches/startup.sp shows that the tail bias starts from a cold supply and has one state. After a plain operating point, VDD, the input common mode, the held outputs and both references rise together from zero over 1 us, and the transient runs on to 10 us. Each reference is then swept from zero to nominal and back with the other at nominal, and the operating point is solved again with every bias node started near 0 V and near VDD. `tisane_tiles.startup` judges the figures that the deck prints. The total current at the end of the transient must be within 2 % of the operating point and within 5 % of the mirror ratios times the references. The four solutions must lie within 1 mV at every bias node and 0.1 % in total, the transient must come within those bounds before 90 % of its length and move less than 0.1 % over its last tenth, and the sweeps up and down must part by less than 0.1 % of the total.
+benches/startup.sp shows that the tail bias starts from a cold supply and has one state. After a plain operating point, VDD, the input common mode, the held outputs and both references rise together from zero over 1 us, and the transient runs on to 10 us. IB13 is then swept from zero to nominal and back with IB2 scaled along with it. Note that you cannot sweep IB13 alone, because with IB13 off the I2 cascodes lose their bias and the IB2 reference has no path to VSS. The deck drives IB2 from the level of IB13 plus an offset source at 0 V, so one sweep of the IB13 level scales both references, and a sweep of the offset steps IB2 from zero to nominal and back with IB13 at nominal. The operating point is then solved again with every bias node started near 0 V and near VDD. `tisane_tiles.startup` judges the figures that the deck prints. The total current at the end of the transient must be within 2 % of the operating point and within 5 % of the mirror ratios times the references. The four solutions must lie within 1 mV at every bias node and 0.1 % in total, the transient must come within those bounds before 90 % of its length and move less than 0.1 % over its last tenth, and the sweeps up and down must part by less than 0.1 % of the total. The script also reads I1 + I3 and I2 from the IB2 sweep as the dc bench does, and no check judges them.
 
 `tests/test_startup.py` runs the bench at every corner of both kits, and CI runs it in `make test`. On the committed cores every corner passes. The bias settled at 3.35 to 4.07 us on SKY130 and 2.32 to 3.28 us on SG13G2, and every bias node's four solutions lay within 0.001 mV. The test also feeds the judge damaged logs and a toy bias with a second state, each of which must fail.
 
