@@ -1,6 +1,7 @@
 # Triplet core layout tests
 
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -48,12 +49,63 @@ def test_core_places_every_finger_of_the_parameter_file(core):
                 "MNA": neutralisers, "MNB": neutralisers, "MTA": tails["i1_fingers"], "MTB": tails["i3_fingers"],
                 "MDA": tails["diode13_fingers"], "MCA": tails["i1_fingers"], "MCB": tails["i3_fingers"],
                 "MRA": tails["diode13_fingers"], "MTC": tails["i2_fingers"], "MDC": tails["diode2_fingers"],
-                "MCC": tails["i2_fingers"], "MRC": tails["diode2_fingers"], "RB": 2, "CX": 2}
+                "MCC": tails["i2_fingers"], "MRC": tails["diode2_fingers"], "RB": 1, "CX": 2}
     for kind, count in expected.items():
         assert counts.get(kind) == count, kind
     dummies = [kind for kind in counts if kind.startswith("MX")]
     print(f"dummy kinds {sorted(dummies)}")
     assert set(counts) - set(expected) == set(dummies)
+
+
+def test_i2_tail_takes_its_cascode_bias_from_the_ib13_branch(core):
+    print("reading the nets of every tail unit: the I2 cascodes' gates on IB13, the IB2 pin on its diode")
+    _, record = core
+    wanted = {"MTC": {"d": "T2", "g": "IB2", "s": "VSS"}, "MDC": {"d": "X2", "g": "IB2", "s": "VSS"},
+              "MCC": {"d": "S2", "g": "IB13", "s": "T2"}, "MRC": {"d": "IB2", "g": "IB13", "s": "X2"},
+              "MCA": {"d": "S1", "g": "IB13", "s": "T1"}, "MRA": {"d": "VB13", "g": "IB13", "s": "X13"}}
+    for device in record["devices"]:
+        kind = device["name"].rstrip("0123456789")
+        if kind in wanted:
+            assert {end: device["nets"][end] for end in "dgs"} == wanted[kind], device["name"]
+    nets = {net for device in record["devices"] for net in device["nets"].values()}
+    named = {entry["net"] for entry in record.get("names", [])}
+    print(f"nets of the placed units: {sorted(nets)}")
+    assert "VB2" not in nets and "VB2" not in named
+    assert [device["nets"] for device in record["devices"] if device["name"].startswith("RB")] == \
+        [{"p": "IB13", "m": "VB13", "b": "VSS"}]
+
+
+def test_ib13_trunk_reaches_every_cascode_gate_strap(core):
+    print("finding an IB13 strap above every cascode row, and the IB13 trunk across all of them")
+    cell, record = core
+    trunk = cell.trunk_boxes["IB13"]
+    straps = sorted(tap[0] for tap in cell.taps["IB13"] if len(tap) == 4)
+    rows = sorted({device["y"] for device in record["devices"] if device["name"].startswith(("MCA", "MCC"))})
+    print(f"cascode rows at {rows}, IB13 straps at {straps}, trunk from {trunk.bottom} to {trunk.top} um")
+    for i, y in enumerate(rows):
+        ceiling = rows[i + 1] if i + 1 < len(rows) else math.inf
+        assert any(y < strap < ceiling for strap in straps), f"no IB13 strap above the cascode row at {y} um"
+    assert trunk.bottom < min(straps) and max(straps) < trunk.top
+
+
+def test_ib2_port_is_labelled_on_its_trunk(core):
+    print("finding the IB2 label on the IB2 trunk, which joins the I2 mirror gates and the IB2 diode's top")
+    cell, record = core
+    box = cell.trunk_boxes["IB2"]
+    label = next(label for label in record["labels"] if label["net"] == "IB2")
+    assert box.left <= label["x"] <= box.right and box.bottom <= label["y"] <= box.top
+    assert len([tap for tap in cell.taps["IB2"] if len(tap) == 4]) >= 2
+
+
+def test_design_without_the_second_resistor_keys_is_drawn(sky130, tmp_path):
+    print("laying out the core from the parameter file without any bias2 key")
+    design = tmp_path / "no_bias2.toml"
+    design.write_text("".join(line for line in DESIGN.read_text().splitlines(keepends=True)
+                              if not line.startswith("bias2_")))
+    cell = TripletCore(sky130, design)
+    cell.build(tmp_path / "sky130")
+    record = json.loads((tmp_path / "sky130" / "place" / "triplet_core.json").read_text())
+    assert kinds(record)["RB"] == 1
 
 
 def test_core_labels_every_port_on_metal(core):

@@ -34,7 +34,7 @@ CX_WIRE = 1.0
 # Share of the pair section's width that the I2 array may take
 TAIL2_SHARE = 0.6
 
-# Space between the arrays and the bias resistors, and between the resistors, in um
+# Space between the bias resistor and the arrays, in um
 RESISTOR_SPACE = 2.0
 
 # Inset of the substrate tap strips from the ends of their VSS straps, in um
@@ -52,16 +52,17 @@ PAIR_NETS = {
 }
 # Tail kinds end in a letter, because the placement record numbers a kind's units from 1 on: MTA, MTB and MDA
 # are the I1 and I3 outputs and the IB13 diode, MCA, MCB and MRA their cascodes; MTC and MDC are the I2 output and
-# the IB2 diode, MCC and MRC their cascodes
+# the IB2 diode, MCC and MRC their cascodes. Every cascode gate is on IB13, so the I2 cascodes' bias does not move
+# with the I2 code, and the IB2 pin is the top of its own diode stack
 TAIL_NETS = {
     "MTA": ("T1", "VB13", "VSS"), "MTB": ("T3", "VB13", "VSS"), "MDA": ("X13", "VB13", "VSS"),
     "MCA": ("S1", "IB13", "T1"), "MCB": ("S3", "IB13", "T3"), "MRA": ("VB13", "IB13", "X13"),
-    "MTC": ("T2", "VB2", "VSS"), "MDC": ("X2", "VB2", "VSS"),
-    "MCC": ("S2", "IB2", "T2"), "MRC": ("VB2", "IB2", "X2"),
+    "MTC": ("T2", "IB2", "VSS"), "MDC": ("X2", "IB2", "VSS"),
+    "MCC": ("S2", "IB13", "T2"), "MRC": ("IB2", "IB13", "X2"),
 }
 
 # Inner nets that the benches probe, named in the top cell
-PROBED = ("S1", "S2", "S3", "T1", "T2", "T3", "VB13", "VB2", "X13", "X2")
+PROBED = ("S1", "S2", "S3", "T1", "T2", "T3", "VB13", "X13", "X2")
 
 # Cascode kind over each mirror kind
 CASCODE_OF = {"MTA": "MCA", "MTB": "MCB", "MDA": "MRA", "MTC": "MCC", "MDC": "MRC"}
@@ -82,7 +83,7 @@ def read_design(path):
               "currents": ("i1_ma", "i3_ma", "i2_ma"),
               "tails": ("l_um", "finger_w_um", "unit_ua", "diode13_fingers", "i1_fingers", "i3_fingers", "ib13_ua",
                         "diode2_fingers", "i2_fingers", "ib2_ua", "cascode13_w_um", "cascode13_l_um",
-                        "cascode2_w_um", "cascode2_l_um", "bias13_l_um", "bias2_l_um"),
+                        "cascode2_w_um", "cascode2_l_um", "bias13_l_um"),
               "cx": ("w_um", "l_um")}
     for table, keys in wanted.items():
         found = values.get(table)
@@ -127,8 +128,8 @@ class TripletCore(Primitive):
     """The triplet core, laid out whole from the library's units, rows, rings and MIM plate.
 
     Pairs 1 and 3 sit left and right of the inner pair and the neutralisers in the pair section, mirror images
-    about the vertical axis; the I1, I3 and IB13 tail array, the I2 and IB2 tail array and the bias resistors
-    sit below it. Every row's straps run on metal 2 and join their nets on metal 3 trunks.
+    about the vertical axis; the I1, I3 and IB13 tail array, the I2 and IB2 tail array and the IB13 bias
+    resistor sit below it. Every row's straps run on metal 2 and join their nets on metal 3 trunks.
     """
 
     name = "triplet_core"
@@ -170,8 +171,8 @@ class TripletCore(Primitive):
             finger[cascode] = finger[mirror]
         finger.update({kind: 0.0 for kind in DUMMIES})
         net = {"S1": i1, "S3": i3, "S2": i2, "T1": i1, "T3": i3, "T2": i2, "OUTP": i1 + i3 + i2, "OUTN": i1 + i3 + i2,
-               "VSS": i1 + i3 + i2 + ib13 + ib2, "X13": ib13, "VB13": ib13, "IB13": ib13, "X2": ib2, "VB2": ib2,
-               "IB2": ib2, "INP": 0.0, "INN": 0.0}
+               "VSS": i1 + i3 + i2 + ib13 + ib2, "X13": ib13, "VB13": ib13, "IB13": ib13, "X2": ib2, "IB2": ib2,
+               "INP": 0.0, "INN": 0.0}
         return finger, net
 
     # Rows
@@ -420,7 +421,7 @@ class TripletCore(Primitive):
         for i, (first, third) in enumerate((("INP", "INN"), ("OUTP", "OUTN"), ("S1", "S3")), start=1):
             columns[first] = left[0] + i * quarter
             columns[third] = right[1] - i * quarter
-        centre = ["T1", "T3", "X13", "VB13", "IB13", "T2", "X2", "VB2", "IB2", "VSS", "VSSR"]
+        centre = ["T1", "T3", "X13", "VB13", "IB13", "T2", "X2", "IB2", "VSS", "VSSR"]
         for i, net in enumerate(centre):
             side = -1 if i % 2 == 0 else 1
             columns[net] = side * COLUMN_PITCH * (i // 2 + 1)
@@ -503,7 +504,7 @@ class TripletCore(Primitive):
         self.taps, self.trunk_boxes, self.resistors = {}, {}, []
         self.span = (0.0, 0.0)
 
-        # Find the pair section's regions and the trunk columns, then draw from the bottom up: the resistors, the
+        # Find the pair section's regions and the trunk columns, then draw from the bottom up: the resistor, the
         # I2 array, the I1 and I3 array and the pair rows
         self.pair_geometry()
         self.columns = self.choose_columns()
@@ -512,8 +513,7 @@ class TripletCore(Primitive):
         pitch = row_pitch(kit, kit.unit("nmos", *mirror, 1))
         y = 0.0
         y = self.resistor_row(canvas, y, tails["bias13_l_um"], ("IB13", "VB13")) + RESISTOR_SPACE
-        y = self.resistor_row(canvas, y, tails["bias2_l_um"], ("VB2", "IB2")) + RESISTOR_SPACE
-        nets2 = {"out": ("S2",), "tail": ("T2",), "diode": "X2", "ref": "VB2", "gate": "VB2", "cgate": "IB2"}
+        nets2 = {"out": ("S2",), "tail": ("T2",), "diode": "X2", "ref": "IB2", "gate": "IB2", "cgate": "IB13"}
         rows2 = self.rows_that_fit(self.counts["tail2"], TAIL2_SHARE * width, pitch)
         stacks2, y, _ = self.tail_array(canvas, y, self.counts["tail2"], nets2, mirror,
                                         (tails["cascode2_w_um"], tails["cascode2_l_um"]), rows2, ("MXT", "MXC"))
