@@ -18,6 +18,9 @@ from tisane_tiles.layout.rows import Tracks
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "triplet_sky130.toml"
 
+# Farthest that a p-tap may lie beyond either end of a tail finger's diffusion, in um
+TAP_REACH = 3.0
+
 
 @pytest.fixture(scope="module")
 def core(sky130, unit_build):
@@ -95,6 +98,53 @@ def test_ib2_port_is_labelled_on_its_trunk(core):
     label = next(label for label in record["labels"] if label["net"] == "IB2")
     assert box.left <= label["x"] <= box.right and box.bottom <= label["y"] <= box.top
     assert len([tap for tap in cell.taps["IB2"] if len(tap) == 4]) >= 2
+
+
+def test_every_tail_finger_has_a_tap_beyond_both_ends(core, sky130, unit_build):
+    print(f"looking for a p-tap within {TAP_REACH} um beyond both ends of every tail finger")
+    _, record = core
+    layout = db.Layout()
+    layout.read(str(unit_build / "sky130" / "gds" / "triplet_core.gds"))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*sky130.layers[name]))).merged()
+
+    taps = region(sky130.ring["frames"][0][0]) - region("nwell")
+    fingers = [device for device in record["devices"]
+               if device["name"].startswith(("MT", "MD", "MC", "MR", "MXT", "MXC"))]
+    far = []
+    for device in fingers:
+        left, bottom, right, top_edge = device["diff_um"]
+        for low, high in ((top_edge, top_edge + TAP_REACH), (bottom - TAP_REACH, bottom)):
+            window = db.Region(db.DBox(left - TAP_REACH, low, right + TAP_REACH, high).to_itype(layout.dbu))
+            if (taps & window).is_empty():
+                far.append(device["name"])
+    print(f"{len(fingers)} tail fingers, {len(far)} without a tap at one end")
+    assert fingers and far == []
+
+
+def test_finger_vias_carry_the_parameter_files_finger_currents(core):
+    print("reading the via of every tail finger against the parameter file's current a finger")
+    cell, record = core
+    currents, tails = cell.values["currents"], cell.values["tails"]
+    expected = {"MTA": currents["i1_ma"] / tails["i1_fingers"], "MTB": currents["i3_ma"] / tails["i3_fingers"],
+                "MTC": max(currents["i2_ma"]) / tails["i2_fingers"],
+                "MDA": tails["ib13_ua"] / 1000 / tails["diode13_fingers"],
+                "MDC": max(tails["ib2_ua"]) / 1000 / tails["diode2_fingers"]}
+    for mirror, cascode in (("MTA", "MCA"), ("MTB", "MCB"), ("MTC", "MCC"), ("MDA", "MRA"), ("MDC", "MRC")):
+        expected[cascode] = expected[mirror]
+    found = {}
+    for device in record["devices"]:
+        kind = device["name"].rstrip("0123456789")
+        if kind in expected:
+            found[kind] = found.get(kind, 0) + 2
+    vias = [entry for entry in record["vias"] if entry["kind"] == "finger"]
+    for kind, current in expected.items():
+        print(f"{kind}: {current * 1000:.2f} uA a finger")
+        loads = [entry for entry in vias if entry["current_ma"] == pytest.approx(current, abs=1e-6)]
+        assert len(loads) >= found[kind]
+    assert max(entry["current_ma"] / entry["cuts"] / entry["limit_ma_per_cut"] for entry in vias) <= 1.0
 
 
 def test_design_without_the_second_resistor_keys_is_drawn(sky130, tmp_path):

@@ -40,6 +40,13 @@ RESISTOR_SPACE = 2.0
 # Inset of the substrate tap strips from the ends of their VSS straps, in um
 STRIP_INSET = 1.0
 
+# Space between a tail row's edge and the tap islands along it, and their room beside each crossing wire, in um
+ISLAND_CLEARANCE = 0.6
+ISLAND_MARGIN = 0.3
+
+# Shortest tap island, which still holds a contact, in um
+ISLAND_MIN = 1.0
+
 # Space between the drawn core and the guard ring's tap, in um
 RING_MARGIN = 1.0
 
@@ -218,6 +225,27 @@ class TripletCore(Primitive):
         box = tracks.boxes["VSS"]
         tap_strip(canvas, tracks.y["VSS"], box.left + STRIP_INSET, box.right - STRIP_INSET)
 
+    def tap_islands(self, canvas, y, left, right, spots):
+        """Lay p-tap islands centred on y from left to right in the gaps between the placed units' source and
+        drain wires, which cross that height on metal 1.
+
+        A strip under a stack's outer VSS strap is too far from the far end of a long finger, so each tail row
+        also gets taps along its edge that faces the shared tracks.
+        """
+        wires = sorted((pin.left - ISLAND_MARGIN, pin.right + ISLAND_MARGIN)
+                       for spot in spots for pin in spot["pins"]["sd"])
+        start = left
+        for low, high in wires + [(right, right)]:
+            if low - start >= ISLAND_MIN:
+                tap_strip(canvas, y, start, low)
+            start = max(start, high)
+
+    def record_fingers(self, canvas, landings, nets, kinds):
+        """Write each finger's source and drain via on its strap, with the finger's current, into the record."""
+        for points, unit_nets, kind in zip(landings, nets, kinds):
+            for end, point in zip(("s", "d"), points):
+                self.record_via(canvas, unit_nets[end], "finger", "via1", point.x, point.y, 1, self.finger_ma[kind])
+
     def add_taps(self, tracks, currents, nets=None):
         """Keep where each net's strap of a stack lies, for the trunk that joins it."""
         for net in nets or tracks.y:
@@ -279,8 +307,8 @@ class TripletCore(Primitive):
                             ("S3", *self.regions["right"])]
             above_levels = [source_level, [("OUTP", left, right)], [("OUTN", left, right)], [("VSS", left, right)]]
             above = Tracks(canvas, above_levels, y_row + unit.bbox.top, +1, heights=heights)
-            for spots, nets in placed.values():
-                tie_row(spots, nets, above, below)
+            for region, (spots, nets) in placed.items():
+                self.record_fingers(canvas, tie_row(spots, nets, above, below), nets, rows[region])
             self.strip_under(canvas, below)
             self.strip_under(canvas, above)
             for net in ("S1", "S2", "S3", "OUTP", "OUTN"):
@@ -307,6 +335,10 @@ class TripletCore(Primitive):
         def nets_of(kind):
             return TAIL_NETS.get(kind, ("VSS", "VSS", "VSS"))
 
+        # Keep a band along each edge of the shared tracks for tap islands, the tap and a clearance each side
+        tap = kit.ring["frames"][0][1]
+        band = 2 * ISLAND_CLEARANCE + tap
+
         # Give every double row the widest strap that any row's current asks for each net, so the rows keep one pitch
         every = []
         for row in planned:
@@ -329,15 +361,23 @@ class TripletCore(Primitive):
             spots, row_nets = self.place_units(canvas, mirror, kinds, nets_of, x0, y_row, pitch)
             middle_nets = ["VSS", diode, *tail, ref, *out]
             between = Tracks(canvas, [[(net, left, right)] for net in middle_nets], y_row + mirror.bbox.top, +1,
-                             heights=heights)
-            y_cascode = snap_up(between.outer + STACK_GAP + cascode.bbox.top, kit.rules["grid"])
+                             heights=heights, clearance=band)
+            y_cascode = snap_up(between.outer + band + cascode.bbox.top, kit.rules["grid"])
             cspots, cnets = self.place_units(canvas, cascode, ckinds, nets_of, x0, y_cascode, pitch, turned=True)
             over = Tracks(canvas, [[(cgate, left, right)], [("VSS", left, right)]],
                           y_cascode - cascode.bbox.bottom, +1)
-            tie_row(spots, row_nets, between, below)
-            tie_row(cspots, cnets, between, over)
+            self.record_fingers(canvas, tie_row(spots, row_nets, between, below), row_nets, kinds)
+            self.record_fingers(canvas, tie_row(cspots, cnets, between, over), cnets, ckinds)
             self.strip_under(canvas, below)
             self.strip_under(canvas, over)
+
+            # Lay tap islands along both rows' inner edges, between the wires that cross there
+            y_mirror_taps = self.kit_snap(y_row + mirror.bbox.top + band / 2)
+            y_cascode_taps = self.kit_snap(y_cascode - cascode.bbox.top - band / 2)
+            self.tap_islands(canvas, y_mirror_taps, -width / 2, width / 2, spots)
+            self.tap_islands(canvas, y_cascode_taps, -width / 2, width / 2, cspots)
+
+            # Record the shared straps and keep where every strap lies for its trunk
             for net in middle_nets:
                 self.record_strap(canvas, net, "met2", between.boxes[net], currents.get(net, 0.0))
             self.add_taps(between, currents)

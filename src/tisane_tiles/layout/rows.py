@@ -65,12 +65,14 @@ def place_row(canvas, unit, names, nets, x0=0.0, y0=0.0, pitch=None, turned=Fals
 
 
 def tie_row(placed, nets, sd_stack, gate_stack):
-    """Tie each placed unit's source and drain to one strap stack and its gate to another."""
+    """Tie each placed unit's source and drain to one strap stack and its gate to another; return each unit's
+    source and drain via."""
+    landings = []
     for unit_nets, spot in zip(nets, placed):
         source, drain = spot["pins"]["sd"]
-        sd_stack.connect(source, unit_nets["s"])
-        sd_stack.connect(drain, unit_nets["d"])
+        landings.append((sd_stack.connect(source, unit_nets["s"]), sd_stack.connect(drain, unit_nets["d"])))
         gate_stack.connect(spot["pins"]["g"][0], unit_nets["g"])
+    return landings
 
 
 class StrapStack:
