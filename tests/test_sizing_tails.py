@@ -210,12 +210,68 @@ def test_tail_fingers_keep_the_centroid_count_rule(kit_name):
     from tisane_tiles.sizing import tails
 
     kit = study_kit(kit_name)
-    print(f"{kit_name}: I1 of 1.26 mA taken as 126 fingers, 1.25 mA (125 + 125 + 2) refused, 1.255 mA refused")
-    assert tails.fingers_for(1.26e-3, kit) == 126
-    with pytest.raises(StudyError, match="no exact common centroid"):
-        tails.fingers_for(1.25e-3, kit)
-    with pytest.raises(StudyError, match="whole number"):
-        tails.fingers_for(1.255e-3, kit)
+    print(f"{kit_name}: I1 of 1.36 mA on 25 um fingers at 25 uA takes 56 (54.4 rounded up to an even count)")
+    assert tails.fingers_for(1.36e-3, kit) == 56
+    assert tails.unit_current(1.36e-3, kit) == pytest.approx(1.36e-3 / 56)
+    print(f"{kit_name}: 1.35 mA takes 54 and 1.375 mA (55, odd) takes 56")
+    assert tails.fingers_for(1.35e-3, kit) == 54
+    assert tails.fingers_for(1.375e-3, kit) == 56
+    print(f"{kit_name}: a finger never carries more than the unit current")
+    for current in np.arange(0.8e-3, 1.8e-3, 0.01e-3):
+        count = tails.fingers_for(current, kit)
+        assert count % 2 == 0 and current / count <= 25e-6 * (1 + 1e-6)
+    print(f"{kit_name}: a current that is not positive is refused")
+    for current in (0.0, -1e-3, float("nan")):
+        with pytest.raises(StudyError, match="not a positive current"):
+            tails.fingers_for(current, kit)
+
+
+def test_i2_fingers_carry_the_top_code():
+    from tisane_tiles.sizing import tails
+
+    print("I2 of 0.635 mA at 24.29 uA a finger takes 27 fingers (26.15 rounded up), 0.595 mA at 24.17 uA takes 25")
+    assert tails.i2_fingers_for(0.635e-3, 1.36e-3 / 56) == 27
+    assert tails.i2_fingers_for(0.595e-3, 1.16e-3 / 48) == 25
+
+
+def code_errors(**changed):
+    """Every code's I2 mirror error as the every-code check gives it, 1 % unless changed."""
+    errors = {code: (1.0, "tt", 0.5) for code in cascode.CODES}
+    errors.update({int(name[1:]): (value, "ss_cold_low", 0.4) for name, value in changed.items()})
+    return errors
+
+
+@pytest.mark.parametrize("error", [4.01, -4.01])
+def test_i2_mirror_just_past_the_limit_fails(error):
+    print(f"checking that {error:+.2f} % at code 0 misses the 4 % limit")
+    worst, code, held = cascode.codes_within(code_errors(k0=error))
+    assert (worst, code, held) == (error, 0, False)
+    row = candidates.mirror_row(code_errors(k0=error))
+    assert row["margin"] < 0 and row["corner"] == "ss_cold_low, code 0"
+
+
+@pytest.mark.parametrize("error", [3.99, -3.99, 4.0])
+def test_i2_mirror_just_inside_the_limit_holds(error):
+    print(f"checking that {error:+.2f} % at code 7 holds the 4 % limit")
+    worst, code, held = cascode.codes_within(code_errors(k7=error))
+    assert (worst, code, held) == (error, 7, True)
+    assert candidates.mirror_row(code_errors(k7=error))["margin"] >= 0
+
+
+def test_i2_mirror_worst_code_in_both_orders():
+    print("picking the worst code with the larger error first and last")
+    assert cascode.codes_within(code_errors(k1=-3.0, k6=2.0))[:2] == (-3.0, 1)
+    assert cascode.codes_within(code_errors(k1=2.0, k6=-3.0))[:2] == (-3.0, 6)
+
+
+def test_i2_mirror_missing_or_garbled_code_fails():
+    print("checking that a missing code and a code that is not a number are refused")
+    errors = code_errors()
+    del errors[3]
+    with pytest.raises(StudyError, match="code 3"):
+        cascode.codes_within(errors)
+    with pytest.raises(StudyError, match="not a number"):
+        cascode.codes_within(code_errors(k5=float("nan")))
 
 
 @pytest.mark.parametrize("finger_w", [5.0, 10.5, 13.0])

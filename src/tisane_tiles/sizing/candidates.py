@@ -86,6 +86,20 @@ def printed_figures(log):
     return found
 
 
+def mirror_row(codes, limit=None):
+    """The I2 mirror check's row: the worst error over every code against the tail limit, with its margin.
+
+    codes maps each code to (error in percent, corner, voltage), as cascode.check_codes gives them.
+    """
+    from .cascode import ERROR_TARGET, codes_within
+
+    bound = ERROR_TARGET if limit is None else limit
+    error, code, _ = codes_within(codes, bound)
+    corner = codes[code][1]
+    return {"value": error, "corner": f"{corner}, code {code}", "margin": (bound - abs(error)) / bound,
+            "sense": "abs", "bound": bound}
+
+
 def judge(figures, kit_name):
     """Every bench target's worst corner, its value and margin, and the least margin over all of them.
 

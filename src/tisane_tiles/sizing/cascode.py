@@ -10,10 +10,11 @@ from .kitdata import StudyError, finger_geometry
 from .ngspice import printed, run_all
 from .tails import DIODE_FINGERS, TAIL as MIRROR
 
-# Cascode fingers that the study tries, W and L in um, one for each mirror finger
+# Cascode fingers that the study tries, W and L in um, one for each mirror finger; their widths follow the
+# mirror finger's, at the current density of the 10 um finger's 2.5 to 10 um cascodes
 CASCODES = {
-    "sky130": [(2.5, 0.25), (2.5, 0.5), (5.0, 0.5), (5.0, 1.0)],
-    "sg13g2": [(2.5, 0.25), (5.0, 0.5), (5.0, 1.0), (10.0, 1.0)],
+    "sky130": [(6.25, 0.25), (6.25, 0.5), (12.5, 0.5), (12.5, 1.0)],
+    "sg13g2": [(6.25, 0.25), (12.5, 0.5), (12.5, 1.0), (25.0, 1.0)],
 }
 
 # Drops of the bias resistor at the reference current that the study tries, in V
@@ -31,6 +32,18 @@ NEED_SHARE = 0.99
 
 # Output sweep of the check, in V, and its step
 SWEEP_STEP = 0.01
+
+# Codes at which the I2 mirror is checked
+CODES = tuple(range(8))
+
+
+@dataclass
+class Bias13:
+    """The IB13 reference branch that biases the I2 cascodes: its cascode finger, resistor and current."""
+
+    cascode: tuple
+    resistor_um: float
+    reference_a: float
 
 
 @dataclass
@@ -109,13 +122,27 @@ def need_voltage(voltage, current, top, share=NEED_SHARE):
     return float(voltage[k] + fraction * (voltage[k + 1] - voltage[k]))
 
 
-def mirror_deck(kit, corner, cascode, resistor_um, reference_a, top_v, mirror=None):
-    """Reference branch and an output of CHECK_FINGERS fingers, its drain swept with and without the reference."""
+def mirror_deck(kit, corner, cascode, resistor_um, reference_a, top_v, mirror=None, bias13=None):
+    """Reference branch and an output of CHECK_FINGERS fingers, its drain swept with and without the reference.
+
+    Without bias13 the mirror biases itself, its resistor from the reference pin to the mirror gate. With
+    bias13 (the I2 tail) an IB13 branch of its own biases both cascodes, and the reference pin is the top of
+    the diode; resistor_um is then unused.
+    """
     mirror = mirror or MIRROR[kit.name]
     w, l = cascode
     lines = [f"* Cascode mirror check, cascode {w:g}/{l:g} um, {corner.name}", *kit.corner_models(corner),
-             f".temp {corner.temp}", f"iref vss vc dc {reference_a:.6g}", "vground vss 0 0",
-             kit.resistor("rb", "vc", "vb", "vss", resistor_um)]
+             f".temp {corner.temp}", f"iref vss vb dc {reference_a:.6g}" if bias13 else f"iref vss vc dc {reference_a:.6g}",
+             "vground vss 0 0"]
+    if bias13:
+        w13, l13 = bias13.cascode
+        lines += [f"iref13 vss vc dc {bias13.reference_a:.6g}",
+                  kit.resistor("rb13", "vc", "vb13", "vss", bias13.resistor_um)]
+        for i in range(DIODE_FINGERS):
+            lines.append(kit.instance(f"mr13_{i}", "vb13", "vc", "x13", "vss", w13, l13))
+            lines.append(kit.instance(f"md13_{i}", "x13", "vb13", "vss", "vss", mirror["w"], mirror["l"]))
+    else:
+        lines.append(kit.resistor("rb", "vc", "vb", "vss", resistor_um))
     for i in range(DIODE_FINGERS):
         lines.append(kit.instance(f"mr{i}", "vb", "vc", "x", "vss", w, l))
         lines.append(kit.instance(f"md{i}", "x", "vb", "vss", "vss", mirror["w"], mirror["l"]))
@@ -124,7 +151,8 @@ def mirror_deck(kit, corner, cascode, resistor_um, reference_a, top_v, mirror=No
         lines.append(kit.instance(f"mc{i}", "out", "vc", "t", "vss", w, l, cascode_shape))
         lines.append(kit.instance(f"mt{i}", "t", "vb", "vss", "vss", mirror["w"], mirror["l"]))
     # Start the solver near the on state: without it the SG13G2 reference at ss_cold_low settled at -2.6e14 V
-    lines += [f"vout out 0 {top_v:.4f}", ".nodeset v(vc)=0.7 v(vb)=0.5 v(x)=0.2", ".control", "set wr_singlescale",
+    nodeset = ".nodeset v(vc)=0.7 v(vb)=0.5 v(x)=0.2" + (" v(vb13)=0.45 v(x13)=0.2" if bias13 else "")
+    lines += [f"vout out 0 {top_v:.4f}", nodeset, ".control", "set wr_singlescale",
               "set wr_vecnames",
               f"dc vout 0 {top_v:.4f} {SWEEP_STEP}", "wrdata mirror.txt i(vout) v(t) v(x) v(vb) v(vc)",
               "alter iref dc = 0", f"dc vout 0 {top_v:.4f} {SWEEP_STEP}", "wrdata leak.txt i(vout)",
@@ -150,16 +178,18 @@ def read_mirror(folder, reference_a):
     return voltage, current, 100 * (current / ideal - 1), data
 
 
-def check(kit, folder, cascode, drop_v, reference_a, resistor, top_v=None):
+def check(kit, folder, cascode, drop_v, reference_a, resistor, top_v=None, bias13=None):
     """Run the mirror check at every corner; return a TailChoice with its curves and needs.
 
-    resistor turns a resistance in ohm into the kit resistor's length in um.
+    resistor turns a resistance in ohm into the kit resistor's length in um. With bias13 the cascodes take
+    their gate from that IB13 branch, and drop_v is the IB13 resistor's drop.
     """
     top_v = top_v or {corner.name: corner.vdd - 0.2 for corner in kit.corners()}
-    length = resistor(drop_v / reference_a)
+    length = 0.0 if bias13 else resistor(drop_v / reference_a)
     corners = kit.corners()
-    jobs = [(mirror_deck(kit, corner, cascode, length, reference_a, top_v[corner.name]),
-             Path(folder) / f"c{cascode[0]:g}_{cascode[1]:g}_d{drop_v:g}_i{reference_a * 1e6:.3g}_{corner.name}")
+    tag = "b13_" if bias13 else ""
+    jobs = [(mirror_deck(kit, corner, cascode, length, reference_a, top_v[corner.name], bias13=bias13),
+             Path(folder) / f"{tag}c{cascode[0]:g}_{cascode[1]:g}_d{drop_v:g}_i{reference_a * 1e6:.4g}_{corner.name}")
             for corner in corners]
     run_all(kit, jobs)
     choice = TailChoice(cascode, drop_v, reference_a * 1e6)
@@ -172,7 +202,7 @@ def check(kit, folder, cascode, drop_v, reference_a, resistor, top_v=None):
 
 
 def choose(kit, folder, reference_a, resistor, span=0.3, candidates=None, drops=DROPS, need_limit=None,
-           prefer="width"):
+           prefer="width", bias13=None):
     """Try every cascode finger and resistor drop; keep those whose error holds over a span above their need.
 
     With prefer="width" the kept candidate has the narrowest cascode finger (the least drain capacitance
@@ -183,9 +213,11 @@ def choose(kit, folder, reference_a, resistor, span=0.3, candidates=None, drops=
     results = []
     for cascode in candidates:
         for drop in drops:
+            if bias13 and drop != drops[0]:
+                continue
             # Keep a candidate that ngspice cannot solve as a failed one
             try:
-                choice = check(kit, folder, cascode, drop, reference_a, resistor)
+                choice = check(kit, folder, cascode, drop, reference_a, resistor, bias13=bias13)
             except StudyError as error:
                 results.append({"cascode": cascode, "drop_v": drop, "error_pct": float("nan"), "corner": "none",
                                 "at_v": float("nan"), "need_v": float("nan"), "ok": False, "choice": None})
@@ -212,6 +244,34 @@ def choose(kit, folder, reference_a, resistor, span=0.3, candidates=None, drops=
     else:
         pick = min(kept, key=lambda item: (item["cascode"][0], item["choice"].need_v["ss_cold_low"]))
     return pick["choice"], results
+
+
+def check_codes(kit, folder, cascode, bias13, references_a, ranges):
+    """Run the I2 mirror check at every code; return {code: (worst error in percent, corner, voltage)}."""
+    worst = {}
+    for code, reference_a in zip(CODES, references_a):
+        choice = check(kit, Path(folder) / f"k{code}", cascode, 0.0, reference_a, None, bias13=bias13)
+        worst[code] = choice.worst_error(ranges)
+    return worst
+
+
+def codes_within(errors, limit=ERROR_TARGET):
+    """The worst I2 error over the codes, with its code, and whether every code holds the limit.
+
+    errors maps each code to (error in percent, corner, voltage); every code of CODES must be there, each
+    a finite number. The worst is the error of largest magnitude, the lowest code on a tie.
+    """
+    missing = [code for code in CODES if code not in errors]
+    if missing:
+        raise StudyError(f"the I2 mirror has no error at code {missing[0]}")
+    worst = None
+    for code in CODES:
+        error = errors[code][0]
+        if not math.isfinite(error):
+            raise StudyError(f"the I2 mirror error at code {code} is not a number")
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, code)
+    return worst[0], worst[1], abs(worst[0]) <= limit
 
 
 def search_needs(need13, need2, margin_corner="ss_cold_low"):

@@ -87,12 +87,14 @@ def design_text(kit, values, point=None):
         f"i2_max_ma = {currents['i2_ma'][-1]:.4f}",
         f"i2_ma = {number_list(currents['i2_ma'])}",
         "",
-        "# Tail mirrors in unit fingers: each mirror finger carries one cascode finger, and each reference",
-        "# branch is its bias resistor, a cascode finger and a mirror finger, twice, in that order from the pin",
+        "# Tail mirrors in unit fingers: each mirror finger carries one cascode finger. The IB13 branch is its bias",
+        "# resistor, a cascode finger and a mirror finger, twice, in that order from the pin; the IB2 branch is a",
+        "# cascode finger and a mirror finger, twice. Every cascode takes its gate from IB13, so I2 depends on IB13",
+        "# as well as on IB2",
         "[tails]",
         f"l_um = {tail['l_um']}",
         f"finger_w_um = {tail['finger_w_um']}",
-        f"unit_ua = {tail['unit_ua']}",
+        f"unit_ua = {tail['unit_ua']:.4f}",
         f"diode13_fingers = {tail['diode13_fingers']}",
         f"i1_fingers = {tail['i1_fingers']}",
         f"i3_fingers = {tail['i1_fingers']}",
@@ -109,8 +111,6 @@ def design_text(kit, values, point=None):
         f"bias_w_um = {tail['bias_w_um']:g}",
         f"bias13_l_um = {tail['bias13_l_um']:g}",
         f"bias13_kohm = {tail['bias13_kohm']:.3f}",
-        f"bias2_l_um = {tail['bias2_l_um']:g}",
-        f"bias2_kohm = {tail['bias2_kohm']:.3f}",
         "",
     ]
     if "cx" in values:
@@ -197,13 +197,12 @@ def tables(kit, summary):
         ["Neutraliser (each)", f"{pairs['neutraliser_fingers']} fingers, {pairs['neutraliser_fingers'] * w:g} um"],
         ["I1 = I3", f"{currents['i1_ma']:.3f} mA"],
         ["I2, k = 0 to 7", ", ".join(f"{c:.3f}" for c in currents["i2_ma"]) + " mA"],
-        ["Mirror finger", f"W = {tail['finger_w_um']:g} um, L = {tail['l_um']:g} um, {tail['unit_ua']:g} uA"],
+        ["Mirror finger", f"W = {tail['finger_w_um']:g} um, L = {tail['l_um']:g} um, {tail['unit_ua']:.2f} uA"],
         ["I1 and I3 cascode finger", f"W = {tail['cascode13_w_um']:g} um, L = {tail['cascode13_l_um']:g} um"],
         ["I2 cascode finger", f"W = {tail['cascode2_w_um']:g} um, L = {tail['cascode2_l_um']:g} um"],
-        ["I1 and I3 outputs, IB13 reference", f"{tail['i1_fingers']} fingers each, {tail['diode13_fingers']} fingers at {tail['ib13_ua']:g} uA"],
+        ["I1 and I3 outputs, IB13 reference", f"{tail['i1_fingers']} fingers each, {tail['diode13_fingers']} fingers at {tail['ib13_ua']:.2f} uA"],
         ["I2 output, IB2 reference", f"{tail['i2_fingers']} fingers, {tail['diode2_fingers']} fingers at {tail['ib2_ua'][0]:.2f} to {tail['ib2_ua'][-1]:.2f} uA"],
-        ["Bias resistors (RB13, RB2)", f"{tail['bias13_kohm']:.2f} and {tail['bias2_kohm']:.2f} kohm, {tail['bias_w_um']:g} um wide, "
-                                       f"{tail['bias13_l_um']:g} and {tail['bias2_l_um']:g} um long"],
+        ["Bias resistor (RB13)", f"{tail['bias13_kohm']:.2f} kohm, {tail['bias_w_um']:g} um wide, {tail['bias13_l_um']:g} um long"],
         ["Cx (CX1, CX3)", f"{cx['pf']:.3f} pF, {cx['w_um']:g} by {cx['l_um']:g} um" if cx else "none"],
         ["Input common mode", f"{summary['operating']['vcm']:g} V"],
         ["Outputs", f"VDD - {summary['operating']['drop']:g} V"],
@@ -251,7 +250,8 @@ def tables(kit, summary):
     bench = chosen["bench"]
     names = {"gm0_ms": "gm(0), k = 3 (mS)", "expansion_p40": "gm(+40 mV)/gm(0)", "expansion_m40": "gm(-40 mV)/gm(0)",
              "imd3_tuning_db": "tuning at 700 MHz (dB)", "supply_ma": "supply, k = 7 (mA)",
-             "tail13_error_pct": "I1 + I3 error (%)", "tail2_error_pct": "I2 error (%)", "gm_bw_ghz": "gm band (GHz)"}
+             "tail13_error_pct": "I1 + I3 error (%)", "tail2_error_pct": "I2 error, every code (%)",
+             "gm_bw_ghz": "gm band (GHz)", "tail2_mirror_pct": "I2 mirror check, every code (%)"}
     rows = []
     for name, row in bench.items():
         bound = f"{'magnitude' if row['sense'] == 'abs' else row['sense']} {row['bound']:g}"
@@ -312,10 +312,14 @@ def tables(kit, summary):
                      f"{chosen['ranges13'][corner][0]:.3f} to {chosen['ranges13'][corner][1]:.3f}",
                      f"{chosen['ranges2'][corner][0]:.3f} to {chosen['ranges2'][corner][1]:.3f}"])
     out.append(table(["Corner", "I1, I3 need (V)", "I2 need (V)", "S1 range (V)", "S2 range (V)"], rows))
-    e13, e2, e2top = chosen["tail13_error"], chosen["tail2_error"], chosen["tail2_top_error"]
-    out += ["", f"The worst tail errors over those ranges are {e13[0]:+.2f} % for I1 and I3 ({e13[1]}, {e13[2]:.3f} V), "
-                f"{e2[0]:+.2f} % for I2 at the default code ({e2[1]}, {e2[2]:.3f} V) and {e2top[0]:+.2f} % for I2 at k = 7 "
-                f"({e2top[1]}, {e2top[2]:.3f} V), against {ERROR_TARGET:g} %."]
+    e13 = chosen["tail13_error"]
+    out += ["", f"The worst I1 and I3 error over its range is {e13[0]:+.2f} % ({e13[1]}, {e13[2]:.3f} V). The I2 mirror, its "
+                f"cascodes biased from the IB13 branch, is checked at every code over the S2 range, against {ERROR_TARGET:g} % "
+                f"({command}):", ""]
+    codes = chosen.get("tail2_codes", {})
+    out.append(table(["Code", "IB2 (uA)", "worst error (%)", "at", "S2 (V)"],
+                     [[str(code), f"{values['tails']['ib2_ua'][int(code)]:.3f}", f"{error[0]:+.2f}", error[1], f"{error[2]:.3f}"]
+                      for code, error in sorted(codes.items(), key=lambda item: int(item[0]))]))
 
     # Source nodes, Cx and band
     out += ["", f"Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the "

@@ -259,13 +259,21 @@ def prepare(kit_name, build="build", resweep=False):
     resistor = cascode.resistor_fit(kit, folder / "passives")
     mim = cascode.mim_fit(kit, folder / "passives")
     tail13, scan13 = cascode.choose(kit, folder / "tails13", cascode.DIODE_FINGERS * unit_a, resistor)
+
+    # Bias the I2 cascodes from the chosen IB13 branch, whose drop does not move with the code
+    bias13 = bias13_of(tail13, cascode.DIODE_FINGERS * unit_a, resistor)
     tail2, scan2 = cascode.choose(kit, folder / "tails2", cascode.DIODE_FINGERS * unit_a * I2_SHARE, resistor,
-                                  prefer="error")
+                                  prefer="error", bias13=bias13)
     needs = cascode.search_needs(tail13.need_v, tail2.need_v)
     parts = {"kit": kit, "folder": folder, "sweeps": sweeps, "mismatch": mismatch, "unit": unit, "unit_a": unit_a,
              "reference_a": reference_a, "resistor": resistor, "mim": mim, "tail13": tail13, "tail2": tail2,
              "scan13": scan13, "scan2": scan2, "needs": needs}
     return parts
+
+
+def bias13_of(tail13, reference_a, resistor):
+    """The IB13 branch of a chosen I1/I3 tail at a reference current, as the I2 check draws it."""
+    return cascode.Bias13(tail13.cascode, resistor(tail13.drop_v / reference_a), reference_a)
 
 
 def size(kit_name, build="build", resweep=False, workers=None):
@@ -386,11 +394,12 @@ def output_ranges(functionals, point):
 def design_values(kit, l, point, neutralisers, parts, cx_side=None, cx_f=None):
     """The parameter file's values of a point, its tails and its Cx."""
     wu, w2, i1, i2 = point_of(point)
-    unit_a, tail13, tail2, resistor = parts["unit_a"], parts["tail13"], parts["tail2"], parts["resistor"]
+    tail13, tail2, resistor = parts["tail13"], parts["tail2"], parts["resistor"]
     mirror = cascode.MIRROR[kit.name]
     diode = cascode.DIODE_FINGERS
     i1_fingers = tails.fingers_for(i1, kit)
-    i2_fingers = math.ceil(i2[-1] / unit_a - 1e-9)
+    unit_a = i1 / i1_fingers
+    i2_fingers = tails.i2_fingers_for(i2[-1], unit_a)
 
     # Refuse pair counts that leave a matched set of the layout without an exact common centroid
     sets = [{"A": RATIO * wu, "B": wu}, {"M2A": w2, "M2B": w2}, {"I2": i2_fingers, "IB2": diode}]
@@ -403,19 +412,17 @@ def design_values(kit, l, point, neutralisers, parts, cx_side=None, cx_f=None):
             raise StudyError(f"point of {kit.name}: {error}") from None
     ib2 = [c * 1e6 * diode / i2_fingers for c in i2]
     r13 = tail13.drop_v / (diode * unit_a)
-    r2 = tail2.drop_v / (ib2[search.DEFAULT_CODE] * 1e-6)
     values = {
         "operating": {"input_cm_v": kit.vcm, "output_below_vdd_v": kit.out_drop},
         "pairs": {"l_um": l, "finger_w_um": kit.finger_w, "ratio": RATIO, "wu_fingers": wu, "w2_fingers": w2,
                   "neutraliser_fingers": neutralisers},
         "currents": {"i1_ma": i1 * 1e3, "i2_ma": [c * 1e3 for c in i2], "default_code": search.DEFAULT_CODE},
-        "tails": {"l_um": mirror["l"], "finger_w_um": mirror["w"], "unit_ua": mirror["unit_ua"],
-                  "diode13_fingers": diode, "i1_fingers": i1_fingers, "ib13_ua": diode * mirror["unit_ua"],
+        "tails": {"l_um": mirror["l"], "finger_w_um": mirror["w"], "unit_ua": unit_a * 1e6,
+                  "diode13_fingers": diode, "i1_fingers": i1_fingers, "ib13_ua": diode * unit_a * 1e6,
                   "diode2_fingers": diode, "i2_fingers": i2_fingers, "ib2_ua": ib2,
                   "cascode13_w_um": tail13.cascode[0], "cascode13_l_um": tail13.cascode[1],
                   "cascode2_w_um": tail2.cascode[0], "cascode2_l_um": tail2.cascode[1],
-                  "bias_w_um": kit_resistor_width(kit), "bias13_l_um": resistor(r13), "bias13_kohm": r13 / 1e3,
-                  "bias2_l_um": resistor(r2), "bias2_kohm": r2 / 1e3},
+                  "bias_w_um": kit_resistor_width(kit), "bias13_l_um": resistor(r13), "bias13_kohm": r13 / 1e3},
         "dummies": dict(DUMMIES),
     }
     if cx_side is not None:
@@ -454,16 +461,17 @@ def confirm_candidate(parts, entry, tag):
     values = design_values(kit, l, point, count, parts)
     groups = report.finger_groups(values, kit.group_max, kit.name)
 
-    # Check both tails over the output ranges that this point gives them
+    # Check both tails at this point's references over the output ranges that it gives them, I2 at every code
     ranges13, ranges2 = output_ranges(functionals, point)
-    error13 = parts["tail13"].worst_error(ranges13)
-    tail2_k3 = cascode.check(kit, work / "tail2", parts["tail2"].cascode, parts["tail2"].drop_v,
-                             values["tails"]["ib2_ua"][search.DEFAULT_CODE] * 1e-6, parts["resistor"])
-    error2 = tail2_k3.worst_error(ranges2)
-    top2 = values["tails"]["ib2_ua"][search.TOP_CODE] / values["tails"]["ib2_ua"][search.DEFAULT_CODE]
-    tail2_k7 = cascode.check(kit, work / "tail2_top", parts["tail2"].cascode, parts["tail2"].drop_v * top2,
-                             values["tails"]["ib2_ua"][search.TOP_CODE] * 1e-6, parts["resistor"])
-    error2_top = tail2_k7.worst_error(ranges2)
+    reference13 = values["tails"]["ib13_ua"] * 1e-6
+    tail13 = cascode.check(kit, work / "tail13", parts["tail13"].cascode, parts["tail13"].drop_v, reference13,
+                           parts["resistor"])
+    error13 = tail13.worst_error(ranges13)
+    bias13 = cascode.Bias13(parts["tail13"].cascode, values["tails"]["bias13_l_um"], reference13)
+    codes2 = cascode.check_codes(kit, work / "tail2", parts["tail2"].cascode, bias13,
+                                 [current * 1e-6 for current in values["tails"]["ib2_ua"]], ranges2)
+    error2, error2_top = codes2[search.DEFAULT_CODE], codes2[search.TOP_CODE]
+    worst2, worst2_code, held2 = cascode.codes_within(codes2)
 
     # Measure the source nodes at every corner and choose Cx
     nodes, inner = {}, {}
@@ -495,9 +503,16 @@ def confirm_candidate(parts, entry, tag):
     netlist, conditions = build_core(kit.name, work / "build", design_dir, ROOT / "xschem")
     figures = candidates.bench_runs(kit, work / "benches", netlist, conditions)
     rows, least = candidates.judge(figures, kit.name)
+
+    # Hold the I2 mirror check to its limit at every code beside the benches
+    rows["tail2_mirror_pct"] = candidates.mirror_row(codes2)
+    least = min(least, rows["tail2_mirror_pct"]["margin"])
+    print(f"sizing: candidate {tag} I2 mirror worst {worst2:+.2f} % at code {worst2_code} "
+          f"({'within' if held2 else 'past'} {cascode.ERROR_TARGET:g} %)", flush=True)
     print(f"sizing: candidate {tag} least bench margin {100 * least:.1f} %", flush=True)
     return {"tag": tag, "entry": entry, "values": values, "coupling": coupling, "groups": groups,
-            "tail13_error": error13, "tail2_error": error2, "tail2_top_error": error2_top, "ranges13": ranges13,
+            "tail13_error": error13, "tail2_error": error2, "tail2_top_error": error2_top,
+            "tail2_codes": {code: list(value) for code, value in codes2.items()}, "ranges13": ranges13,
             "ranges2": ranges2, "nodes": {c: node_summary(n) for c, n in nodes.items()}, "inner_gm": inner,
             "cx": {k: v for k, v in cx.items() if k != "sweep"}, "cx_sweep": cx["sweep"], "cx_scale": scale,
             "band_estimate": estimate, "bench": rows, "figures": figures, "least_margin": least,
@@ -549,8 +564,8 @@ def finish(parts, samples=40, design_dir="design", guide="doc/sizing.md"):
     direct = confirm(kit, folder, bare, i1, i2)
 
     # Budget the offset at tt by contribution
-    unit, unit_a = parts["unit"], parts["unit_a"]
-    tail_sigma = unit.sigma_rel / math.sqrt(i1 / unit_a)
+    unit = parts["unit"]
+    tail_sigma = unit.sigma_rel / math.sqrt(chosen["values"]["tails"]["i1_fingers"])
     budget = {}
     for code in (search.DEFAULT_CODE, search.TOP_CODE):
         contributions = search.offset(functionals["tt"], point, code, tail_sigma)

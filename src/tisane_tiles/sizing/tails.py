@@ -8,11 +8,13 @@ from .kitdata import StudyError
 from .ngspice import printed, run_all
 from .sweep import INNER, model_name
 
-# Mirror finger of every tail and reference, and its current at the top of its range. It is long for
-# the matching of I1 against I3; the cascode above it keeps its drain still.
+# Mirror finger of every tail and reference, and its current at the density of the 10 uA, 10 um finger that
+# it replaced. It is long for the matching of I1 against I3; the cascode above it keeps its drain still. The
+# width is the widest that the reference budget allows: the two references take about 40 uA times the width
+# over 10 um at k = 7, so 25 um reaches their 0.1 mA.
 TAIL = {
-    "sky130": {"w": 10.0, "l": 4.0, "unit_ua": 10.0},
-    "sg13g2": {"w": 10.0, "l": 4.0, "unit_ua": 10.0},
+    "sky130": {"w": 25.0, "l": 4.0, "unit_ua": 25.0},
+    "sg13g2": {"w": 25.0, "l": 4.0, "unit_ua": 25.0},
 }
 
 # Fingers of each reference diode; two, so that a lost finger doubles the tails
@@ -85,17 +87,38 @@ def unit_mismatch(kit, folder, sigmas, drain=0.3, tail=None):
 
 
 def fingers_for(current, kit, diode=DIODE_FINGERS):
-    """Output fingers for a tail current at the unit density, refusing a fraction.
+    """Output fingers of a tail: the fewest at or under the unit density that keep the count rule.
 
     I1 and I3 share one array with their reference diode, so the count must give the three groups one exact
-    common centroid as well (tisane_tiles.layout.rows.common_centroid_counts).
+    common centroid as well (tisane_tiles.layout.rows.common_centroid_counts). A finger then carries the
+    tail over its count, at most the unit current, so the gate area is never below the tail's at unit density.
     """
-    unit = TAIL[kit.name]["unit_ua"]
-    count = current / (unit * 1e-6)
-    if abs(count - round(count)) > 1e-6 or round(count) < 1:
-        raise StudyError(f"tail of {current * 1e3:.4f} mA is not a whole number of {unit} uA fingers")
-    try:
-        common_centroid_counts({"I1": round(count), "I3": round(count), "IB13": diode})
-    except ValueError as error:
-        raise StudyError(f"tail of {current * 1e3:.4f} mA: {error}") from None
-    return round(count)
+    unit = TAIL[kit.name]["unit_ua"] * 1e-6
+    if not math.isfinite(current) or current <= 0:
+        raise StudyError(f"tail of {current * 1e3:.4f} mA is not a positive current")
+    count = max(1, math.ceil(current / unit - 1e-6))
+    for extra in range(4):
+        try:
+            common_centroid_counts({"I1": count + extra, "I3": count + extra, "IB13": diode})
+        except ValueError:
+            continue
+        return count + extra
+    raise StudyError(f"tail of {current * 1e3:.4f} mA: no count from {count} to {count + 3} admits an exact centroid "
+                     f"with a {diode}-finger diode")
+
+
+def unit_current(current, kit, diode=DIODE_FINGERS):
+    """The current of one mirror finger of the I1 and I3 tails, in A."""
+    return current / fingers_for(current, kit, diode)
+
+
+def i2_fingers_for(top, unit, diode=DIODE_FINGERS):
+    """Output fingers of the I2 tail: the fewest that carry the top code at the unit current with an exact centroid."""
+    count = max(1, math.ceil(top / unit - 1e-6))
+    for extra in range(4):
+        try:
+            common_centroid_counts({"I2": count + extra, "IB2": diode})
+        except ValueError:
+            continue
+        return count + extra
+    raise StudyError(f"I2 of {top * 1e3:.4f} mA: no count from {count} to {count + 3} admits an exact centroid")
