@@ -147,9 +147,9 @@ Findings of the design review
        reference off, and the error of largest magnitude is judged.
      - Rows tail13_error and tail2_error of the dc bench, and
        ``tests/test_post.py``, which tests the worst-of-three pick in both
-       orders. Each tail is the drop in output current when its own
-       reference is turned off, so that the leakage of a tail that is off is
-       not counted in the other one (``doc/benches.md``).
+       orders. I2 is the drop in output current when IB2 is turned off, and
+       I1 + I3 is the current left with IB2 off, because the I2 cascodes take
+       their bias from the IB13 branch (finding 22, ``doc/benches.md``).
      - none
    * - 7
      - A two-tone transient of the bare SKY130 core takes about 80 s and a

@@ -140,3 +140,24 @@ def test_laser_bench_matches_the_hand_number_behind_an_ideal_core(bench_runs, ki
     assert figures["imd3_laser_linear_dbc"] == pytest.approx(hand, abs=0.1)
     assert figures["imd3_cancel_db"] == pytest.approx(0.0, abs=0.05)
     assert figures["drive_peak_ma"] == pytest.approx(2 * tone * 1e3, rel=0.01)
+
+
+# A listed miss: the SG13G2 I2 mirror leaves the study's 4 % at code 0, where its 25 um finger carries 1.4 uA at a
+# gate voltage of 0.05 to 0.23 V over the corners, and its drain current moves about 10 % for the 0.15 V between
+# the diode's drain and the output's (about +9.6 % at tt on the committed point)
+TAIL2_CODE_MISS = {"sg13g2": "the SG13G2 I2 mirror reads about +9.6 % at code 0 at tt, past the study's 4 %"}
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_i2_tail_holds_the_study_limit_at_every_code(bench_runs, kit_name):
+    from tisane_tiles.sizing.candidates import BENCH_TARGETS
+
+    dc = bench_runs(kit_name)["dc"]
+    errors = [dc[f"tail2_error_k{code}_pct"] for code in range(8)]
+    _, bound = BENCH_TARGETS["tail2_error_pct"]
+    print(f"{kit_name} tt: I2 error over the codes {[round(value, 3) for value in errors]} %, "
+          f"worst {dc['tail2_error_pct']:+.3f} % at code {dc['tail2_error_code']:g}, against {bound:g} %")
+    if kit_name in TAIL2_CODE_MISS:
+        assert abs(dc["tail2_error_pct"]) > bound, f"the listed miss of {kit_name} has closed"
+        pytest.xfail(TAIL2_CODE_MISS[kit_name])
+    assert bound == 4.0 and all(abs(error) <= bound for error in errors)

@@ -370,14 +370,7 @@ def test_core_netlist_follows_parameter_file(cores, kit_name):
         assert value == pytest.approx(cx["pf"] * 1e-12, rel=0.03)
 
 
-# A listed miss: on SKY130 the kit symbol's formula for res_high_po_0p69 gives 491.9 ohm/um and the kit's
-# ngspice model, which the sizing study fitted and signoff simulates, 471.0 ohm/um at tt, so the symbol reads
-# RB13 3.1 % and RB2 4.0 % above the parameter file. The case stays in as a strict expected failure.
-SYMBOL_MISS = pytest.mark.xfail(strict=True, reason="the SKY130 resistor symbol's formula reads 3 to 4 % above "
-                                "the kit's ngspice model, from which the parameter file's values come")
-
-
-@pytest.mark.parametrize("kit_name", [pytest.param("sky130", marks=SYMBOL_MISS), "sg13g2"])
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_bias_resistors_match_the_symbol_formula(cores, kit_name):
     design, netlist = cores[kit_name]
     unit = UNIT[kit_name]

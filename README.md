@@ -101,13 +101,13 @@ A simple mirror has its reference fingers diode-connected on IN and its output f
 | mirror_p_medium, cascode_p_medium | 1:2 | 5 / 0.5 um | 5 / 0.25 um | 2, 4, 2 |
 | mirror_p_large, cascode_p_large | 1:4 | 10 / 1 um | 5 / 0.25 um | 2, 8, 2 |
 
-The cascode fingers are only in the `cascode_` cells. Every size of one kind has one W/L, so each finger carries 10 uA at every size and the reference takes 20 uA. On SKY130 the NMOS large mirror finger and the NMOS cascode finger are those of the core's I1 and I3 tails. The PMOS fingers are shorter, because the SKY130 `pfet_01v8` needs a gate drive near 1.2 V for 10 uA at 10 / 4 um.
+The cascode fingers are only in the `cascode_` cells. Every size of one kind has one W/L, so each finger carries 10 uA at every size and the reference takes 20 uA. The core's tails use the same NMOS mirror finger 2.5 times as wide (25 um by 4 um at about 24 uA) with a cascode 2.5 times as wide, and a single bias resistor (below). The PMOS fingers are shorter, because the SKY130 `pfet_01v8` needs a gate drive near 1.2 V for 10 uA at 10 / 4 um.
 
 SG13G2 takes the same sizes except for the NMOS mirror fingers, which are 1 / 1, 2 / 2 and 4 / 4 um. At W/L = 2.5 the gate-source voltage of a 10 uA finger at ff and 125 C (about 0.32 V) left too little for the mirror's and the cascode's drain-source voltages together. The cascode_n cells then read up to +3.0 % at ff_hot_low with the core's 29.25 um resistor, and none of the resistor lengths tried from 14 to 29.25 um brought them under +2.4 % there. At W/L = 1 and a 20 um resistor the schematic reads within 1.2 % at every corner (ngspice runs of `cascode_n_small` over the resistor length, outside CI).
 
 The mirror bench (`benches/mirror_ratio.sp`) holds each output current within 2 % of the ratio times the reference on the extracted netlist with wiring resistance, at every corner. A simple mirror's output is held at its own IN voltage. A cascode mirror's output is swept from 0.4 to 0.8 V away from its rail, which holds the 0.42 to 0.75 V that the core's tail outputs see over the corners (doc/sizing.md). The PMOS cells take the same range below VDD. In the last `signoff run signoff/primitives_sky130.toml`, the simple mirrors read within 0.03 % and the worst cascode errors were -0.74 % (cascode_n_large, ff_cold_high) and -1.26 % (cascode_p_medium, ff_hot_low). In the last `signoff run signoff/primitives_sg13g2.toml`, the simple mirrors read within 0.011 % and the worst cascode errors were +1.21 % (cascode_n_large, ff_hot_low), -1.16 % (cascode_n_small, ss_hot_low) and +0.54 % (cascode_p_small, ff_hot_low).
 
-The straps and jumpers are sized for their current against the kit's DC limit, 0.5 um at the least for a metal 2 strap. The limits are read from each kit's technology LEF (2.8 mA per um of metal 1 and metal 2 on SKY130, 1 and 2 mA per um on SG13G2). SKY130 gives them for a 90 C junction and SG13G2 for no stated temperature, so both are derated to the specification's 125 C by Black's equation (current exponent 2, 0.9 eV), a factor of 0.2825 for the same lifetime. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density, derated limit and rated limit, and under `current_limits` the derating and the layers that carry current with no kit limit (licon and li on SKY130, Cont on SG13G2), which nothing checks. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. `tisane_tiles.checks.straps.check_straps` judges a record and names every strap over its derated limit. In the large cascode mirrors the most loaded entry is the T jumper (0.08 mA), through its one cut at 0.98 of the via limit on SKY130 and on its metal 1 at 0.98 of the wire limit on SG13G2. A mirror of 2 reference and 126 output fingers of 10 uA, near the core's I1 tail of 125, puts 1.28 mA on its rail strap, which widens to 1.62 um on SKY130 and 2.27 um on SG13G2. Ten times that current widens it to 16.185 um and 22.655 um (`tests/test_primitives.py`). The record lists under `vias` each column of cuts where a rail strap lands on the ring and at each end of a jumper, with its cuts, current and derated limit per cut. Each column takes the cuts that its net's whole current needs, so the rail of a large SKY130 mirror (0.1 mA against 0.082 mA a cut) lands with two cuts on each side. The vias that tie each finger to its strap carry one finger's 10 uA and are not listed.
+The straps and jumpers are sized for their current against the kit's DC limit, 0.5 um at the least for a metal 2 strap. The limits are read from each kit's technology LEF (2.8 mA per um of metal 1 and metal 2 on SKY130, 1 and 2 mA per um on SG13G2). SKY130 gives them for a 90 C junction and SG13G2 for no stated temperature, so both are derated to the specification's 125 C by Black's equation (current exponent 2, 0.9 eV), a factor of 0.2825 for the same lifetime. The placement record lists each strap and jumper under `straps` with its net, metal, width, current, current density, derated limit and rated limit, and under `current_limits` the derating and the layers that carry current with no kit limit (licon and li on SKY130, Cont on SG13G2), which nothing checks. A strap's current is its net's whole DC current, which is an upper bound for a strap that carries only part of it. `tisane_tiles.checks.straps.check_straps` judges a record and names every strap over its derated limit. In the large cascode mirrors the most loaded entry is the T jumper (0.08 mA), through its one cut at 0.98 of the via limit on SKY130 and on its metal 1 at 0.98 of the wire limit on SG13G2. A mirror of 2 reference and 126 output fingers of 10 uA puts 1.28 mA on its rail strap, which widens to 1.62 um on SKY130 and 2.27 um on SG13G2. Ten times that current widens it to 16.185 um and 22.655 um (`tests/test_primitives.py`). The record lists under `vias` each column of cuts where a rail strap lands on the ring and at each end of a jumper, with its cuts, current and derated limit per cut. Each column takes the cuts that its net's whole current needs, so the rail of a large SKY130 mirror (0.1 mA against 0.082 mA a cut) lands with two cuts on each side. The vias that tie each finger to its strap carry one finger's 10 uA and are not listed.
 
 ![cascode_n_medium on SKY130](doc/cascode_n_medium_sky130.png)
 
@@ -163,12 +163,12 @@ A cell says which checks apply to it. The stand-alone guard rings hold one devic
 The floorplan, from the top:
 
 - The pair section: five rows of the 10.5 um by 0.35 um pair finger. Each row has three regions. Pair 1 (M1A and M1B) sits on the left and pair 3 (M3B and M3A) on the right, its mirror image about the vertical axis; the inner pair and the neutralisers share the centre region on the axis. `tisane_tiles.layout.arrays.plan` lays each region out: every row reads the same from both ends, and rows that mirror each other about the middle hold the same counts, so every matched set has one exact centroid. A dummy on VSS ends each region's row.
-- The I1, I3 and IB13 tail array: double rows of the 10 um by 4 um mirror finger under a turned row of the 2.5 um by 0.25 um cascode finger, one cascode over each mirror finger. The I1 and I3 outputs and the two-finger IB13 diode share the one array.
-- The I2 and IB2 tail array, the same with the 5 um by 1 um cascode, on the axis.
-- The bias resistors RB2 and RB13, laid flat along the bottom.
+- The I1, I3 and IB13 tail array: double rows of the 25 um by 4 um mirror finger under a turned row of the 6.25 um by 0.25 um cascode finger, one cascode over each mirror finger. The I1 and I3 outputs and the two-finger IB13 diode share the one array. P-tap islands lie along both inner edges of every double row, between the wires that cross there, so that the far end of every 25 um finger stays within the 15 um of a substrate tap.
+- The I2 and IB2 tail array, the same with the 12.5 um by 1 um cascode, on the axis. Its cascodes take their gate strap from the IB13 trunk, and the IB2 trunk carries the gates of the I2 mirror and the drain of its reference cascode.
+- The bias resistor RB13, laid flat along the bottom.
 - Cx1 beside pair 1 and Cx3 beside pair 3, each a MIM plate of the library. Its metal 3 bottom plate runs on metal 3 to its input, so that its substrate capacitance loads the driven input; its metal 4 top plate rises over the bottom plate's contact strip and drops through a via3 onto the source node.
 
-Every row's drains, sources and gates reach horizontal metal 2 straps above and below it on metal 1. Each net's straps are joined by one vertical metal 3 trunk in its own column, with via2 arrays where it crosses them: S1 and S3 run on their pair's straps and on one trunk each down to the cascode drains of their tail, S2 likewise on the axis. The INP and INN trunks, and the OUTP and OUTN trunks, are mirror images about the axis and of equal length. A p-tap strip lies under the outermost VSS strap of every row, so that every device lies within the 15 um of a substrate tap that Magic's rules ask (LU.2). A p-tap ring to VSS and an n-well ring to VDD close around the whole. The ports are labelled on their trunks on metal 3 (VSS on one of the two VSS trunks) and VDD on the n-well ring; the inner nets that the benches probe (S1, S2, S3, T1, T2, T3, VB13, VB2, X13, X2) carry a text on their trunks, so that a patched copy's extraction still names them.
+Every row's drains, sources and gates reach horizontal metal 2 straps above and below it on metal 1. Each net's straps are joined by one vertical metal 3 trunk in its own column, with via2 arrays where it crosses them: S1 and S3 run on their pair's straps and on one trunk each down to the cascode drains of their tail, S2 likewise on the axis. The INP and INN trunks, and the OUTP and OUTN trunks, are mirror images about the axis and of equal length. A p-tap strip lies under the outermost VSS strap of every row, so that every device lies within the 15 um of a substrate tap that Magic's rules ask (LU.2). A p-tap ring to VSS and an n-well ring to VDD close around the whole. The ports are labelled on their trunks on metal 3 (VSS on one of the two VSS trunks) and VDD on the n-well ring; the inner nets that the benches probe (S1, S2, S3, T1, T2, T3, VB13, X13, X2) carry a text on their trunks, so that a patched copy's extraction still names them.
 
 The placement record lists every strap, trunk and via2 array with its current, width or cuts and derated limit. A row's strap carries what its fingers would carry at most, each finger taking its whole tail (the narrow outer finger takes I1 / Wu), held to the net's whole current; each VSS trunk is sized for the tails' and references' 3.40 mA. In the last build the most loaded entry was a tail row's VSS strap at 0.999 of its limit, which its width is sized to. `tests/test_core.py` judges the record, counts every kind of finger against the parameter file, checks the ports, the mirror image of pairs 1 and 3 and the matched trunks, and runs both layout checks on the core; counts that admit no exact centroid (an odd inner pair, or A = 1 with an odd Wu) are still drawn, with one finger of each odd kind at the ends of the middle row, and the centroid check fails them.
 

@@ -78,13 +78,17 @@ The candidates on the benches must then hold, at every corner:
 
 ## The tails
 
-Each tail is a self-biased wide-swing cascode mirror (the schematic guide, `doc/benches.md`, shows the circuit). The mirror finger is 10 um by 4 um at 10 uA, long for the matching of I1 against I3. The study tries four cascode fingers and four drops of the bias resistor at the reference current, and runs each mirror with an output of 20 fingers over its drain voltage at every corner, with the kit's own resistor at the corner's resistance. The output current less its leakage (the same sweep with the reference off) is judged against the finger ratio. The need of a mirror is the lowest output voltage from which its current stays within 1 % of its saturated line. For I1 and I3 the study keeps the narrowest cascode finger whose error holds 4 % over the 0.3 V above its need plus 0.15 V, because the cascode's drain is on S1 and S3. For I2, whose drain on S2 does not end the band, it keeps the one with the smallest error. The I2 reference of the default code is only known after the search, so I2 is chosen at 3/7 of the top code's reference and checked again over the output range of the chosen point, at the default code and at k = 7.
+Each tail is a wide-swing cascode mirror (the schematic guide, `doc/benches.md`, shows the circuit). The mirror finger is 25 um by 4 um, long for the matching of I1 against I3. Its current follows its width at the density of the 10 um, 10 uA finger that it replaced: I1 takes the fewest fingers of at most 25 uA that keep an even count (the count rule of the I1, I3 and IB13 array), and every tail finger carries I1 over that count. The width is the widest that the reference budget allows, because the two references take about 40 uA times the width over 10 um at k = 7 against their 0.1 mA. The cascode fingers tried follow the mirror finger's width in the same way.
+
+The IB13 reference biases itself. Its resistor from the pin to the mirror gate holds the cascode gate one IR drop above the mirror gate, and the study tries four cascode fingers and four drops. It runs each mirror with an output of 20 fingers over its drain voltage at every corner, with the kit's own resistor at the corner's resistance. The output current less its leakage (the same sweep with the reference off) is judged against the finger ratio. The need of a mirror is the lowest output voltage from which its current stays within 1 % of its saturated line. For I1 and I3 the study keeps the narrowest cascode finger whose error holds 4 % over the 0.3 V above its need plus 0.15 V, because the cascode's drain is on S1 and S3.
+
+The I2 cascodes take their gate from the IB13 branch, so that their bias does not move with the code, and the IB2 pin is the top of the IB2 diode (MR2 from the pin to MD2's drain, MD2's gate on the pin). I2 therefore depends on IB13 as well as on IB2. The study checks the I2 mirror with an IB13 branch of its own, keeps the cascode finger with the smallest error, and checks it again at every code over the S2 range of the chosen point. A point whose I2 error leaves 4 % at any code and corner misses the study's candidate limit, beside the dc bench's reading of the same error at every code.
 
 The resistor's length comes from two ngspice runs of the kit resistor at tt, and the MIM plate's side from two runs of the kit capacitor. Nothing about either is retyped from the kits.
 
 ## The search
 
-For each length the search walks a grid of Wu (40 to 960 um in 20 um steps), W2 (40 to 1280 um in 40 um steps), each rounded to whole fingers, I1 = I3 (0.8 to 1.8 mA in 40 uA steps, so that the I1 and I3 outputs have an even number of 10 uA fingers) and the default I2 (0.05 to 1.2 mA), and keeps the points that hold gm, expansion and both headrooms at the default code at every corner. It then walks the code step, which sets I2 at the eight codes in equal steps around the default, and judges tuning, supply, tails, headroom at every code and the offset budget. A point counts as met when it keeps 1 % of margin on every target, and the smallest pair area is taken among those.
+For each length the search walks a grid of Wu (40 to 960 um in 20 um steps), W2 (40 to 1280 um in 40 um steps), each rounded to whole fingers, I1 = I3 (0.8 to 1.8 mA in 40 uA steps) and the default I2 (0.05 to 1.2 mA), and keeps the points that hold gm, expansion and both headrooms at the default code at every corner. It then walks the code step, which sets I2 at the eight codes in equal steps around the default, and judges tuning, supply, tails, headroom at every code and the offset budget. A point counts as met when it keeps 1 % of margin on every target, and the smallest pair area is taken among those.
 
 The search runs at every input common mode of the window in 50 mV steps, with the outputs at their highest (VDD - 0.2 V), and keeps the smallest met point over the window. A low common mode starves the tails, and a high one starves the pairs. It then lowers the outputs in 0.1 V steps while that point still holds every target, which leaves the most room to whatever the outputs drive. When no point of a length is met, that length reports its point of largest least margin.
 
@@ -121,7 +125,7 @@ Each input drives the gate-drain capacitance of (A + 1) Wu fingers into the outp
 
 ## Square law and the paper's series
 
-`src/tisane_tiles/sizing/squarelaw.py` holds the square-law pair for equal and ratioed widths and the closed forms of a1 and a3 of the triplet. Its tests check gm of an equal pair against sqrt(2 K Iss), the series of the equal pair term by term against "Realization of an analog predistortion circuit for RF optical fiber links" (Section 2, Eq. 4 and Eq. 6), and a3/a1 at one point against a hand calculation. The fitted devices run in weak and moderate inversion, so the square law misses a3/a1 by a large factor. The tables show both.
+`src/tisane_tiles/sizing/squarelaw.py` holds the square-law pair for equal and ratioed widths and the closed forms of a1 and a3 of the triplet. Its tests check gm of an equal pair against sqrt(2 K Iss), the series of the equal pair term by term against "Realization of an analog predistortion circuit for RF optical fiber links" (Section 2, Eq. 4 and Eq. 6), and a3/a1 at one point against a hand calculation. The fitted devices run in weak and moderate inversion, so the square law misses a3/a1 by a large factor. It also gets the direction of the tuning wrong at these sizes, not only its size. On SKY130 the square law's a3/a1 falls from 160.6 to 24.4 /V2 as I2 rises over the codes, while the fitted one rises from 17.6 to 96.1 /V2. On SG13G2 the square law turns compressive (a3/a1 below zero) above I2/I1 = 0.347, while the fitted a3/a1 rises from 23.1 to 116.0 /V2 over the codes (the a3/a1 tables below, from the sizing runs named in their headers). The square-law column stays in the tables as the first estimate that it is, and no choice of the study rests on it.
 
 ## Faults
 
@@ -129,7 +133,7 @@ The study predicts the two planted faults of the core. With A = 1 the expansion 
 
 ## What the study leaves out
 
-The study does not extract any layout, and it carries the layout's wiring only as the allowance on S1 and S3 and the 30 % margin of the band target. It checks the I2 mirror at the default code and at k = 7 only. Below the default code the I2 reference is small and so is its bias resistor's drop, so the I2 mirror devices may leave saturation there. No row judges I2 below the default code, and neither the study nor a bench has measured its error there. The input pins carry the pairs' gate capacitance and Cx, so with the 50 ohm sources the drive at the pins falls well before 700 MHz; no row bounds it, and the results below give the pin capacitance that the ac bench measured. The study sizes at the five corners of the table only; `make crossings` checks the sized core's dc and ac rows on the full grid of processes, supplies and temperatures (doc/benches.md).
+The study does not extract any layout, and it carries the layout's wiring only as the allowance on S1 and S3 and the 30 % margin of the band target. The input pins carry the pairs' gate capacitance and Cx, so with the 50 ohm sources the drive at the pins falls well before 700 MHz; no row bounds it, and the results below give the pin capacitance that the ac bench measured. The study sizes at the five corners of the table only; `make crossings` checks the sized core's dc and ac rows on the full grid of processes, supplies and temperatures (doc/benches.md).
 
 ## Results
 
@@ -145,6 +149,17 @@ On SG13G2 every length met the search's targets with the 13 um finger, in the fi
 
 The wider fingers cut the SKY130 netlist from 552 to 302 instances (276 with the 70 + 70 inner pair, which groups by 7) and its pairs and neutralisers from 2184 to 1052 fingers, and the SG13G2 netlist from 768 to 492 instances and its pairs and neutralisers from 962 to 632 fingers. README, "CI time", gives the run times before and after.
 
+The tail fingers then widened from 10 um to 25 um at L = 4 um, with the I2 cascodes biased from the IB13 branch, in a check of each kit's point (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2` and `make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`). The pairs, the neutralisers, the currents and the operating point of both kits are unchanged, and only the tails, RB13 and Cx were sized again. The finger counts of the tails are these.
+
+| Kit | Finger | I1, I3 | IB13 diode | I2 | IB2 diode | Mirror and cascode fingers |
+|---|---|---|---|---|---|---|
+| SKY130, before | 10 um at 10 uA | 136 each | 2 | 64 | 2 | 340 and 340 |
+| SKY130, after | 25 um at 24.29 uA | 56 each | 2 | 27 | 2 | 143 and 143 |
+| SG13G2, before | 10 um at 10 uA | 116 each | 2 | 60 | 2 | 296 and 296 |
+| SG13G2, after | 25 um at 24.17 uA | 48 each | 2 | 25 | 2 | 125 and 125 |
+
+Every matched set keeps at least its former gate area (I1 5600 against 5440 um2 on SKY130, I2 2700 against 2560 um2), and the references take 95.6 uA (SKY130) and 95.9 uA (SG13G2) at k = 7, within their 0.1 mA. The laid-out SKY130 core fell from 1856 to 1426 MOS fingers, and from 1860 to 1429 devices in its extracted netlist, with RB2 gone (`make core KIT=sky130`). The SG13G2 schematic netlist, whose tails repeat one finger by m, went from 492 to 491 instances; its core is not laid out yet.
+
 These weaknesses are known and are not judged by any row:
 
 - The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin, where the 5 um SG13G2 point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 5.1 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
@@ -154,10 +169,10 @@ These weaknesses are known and are not judged by any row:
 - The SKY130 point is a checked point, not the search's: the search with the even W2 found none that holds the tuning at 700 MHz, because its model does not see the band's loss at 700 MHz closely enough to rank the points, so the even-W2 rule has not yet been shown to find a SKY130 point by itself.
 - The band estimate does not see the dip of |gm| that ends the SG13G2 band by a fall at ff_hot_low. The estimate there is 27.6 GHz and the ac bench gives 3.46 GHz, so the Cx edge of the estimate (1.51 pF) is too high by more than the 1.25 margin. At tt the estimate is within 11 % of the ac bench on both kits.
 
-<!-- sizing sg13g2 begin: Generated by the sizing run (make sizing KIT=sg13g2); do not edit by hand -->
+<!-- sizing sg13g2 begin: Generated by the sizing run (make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2); do not edit by hand -->
 ### SG13G2
 
-The chosen point, written to design/triplet_sg13g2.toml by `make sizing KIT=sg13g2`:
+The chosen point, written to design/triplet_sg13g2.toml by `make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`:
 
 | Quantity | Value |
 |---|---|
@@ -169,47 +184,43 @@ The chosen point, written to design/triplet_sg13g2.toml by `make sizing KIT=sg13
 | Neutraliser (each) | 86 fingers, 1118 um |
 | I1 = I3 | 1.160 mA |
 | I2, k = 0 to 7 | 0.035, 0.115, 0.195, 0.275, 0.355, 0.435, 0.515, 0.595 mA |
-| Mirror finger | W = 10 um, L = 4 um, 10 uA |
-| I1 and I3 cascode finger | W = 2.5 um, L = 0.25 um |
-| I2 cascode finger | W = 10 um, L = 1 um |
-| I1 and I3 outputs, IB13 reference | 116 fingers each, 2 fingers at 20 uA |
-| I2 output, IB2 reference | 60 fingers, 2 fingers at 1.17 to 19.83 uA |
-| Bias resistors (RB13, RB2) | 15.00 and 16.36 kohm, 0.5 um wide, 29.25 and 31.95 um long |
-| Cx (CX1, CX3) | 1.714 pF, 33.75 by 33.75 um |
+| Mirror finger | W = 25 um, L = 4 um, 24.17 uA |
+| I1 and I3 cascode finger | W = 6.25 um, L = 0.25 um |
+| I2 cascode finger | W = 6.25 um, L = 0.25 um |
+| I1 and I3 outputs, IB13 reference | 48 fingers each, 2 fingers at 48.33 uA |
+| I2 output, IB2 reference | 25 fingers, 2 fingers at 2.80 to 47.60 uA |
+| Bias resistor (RB13) | 6.21 kohm, 0.5 um wide, 11.95 um long |
+| Cx (CX1, CX3) | 1.734 pF, 33.95 by 33.95 um |
 | Input common mode | 0.8 V |
 | Outputs | VDD - 0.2 V |
 
-Attempt 1, static tuning target 13 dB: each row is that length's smallest point with 1 % margin on every target of the search, or its best point when none has, at the input common mode of its window that gives the smallest one and the largest output drop that keeps it (`make sizing KIT=sg13g2`):
+Check of the given point in place of the search, static tuning target 13 dB: the row is the point judged by the search's model at every corner; 'met' says whether it holds 1 % margin on every target of the search (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | I2 (mA) | VCM (V) | drop (V) | gm(0) | exp | static tuning | offset k=7 | tails k=7 | tail room | pair room | least margin (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | yes | 40 | 80 | 1.320 | 0.055 to 0.685 | 0.85 | 0.2 | 7.58 | 1.225 | 13.1 | 1.584 | 3.325 | 0.158 | 0.052 | 1.0 |
-| 0.15 | yes | 74 | 86 | 1.040 | 0.035 to 0.595 | 0.8 | 0.2 | 6.07 | 1.272 | 13.5 | 1.581 | 2.675 | 0.152 | 0.058 | 1.0 |
-| 0.2 | yes | 22 | 32 | 1.160 | 0.035 to 0.595 | 0.8 | 0.2 | 6.72 | 1.173 | 13.1 | 1.526 | 2.915 | 0.152 | 0.065 | 1.1 |
-| 0.3 | yes | 12 | 42 | 1.320 | 0.140 to 0.630 | 0.8 | 0.2 | 5.86 | 1.133 | 13.4 | 1.564 | 3.270 | 0.163 | 0.080 | 1.1 |
+| 0.2 | no | 22 | 32 | 1.160 | 0.035 to 0.595 | 0.8 | 0.2 | 6.72 | 1.173 | 13.1 | 1.526 | 2.915 | 0.133 | 0.065 | -11.1 |
 
-The smallest of them on the benches at every corner, with their tails and Cx (`make sizing KIT=sg13g2`):
+The point on the benches at every corner, with its tails and Cx (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a1_l0.3 | 0.3 | 1.58 | 5.91 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 14.9 (ff_hot_low) | 2.61 (ff_hot_low) | 2 (ff_hot_low) | 1.25 (ff_hot_low) | 3.4 (ff_hot_low) | -18.6 |  |
-| a1_l0.2 | 0.2 | 1.71 | 6.82 (ff_hot_low) | 1.17 (ff_hot_low) | 1.17 (ff_hot_low) | 13.8 (ss_hot_low) | 3.4 (ff_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.04 (ff_hot_low) | 4.1 | chosen |
-| a1_l0.13 | 0.13 | 1.07 | 7.72 (ff_hot_low) | 1.22 (ff_hot_low) | 1.23 (ff_hot_low) | 13.1 (ss_hot_low) | 27.5 (ss_hot_low) | 2.03 (ff_hot_low) | 1.36 (ff_hot_low) | 3.46 (ff_hot_low) | 8.9 |  |
+| check_l0.2 | 0.2 | 1.74 | 6.81 (ff_hot_low) | 1.18 (ff_hot_low) | 1.18 (ff_hot_low) | 13.8 (ff_hot_low) | 3.27 (ff_hot_low) | 4.67 (ff_hot_low) | 9.64 (tt) | 3.12 (ff_hot_low) | -141.9 | chosen |
 
-The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sg13g2`):
+The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 6.824 | ff_hot_low | met |
-| gm(+40 mV)/gm(0) | min 1.12 | 1.173 | ff_hot_low | met |
-| gm(-40 mV)/gm(0) | min 1.12 | 1.165 | ff_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 13.791 | ss_hot_low | met |
-| supply, k = 7 (mA) | max 3.8 | 3.039 | ff_hot_low | met |
-| I1 + I3 error (%) | magnitude 4 | 2.026 | ff_hot_low | met |
-| I2 error (%) | magnitude 4 | 1.361 | ff_hot_low | met |
-| gm band (GHz) | min 3.2 | 3.404 | ff_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.814 | ff_hot_low | met |
+| gm(+40 mV)/gm(0) | min 1.12 | 1.175 | ff_hot_low | met |
+| gm(-40 mV)/gm(0) | min 1.12 | 1.176 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.770 | ff_hot_low | met |
+| supply, k = 7 (mA) | max 3.8 | 3.121 | ff_hot_low | met |
+| I1 + I3 error (%) | magnitude 4 | 4.667 | ff_hot_low | **not met** |
+| I2 error, every code (%) | magnitude 4 | 9.638 | tt | **not met** |
+| gm band (GHz) | min 3.2 | 3.268 | ff_hot_low | met |
+| I2 mirror check, every code (%) | magnitude 4 | 9.675 | tt, code 0 | **not met** |
 
-The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sg13g2`):
+The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Figure | Target | Worst | Status |
 |---|---|---|---|
@@ -217,13 +228,13 @@ The search's targets at the chosen point, worst corner of the fitted curves (`ma
 | gm(+40 mV)/gm(0) | min 1.12 | 1.173 | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.173 | met |
 | static tuning, k = 0 to 7 (dB) | min 13 | 13.144 | met |
-| supply, k = 7 (mA) | max 3.8 | 2.955 | met |
+| supply, k = 7 (mA) | max 3.8 | 3.015 | met |
 | tails, k = 7 (mA) | max 3.55 | 2.915 | met |
-| source nodes over the tails' need (V) | min 0.15 | 0.152 | met |
+| source nodes over the tails' need (V) | min 0.15 | 0.133 | **not met** |
 | pair drain-source over saturation (V) | min 0.05 | 0.065 | met |
 | offset sigma budget, k = 7 (mV) | max 1.6 | 1.526 | met |
 
-Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg13g2`):
+Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Corner | gm(0) k=0 | gm(0) k=1 | gm(0) k=2 | gm(0) k=3 | gm(0) k=4 | gm(0) k=5 | gm(0) k=6 | gm(0) k=7 | exp +40 | exp -40 | IMD3 k=0 | IMD3 k=7 | tuning | source min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -235,7 +246,7 @@ Figures at each corner from the fitted curves, ideal tails (`make sizing KIT=sg1
 
 gm is in mS, IMD3 in dBc for two 20 mV tones from the odd fit over +-50 mV, tuning in dB and the source minimum in V over every code at Vin = 0 and +-40 mV.
 
-The same point swept directly in ngspice with ideal tails (`make sizing KIT=sg13g2`, without the neutralisers):
+The same point swept directly in ngspice with ideal tails (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`, without the neutralisers):
 
 | Corner | gm(0) k=3 (mS) | fitted minus direct (%) | exp +40 | exp -40 | tuning (dB) | source min (V) |
 |---|---|---|---|---|---|---|
@@ -245,72 +256,80 @@ The same point swept directly in ngspice with ideal tails (`make sizing KIT=sg13
 | ss_cold_low | 10.82 | 0.00 | 1.298 | 1.298 | 14.0 | 0.363 |
 | ff_hot_low | 6.72 | 0.00 | 1.173 | 1.173 | 13.1 | 0.568 |
 
-Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sg13g2`):
+Cascode mirrors tried for I1 and I3 at 48.3333 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Cascode W/L (um) | resistor drop (V) | worst error (%) | at | largest need (V) |  |
 |---|---|---|---|---|---|
-| 2.5/0.25 | 0.15 | 12.62 | ff_cold_high | 0.496 |  |
-| 2.5/0.25 | 0.2 | 6.04 | ss_hot_low | 0.440 |  |
-| 2.5/0.25 | 0.25 | 3.11 | ss_hot_low | 0.329 | kept |
-| 2.5/0.25 | 0.3 | 2.45 | ff_hot_low | 0.305 | kept |
-| 5/0.5 | 0.15 | 3.14 | ss_hot_low | 0.309 | kept |
-| 5/0.5 | 0.2 | 1.69 | ff_hot_low | 0.300 | kept |
-| 5/0.5 | 0.25 | 1.82 | ff_hot_low | 0.308 | kept |
-| 5/0.5 | 0.3 | 2.51 | ff_hot_low | 0.339 | kept |
-| 5/1 | 0.15 | 3.74 | ff_hot_low | 0.318 | kept |
-| 5/1 | 0.2 | 2.81 | ff_hot_low | 0.322 | kept |
-| 5/1 | 0.25 | 2.44 | ff_hot_low | 0.323 | kept |
-| 5/1 | 0.3 | 2.81 | ff_hot_low | 0.348 | kept |
-| 10/1 | 0.15 | 1.20 | ff_hot_low | 0.298 | kept |
-| 10/1 | 0.2 | 1.30 | ff_hot_low | 0.306 | kept |
-| 10/1 | 0.25 | 1.99 | ff_hot_low | 0.338 | kept |
-| 10/1 | 0.3 | 2.89 | ff_hot_low | 0.375 | kept |
+| 6.25/0.25 | 0.15 | 14.09 | ff_cold_high | 0.498 |  |
+| 6.25/0.25 | 0.2 | 7.15 | ff_cold_high | 0.449 |  |
+| 6.25/0.25 | 0.25 | 4.16 | ff_hot_low | 0.332 |  |
+| 6.25/0.25 | 0.3 | 3.38 | ff_hot_low | 0.306 | kept |
+| 12.5/0.5 | 0.15 | 3.39 | ss_hot_low | 0.308 | kept |
+| 12.5/0.5 | 0.2 | 2.32 | ff_hot_low | 0.300 | kept |
+| 12.5/0.5 | 0.25 | 2.31 | ff_hot_low | 0.306 | kept |
+| 12.5/0.5 | 0.3 | 2.92 | ff_hot_low | 0.338 | kept |
+| 12.5/1 | 0.15 | 4.79 | ff_hot_low | 0.318 |  |
+| 12.5/1 | 0.2 | 4.00 | ff_hot_low | 0.322 |  |
+| 12.5/1 | 0.25 | 3.42 | ff_hot_low | 0.323 | kept |
+| 12.5/1 | 0.3 | 3.58 | ff_hot_low | 0.346 | kept |
+| 25/1 | 0.15 | 1.56 | ff_hot_low | 0.298 | kept |
+| 25/1 | 0.2 | 1.57 | ff_hot_low | 0.307 | kept |
+| 25/1 | 0.25 | 2.17 | ff_hot_low | 0.338 | kept |
+| 25/1 | 0.3 | 3.04 | ff_hot_low | 0.375 | kept |
 
-Each tail's need (the output voltage below which it loses 1 % against its saturated line) and its worst error over the output range that the chosen point gives it (`make sizing KIT=sg13g2`):
+Each tail's need (the output voltage below which it loses 1 % against its saturated line) and its worst error over the output range that the chosen point gives it (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.245 | 0.195 | 0.463 to 0.490 | 0.460 to 0.551 |
-| ss_hot_low | 0.305 | 0.247 | 0.483 to 0.509 | 0.476 to 0.583 |
-| ff_cold_high | 0.210 | 0.165 | 0.465 to 0.492 | 0.464 to 0.542 |
-| ss_cold_low | 0.212 | 0.170 | 0.364 to 0.390 | 0.363 to 0.437 |
-| ff_hot_low | 0.302 | 0.245 | 0.575 to 0.601 | 0.568 to 0.678 |
+| tt | 0.244 | 0.247 | 0.463 to 0.490 | 0.460 to 0.551 |
+| ss_hot_low | 0.306 | 0.284 | 0.483 to 0.509 | 0.476 to 0.583 |
+| ff_cold_high | 0.208 | 0.221 | 0.465 to 0.492 | 0.464 to 0.542 |
+| ss_cold_low | 0.209 | 0.230 | 0.364 to 0.390 | 0.363 to 0.437 |
+| ff_hot_low | 0.301 | 0.297 | 0.575 to 0.601 | 0.568 to 0.678 |
 
-The worst tail errors over those ranges are +2.19 % for I1 and I3 (ff_hot_low, 0.601 V), +1.53 % for I2 at the default code (ff_hot_low, 0.678 V) and +3.26 % for I2 at k = 7 (ff_hot_low, 0.678 V), against 4 %.
+The worst I1 and I3 error over its range is +3.22 % (ff_hot_low, 0.601 V). The I2 mirror, its cascodes biased from the IB13 branch, is checked at every code over the S2 range, against 4 % (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
-Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sg13g2`):
+| Code | IB2 (uA) | worst error (%) | at | S2 (V) |
+|---|---|---|---|---|
+| 0 | 2.800 | +9.68 | tt | 0.551 |
+| 1 | 9.200 | +4.32 | ss_hot_low | 0.583 |
+| 2 | 15.600 | +2.47 | ss_hot_low | 0.583 |
+| 3 | 22.000 | +1.47 | ss_hot_low | 0.583 |
+| 4 | 28.400 | +1.01 | tt | 0.551 |
+| 5 | 34.800 | +0.82 | tt | 0.551 |
+| 6 | 41.200 | +0.74 | tt | 0.551 |
+| 7 | 47.600 | +0.77 | ss_hot_low | 0.583 |
+
+Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.496 | 0.354 | 0.170 | 1.020 | 4.96 | 37.50 (rise) | 43.64 |
-| ss_hot_low | 0.552 | 0.423 | 0.195 | 1.170 | 3.48 | 30.25 (rise) | 40.38 |
-| ff_cold_high | 0.451 | 0.325 | 0.155 | 0.932 | 6.54 | 37.49 (rise) | 50.00 |
-| ss_cold_low | 0.546 | 0.350 | 0.179 | 1.076 | 5.89 | 29.07 (rise) | 50.00 |
-| ff_hot_low | 0.461 | 0.358 | 0.164 | 0.983 | 3.98 | 27.21 (rise) | 3.40 |
+| tt | 0.496 | 0.365 | 0.172 | 1.034 | 4.90 | 37.51 (rise) | 43.58 |
+| ss_hot_low | 0.552 | 0.441 | 0.199 | 1.191 | 3.42 | 30.25 (rise) | 40.32 |
+| ff_cold_high | 0.451 | 0.335 | 0.157 | 0.943 | 6.46 | 37.48 (rise) | 50.00 |
+| ss_cold_low | 0.546 | 0.358 | 0.181 | 1.085 | 5.84 | 29.08 (rise) | 50.00 |
+| ff_hot_low | 0.461 | 0.368 | 0.166 | 0.995 | 3.93 | 27.21 (rise) | 3.27 |
 
-Cx is 1.71 pF by the estimate, against (A - 1)/2 C_S = 3.57 pF at tt. Its worst-corner band estimate is 27.21 GHz (ff_hot_low), and the band first falls short by a fall at 2.14 pF. The drawn plate is 33.75 um square, 1.714 pF at tt.
+Cx is 1.74 pF by the estimate, against (A - 1)/2 C_S = 3.62 pF at tt. Its worst-corner band estimate is 27.21 GHz (ff_hot_low), and the band first falls short by a fall at 2.17 pF. The drawn plate is 33.95 um square, 1.734 pF at tt.
 
-Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sg13g2`):
+Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.13 | yes | 40 | 80 | 1.320 | 0.85 | 27.4 | 0.66 | 1.225 | 1.584 | 1.534 | 3.75 |  |
-| 0.15 | yes | 74 | 86 | 1.040 | 0.8 | 28.9 | 0.31 | 1.272 | 1.581 | 2.328 | 2.05 |  |
-| 0.2 | yes | 22 | 32 | 1.160 | 0.8 | 27.4 | 1.12 | 1.173 | 1.526 | 1.020 | 4.96 | chosen |
-| 0.3 | yes | 12 | 42 | 1.320 | 0.8 | 23.9 | 1.50 | 1.133 | 1.564 | 0.837 | 5.99 |  |
+| 0.2 | no | 22 | 32 | 1.160 | 0.8 | 27.4 | 1.12 | 1.173 | 1.526 | 1.034 | 4.90 | chosen |
 
-Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sg13g2`):
+Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Contribution | k = 3 | k = 7 | Budget at k = 7 |
 |---|---|---|---|
 | outer pairs (M1A, M1B, M3A, M3B) | 0.613 | 1.095 |  |
 | inner pair (M2A, M2B) | 0.296 | 1.049 |  |
 | all pairs | 0.680 | 1.516 | 1.3 |
-| I1 against I3 | 0.098 | 0.174 | 0.8 |
+| I1 against I3 | 0.097 | 0.173 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
 | total | 0.687 | 1.526 | 1.6 |
 
-The terms of one pair finger (13 um by 0.2 um) as read from the kit by `make sizing KIT=sg13g2`:
+The terms of one pair finger (13 um by 0.2 um) as read from the kit by `make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`:
 
 | Term | Sigma | Read from |
 |---|---|---|
@@ -319,15 +338,15 @@ The terms of one pair finger (13 um by 0.2 um) as read from the kit by `make siz
 | dw_um | 4.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm` |
 | dl_um | 2.000 nm | `ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dl_mm` |
 
-One mirror finger against another has a current sigma of 0.72 % at gm/ID = 11.5 /V, so each tail of 116 fingers has 0.066 %.
+One mirror finger against another has a current sigma of 0.46 % at gm/ID = 11.6 /V, so each tail of 48 fingers has 0.066 %.
 
-Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sg13g2`):
+Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Models | Samples | sigma k=3 (mV) | sigma k=7 (mV) | mean k=7 (mV) |
 |---|---|---|---|---|
 | combined library (threshold only) | 40 | 0.624 | 1.449 | -0.046 |
 
-Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sg13g2`):
+Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Quantity | Value |
 |---|---|
@@ -337,7 +356,7 @@ Gate-drain coupling at 1 GHz, tt, default code (`make sizing KIT=sg13g2`):
 | Net feedthrough of one input without neutralisers | 1338.1 fF |
 | Residual with the neutralisers | 13.64 fF (1.0 %) |
 
-The two planted faults, from the fitted curves (`make sizing KIT=sg13g2`):
+The two planted faults, from the fitted curves (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Corner | A = 1: exp +40 | A = 1: exp -40 | inner un-crossed: tuning (dB) |
 |---|---|---|---|
@@ -347,7 +366,7 @@ The two planted faults, from the fitted curves (`make sizing KIT=sg13g2`):
 | ss_cold_low | 0.904 | 0.904 | -3.4 |
 | ff_hot_low | 0.937 | 0.937 | -20.0 |
 
-a3/a1 at tt against I2/I1 (`make sizing KIT=sg13g2`):
+a3/a1 at tt against I2/I1 (`make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`):
 
 | Code | I2/I1 | fitted, odd fit (1/V2) | square law (1/V2) |
 |---|---|---|---|
@@ -376,13 +395,13 @@ The chosen point, written to design/triplet_sky130.toml by `make sizing KIT=sky1
 | Neutraliser (each) | 232 fingers, 2436 um |
 | I1 = I3 | 1.360 mA |
 | I2, k = 0 to 7 | 0.005, 0.095, 0.185, 0.275, 0.365, 0.455, 0.545, 0.635 mA |
-| Mirror finger | W = 10 um, L = 4 um, 10 uA |
-| I1 and I3 cascode finger | W = 2.5 um, L = 0.25 um |
-| I2 cascode finger | W = 5 um, L = 1 um |
-| I1 and I3 outputs, IB13 reference | 136 fingers each, 2 fingers at 20 uA |
-| I2 output, IB2 reference | 64 fingers, 2 fingers at 0.16 to 19.84 uA |
-| Bias resistors (RB13, RB2) | 12.50 and 34.91 kohm, 0.69 um wide, 25.4 and 73 um long |
-| Cx (CX1, CX3) | 4.186 pF, 45.6 by 45.6 um |
+| Mirror finger | W = 25 um, L = 4 um, 24.29 uA |
+| I1 and I3 cascode finger | W = 6.25 um, L = 0.25 um |
+| I2 cascode finger | W = 12.5 um, L = 1 um |
+| I1 and I3 outputs, IB13 reference | 56 fingers each, 2 fingers at 48.57 uA |
+| I2 output, IB2 reference | 27 fingers, 2 fingers at 0.37 to 47.04 uA |
+| Bias resistor (RB13) | 5.15 kohm, 0.69 um wide, 9.8 um long |
+| Cx (CX1, CX3) | 4.232 pF, 45.85 by 45.85 um |
 | Input common mode | 1.3 V |
 | Outputs | VDD - 0.2 V |
 
@@ -390,26 +409,27 @@ Check of the given point in place of the search, static tuning target 13 dB: the
 
 | L (um) | met | Wu | W2 | I1 (mA) | I2 (mA) | VCM (V) | drop (V) | gm(0) | exp | static tuning | offset k=7 | tails k=7 | tail room | pair room | least margin (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.35 | yes | 25 | 70 | 1.360 | 0.005 to 0.635 | 1.3 | 0.2 | 6.97 | 1.131 | 13.7 | 1.581 | 3.355 | 0.279 | 0.420 | 1.0 |
+| 0.35 | yes | 25 | 70 | 1.360 | 0.005 to 0.635 | 1.3 | 0.2 | 6.97 | 1.131 | 13.7 | 1.581 | 3.355 | 0.280 | 0.420 | 1.0 |
 
 The point on the benches at every corner, with its tails and Cx (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Candidate | L (um) | Cx (pF) | gm(0) (mS) | exp +40 | exp -40 | tuning (dB) | gm band (GHz) | I1 + I3 error (%) | I2 error (%) | supply (mA) | least margin (%) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| check_l0.35 | 0.35 | 4.18 | 7 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.1 (ss_hot_low) | 1.88 (ff_hot_low) | -0.985 (ff_cold_high) | -0.625 (ff_cold_high) | 3.41 (ss_hot_low) | 0.9 | chosen |
+| check_l0.35 | 0.35 | 4.23 | 6.98 (ss_hot_low) | 1.13 (ss_hot_low) | 1.13 (ss_hot_low) | 13.9 (ss_hot_low) | 1.88 (ff_hot_low) | -0.573 (ff_cold_high) | 1.15 (ss_hot_low) | 3.45 (ss_cold_low) | 0.9 | chosen |
 
 The chosen point on the benches against the schematic-level targets, worst corner (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Figure | Target | Worst | Corner | Status |
 |---|---|---|---|---|
-| gm(0), k = 3 (mS) | min 5.5 | 6.998 | ss_hot_low | met |
+| gm(0), k = 3 (mS) | min 5.5 | 6.978 | ss_hot_low | met |
 | gm(+40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.130 | ss_hot_low | met |
-| tuning at 700 MHz (dB) | min 12 | 13.140 | ss_hot_low | met |
-| supply, k = 7 (mA) | max 3.8 | 3.406 | ss_hot_low | met |
-| I1 + I3 error (%) | magnitude 4 | -0.985 | ff_cold_high | met |
-| I2 error (%) | magnitude 4 | -0.625 | ff_cold_high | met |
-| gm band (GHz) | min 1.3 | 1.876 | ff_hot_low | met |
+| tuning at 700 MHz (dB) | min 12 | 13.882 | ss_hot_low | met |
+| supply, k = 7 (mA) | max 3.8 | 3.453 | ss_cold_low | met |
+| I1 + I3 error (%) | magnitude 4 | -0.573 | ff_cold_high | met |
+| I2 error, every code (%) | magnitude 4 | 1.148 | ss_hot_low | met |
+| gm band (GHz) | min 1.3 | 1.882 | ff_hot_low | met |
+| I2 mirror check, every code (%) | magnitude 4 | 1.579 | ff_hot_low, code 0 | met |
 
 The search's targets at the chosen point, worst corner of the fitted curves (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
@@ -419,9 +439,9 @@ The search's targets at the chosen point, worst corner of the fitted curves (`ma
 | gm(+40 mV)/gm(0) | min 1.12 | 1.131 | met |
 | gm(-40 mV)/gm(0) | min 1.12 | 1.131 | met |
 | static tuning, k = 0 to 7 (dB) | min 13 | 13.717 | met |
-| supply, k = 7 (mA) | max 3.8 | 3.395 | met |
+| supply, k = 7 (mA) | max 3.8 | 3.455 | met |
 | tails, k = 7 (mA) | max 3.55 | 3.355 | met |
-| source nodes over the tails' need (V) | min 0.15 | 0.279 | met |
+| source nodes over the tails' need (V) | min 0.15 | 0.280 | met |
 | pair drain-source over saturation (V) | min 0.05 | 0.420 | met |
 | offset sigma budget, k = 7 (mV) | max 1.6 | 1.581 | met |
 
@@ -447,56 +467,67 @@ The same point swept directly in ngspice with ideal tails (`make sizing KIT=sky1
 | ss_cold_low | 9.81 | -0.01 | 1.236 | 1.236 | 14.2 | 0.507 |
 | ff_hot_low | 7.03 | -0.01 | 1.135 | 1.135 | 13.7 | 0.632 |
 
-Cascode mirrors tried for I1 and I3 at 20 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
+Cascode mirrors tried for I1 and I3 at 48.5714 uA, error judged over 0.3 V above each corner's need plus 0.15 V; the chosen one has the narrowest cascode finger of those within 4 % (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Cascode W/L (um) | resistor drop (V) | worst error (%) | at | largest need (V) |  |
 |---|---|---|---|---|---|
-| 2.5/0.25 | 0.15 | -1.39 | ss_cold_low | 0.407 | kept |
-| 2.5/0.25 | 0.2 | -0.96 | ff_cold_high | 0.350 | kept |
-| 2.5/0.25 | 0.25 | -0.63 | ff_cold_high | 0.333 | kept |
-| 2.5/0.25 | 0.3 | -0.32 | ff_cold_high | 0.330 | kept |
-| 2.5/0.5 | 0.15 | -0.94 | ff_cold_high | 0.386 | kept |
-| 2.5/0.5 | 0.2 | -0.68 | ff_cold_high | 0.372 | kept |
-| 2.5/0.5 | 0.25 | -0.38 | ff_cold_high | 0.363 | kept |
-| 2.5/0.5 | 0.3 | -0.19 | ff_cold_high | 0.359 | kept |
-| 5/0.5 | 0.15 | -0.73 | ff_cold_high | 0.326 | kept |
-| 5/0.5 | 0.2 | -0.36 | ff_cold_high | 0.324 | kept |
-| 5/0.5 | 0.25 | -0.18 | ff_cold_high | 0.328 | kept |
-| 5/0.5 | 0.3 | -0.10 | ff_cold_high | 0.335 | kept |
-| 5/1 | 0.15 | -0.60 | ff_cold_high | 0.345 | kept |
-| 5/1 | 0.2 | -0.30 | ff_cold_high | 0.348 | kept |
-| 5/1 | 0.25 | -0.14 | ff_cold_high | 0.350 | kept |
-| 5/1 | 0.3 | -0.08 | ff_cold_high | 0.354 | kept |
+| 6.25/0.25 | 0.15 | -1.29 | ss_cold_low | 0.454 | kept |
+| 6.25/0.25 | 0.2 | -0.89 | ff_cold_high | 0.365 | kept |
+| 6.25/0.25 | 0.25 | -0.67 | ff_cold_high | 0.333 | kept |
+| 6.25/0.25 | 0.3 | -0.36 | ff_cold_high | 0.331 | kept |
+| 6.25/0.5 | 0.15 | -0.84 | ff_cold_high | 0.390 | kept |
+| 6.25/0.5 | 0.2 | -0.60 | ff_cold_high | 0.371 | kept |
+| 6.25/0.5 | 0.25 | -0.33 | ff_cold_high | 0.361 | kept |
+| 6.25/0.5 | 0.3 | -0.17 | ff_cold_high | 0.358 | kept |
+| 12.5/0.5 | 0.15 | -0.67 | ff_cold_high | 0.330 | kept |
+| 12.5/0.5 | 0.2 | -0.34 | ff_cold_high | 0.325 | kept |
+| 12.5/0.5 | 0.25 | -0.17 | ff_cold_high | 0.327 | kept |
+| 12.5/0.5 | 0.3 | -0.10 | ff_cold_high | 0.334 | kept |
+| 12.5/1 | 0.15 | -0.52 | ff_cold_high | 0.347 | kept |
+| 12.5/1 | 0.2 | -0.25 | ff_cold_high | 0.349 | kept |
+| 12.5/1 | 0.25 | -0.12 | ff_cold_high | 0.350 | kept |
+| 12.5/1 | 0.3 | -0.08 | ff_cold_high | 0.353 | kept |
 
 Each tail's need (the output voltage below which it loses 1 % against its saturated line) and its worst error over the output range that the chosen point gives it (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | I1, I3 need (V) | I2 need (V) | S1 range (V) | S2 range (V) |
 |---|---|---|---|---|
-| tt | 0.277 | 0.228 | 0.564 to 0.590 | 0.586 to 0.750 |
-| ss_hot_low | 0.333 | 0.276 | 0.602 to 0.628 | 0.627 to 0.834 |
-| ff_cold_high | 0.247 | 0.193 | 0.538 to 0.564 | 0.559 to 0.696 |
-| ss_cold_low | 0.228 | 0.216 | 0.507 to 0.532 | 0.527 to 0.664 |
-| ff_hot_low | 0.326 | 0.279 | 0.632 to 0.658 | 0.657 to 0.863 |
+| tt | 0.277 | 0.233 | 0.564 to 0.590 | 0.586 to 0.750 |
+| ss_hot_low | 0.333 | 0.282 | 0.602 to 0.628 | 0.627 to 0.834 |
+| ff_cold_high | 0.259 | 0.199 | 0.538 to 0.564 | 0.559 to 0.696 |
+| ss_cold_low | 0.227 | 0.218 | 0.507 to 0.532 | 0.527 to 0.664 |
+| ff_hot_low | 0.328 | 0.284 | 0.632 to 0.658 | 0.657 to 0.863 |
 
-The worst tail errors over those ranges are -0.31 % for I1 and I3 (ff_cold_high, 0.538 V), +0.02 % for I2 at the default code (ff_hot_low, 0.863 V) and -0.63 % for I2 at k = 7 (ss_cold_low, 0.527 V), against 4 %.
+The worst I1 and I3 error over its range is -0.34 % (ff_cold_high, 0.538 V). The I2 mirror, its cascodes biased from the IB13 branch, is checked at every code over the S2 range, against 4 % (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
+
+| Code | IB2 (uA) | worst error (%) | at | S2 (V) |
+|---|---|---|---|---|
+| 0 | 0.370 | +1.58 | ff_hot_low | 0.840 |
+| 1 | 7.037 | +0.02 | ff_hot_low | 0.863 |
+| 2 | 13.704 | +0.02 | ff_hot_low | 0.863 |
+| 3 | 20.370 | +0.02 | ff_hot_low | 0.863 |
+| 4 | 27.037 | +0.02 | ff_hot_low | 0.863 |
+| 5 | 33.704 | +0.02 | ff_hot_low | 0.863 |
+| 6 | 40.370 | +0.04 | ff_hot_low | 0.863 |
+| 7 | 47.037 | -0.04 | ss_cold_low | 0.527 |
 
 Source node of one outer pair at each corner, with the wiring allowance, and the band estimate with the chosen Cx against the ac bench (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | Corner | pairs (pF) | cascodes (pF) | wiring (pF) | C_S (pF) | f_S (GHz) | band estimate (GHz) | ac bench (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.153 | 0.312 | 0.293 | 1.758 | 2.73 | 2.37 (rise) | 2.43 |
-| ss_hot_low | 1.283 | 0.326 | 0.322 | 1.931 | 2.00 | 2.01 (rise) | 1.98 |
-| ff_cold_high | 1.018 | 0.307 | 0.265 | 1.590 | 3.50 | 2.60 (rise) | 2.72 |
-| ss_cold_low | 1.295 | 0.307 | 0.321 | 1.923 | 2.87 | 2.52 (rise) | 2.90 |
-| ff_hot_low | 1.010 | 0.280 | 0.258 | 1.548 | 2.51 | 2.08 (rise) | 1.88 |
+| tt | 1.153 | 0.329 | 0.296 | 1.779 | 2.69 | 2.37 (rise) | 2.44 |
+| ss_hot_low | 1.283 | 0.340 | 0.325 | 1.947 | 1.98 | 2.01 (rise) | 1.98 |
+| ff_cold_high | 1.018 | 0.333 | 0.270 | 1.621 | 3.43 | 2.60 (rise) | 2.73 |
+| ss_cold_low | 1.295 | 0.321 | 0.323 | 1.939 | 2.84 | 2.53 (rise) | 2.89 |
+| ff_hot_low | 1.010 | 0.294 | 0.261 | 1.565 | 2.48 | 2.08 (rise) | 1.88 |
 
-Cx is 4.18 pF by the estimate, against (A - 1)/2 C_S = 6.15 pF at tt. Its worst-corner band estimate is 2.01 GHz (ss_hot_low), and the band first falls short by a fall at 5.29 pF. The drawn plate is 45.6 um square, 4.186 pF at tt.
+Cx is 4.23 pF by the estimate, against (A - 1)/2 C_S = 6.23 pF at tt. Its worst-corner band estimate is 2.01 GHz (ss_hot_low), and the band first falls short by a fall at 5.35 pF. The drawn plate is 45.85 um square, 4.232 pF at tt.
 
 Each length's point at tt: inversion, gm per width, offset and the source node without Cx (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
 | L (um) | met | Wu | W2 | I1 (mA) | VCM (V) | gm/ID (1/V) | gm(0) per pair width (mS/mm) | exp | offset k=7 (mV) | C_S (pF) | f_S (GHz) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.35 | yes | 25 | 70 | 1.360 | 1.3 | 22.1 | 1.13 | 1.131 | 1.581 | 1.758 | 2.73 | chosen |
+| 0.35 | yes | 25 | 70 | 1.360 | 1.3 | 22.1 | 1.13 | 1.131 | 1.581 | 1.779 | 2.69 | chosen |
 
 Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
@@ -505,9 +536,9 @@ Offset sigma budget at tt by contribution, in mV (`make sizing KIT=sky130 POINT=
 | outer pairs (M1A, M1B, M3A, M3B) | 0.703 | 1.286 |  |
 | inner pair (M2A, M2B) | 0.235 | 0.895 |  |
 | all pairs | 0.741 | 1.567 | 1.3 |
-| I1 against I3 | 0.116 | 0.212 | 0.8 |
+| I1 against I3 | 0.113 | 0.208 | 0.8 |
 | I2 | 0.000 | 0.000 | 0.3 |
-| total | 0.750 | 1.581 | 1.6 |
+| total | 0.749 | 1.581 | 1.6 |
 
 The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`:
 
@@ -516,7 +547,7 @@ The terms of one pair finger (10.5 um by 0.35 um) as read from the kit by `make 
 | vth_v | 2.062 mV | `sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_sky130_fd_pr__nfet_01v8` |
 | voff_v | 3.651 mV | `sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice: sky130_fd_pr__nfet_01v8__voff_slope` |
 
-One mirror finger against another has a current sigma of 0.78 % at gm/ID = 10.9 /V, so each tail of 136 fingers has 0.067 %.
+One mirror finger against another has a current sigma of 0.49 % at gm/ID = 10.9 /V, so each tail of 56 fingers has 0.065 %.
 
 Monte Carlo of the pairs alone with ideal tails, seeds 1 to 40, at tt (`make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`):
 
