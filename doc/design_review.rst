@@ -4,9 +4,10 @@ Design review table
 The triplet core and its primitives are built to the plan "tisane-tiles
 architecture". The plan was checked in "Design review of the architecture",
 which reports ten findings, two more from a second reading, four from a
-third review of the cascode tails, the input capacitors and the margins, and
+third review of the cascode tails, the input capacitors and the margins,
 five from a fourth review of the core layout and the CI budget after
-extraction. This
+extraction, and six from a fifth review of the I2 mirror, the tail fingers,
+the SG13G2 extractor and the matched wiring. This
 table gives each finding as a failing case, with its severity, the fix in the
 plan and the test or run that covers it.
 
@@ -420,6 +421,91 @@ the run that covers it now.
        core's own among them, and ``make check-layout`` then reports
        ``guard_ring triplet_core FAIL`` (signoff run, 7 of 7 faults caught).
      - ``fault:ring_open`` (SG13G2, no layout)
+   * - 22
+     - A code-independent I2 cascode bias can only come from the IB13
+       branch, and then the dc bench's tail readings break: IB13 off also
+       removes the I2 cascode's bias (I2 reads -100 %), the I1 + I3 reading
+       with IB2 off keeps part of I2, and the start-up bench's IB13 sweep
+       leaves IB2 no path.
+     - high
+     - The I2 cascodes (MR2, MC2) take their gate from the IB13 pin, RB2 goes,
+       I2 is read as the drop with IB2 off and I1 + I3 as the current left
+       with IB2 off, and the start-up bench sweeps IB13 with IB2 scaled along.
+     - ``tests/test_post.py``: both readings against a hand-made record, and
+       a record with a missing file or column fails. ``tests/test_startup.py``
+       (in CI) runs the new start-up bench at every corner of both kits.
+       ``tests/test_benches.py`` holds the committed I2 tail within 4 % at
+       every code at tt. Run: ``make sizing KIT=sky130 POINT=...``: the
+       SKY130 I2 error within 1.15 % at every code and corner at schematic
+       level (ss_hot_low, code 0), I1 + I3 within 0.57 %. Run:
+       ``signoff run signoff/triplet_sky130.toml`` and
+       ``signoff run signoff/triplet_sky130_rc.toml``: @EXTRACTED@. On SG13G2
+       the row still misses at schematic level, +9.64 % at code 0 at tt,
+       because its mirror finger at 1.4 uA sits at a gate voltage of 0.05 to
+       0.23 V (``doc/sizing.md``, "Results", with three attempts).
+     - ``triplet_sg13g2:spec:tail2_error/schematic``
+   * - 23
+     - Raising I2,min until the I2 branch's own IR drop suffices costs 3.5 dB
+       of tuning on SG13G2 and 2.2 dB on SKY130.
+     - high
+     - That option is out of the plan. I2,min stays at 5 uA (SKY130) and
+       35 uA (SG13G2).
+     - Run: the two ``make sizing ... POINT=...`` checks keep I2,min and hold
+       the tuning at 700 MHz at schematic level at every corner, 13.88 dB on
+       SKY130 and 13.77 dB on SG13G2 (worst corner), against the 12 dB
+       budget. Run: ``signoff run signoff/triplet_sky130.toml``: @TUNING@.
+     - none
+   * - 24
+     - Lumped SG13G2 pair fingers written as one instance with m would draw
+       their length and width errors once, and overstate the mismatch of M1B
+       by about two.
+     - high
+     - m stands only on the tails at L = 4 um and the held-off neutralisers;
+       the pair fingers stay one instance each.
+     - ``tests/test_schematics.py`` holds the SG13G2 netlist's pair fingers
+       to one instance each and lets only the tails and neutralisers repeat
+       by m. The extractor that must keep the rule, and its 40-sample
+       Monte Carlo of one pair, are not built yet.
+     - ``extract:sg13g2_rc``
+   * - 25
+     - Bounding the extractor's lumping by a finger's own resistance lets 1
+       to 2 ohm segments be lumped, three to seven times the 0.3 ohm that
+       moves the offset at k = 7 by 1 mV.
+     - high
+     - The bound is the segment's resistance times the current it gathers,
+       under 10 uV, compared on the whole tail array with a 0.3 ohm case.
+     - Not built yet: the SG13G2 extractor comes with the SG13G2 core's
+       layout.
+     - ``extract:sg13g2_rc``
+   * - 26
+     - With the unit current following the finger width, the references cap
+       the tail finger near 25 um; there the SKY130 tails drop from 680 to
+       about 272 extracted devices.
+     - medium
+     - The cap is stated, and the RC-or-C rule applies on SG13G2 as on
+       SKY130.
+     - Run: the two ``make sizing ... POINT=...`` checks size the tails at
+       25 um by 4 um (SKY130 56 + 56 + 2 and 27 + 2 fingers at 24.29 uA,
+       SG13G2 48 + 48 + 2 and 25 + 2 at 24.17 uA), with the references at
+       95.6 and 95.9 uA at k = 7 and every matched set's gate area kept.
+       Run: ``make core KIT=sky130``: the core falls from 1856 to 1426 MOS
+       fingers (286 tail fingers against 680) and from 1860 to 1429
+       extracted devices. The CI count in the README ("CI time") is renewed
+       from this issue's runs: @CICOUNT@.
+     - none
+   * - 27
+     - Pairs 1 and 3 are mirror images as devices but not as wiring: every
+       SKY130 row has one strap order, so INN and OUTN always lie beside a
+       VSS strap (333 against 204 fF, 328 against 175 fF), and the second
+       order products at tt rose to -64.5 dBc.
+     - medium
+     - Matched nets see matched wiring within 5 %, the two-tone bench prints
+       imd2_dbc, and the stretch row even_order holds it to -80 dBc.
+     - Not built yet: the SKY130 core's re-layout with matched wiring and
+       the imbalance script are the next layout issue; the SG13G2 core gets
+       them when it is laid out.
+     - ``stretch:triplet_sky130:even_order``,
+       ``stretch:triplet_sg13g2:even_order``
 
 The review did not work the cascode bias over corners or its start-up.
 ``tests/test_startup.py`` ramps VDD and both references from zero at every

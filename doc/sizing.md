@@ -137,7 +137,7 @@ The study does not extract any layout, and it carries the layout's wiring only a
 
 ## Results
 
-Every figure below that names no other run comes from `make sizing KIT=sg13g2` and from `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2`, the check of one given point that stands in for the search on SKY130 (below). Both come from this commit's code.
+Every figure below that names no other run comes from `make sizing KIT=sky130 POINT=0.35,25,70,1.36,0.005,0.635,1.3,0.2` and `make sizing KIT=sg13g2 POINT=0.2,22,32,1.16,0.035,0.595,0.8,0.2`, the checks of one given point that stand in for the search on both kits. Both come from this commit's code. The SG13G2 point is the one that the search chose before the tails widened (below), and both checks keep the pairs, currents and operating point of the points before them.
 
 You check one point in place of the search with `make sizing KIT=... POINT=L,WU,W2,I1_MA,I2_LOW_MA,I2_HIGH_MA,VCM,DROP`. The study judges the point by its model at every corner as the search judges its own, sizes its neutralisers, tails and Cx, puts it on the dc, ac and two-tone benches at every corner and writes the parameter file and the tables as a search would, with the command in their headers. It refuses a length outside the study's, counts that are not whole, an I2 span that does not rise and a common mode or drop outside the kit's window, and it refuses a point whose finger counts admit no exact centroid.
 
@@ -145,7 +145,7 @@ On SKY130 the run of the study before it held W2 to an even count (commit 7f3af9
 
 With W2 held even, the SKY130 search's first attempt chose Wu = 25, W2 = 70 and I1 = 1.24 mA at L = 0.35 um with the outputs lowered to VDD - 0.5 V, which missed the tuning at 700 MHz (10.71 dB at ff_hot_low). The study now puts such a point on the benches again with its outputs at their highest: at VDD - 0.2 V it missed by 0.3 % (11.97 dB at ff_hot_low against 12). Its second attempt, at a static target of 14 dB, offered Wu = 29 and W2 = 100 (750 instances), which missed by 18.8 % with lowered outputs and by 4.3 % with raised ones. The third attempt, at 15 dB, was stopped before its search ended, for want of time in the session that made these runs. So no SKY130 point that the search found with an even W2 held every bench target. The SKY130 point is therefore the point of the run before the rule with one more inner finger a side, W2 = 70: Wu = 25, I1 = 1.36 mA, I2 from 0.005 to 0.635 mA, VCM 1.3 V, outputs at VDD - 0.2 V. Its check holds every bench target at every corner with 0.9 % to spare (the expansion at ss_hot_low, 1.130 against 1.12, is again the closest), and the tuning at ss_hot_low moved from 13.16 to 13.14 dB. The SKY130 tables below are that check's: one row for the given point in place of the attempts, and one length in the length trade-off. The searched tables of the run before the rule are in the guide of commit 7f3af90.
 
-On SG13G2 every length met the search's targets with the 13 um finger, in the first attempt. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 18.6 %. The 0.2 um point holds every target with 4.1 % to spare and was chosen (Wu = 22, W2 = 32, I1 = 1.16 mA); its gm band at ff_hot_low, where the band ends by a dip that follows the capacitors' wcs corner, is the closest. The 0.13 um point holds them with 8.9 % but has 2.4 times the pair width.
+On SG13G2 the search run before the tails widened (`make sizing KIT=sg13g2`, commit 39f5fec) met the search's targets at every length with the 13 um finger, in the first attempt. The three smallest in gate area went on the benches. The 0.3 um point missed the gm band's 3.2 GHz target by 18.6 %. The 0.2 um point holds every target with 4.1 % to spare and was chosen (Wu = 22, W2 = 32, I1 = 1.16 mA); its gm band at ff_hot_low, where the band ends by a dip that follows the capacitors' wcs corner, is the closest. The 0.13 um point holds them with 8.9 % but has 2.4 times the pair width.
 
 The wider fingers cut the SKY130 netlist from 552 to 302 instances (276 with the 70 + 70 inner pair, which groups by 7) and its pairs and neutralisers from 2184 to 1052 fingers, and the SG13G2 netlist from 768 to 492 instances and its pairs and neutralisers from 962 to 632 fingers. README, "CI time", gives the run times before and after.
 
@@ -164,7 +164,9 @@ These weaknesses are known and are not judged by any row:
 
 - The input pins carry the gate capacitance of the pairs and of the neutralisers. The ac bench in the signoff runs read 7.98 to 8.26 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin, where the 5 um SG13G2 point had 3.3 to 3.5 pF. With the benches' 50 ohm sources the pins form a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The rows are judged at the pins (gm) or as ratios (tuning), so none of them sees this. The noise referred to the source does: 11.7 nV/rtHz at tt on SKY130 and 5.1 on SG13G2 (signoff runs). Whatever drives the core must drive this capacitance.
 - gm at k = 7 falls to 3.83 mS on SKY130 and 3.72 mS on SG13G2, both at ff_hot_low (stretch row gm_zero_top_code, signoff runs), against 5.50 and 4.77 mS for the first core, because the I2 span grew for the tuning.
-- The SKY130 I2 reference at k = 0 is 0.16 uA, for an I2 of 5 uA. No row judges I2 below the default code.
+- The SG13G2 I2 mirror misses the study's 4 % at the lowest codes, +9.68 % at code 0 and +4.32 % at code 1 in the mirror check, and the dc bench reads +9.64 % at code 0 at tt, past the row's 5 %. Its 25 um finger carries 1.4 uA there at a gate voltage of 0.05 to 0.23 V over the corners, below the cascode gate that IB13 sets by far more than any cascode's drop, so MR2 runs with 1 to 7 mV across it and MD2's drain sits at its own gate voltage while MT2's sits 0.1 to 0.35 V higher. The kit's lv NMOS at L = 4 um moves its drain current by about 10 % for that step in weak inversion (0.15 to 0.3 V at tt, one-off ngspice runs of one finger pair). The cascodes tried trade code 0 against code 7: 2.5/0.25 and 1.25/0.25 um bring code 0 to +8.1 and +6.4 % at tt but lift code 7 to +6.1 and +12.9 %, and 2.5/1 and 25/4 um make code 0 worse (one-off runs of the study's every-code mirror check at all five corners). At L = 16 um the step costs about 5 % instead of 10 %, but then the mirror needs 0.3 V at code 7 where it has 0.2 V. The row stays open on signoff/pending with these attempts.
+- The SG13G2 I1 + I3 error reads +4.67 % at ff_hot_low on the dc bench, past the study's 4 % and within the row's 5 %. It holds the I2 mirror's leakage with IB2 off (about 13 uA there), and the mirror check of the I1 and I3 tail alone gives +3.22 %.
+- On SKY130 MR2 runs with 1.5 to 2.7 mV across it at code 0 at the hot corners (one-off operating points of the dc bench's netlist), so MD2's drain sits at its gate. The gate is 0.34 V or more there, so MD2 and MT2 keep 0.34 V and more of drain voltage and the I2 error stays within 1.15 % at every code and corner.
 - The SKY130 Monte Carlo of the pairs at k = 7 with the per-bin library gives 1.602 mV, 0.1 % over the budget's 1.6 mV target, while the budget itself gives 1.581 mV. The row's limit is 2.0 mV.
 - The SKY130 point is a checked point, not the search's: the search with the even W2 found none that holds the tuning at 700 MHz, because its model does not see the band's loss at 700 MHz closely enough to rank the points, so the even-W2 rule has not yet been shown to find a SKY130 point by itself.
 - The band estimate does not see the dip of |gm| that ends the SG13G2 band by a fall at ff_hot_low. The estimate there is 27.6 GHz and the ac bench gives 3.46 GHz, so the Cx edge of the estimate (1.51 pF) is too high by more than the 1.25 margin. At tt the estimate is within 11 % of the ac bench on both kits.
