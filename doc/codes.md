@@ -12,9 +12,9 @@ A phase of 0 deg means that the product is in phase with 2 phi1 - phi2 (695 MHz)
 
 ## Reading the tables
 
-On both kits IMD3 rises steadily with I2 and gm(0) falls, as sized. The products lag the expansive phase by 25 to 49 deg on SKY130 and by 8 to 13 deg on SG13G2, against 69 to 79 deg and about 37 deg for the first core with its simple tails. The cascode tails and Cx leave the source nodes S1 and S3 far less of the current that made the lag (doc/benches.md). On SKY130 the lag still grows with the code.
+On both kits IMD3 rises steadily with I2 and gm(0) falls, as sized. The products lag the expansive phase by 25 to 50 deg on SKY130 and by 7 to 12 deg on SG13G2, against 69 to 79 deg and about 37 deg for the first core with its simple tails. The cascode tails and Cx leave the source nodes S1 and S3 far less of the current that made the lag (doc/benches.md). On SKY130 the lag still grows with the code.
 
-The best code is 1 on both kits. It improves the laser's IMD3 by 9.5 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.3 dB on SG13G2. The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2. All figures here come from `make codes KIT=sky130` and `make codes KIT=sg13g2` on the committed parameter files.
+The best code is 1 on both kits. It improves the laser's IMD3 by 9.6 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.5 dB on SG13G2. The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2. All figures here come from `make codes KIT=sky130` and `make codes KIT=sg13g2` on the committed parameter files.
 
 ## SKY130 at tt
 
