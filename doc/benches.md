@@ -227,7 +227,7 @@ SG13G2:
 
 The five corners of the specification are the crossings that the ranges allow. `make crossings KIT=sky130` (or `KIT=sg13g2`) runs the dc and ac benches once at every point of the full grid, outside CI: tt, ss and ff, against the supply at 90, 100 and 110 % of nominal, against -40, 27 and 125 C, with typical passives. At the four transistor extremes (ss at low supply and -40 C, ss at low supply and 125 C, ff at low supply and 125 C, ff at high supply and -40 C) it runs the passives at both of their corners too, 35 points in all. It runs the points in parallel, one ngspice thread a run (`SIZING_JOBS` sets how many at once), and judges each point against the binding rows of the locked table that a dc or ac run decides. A point whose run fails, or that prints no figure for a row, shows as failing. The command ends with exit status 1 when a point fails. The two-tone, ramp, offset, laser and noise benches are not run on the grid, so the tuning, the ramp expansion and the offset sigma rows are judged at the five corners only.
 
-Every point meets every one of those rows on both kits (the runs of `make crossings` on the committed parameter files, tables below). Some of the worst figures lie off the five corners: on SKY130 gm(0) is lowest, 6.976 mS, at ff, high supply and 125 C (6.998 mS at ss_hot_low), and the band is narrowest, 1.859 GHz, at ff, low supply and 125 C with the passives low (1.876 GHz at ff_hot_low). On SG13G2 gm(0) is lowest, 6.824 mS, the expansion lowest, 1.165, and the band narrowest, 3.404 GHz, all at ff, low supply and 125 C with the capacitors at wcs, as at ff_hot_low; I1 + I3 reads +2.44 % at the same point with bcs (+2.03 % at ff_hot_low). The band's dip there follows the capacitors' corner: 3.40 GHz with wcs against 40.0 GHz typical and 40.1 GHz with bcs. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.583 and 8.719 mS and a band of 2.433 and 43.64 GHz.
+On SKY130 every point meets every one of those rows (`make crossings KIT=sky130` on the committed parameter file, table below). Some of the worst figures lie off the five corners: gm(0) is lowest, 6.963 mS, at ss, high supply and 125 C (6.978 mS at ss_hot_low), and the band is narrowest, 1.871 GHz, at ff, low supply and 125 C with the passives low (1.882 GHz at ff_hot_low). On SG13G2 (`make crossings KIT=sg13g2`) 26 of 35 points fail. The I2 row misses at 25 of them, at code 0, worst +10.84 % at ff, high supply and 27 C, for the reason that `doc/sizing.md` ("Results") gives. I1 + I3 reads +5.26 % at ff, low supply and 125 C with the capacitors at bcs, past the row, against +4.67 % at ff_hot_low, where the capacitors sit at wcs; both are on signoff/pending. The other SG13G2 rows hold at every point: gm(0) is lowest, 6.814 mS, and the band narrowest, 3.268 GHz, at ff, low supply and 125 C with the capacitors at wcs, which is ff_hot_low. At tt, nominal supply and 27 C the tables give the same figures as the signoff runs at their tt corner, for example gm(0) 8.584 and 8.705 mS and a band of 2.437 and 43.58 GHz.
 
 SKY130:
 
