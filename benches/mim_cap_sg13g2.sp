@@ -9,7 +9,7 @@
 .param w_small=5 l_small=5
 .param w_medium=12 l_medium=8
 .param w_large=20 l_large=20
-.param w_cx=33.75 l_cx=33.75
+.param w_cx=33.95 l_cx=33.95
 
 * Cells, top plate driven and bottom plate grounded
 vsmall tsmall 0 dc 0 ac 1

@@ -13,7 +13,7 @@
 
 * Drive each reference as a current source scaled by a level. IB2's level is IB13's plus an offset source at 0 V,
 * because the I2 cascodes take their bias from IB13 and IB2 alone has no path to VSS. A sweep of vlevel13 from 0 to
-* 1 then scales both references, and a sweep of vlevel2 from -1 to 0 steps IB2 alone, each in tenths.
+* 1 then scales both references, and a sweep of vlevel2 from -1 to 0 steps IB2 alone, each in twentieths.
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vground vss 0 0
 vcm cm 0 dc {vcm} pwl(0 0 {tramp} {vcm})
@@ -147,7 +147,9 @@ let stop_us = $stop * 1e6
 echo "tran_settle_us = $&settle_us"
 echo "tran_stop_us = $&stop_us"
 
-* Sweep IB13 up from zero and down from nominal with IB2 scaled along, then IB2 alone with IB13 at nominal
+* Sweep IB13 up from zero and down from nominal with IB2 scaled along, then IB2 alone with IB13 at nominal. Take
+* steps of a twentieth: with tenths, the SKY130 core at ff_cold_high found no solution at the last step down to
+* both references off, and the sweep kept the on state there
 option reltol=1e-6
 foreach ref 13 2
   if $ref = 13
@@ -160,10 +162,10 @@ foreach ref 13 2
   foreach way 1 -1
     if $way > 0
       set sweep = "up$ref"
-      dc vlevel$ref $from $to 0.1
+      dc vlevel$ref $from $to 0.05
     else
       set sweep = "down$ref"
-      dc vlevel$ref $to $from -0.1
+      dc vlevel$ref $to $from -0.05
     end
     let total_ua = (i(vap) + i(van)) * 1e6
     let ref_ua = i(vref$ref) * 1e6

@@ -79,7 +79,7 @@ These figures are checked against a second path in the tests:
 
 benches/startup.sp shows that the tail bias starts from a cold supply and has one state. After a plain operating point, VDD, the input common mode, the held outputs and both references rise together from zero over 1 us, and the transient runs on to 10 us. IB13 is then swept from zero to nominal and back with IB2 scaled along with it. Note that you cannot sweep IB13 alone, because with IB13 off the I2 cascodes lose their bias and the IB2 reference has no path to VSS. The deck drives IB2 from the level of IB13 plus an offset source at 0 V, so one sweep of the IB13 level scales both references, and a sweep of the offset steps IB2 from zero to nominal and back with IB13 at nominal. The operating point is then solved again with every bias node started near 0 V and near VDD. `tisane_tiles.startup` judges the figures that the deck prints. The total current at the end of the transient must be within 2 % of the operating point and within 5 % of the mirror ratios times the references. The four solutions must lie within 1 mV at every bias node and 0.1 % in total, the transient must come within those bounds before 90 % of its length and move less than 0.1 % over its last tenth, and the sweeps up and down must part by less than 0.1 % of the total. The script also reads I1 + I3 and I2 from the IB2 sweep as the dc bench does, and no check judges them.
 
-`tests/test_startup.py` runs the bench at every corner of both kits, and CI runs it in `make test`. On the committed cores every corner passes. The bias settled at 3.35 to 4.07 us on SKY130 and 2.32 to 3.28 us on SG13G2, and every bias node's four solutions lay within 0.001 mV. The test also feeds the judge damaged logs and a toy bias with a second state, each of which must fail.
+`tests/test_startup.py` runs the bench at every corner of both kits, and CI runs it in `make test`. On the committed cores every corner passes. The bias settled at 1.82 to 2.13 us on SKY130 and 1.41 to 1.81 us on SG13G2 (`tests/test_startup.py` on the 25 um tails), and every bias node's four solutions lay within 0.001 mV. The test also feeds the judge damaged logs and a toy bias with a second state, each of which must fail.
 
 ## Results at schematic level
 
