@@ -34,8 +34,10 @@ CX_WIRE = 1.0
 # Share of the pair section's width that the I2 array may take
 TAIL2_SHARE = 0.6
 
-# Space between the bias resistor and the arrays, in um
-RESISTOR_SPACE = 2.0
+# Space between the bias resistor and the I2 array, in um. With 2 um, signoff's reduction of the RC-extracted
+# network kept 190 000 resistors on VSS against 5 800 with 5.27 um, the space that the I2 resistor's row used to
+# take, and the dc bench on the RC netlist ran about ten times slower
+RESISTOR_SPACE = 5.27
 
 # Inset of the substrate tap strips from the ends of their VSS straps, in um
 STRIP_INSET = 1.0
