@@ -172,7 +172,7 @@ Every row's drains, sources and gates reach horizontal metal 2 straps above and 
 
 The placement record lists every strap, trunk and via2 array with its current, width or cuts and derated limit. A row's strap carries what its fingers would carry at most, each finger taking its whole tail (the narrow outer finger takes I1 / Wu), held to the net's whole current; each VSS trunk is sized for the tails' and references' 3.45 mA. In the last build the most loaded entry was a tail row's VSS strap at 0.9996 of its limit, which its width is sized to. `tests/test_core.py` judges the record, counts every kind of finger against the parameter file, checks the ports, the mirror image of pairs 1 and 3 and the matched trunks, and runs both layout checks on the core; counts that admit no exact centroid (an odd inner pair, or A = 1 with an odd Wu) are still drawn, with one finger of each odd kind at the ends of the middle row, and the centroid check fails them.
 
-The last `make core KIT=sky130` drew a block of 375.7 um by 296.6 um, 111 421 um2, with 1426 MOS fingers (1054 pair and neutraliser fingers, 143 mirror and 143 cascode fingers in the tails, 86 dummies), 1 bias resistor and 2 MIM plates, 1429 devices in the extracted netlist, where the 10 um tail fingers had given 1856 MOS fingers in 375.2 um by 331.5 um. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1427 device shapes inside, 348 tap strips apart)`.
+The last `make core KIT=sky130` drew a block of 375.7 um by 299.9 um, 112 649 um2 (signoff's area figure), with 1426 MOS fingers (1054 pair and neutraliser fingers, 143 mirror and 143 cascode fingers in the tails, 86 dummies), 1 bias resistor and 2 MIM plates, 1429 devices in the extracted netlist, where the 10 um tail fingers had given 1856 MOS fingers in 375.2 um by 331.5 um. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1427 device shapes inside, 348 tap strips apart)`.
 
 `signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.890 mV at k = 7 against 2.0). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. The layout took 0.7 to 1.8 dB of the tuning (12.51 dB at ff_hot_low with capacitance only, 11.44 dB with RC).
 

@@ -193,11 +193,11 @@ A time step of the RC netlist costs about 2 s against 0.1 s with capacitance onl
 
 The first core had simple long tails, and the band missed on both kits: the mirrors' drain capacitance sat on the source nodes S1 and S3, and because the outer pairs are unequal their source nodes follow the input, so the current into that capacitance was steered mostly through the wide device and gm rose. Now the source nodes see only the cascodes' drains, and Cx from each input to the source node of the opposite outer pair feeds that current from the other side. The band is met on both kits at every corner, and on SKY130 it still ends by a rise at every corner. The sizing study chose Cx below the value at which the band ends by a fall (doc/sizing.md).
 
-The tables below come from `make variants KIT=...`, which runs the ac bench at tt and ss_hot_low, the two-tone bench at tt and the dc bench at every corner on variants of the drawn netlist. Their last runs came before the two-tone records were resampled and before the I2 row judged every code, so their tuning reads up to 0.2 dB under, and their I2 error is the default code's (compare the schematic results above). The ideal-tail variant's I2 sink follows the code, so its tuning is comparable.
+The tables below come from `make variants KIT=...`, which runs the ac bench at tt and ss_hot_low, the two-tone bench at tt and the dc bench at every corner on variants of the drawn netlist, with the resampled two-tone post script and the I2 row at every code. The last runs were made on the 25 um tail fingers with the I2 cascodes biased from IB13.
 
-On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (to -2.75 % at a quarter). Ideal tails give 2.45 GHz and 15.43 dB at tt, so the cascode tails cost 1 % of the band and 1.2 dB of tuning there. Without the neutralisers the band widens to 3.84 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.08 dB. The tuning is the closer row, so the neutralisers stay.
+On SKY130 the cascodes hide the mirror devices: mirror and diode fingers at half or a quarter of the length and width move the band by less than 1 %, and only the tail errors grow (I2 to +2.70 % at a quarter). Ideal tails give 2.45 GHz and 15.66 dB at tt, so the cascode tails cost 0.4 % of the band and 0.7 dB of tuning there. Without the neutralisers the band widens to 3.85 GHz at tt, but the tuning at tt falls by 1.2 dB to 13.79 dB. The tuning is the closer row, so the neutralisers stay.
 
-On SG13G2 too the tails' length moves the band by less than 0.3 %, and the tail errors stay within 2.3 %. Without the neutralisers the band ends at 1.03 GHz at tt, from the gate-drain feedthrough, so they are needed there. Ideal tails end the band at 4.93 GHz at tt and 2.09 GHz at ss_hot_low and give 14.44 dB: Cx was sized against the cascodes' drain capacitance on the source nodes, and without it Cx over-compensates. The ideal-tail variant's I2 sink is its mirror ratio times the current of the bench's I2 reference, so it follows the code as the decks set it (by `alter` on the reference source); before that change it followed a code parameter that the decks no longer move, and a run of `make variants KIT=sky130` read 0.00 dB of tuning for it.
+On SG13G2 too the tails' length moves the band by less than 0.3 %. Shorter tails lower the I1 + I3 error from +4.67 % to +3.22 % at a quarter, but raise the I2 error at code 0 from +9.64 % to +23.74 %, because the I2 mirror's drain step then costs more current (doc/sizing.md, "Results"). Without the neutralisers the band ends at 1.03 GHz at tt, from the gate-drain feedthrough, so they are needed there. Ideal tails end the band at 4.51 GHz at tt and 2.05 GHz at ss_hot_low and give 14.50 dB: Cx was sized against the cascodes' drain capacitance on the source nodes, and without it Cx over-compensates. The ideal-tail variant's I2 sink is the parameter file's mirror2_ratio times the current of the bench's I2 reference, so it follows the code as the decks set it (by `alter` on the reference source).
 
 SKY130:
 
