@@ -66,6 +66,12 @@ foreach k 0 1 2 3 4 5 6 7
   wrdata dc_code_$k vpin iout
 end
 
+* Sweep +-50 mV in 5 mV steps at the top code, still set, so that an offset past the fine sweep reads as a figure
+dc vdif -0.05 0.05 0.005
+let vpin = v(inp) - v(inn)
+let iout = i(vap) - i(van)
+wrdata dc_code_7_wide vpin iout
+
 * Read the supply current at the top code and zero input
 let ib2 = $i2min + 7 * $i2step
 alter iib2 dc = ib2

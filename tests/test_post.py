@@ -82,6 +82,14 @@ def write_code(folder, code, zero_v=None):
     write_wrdata(folder / f"dc_code_{code}", [("v-sweep", v), ("vpin", v), ("iout", iout)])
 
 
+def write_code_wide(folder, zero_v=None):
+    """Write the top code's +-50 mV sweep in 5 mV steps, a straight line through its zero."""
+    v = np.linspace(-0.05, 0.05, 21)
+    zero_v = CODE_ZERO_V[7] if zero_v is None else zero_v
+    iout = CODE_GM[7] * (v - zero_v)
+    write_wrdata(folder / "dc_code_7_wide", [("v-sweep", v), ("vpin", v), ("iout", iout)])
+
+
 def write_tails(folder, errors13=TAIL13_ERRORS, errors2=TAIL2_ERRORS, leak2=0.0, overrides=None):
     """Write the two tail sweeps, each tail off the mirror ratio times its reference by its errors.
 
@@ -128,6 +136,7 @@ def write_dc_folder(folder):
     write_dc_sweep(folder)
     for code in range(8):
         write_code(folder, code)
+    write_code_wide(folder)
     write_tails(folder)
     write_tail2_codes(folder)
     write_sources(folder, "dc_sources_default", source_nodes(0.05))
@@ -641,12 +650,42 @@ def test_missing_zero_crossing_fails(tmp_path, name):
     print(f"checking that {name} without a zero crossing is refused, not read as 0 mV")
     folder = write_dc_folder(tmp_path)
     if name == "dc_code_7":
-        write_code(folder, 7, zero_v=0.008)
-        span = r"-0\.005 and 0\.005 V"
+        write_code(folder, 7, zero_v=0.08)
+        write_code_wide(folder, zero_v=0.08)
+        span = r"-0\.05 and 0\.05 V"
     else:
         write_dc_sweep(folder, a0=4e-3)
         span = r"-0\.2 and 0\.2 V"
     with pytest.raises(PostError, match=rf"does not cross zero between {span}"):
+        post.dc_figures(folder)
+
+
+@pytest.mark.parametrize("zero_mv", [5.5, -5.5, 8.0])
+def test_top_code_offset_past_the_fine_sweep_is_read_from_the_wide_one(tmp_path, zero_mv):
+    print(f"checking that a top-code offset of {zero_mv:+g} mV, past the +-5 mV sweep, reads as {zero_mv:+g} mV")
+    folder = write_dc_folder(tmp_path)
+    write_code(folder, 7, zero_v=zero_mv * 1e-3)
+    write_code_wide(folder, zero_v=zero_mv * 1e-3)
+    assert post.dc_figures(folder)["offset_k7_mv"] == pytest.approx(zero_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("fine_mv, wide_mv", [(2.0, 3.0), (3.0, 2.0)])
+def test_top_code_offset_takes_the_fine_sweep_where_it_crosses(tmp_path, fine_mv, wide_mv):
+    print(f"checking that the fine sweep's {fine_mv:g} mV stands against the wide sweep's {wide_mv:g} mV")
+    folder = write_dc_folder(tmp_path)
+    write_code(folder, 7, zero_v=fine_mv * 1e-3)
+    write_code_wide(folder, zero_v=wide_mv * 1e-3)
+    assert post.dc_figures(folder)["offset_k7_mv"] == pytest.approx(fine_mv, abs=1e-6)
+
+
+def test_top_code_without_its_wide_sweep_fails(tmp_path):
+    print("checking that a missing or garbled wide sweep at the top code is refused")
+    folder = write_dc_folder(tmp_path)
+    (folder / "dc_code_7_wide").unlink()
+    with pytest.raises(PostError, match=r"dc_code_7_wide: cannot be read"):
+        post.dc_figures(folder)
+    write_wrdata(folder / "dc_code_7_wide", [("v-sweep", np.zeros(5)), ("vpin", np.zeros(5))])
+    with pytest.raises(PostError, match=r"dc_code_7_wide: no vector iout"):
         post.dc_figures(folder)
 
 

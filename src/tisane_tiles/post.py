@@ -211,6 +211,21 @@ def tail2_code_errors(folder):
     return errors, int(default[0])
 
 
+def top_code_offset(folder, vpin, iout):
+    """The top code's offset from its fine sweep, or from its wide sweep where the fine one does not cross zero."""
+    path = folder / "dc_code_7_wide"
+    wide_v, wide_i = need(read_table(path, 3), path, "vpin", "iout")
+
+    # Read the fine sweep where it crosses; past its span, interpolate the wide sweep's 5 mV steps
+    try:
+        return zero_crossing(vpin, iout)
+    except PostError as fine:
+        try:
+            return zero_crossing(wide_v, wide_i)
+        except PostError as wide:
+            raise PostError(f"code 7: {fine}; {path.name}: {wide}") from None
+
+
 def dc_figures(folder):
     """Figures of the dc bench from its data files."""
     folder = Path(folder)
@@ -236,7 +251,7 @@ def dc_figures(folder):
         vpin, iout = need(read_table(path, 3), path, "vpin", "iout")
         figures[f"gm0_k{code}_ms"] = central_slope(vpin, iout, 0.0) * 1e3
         if code == 7:
-            figures["offset_k7_mv"] = zero_crossing(vpin, iout) * 1e3
+            figures["offset_k7_mv"] = top_code_offset(folder, vpin, iout) * 1e3
 
     # Pick the worst tail error of the three inputs
     figures["tail13_error_pct"], default_error = tail_errors(folder)

@@ -83,37 +83,39 @@ benches/startup.sp shows that the tail bias starts from a cold supply and has on
 
 ## Results at schematic level
 
-The SKY130 figures come from `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` on the netlists of the committed parameter file (10.5 um pair fingers, 70 + 70 inner fingers), with the two-tone records resampled and the I2 tail judged at every code as described above. The SG13G2 figures come from `signoff run signoff/triplet_sg13g2.toml` at schematic level (13 um fingers, tails and neutralisers repeated by m), its tuning, tail2 and laser rows from the runs of this issue (`signoff sim signoff/triplet_sg13g2.toml dc twotone` and the signoff run), the others from the run before it, whose netlists and benches did not change for them. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on SKY130. On SG13G2 the tail2 row, now judged at every code, misses at code 0, and stays on `signoff/pending` with the core's other rows until its layout. The architecture's budgets are gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 % and offset sigma at k = 7 1.6 mV. The SKY130 tail2 figure at code 0 (4.73 %) is over its 4 % budget, and so is the SKY130 offset sigma at k = 7 as the per-bin Monte Carlo gives it (below and in "The extracted core").
+The SKY130 figures come from `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` on the netlists of the committed parameter file (10.5 um pair fingers, 70 + 70 inner fingers, 25 um tail fingers with the I2 cascodes biased from IB13), with the two-tone records resampled and the I2 tail judged at every code. The SG13G2 figures come from `signoff run signoff/triplet_sg13g2.toml` at schematic level on its committed parameter file (13 um pair fingers, 25 um tail fingers, tails and neutralisers repeated by m). Both runs are of the issue that brought the 25 um tail fingers. Every row is the worst over the five corners, with its corner, and the offset sigma rows are over 40 samples at tt. Every binding row is met on SKY130. On SG13G2 the tail2 row misses at code 0 at three corners and stays on `signoff/pending` with the core's other rows until its layout. The architecture's budgets are gm(0) 5.5 mS, expansion 1.12, tuning 12 dB, band 1.3 and 3.2 GHz, supply 3.8 mA, tail errors 4 % and offset sigma at k = 7 1.6 mV. On SKY130 every figure below is within its budget; the offset sigma at k = 7 that the per-bin Monte Carlo gives is in "The extracted core". On SG13G2 the I2 error is over its budget at four corners and the I1 + I3 error at ff_hot_low (4.67 %).
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.039 (ff_hot_low) |
-| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.824 (ff_hot_low) |
-| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.165 (ff_hot_low) |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.172 (ff_hot_low) |
-| tuning (dB) | min 10 | 13.37 (ss_hot_low) | 13.89 (ss_hot_low) |
-| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.876 (ff_hot_low) | 3.404 (ff_hot_low) |
-| offset_sigma (mV) | max 2.0 | 0.438 | 0.679 |
-| offset_sigma_top_code (mV) | max 2.0 | 0.996 | 1.469 |
+| supply_current (mA) | max 4.0 | 3.454 (ss_cold_low) | 3.121 (ff_hot_low) |
+| gm_zero (mS) | min 5.0 | 6.978 (ss_hot_low) | 6.814 (ff_hot_low) |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.176 (ff_hot_low) |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.174 (ff_hot_low) |
+| tuning (dB) | min 10 | 13.88 (ss_hot_low) | 13.77 (ff_hot_low) |
+| gm_bandwidth (GHz) | min 1.0 (SKY130), 2.5 (SG13G2) | 1.882 (ff_hot_low) | 3.268 (ff_hot_low) |
+| offset_sigma (mV) | max 2.0 | 0.423 | 0.682 |
+| offset_sigma_top_code (mV) | max 2.0 | 0.962 | 1.456 |
 | offset_systematic, offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | -0.0114 (ff_cold_high) |
-| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | +2.03 (ff_hot_low) |
-| tail2_error (%), every code | -5 to 5 | +4.73 (ss_hot_low, code 0) | +9.64 (ss_hot_low, code 0), missed |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ff_hot_low), missed | 3.72 (ff_hot_low), missed |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.54 at code 1, missed | 13.30 at code 1 |
+| tail13_error (%) | -5 to 5 | -0.57 (ff_cold_high) | +4.67 (ff_hot_low) |
+| tail2_error (%), every code | -5 to 5 | +1.15 (ss_hot_low, code 0) | +9.64 (tt, code 0), missed |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ss_hot_low), missed | 3.86 (ff_hot_low), missed |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.64 at code 1, missed | 13.54 at code 1 |
 
-The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs (the SG13G2 band and noise from the run before this issue's):
+The tuning, the band and the noise density (the stretch row input_noise, which has no limit) at each corner, from the same runs:
 
 | Corner | tuning, SKY130 (dB) | tuning, SG13G2 (dB) | gm band, SKY130 (GHz) | gm band, SG13G2 (GHz) | noise, SKY130 (nV/rtHz) | noise, SG13G2 (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 14.43 | 14.03 | 2.43 | 43.64 | 11.73 | 5.11 |
-| ss_hot_low | 13.37 | 13.89 | 1.98 | 40.38 | 16.32 | 6.69 |
-| ff_cold_high | 14.53 | 14.17 | 2.72 | above 50 | 8.86 | 4.01 |
-| ss_cold_low | 14.95 | 14.11 | 2.90 | above 50 | 9.42 | 3.94 |
-| ff_hot_low | 13.37 | 14.20 | 1.88 | 3.40 | 17.49 | 7.52 |
+| tt | 14.99 | 14.06 | 2.44 | 43.58 | 11.76 | 5.15 |
+| ss_hot_low | 13.88 | 14.08 | 1.98 | 40.32 | 16.39 | 6.73 |
+| ff_cold_high | 14.94 | 14.20 | 2.73 | above 50 | 8.86 | 4.04 |
+| ss_cold_low | 15.65 | 14.72 | 2.89 | above 50 | 9.47 | 3.96 |
+| ff_hot_low | 13.89 | 13.77 | 1.88 | 3.27 | 17.53 | 7.62 |
 
-The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_cold_low |gm| stays within 3 dB up to the ac sweep's end at 50 GHz. At ff_hot_low it ends at 3.40 GHz by the dip that follows the capacitors' wcs corner, as the 5 um point's did (3.46 GHz).
+The I2 error at each corner, worst of the codes (code 0 at every corner but SKY130's ff_cold_high), from the same runs: SKY130 +0.08 (tt), +1.15 (ss_hot_low), -0.30 (ff_cold_high), +0.33 (ss_cold_low) and +1.10 % (ff_hot_low); SG13G2 +9.64, +8.64, +7.06, +3.72 and +4.31 %.
 
-The ac bench also reads the pin capacitance: 8.00 to 8.28 pF at each SKY130 pin and 5.33 to 5.61 pF at each SG13G2 pin over the corners. The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
+The SG13G2 band ends far above the row at four corners; at ff_cold_high and ss_cold_low |gm| stays within 3 dB up to the ac sweep's end at 50 GHz. At ff_hot_low it ends at 3.27 GHz by the dip that follows the capacitors' wcs corner, as the 5 um point's did (3.46 GHz).
+
+The ac bench also reads the pin capacitance: 8.02 to 8.30 pF at each SKY130 pin and 5.34 to 5.62 pF at each SG13G2 pin over the corners (the runs above). The SG13G2 pins carried 3.3 to 3.5 pF with the 5 um point; the chosen point's pairs and neutralisers are 1.6 times as wide. With the 50 ohm sources the pins make a pole near 400 MHz on SKY130 and 600 MHz on SG13G2. The gm and tuning rows are judged at the pins or as ratios, so they do not see it, but the noise referred to the source does. No row of the specification bounds the pin capacitance or the noise.
 
 The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch from the combined library, which varies the threshold only. The sizing study's Monte Carlo of the pairs with the per-bin library, which also draws the subthreshold offset, gave 1.602 mV at k = 7 (doc/sizing.md), under the 2.0 mV row but 0.1 % over the budget's 1.6 mV. The same draw on the whole extracted core is in "The extracted core".
 
