@@ -354,14 +354,17 @@ the run that covers it now.
      - The fault must fail offset_systematic_top_code, where it reads 1.52 to
        2.23 mV at every corner.
      - Run: ``signoff run signoff/triplet_sky130.toml`` (SIGNOFF PASS, 7 of
-       7 faults caught). Its fault tail_output_finger, one column of the I1
-       output left out of the layout (135 fingers against I3's 136), reads
-       offset_systematic_top_code at 1.45 to 2.05 mV over the five corners,
-       so it fails at every corner. The hand number at tt, 7/9 x 10 uA over
-       gm at k = 7 (4.69 mS), is 1.66 mV, and the run read 1.664 mV. The
-       same run's fault tail_finger_current, the tail_finger_lvs patch
-       through the dc bench, reads tail13_error at +98.7 to +99.4 %. The
-       SG13G2 core is not laid out yet.
+       7 faults caught), on the layout with 25 um tail fingers. Its fault
+       tail_output_finger, one column of the I1 output left out of the
+       layout (55 fingers against I3's 56), reads offset_systematic_top_code
+       at 3.55 to 5.04 mV over the five corners, so it fails at every corner;
+       at ss_hot_low the offset lies past the +-5 mV sweep and is read from
+       the top code's +-50 mV sweep, which the dc bench gained for it. The
+       hand number at tt, 7/9 x 24.29 uA over gm at k = 7 (4.593 mS), is
+       4.11 mV, and the run read 4.094 mV. The same run's fault
+       tail_finger_current, the tail_finger_lvs patch through the dc bench,
+       reads tail13_error at +98.6 to +99.5 %. The SG13G2 core is not laid out
+       yet.
      - ``fault:tail_finger_current`` (SG13G2, no layout)
    * - 19
      - Wider fingers do not shrink the RC network, so CI signs off with
@@ -373,10 +376,12 @@ the run that covers it now.
        RC outside CI.
      - Run: ``signoff run signoff/triplet_sky130_rc.toml`` (in CI), the dc
        bench on the RC netlist of the SKY130 core, SIGNOFF PASS: the
-       systematic offset reads -0.097 mV at the default code and -0.153 mV at
-       k = 7 (ss_cold_low), where capacitance only reads 0, and I1 + I3 reads
-       1.16 % low at ff_cold_high (``doc/benches.md``, "The extracted core").
-       Run: ``make signoff-rc KIT=sky130`` (outside CI, SIGNOFF OPEN): 13 of
+       systematic offset reads -0.095 mV at the default code and -0.151 mV at
+       k = 7 (ss_cold_low), where capacitance only reads below 1e-6 mV, and
+       I1 + I3 reads 0.74 % high at ss_cold_low (``doc/benches.md``, "The
+       extracted core"), on the layout with 25 um tail fingers. Run:
+       ``make signoff-rc KIT=sky130`` (outside CI, SIGNOFF OPEN), on the
+       layout with 10 um tail fingers and not run on the present one: 13 of
        15 rows met with RC at every corner, the tuning at 11.44 dB
        (ff_hot_low), the band at 1.91 GHz (ss_hot_low), the offsets and
        tails as the RC dc configuration reads them. The ramp rows are open,
@@ -439,7 +444,12 @@ the run that covers it now.
        SKY130 I2 error within 1.15 % at every code and corner at schematic
        level (ss_hot_low, code 0), I1 + I3 within 0.57 %. Run:
        ``signoff run signoff/triplet_sky130.toml`` and
-       ``signoff run signoff/triplet_sky130_rc.toml``: @EXTRACTED@. On SG13G2
+       ``signoff run signoff/triplet_sky130_rc.toml``: both SIGNOFF PASS
+       on the 25 um tails, I2 at code 0 +1.29 % with capacitance only and
+       +1.42 % with RC (both ff_hot_low); at ff_cold_high on the RC netlist
+       +0.169 % with signoff's start-up file and +0.149 % without it, in a
+       one-off run of that run folder (``doc/benches.md``, "The I2 tail at
+       code 0"). On SG13G2
        the row still misses at schematic level, +9.64 % at code 0 at tt,
        because its mirror finger at 1.4 uA sits at a gate voltage of 0.05 to
        0.23 V (``doc/sizing.md``, "Results", with three attempts).
@@ -453,7 +463,9 @@ the run that covers it now.
      - Run: the two ``make sizing ... POINT=...`` checks keep I2,min and hold
        the tuning at 700 MHz at schematic level at every corner, 13.88 dB on
        SKY130 and 13.77 dB on SG13G2 (worst corner), against the 12 dB
-       budget. Run: ``signoff run signoff/triplet_sky130.toml``: @TUNING@.
+       budget. Run: ``signoff run signoff/triplet_sky130.toml``: 13.04 dB at
+       ff_hot_low on the C-extracted core (13.04 to 13.91 dB over the
+       corners).
      - none
    * - 24
      - Lumped SG13G2 pair fingers written as one instance with m would draw

@@ -23,9 +23,9 @@ def test_dc_gm_matches_the_ramp(bench_runs, kit_name):
 STEP_FIGURES = ("gm0_ms", "expansion_p40", "expansion_m40", "a1_ms", "a3")
 STEP_OFFSET_MV = 0.005
 
-# A listed miss: on the committed SG13G2 core the 4 mV sweep puts the systematic offset 8.5 uV from the 1 mV sweep's,
-# past the 5 uV allowance (0.85 % of the row's 1 mV), while gm(0), the expansion and the fit stay within 2 %
-STEP_OFFSET_MISS = {"sg13g2": "the SG13G2 4 mV sweep reads the offset 8.5 uV from the 1 mV sweep, against 5 uV"}
+# A listed miss: on the committed SG13G2 core the 4 mV sweep puts the systematic offset 8.4 uV from the 1 mV sweep's,
+# past the 5 uV allowance (0.84 % of the row's 1 mV), while gm(0), the expansion and the fit stay within 2 %
+STEP_OFFSET_MISS = {"sg13g2": "the SG13G2 4 mV sweep reads the offset 8.4 uV from the 1 mV sweep, against 5 uV"}
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -58,7 +58,7 @@ def test_dc_step_matches_a_1mv_sweep(bench_runs, kit_name):
 
 
 # A listed miss: on the committed SG13G2 core, whose gm(v) curves more, gm(0) read from the 4 mV sweep is 0.19 %
-# below the default code's +-5 mV sweep in 1 mV steps (8.719 against 8.736 mS at tt), past this test's 0.1 %
+# below the default code's +-5 mV sweep in 1 mV steps (8.705 against 8.721 mS at tt), past this test's 0.1 %
 MIDDLE_CODE_MISS = {"sg13g2": "the SG13G2 4 mV sweep reads gm(0) 0.19 % below the default code's 1 mV sweep"}
 
 

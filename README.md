@@ -174,13 +174,13 @@ The placement record lists every strap, trunk and via2 array with its current, w
 
 The last `make core KIT=sky130` drew a block of 375.7 um by 299.9 um, 112 649 um2 (signoff's area figure), with 1426 MOS fingers (1054 pair and neutraliser fingers, 143 mirror and 143 cascode fingers in the tails, 86 dummies), 1 bias resistor and 2 MIM plates, 1429 devices in the extracted netlist, where the 10 um tail fingers had given 1856 MOS fingers in 375.2 um by 331.5 um. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1427 device shapes inside, 348 tap strips apart)`.
 
-`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.890 mV at k = 7 against 2.0). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. The layout took 0.7 to 1.8 dB of the tuning (12.51 dB at ff_hot_low with capacitance only, 11.44 dB with RC).
+`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` runs every row with RC outside CI; it was last run on the layout with 10 um tail fingers, where it met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners, and it was not run on this layout. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.854 mV at k = 7 against 2.0, on this layout). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. On this layout the layout took 0.5 to 1.7 dB of the tuning (13.04 dB at ff_hot_low with capacitance only), and I2 at code 0 reads +1.29 % with capacitance only and +1.42 % with RC (both at ff_hot_low).
 
 ## Sign-off
 
 Each library and block has its configuration in `signoff/`. It includes a locked copy of the specification (`*.limits.toml`), which you refresh with `make lock` and never edit. `signoff/pending` lists every figure, cell, check and fault that is not met or not built yet, and CI prints it. A release is cut only when it is empty.
 
-`make test` keeps three known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). The SKY130 resistor symbol's formula reads the bias resistors 3 to 4 % above the kit's ngspice model. On the committed SG13G2 core the dc bench's 4 mV sweep puts the systematic offset 8.5 uV from a 1 mV sweep's, past the test's 5 uV (0.85 % of the row's 1 mV), while gm(0), the expansion and the odd fit stay within 2 % (`tests/test_benches.py`). On the same core gm(0) from the 4 mV sweep reads 0.19 % below the default code's +-5 mV sweep in 1 mV steps (8.719 against 8.736 mS at tt), past that test's 0.1 %. Each fails CI the day it closes, so that it is taken off the list. The SKY130 inner pair's 69 + 69 fingers, which no array centres, closed with the check of a SKY130 point at 70 + 70 (`doc/sizing.md`). Three misses closed with the sizing runs before: the un-crossed SG13G2 core now turns the static tuning negative, the study's band estimate of the SG13G2 core meets the ac bench at tt within 25 % (38.6 against 43.6 GHz), and the parameter files' I1, I3 and IB13 counts, no longer 125 + 125 + 2 and 105 + 105 + 2, keep the count rule of `tisane_tiles.layout.rows.common_centroid_counts` (136 + 136 + 2 and 116 + 116 + 2, `tests/test_parameters.py`).
+`make test` keeps three known misses of the tests as strict expected failures, which its summary lists with their reasons (XFAIL). On the committed SG13G2 core the dc bench's 4 mV sweep puts the systematic offset 8.4 uV from a 1 mV sweep's, past the test's 5 uV (0.84 % of the row's 1 mV), while gm(0), the expansion and the odd fit stay within 2 % (`tests/test_benches.py`). On the same core gm(0) from the 4 mV sweep reads 0.19 % below the default code's +-5 mV sweep in 1 mV steps (8.705 against 8.721 mS at tt), past that test's 0.1 %. On the same core the I2 tail reads +9.64 % at code 0 at tt, past the study's 4 % (`signoff/pending`, tail2_error/schematic). Each fails CI the day it closes, so that it is taken off the list. The SKY130 resistor symbol's formula, which read the bias resistors 3 to 4 % above the kit's ngspice model, closed with the bias resistor of the present point (+1.2 %), and the SKY130 inner pair's 69 + 69 fingers, which no array centres, closed with the check of a SKY130 point at 70 + 70 (`doc/sizing.md`). Three misses closed with the sizing runs before: the un-crossed SG13G2 core now turns the static tuning negative, the study's band estimate of the SG13G2 core meets the ac bench at tt within 25 % (38.6 against 43.6 GHz), and the parameter files' I1, I3 and IB13 counts, no longer 125 + 125 + 2 and 105 + 105 + 2, keep the count rule of `tisane_tiles.layout.rows.common_centroid_counts` (136 + 136 + 2 and 116 + 116 + 2, `tests/test_parameters.py`).
 
 ### LVS on SG13G2
 

@@ -44,7 +44,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, operating points at -40, 0 and +40 mV, and one at zero input for every code | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, tail2_error_code, tail2_error_k0_pct to tail2_error_k7_pct, source_min_v, a1_ms, a3 |
+| dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, +-50 mV in 5 mV steps at k = 7, operating points at -40, 0 and +40 mV, and one at zero input for every code | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, tail2_error_code, tail2_error_k0_pct to tail2_error_k7_pct, source_min_v, a1_ms, a3 |
 | ramp | transient ramp from -100 to 100 mV in 10 us, 5 ns steps, default code | gm0_ms, expansion_p40, expansion_m40 |
 | ac | 10 MHz to 50 GHz, 50 points a decade, default code | gm_10mhz_ms, gm_bw_ghz, gm_bw_rise, cin_ff |
 | offset | a servo loop that drives the input until the output current difference is zero, one operating point at the default code and one at k = 7 | offset_mv, offset_k7_mv |
@@ -54,9 +54,9 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
-The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. The IB2 pin sits at the gate voltage of MD2, which at a small reference lies close to X2, so MR2 runs in its linear region and the output cascode lifts T2 above X2. On the SKY130 schematic this happens at the hot corners, where MR2 keeps less than 3 mV of drain voltage at code 0 and T2 lies 130 to 170 mV above X2, and I2 reads at most 1.6 % high (ss_hot_low). I1 + I3 stays within -0.99 to +0.40 % over the five corners. On the SG13G2 schematic MR2 keeps less than 1 mV of drain voltage at code 0 and 7 to 22 mV at the default code at every corner. I2 then reads 10.1 to 16.7 % high at code 0 and up to 4.4 % high at the default code, and I1 + I3 reads up to 3.1 % high (ff_hot_low). These operating points were read with one-off decks at schematic level that are not in the repository.
+The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. The IB2 pin is the top of the IB2 diode, and at a small reference MD2's gate lies below the cascode gate that IB13 sets, so MR2 runs in its linear region with a few millivolts across it and MD2's drain sits at its own gate voltage, while the output cascode holds MT2's drain higher. On the SKY130 schematic MR2 keeps 1.5 to 2.7 mV at code 0 at the hot corners, MD2's gate is 0.34 V or more, and I2 reads at most +1.15 % (ss_hot_low, code 0); I1 + I3 stays within -0.57 to +0.09 % over the five corners. On the SG13G2 schematic the 25 um I2 finger carries 1.4 uA at code 0 at a gate voltage of 0.05 to 0.23 V, MR2 keeps 1 to 7 mV, and MT2's drain sits 0.1 to 0.35 V above MD2's, which the kit's lv NMOS at L = 4 um turns into about 10 % of drain current: I2 reads +3.72 to +9.64 % at code 0 over the corners, and I1 + I3 up to +4.67 % (ff_hot_low). The errors come from the schematic runs of "Results at schematic level"; the node voltages were read with one-off operating points of the dc bench's netlist that are not in the repository (doc/sizing.md, "Results").
 
-Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
+Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7, or of the +-50 mV sweep in 5 mV steps at k = 7 where the fine one does not cross zero. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
 ## Two-tone, laser and noise benches
 
@@ -121,49 +121,51 @@ The SKY130 offset sigma rows read low, because signoff draws SKY130 mismatch fro
 
 ## The extracted core
 
-`signoff run signoff/triplet_sky130.toml` judges the SKY130 core on the netlist that it extracts from `build/sky130/gds/triplet_core.gds` (`make core KIT=sky130`, README, "Triplet core layout"), with capacitance only (`parasitics = "c"`, 1856 MOS fingers, 2 resistors, 2 MIM devices and 98 wiring capacitors). The dc bench's rows are judged again on the RC netlist (about 24 000 resistors) in `signoff/triplet_sky130_rc.toml`, whose limits `make rc-limits` copies from the locked table, and `make signoff-rc KIT=sky130` runs every bench on the RC netlist outside CI. The README's "CI time" says why CI takes capacitance only.
+`signoff run signoff/triplet_sky130.toml` judges the SKY130 core on the netlist that it extracts from `build/sky130/gds/triplet_core.gds` (`make core KIT=sky130`, README, "Triplet core layout"), with capacitance only (`parasitics = "c"`, 1426 MOS fingers, 1 resistor, 2 MIM devices and 87 wiring capacitors). The dc bench's rows are judged again on the RC netlist (16 740 resistors and 333 capacitors) in `signoff/triplet_sky130_rc.toml`, whose limits `make rc-limits` copies from the locked table, and `make signoff-rc KIT=sky130` runs every bench on the RC netlist outside CI. The README's "CI time" says why CI takes capacitance only.
 
-The table puts each row's worst figure over the five corners, with its corner, from four runs on the layout of this issue:
+The layout is the one with 25 um tail fingers and the I2 cascodes biased from IB13. The table puts each row's worst figure over the five corners, with its corner, from these runs on it:
 
 | Column | Run |
 |---|---|
 | Schematic | `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` ("Results at schematic level") |
 | Extracted, C | `signoff run signoff/triplet_sky130.toml`: SIGNOFF PASS, drc, lvs and pex passed, 15 of 15 spec items, 7 of 7 faults caught |
-| Extracted, RC | `make signoff-rc KIT=sky130`, the configuration `triplet_sky130-rc` (SIGNOFF OPEN: 13 of 15 spec items met, the ramp rows open because 4 of 5 ramp runs did not end within 90 minutes) |
-| Per-bin Monte Carlo | `make offset-mc KIT=sky130 CELLS=...` on the C-extracted core of a `signoff sim signoff/triplet_sky130.toml offset --corner tt` run, 40 samples, seeds 1 to 40, with the per-bin library (`tt_mm`) |
+| Extracted, RC, dc rows | `signoff run signoff/triplet_sky130_rc.toml`: SIGNOFF PASS, 9 of 9 spec items |
+| Per-bin Monte Carlo | `make offset-mc KIT=sky130 CELLS=...` on the C-extracted core of the `signoff run` above (its offset run folder at tt), 40 samples, seeds 1 to 40, with the per-bin library (`tt_mm`) |
+
+`make signoff-rc KIT=sky130`, which runs every row on the RC netlist, was not run on this layout. Its last run was on the layout with 10 um tail fingers, where it met 13 of 15 spec items with RC and left the two ramp rows open because 4 of 5 ramp runs did not end within 90 minutes; its tuning was 11.44 dB at ff_hot_low and its band 1.91 GHz at ss_hot_low. The rows that only that run judges with RC have no RC figure on this layout below.
 
 | Row | Limit | Schematic | Extracted, C | Extracted, RC | Per-bin Monte Carlo |
 |---|---|---|---|---|---|
-| supply_current (mA) | max 4.0 | 3.406 (ss_hot_low) | 3.394 (ff_hot_low) | 3.377 (ff_hot_low) | |
-| gm_zero (mS) | min 5.0 | 6.998 (ss_hot_low) | 6.973 (ss_hot_low) | 6.895 (ss_hot_low) | |
-| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.130 (ss_hot_low) | |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.241 at ff_cold_high, the one corner that ended; open at the other four | |
-| tuning (dB) | min 10 | 13.37 (ss_hot_low) | 12.51 (ff_hot_low) | 11.44 (ff_hot_low) | |
-| gm_bandwidth (GHz) | min 1.0 | 1.876 (ff_hot_low) | 2.322 (ff_hot_low) | 1.912 (ss_hot_low) | |
-| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.438 | 0.424 | 0.426 | 0.884 |
-| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.996 | 0.871 | 0.884 | 1.890 |
-| offset_systematic (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.097 (ss_cold_low) | |
-| offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.153 (ss_cold_low) | |
-| tail13_error (%) | -5 to 5 | -0.99 (ff_cold_high) | -0.29 (ff_cold_high) | -1.16 (ff_cold_high) | |
-| tail2_error (%), every code | -5 to 5 | +4.73 (ss_hot_low, code 0) | +4.02 (ff_hot_low, code 0) | +3.94 (ff_hot_low, code 0) | |
-| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ff_hot_low), missed | 3.82 (ss_hot_low), missed | 3.75 (ss_hot_low), missed | |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.54 at code 1, missed | 2.28, missed | 1.67, missed | |
+| supply_current (mA) | max 4.0 | 3.454 (ss_cold_low) | 3.450 (ff_hot_low) | 3.471 (ss_cold_low) | |
+| gm_zero (mS) | min 5.0 | 6.978 (ss_hot_low) | 6.973 (ss_hot_low) | 7.002 (ss_hot_low) | |
+| expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.129 (ss_hot_low) | |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | not run | |
+| tuning (dB) | min 10 | 13.88 (ss_hot_low) | 13.04 (ff_hot_low) | not run | |
+| gm_bandwidth (GHz) | min 1.0 | 1.882 (ff_hot_low) | 2.418 (ff_hot_low) | not run | |
+| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.423 | 0.461 | not run | 0.843 |
+| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.962 | 0.955 | not run | 1.854 |
+| offset_systematic (mV) | -1 to 1 | below 1e-7 | below 1e-6 at every corner | -0.095 (ss_cold_low) | |
+| offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.151 (ss_cold_low) | |
+| tail13_error (%) | -5 to 5 | -0.57 (ff_cold_high) | -0.32 (ff_cold_high) | +0.74 (ss_cold_low) | |
+| tail2_error (%), every code | -5 to 5 | +1.15 (ss_hot_low, code 0) | +1.29 (ff_hot_low, code 0) | +1.42 (ff_hot_low, code 0) | |
+| gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ss_hot_low), missed | 3.81 (ss_hot_low), missed | 3.85 (ss_hot_low), missed | |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.64 at code 1, missed | 3.33, missed | not run | |
 
-Every binding row holds with capacitance only and with RC at every corner, except the ramp rows with RC, which gave a figure at ff_cold_high alone: a time step of the RC netlist costs about 2 s (below), and the ramp's 2000 steps outran signoff's 90 minutes at the other four corners. The dc bench reads the same expansion with RC at every corner (1.130 at ss_hot_low), so the ramp rows are open for their run time, not for a figure. The RC wiring costs a further 0.3 to 1.2 dB of tuning against capacitance only, to 11.44 dB at ff_hot_low, and the band falls to 1.91 GHz at ss_hot_low, both within their rows. With the records resampled, the two RC extractions of one layout gave 12.17 and 11.76 dB at tt in one-off runs and 12.19 dB in this run, where `linearize` had read 11.32 and 3.94 dB ("Two-tone, laser and noise benches"). The laser trim was chosen on the schematic, and at the same code and current gain the extracted core cancels 2.28 dB (C) and 1.67 dB (RC); the stretch row stays missed until `make codes` runs on the extracted netlist.
+Every binding row holds on the schematic, with capacitance only and, for the dc rows, with RC at every corner. The layout costs 0.5 to 1.7 dB of tuning against the schematic, to 13.04 dB at ff_hot_low, still above the 12 dB that the budget keeps at schematic level, and the band gains 0.5 GHz. The laser trim was chosen on the schematic (code 1, `make codes`), and at the same code and current gain the C-extracted core cancels 3.33 dB; the stretch row stays missed until the trim is chosen on the extracted netlist.
 
-The tuning at each corner, schematic, C and RC:
+The tuning at each corner, schematic and C, from the runs above:
 
-| Corner | Schematic (dB) | C (dB) | RC (dB) |
-|---|---|---|---|
-| tt | 14.43 | 12.96 | 12.19 |
-| ss_hot_low | 13.37 | 12.72 | 11.53 |
-| ff_cold_high | 14.53 | 12.90 | 12.56 |
-| ss_cold_low | 14.95 | 13.18 | 12.41 |
-| ff_hot_low | 13.37 | 12.51 | 11.44 |
+| Corner | Schematic (dB) | C (dB) |
+|---|---|---|
+| tt | 14.99 | 13.50 |
+| ss_hot_low | 13.88 | 13.17 |
+| ff_cold_high | 14.94 | 13.37 |
+| ss_cold_low | 15.65 | 13.91 |
+| ff_hot_low | 13.89 | 13.04 |
 
 ### Where the layout costs margin
 
-The layout costs tuning and leaves the other rows with their margins. The tuning fell by 0.7 to 1.8 dB from the schematic, to 12.51 dB at ff_hot_low against the 12 dB that the budget keeps at schematic level. To find where, the C-extracted run folders at ff_hot_low were run again with groups of the 98 wiring capacitors taken out of the netlist (one-off ngspice runs, each on its own core, scripts not in the repository):
+The layout costs tuning and leaves the other rows with their margins. The study below was made on the layout with 10 um tail fingers, before the present sizing point, and was not repeated on this layout; its figures are that layout's. There the tuning fell by 0.7 to 1.8 dB from the schematic, to 12.51 dB at ff_hot_low against the 12 dB that the budget keeps at schematic level. To find where, the C-extracted run folders at ff_hot_low were run again with groups of the 98 wiring capacitors taken out of the netlist (one-off ngspice runs, each on its own core, scripts not in the repository):
 
 | Netlist at ff_hot_low | tuning (dB) | IMD3 at k = 0 and 7 (dBc) | gm band (GHz) | pin capacitance (pF) |
 |---|---|---|---|---|
@@ -175,19 +177,21 @@ The layout costs tuning and leaves the other rows with their margins. The tuning
 
 So 0.73 dB of the loss comes with the devices as extracted, before any wiring: the layout's diffusions and their junction areas differ from the schematic's. The wiring takes only 0.14 dB more, from two couplings that pull against each other. The outputs' wiring over the source nodes (OUTP to S1 592 fF, OUTN to S3 567 fF, and 283 and 230 fF to S2) lowers IMD3 at both codes by 5 to 6 dB and adds 1.0 dB of tuning and 0.76 GHz of band, as a second feedthrough path beside Cx. The metal over the Cx plates (249 and 248 fF from each input to its source node, about 6 % of Cx) adds 0.12 dB. The 836 fF between OUTP and OUTN loads no figure, because the benches hold both outputs. The band gained 0.45 GHz over the schematic. The wiring costs 0.14 dB of tuning and no other row's margin, and every row holds after extraction, so the layout and the sizing were left as they are.
 
-The tails' source wiring shows only with RC. It moves the systematic offset to -0.097 mV at the default code and -0.153 mV at k = 7, and I1 + I3 to 1.16 % low at ff_cold_high, against 0 and -0.29 % with capacitance only. Both keep most of their margin.
+The tails' source wiring shows only with RC. On this layout it moves the systematic offset to -0.095 mV at the default code and -0.151 mV at k = 7, and I1 + I3 to 0.74 % high at ss_cold_low, against below 1e-6 mV and -0.32 % with capacitance only (the runs of the table above). Both keep most of their margin.
 
 ### The I2 tail at code 0
 
-The tail2 row now judges I2 at every code, and the worst is always code 0 (I2 = 5 uA): +4.73 % on the schematic, +4.02 % with capacitance only and +3.94 % with RC. The mirror leaves saturation there ("Benches" above). It is met at every corner, but it is the tail figure nearest its limit and over the 4 % budget on the schematic. Mending it means a larger I2 at code 0, which narrows the tuning span, so the sizing is left as it is and the figure is listed.
+The tail2 row judges I2 at every code, and the worst is at code 0 (I2 = 5 uA) at every corner but one. Before this sizing point the I2 cascode took its gate from an IR drop in the I2 reference branch, which scaled with the code, and at code 0 it left the I2 mirror near triode: +4.73 % on the schematic, and on the RC netlist at ff_cold_high -5.05 % with signoff's start-up file against +1.86 % without it, so that the reading moved by 7 % with the model's evaluation. The I2 cascodes now take their gate from the IB13 branch, whose bias does not follow the code (doc/sizing.md, "Results"), and I2 at code 0 reads +1.15 % on the schematic (ss_hot_low), +1.29 % with capacitance only and +1.42 % with RC (both ff_hot_low), from the runs of the table above.
+
+The RC dc run folder at ff_cold_high of `signoff run signoff/triplet_sky130_rc.toml` was run again twice with ngspice, each on a core of its own (one-off, not in the repository): once with signoff's start-up file (`SPICE_USERINIT_DIR` at the run's `spice/` folder) and once with an empty start-up folder. I2 at code 0 read +0.169 % with the file and +0.149 % without it, 0.02 points apart against the 0.5 % that the issue allowed, and the other dc figures moved by less than 0.02 % (gm(0) 9.937 against 9.939 mS, I1 + I3 +0.519 against +0.532 %). The run took 82 s with the file and 119 s without it.
 
 ### The offset with the per-bin library
 
-signoff draws SKY130 mismatch from the combined library, which varies the threshold only, so its offset rows read 0.424 and 0.871 mV. `make offset-mc` runs the same offset bench on the same extracted core with the kit's per-bin library, which also draws the subthreshold offset (voff). Over 40 samples at tt it gave 0.884 mV at the default code and 1.890 mV at k = 7 (means -0.035 and -0.091 mV, worst sample 4.48 mV at k = 7, seed 2), under the 2.0 mV row but over the budget's 1.6 mV. The margin at k = 7 is 5.5 %, well inside the spread of a sigma from 40 samples (about 1.55 to 2.43 mV at 95 %), so another set of seeds can read over the row. With the combined library (`LIBRARY=combined`) the tool gave 0.424 and 0.871 mV, signoff's own figures, and `tests/test_montecarlo.py` holds its first two samples to signoff's at every printed digit. The sizing study's Monte Carlo of the pairs alone on ideal tails gave 1.602 mV at k = 7; the tails and the wiring add the rest. Since signoff's rows pass, the per-bin figure stands here and the rows carry no pending entry.
+signoff draws SKY130 mismatch from the combined library, which varies the threshold only, so its offset rows read 0.461 and 0.955 mV on this layout. `make offset-mc` runs the same offset bench on the same extracted core with the kit's per-bin library, which also draws the subthreshold offset (voff). Over 40 samples at tt it gave 0.843 mV at the default code and 1.854 mV at k = 7 (means -0.010 and -0.172 mV, worst sample 5.43 mV at k = 7, seed 38), under the 2.0 mV row but over the budget's 1.6 mV. The margin at k = 7 is 7.3 %, inside the spread of a sigma from 40 samples (about 1.52 to 2.38 mV at 95 %), so another set of seeds can read over the row. With the combined library (`LIBRARY=combined`) the tool gave 0.461 and 0.955 mV on the same cells, signoff's own figures, and `tests/test_montecarlo.py` holds its first two samples to signoff's at every printed digit. The sizing study's Monte Carlo of the pairs alone on ideal tails gave 1.602 mV at k = 7; the tails and the wiring add the rest. Since signoff's rows pass, the per-bin figure stands here and the rows carry no pending entry.
 
 ### Convergence on the RC netlist
 
-The RC configurations set `abstol=1e-10` in their `[spice]` options. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the dc configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
+The RC configurations set `abstol=1e-10` in their `[spice]` options. The figures of this subsection were read on the layout with 10 um tail fingers and were not read again on this one. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the dc configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
 
 A time step of the RC netlist costs about 2 s against 0.1 s with capacitance only: a 250 ns slice of the ramp bench at tt took 105 s with RC (193 s with `method=gear`) and 5.7 s with capacitance only, model load included (one-off runs on one core each). The ramp's 2000 steps then take over an hour a corner, which is why `make signoff-rc` gives signoff three times its time-outs.
 
@@ -325,6 +329,8 @@ The fault outer_ratio_one sets A = 1 in design/triplet_KIT.toml (tests/faults/ou
 
 The fault inner_uncrossed swaps the drains of the inner pair in the schematic (tests/faults/inner_uncrossed_KIT.patch), so the inner pair adds to the outer pairs in place of being subtracted. signoff requires spec:tuning to fail, and the fault inner_uncrossed_expansion requires spec:expansion_pos to fail under the same patch. Both are caught on both kits. Under the patch the tuning falls to -26.2 to -18.3 dB on SKY130 and to -5.4 dB at ff_hot_low on SG13G2, where it stays above 10 dB at one corner, and the expansion falls to 1.02 to 1.03 on SKY130 and 0.94 to 1.00 on SG13G2. These figures come from the signoff runs of the results above.
 
-On SKY130 the faults now run on the extracted core: signoff applies each patch to a copy, runs `make netlists core KIT=sky130` there, and extracts the copy's layout. In the last `signoff run signoff/triplet_sky130.toml` ("The extracted core") all four were caught: outer_ratio_one with the expansion at 0.896 to 0.944, inner_uncrossed with the tuning at -20.1 to -14.7 dB and inner_uncrossed_expansion with the expansion at 1.022 to 1.028, each at all five corners. The patch of inner_uncrossed turns the inner pair's drains in the layout generator too (`PAIR_NETS` in `src/tisane_tiles/core/triplet.py`), so that the copy's layout still matches its schematic.
+On SKY130 the faults now run on the extracted core: signoff applies each patch to a copy, runs `make netlists core KIT=sky130` there, and extracts the copy's layout. In the last `signoff run signoff/triplet_sky130.toml` ("The extracted core", on the layout with 25 um tail fingers) all four were caught: outer_ratio_one with the expansion at 0.896 to 0.944, inner_uncrossed with the tuning at -23.1 to -14.2 dB and inner_uncrossed_expansion with the expansion at 1.022 to 1.028, each at all five corners. The patch of inner_uncrossed turns the inner pair's drains in the layout generator too (`PAIR_NETS` in `src/tisane_tiles/core/triplet.py`), so that the copy's layout still matches its schematic.
 
-The fault tail_finger_lvs (tests/faults/tail_finger_lvs_sky130.patch) leaves out one column of the IB13 reference branch in the layout alone, one of the diode's two fingers and the cascode finger above it, and must fail lvs. It was caught: netgen reported XMR13 at W = 2.5 um in the layout against 5 um in the schematic and XMD13 at 10 um against 20 um.
+The fault tail_finger_lvs (tests/faults/tail_finger_lvs_sky130.patch) leaves out one column of the IB13 reference branch in the layout alone, one of the diode's two fingers and the cascode finger above it, and must fail lvs. It was caught in the same run: netgen reported XMR13 at W = 6.25 um in the layout against 12.5 um in the schematic and XMD13 at 25 um against 50 um.
+
+The fault tail_finger_current runs the same patch through the dc bench and must fail spec:tail13_error; it read +98.6 to +99.5 % over the corners. The fault tail_output_finger leaves out one column of the I1 output (55 fingers against I3's 56) and must fail spec:offset_systematic_top_code; it read 3.55 to 5.04 mV over the corners, against a hand number at tt of 7/9 x 24.29 uA over gm at k = 7 (4.593 mS), 4.11 mV, where the run read 4.094 mV. At ss_hot_low the offset lay past the +-5 mV sweep of the top code; the dc bench sweeps the top code again over +-50 mV in 5 mV steps, and the post script reads the offset there when the fine sweep does not cross zero (`tests/test_post.py` holds both sweeps to hand-made lines). Before that sweep the run at ss_hot_low gave no value, and signoff did not count the fault as caught.
