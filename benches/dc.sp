@@ -66,11 +66,15 @@ foreach k 0 1 2 3 4 5 6 7
   wrdata dc_code_$k vpin iout
 end
 
-* Sweep +-50 mV in 5 mV steps at the top code, still set, so that an offset past the fine sweep reads as a figure
-dc vdif -0.05 0.05 0.005
-let vpin = v(inp) - v(inn)
-let iout = i(vap) - i(van)
-wrdata dc_code_7_wide vpin iout
+* Sweep +-50 mV in 5 mV steps at the top code, still set, where its fine sweep ends on one side of zero, so that
+* an offset past the fine sweep reads as a figure; on the RC netlist every wide point takes gmin stepping
+let ends = iout[0] * iout[10]
+if ends > 0
+  dc vdif -0.05 0.05 0.005
+  let vpin = v(inp) - v(inn)
+  let iout = i(vap) - i(van)
+  wrdata dc_code_7_wide vpin iout
+end
 
 * Read the supply current at the top code and zero input
 let ib2 = $i2min + 7 * $i2step

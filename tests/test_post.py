@@ -679,14 +679,22 @@ def test_top_code_offset_takes_the_fine_sweep_where_it_crosses(tmp_path, fine_mv
 
 
 def test_top_code_without_its_wide_sweep_fails(tmp_path):
-    print("checking that a missing or garbled wide sweep at the top code is refused")
+    print("checking that a missing or garbled wide sweep is refused where the fine one does not cross zero")
     folder = write_dc_folder(tmp_path)
+    write_code(folder, 7, zero_v=0.008)
     (folder / "dc_code_7_wide").unlink()
     with pytest.raises(PostError, match=r"dc_code_7_wide: cannot be read"):
         post.dc_figures(folder)
     write_wrdata(folder / "dc_code_7_wide", [("v-sweep", np.zeros(5)), ("vpin", np.zeros(5))])
     with pytest.raises(PostError, match=r"dc_code_7_wide: no vector iout"):
         post.dc_figures(folder)
+
+
+def test_top_code_without_a_wide_sweep_reads_the_fine_one(tmp_path):
+    print("checking that the fine sweep's crossing stands where the bench wrote no wide sweep")
+    folder = write_dc_folder(tmp_path)
+    (folder / "dc_code_7_wide").unlink()
+    assert post.dc_figures(folder)["offset_k7_mv"] == pytest.approx(CODE_ZERO_V[7] * 1e3, abs=1e-7)
 
 
 def test_missing_code_file_is_named(tmp_path):

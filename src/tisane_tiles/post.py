@@ -212,14 +212,16 @@ def tail2_code_errors(folder):
 
 
 def top_code_offset(folder, vpin, iout):
-    """The top code's offset from its fine sweep, or from its wide sweep where the fine one does not cross zero."""
-    path = folder / "dc_code_7_wide"
-    wide_v, wide_i = need(read_table(path, 3), path, "vpin", "iout")
+    """The top code's offset from its fine sweep, or from its wide sweep where the fine one does not cross zero.
 
+    The bench writes the wide sweep only where the fine one ends on one side of zero, so it must be there then.
+    """
     # Read the fine sweep where it crosses; past its span, interpolate the wide sweep's 5 mV steps
     try:
         return zero_crossing(vpin, iout)
     except PostError as fine:
+        path = folder / "dc_code_7_wide"
+        wide_v, wide_i = need(read_table(path, 3), path, "vpin", "iout")
         try:
             return zero_crossing(wide_v, wide_i)
         except PostError as wide:
