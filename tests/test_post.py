@@ -576,11 +576,17 @@ def test_tail2_codes_need_every_column(tmp_path, column):
         post.dc_figures(folder)
 
 
-def test_tail2_codes_file_missing(tmp_path):
-    print("checking that a folder without dc_tail2_codes is refused")
+@pytest.mark.parametrize("name, fine_zero_v", [("dc_tail2_codes", None), ("dc_code_5", None),
+                                               ("dc_code_7_wide", 0.008)])
+def test_missing_dc_file_is_named(tmp_path, name, fine_zero_v):
+    print(f"checking that a folder without {name} is refused and names it")
     folder = write_dc_folder(tmp_path)
-    (folder / "dc_tail2_codes").unlink()
-    with pytest.raises(PostError, match=r"dc_tail2_codes: cannot be read"):
+
+    # Move the top code's zero past its fine sweep where the wide sweep is the one taken away
+    if fine_zero_v is not None:
+        write_code(folder, 7, zero_v=fine_zero_v)
+    (folder / name).unlink()
+    with pytest.raises(PostError, match=rf"{name}: cannot be read"):
         post.dc_figures(folder)
 
 
@@ -678,13 +684,10 @@ def test_top_code_offset_takes_the_fine_sweep_where_it_crosses(tmp_path, fine_mv
     assert post.dc_figures(folder)["offset_k7_mv"] == pytest.approx(fine_mv, abs=1e-6)
 
 
-def test_top_code_without_its_wide_sweep_fails(tmp_path):
-    print("checking that a missing or garbled wide sweep is refused where the fine one does not cross zero")
+def test_top_code_with_a_garbled_wide_sweep_fails(tmp_path):
+    print("checking that a garbled wide sweep is refused where the fine one does not cross zero")
     folder = write_dc_folder(tmp_path)
     write_code(folder, 7, zero_v=0.008)
-    (folder / "dc_code_7_wide").unlink()
-    with pytest.raises(PostError, match=r"dc_code_7_wide: cannot be read"):
-        post.dc_figures(folder)
     write_wrdata(folder / "dc_code_7_wide", [("v-sweep", np.zeros(5)), ("vpin", np.zeros(5))])
     with pytest.raises(PostError, match=r"dc_code_7_wide: no vector iout"):
         post.dc_figures(folder)
@@ -695,14 +698,6 @@ def test_top_code_without_a_wide_sweep_reads_the_fine_one(tmp_path):
     folder = write_dc_folder(tmp_path)
     (folder / "dc_code_7_wide").unlink()
     assert post.dc_figures(folder)["offset_k7_mv"] == pytest.approx(CODE_ZERO_V[7] * 1e3, abs=1e-7)
-
-
-def test_missing_code_file_is_named(tmp_path):
-    print("checking that a missing code sweep is named")
-    folder = write_dc_folder(tmp_path)
-    (folder / "dc_code_5").unlink()
-    with pytest.raises(PostError, match=r"dc_code_5: cannot be read"):
-        post.dc_figures(folder)
 
 
 # ramp_figures
