@@ -446,7 +446,7 @@ the run that covers it now.
        ``signoff run signoff/triplet_sky130.toml`` and
        ``signoff run signoff/triplet_sky130_rc.toml``: both SIGNOFF PASS
        on the 25 um tails, I2 at code 0 +1.29 % with capacitance only and
-       +1.42 % with RC (both ff_hot_low); at ff_cold_high on the RC netlist
+       +1.43 % with RC (both ff_hot_low); at ff_cold_high on the RC netlist
        +0.169 % with signoff's start-up file and +0.149 % without it, in a
        one-off run of that run folder (``doc/benches.md``, "The I2 tail at
        code 0"). On SG13G2
@@ -503,7 +503,9 @@ the run that covers it now.
        Run: ``make core KIT=sky130``: the core falls from 1856 to 1426 MOS
        fingers (286 tail fingers against 680) and from 1860 to 1429
        extracted devices. The CI count in the README ("CI time") is renewed
-       from this issue's runs: @CICOUNT@.
+       from this issue's runs: triplet_sky130 877 s, triplet_sg13g2 287 s
+       and triplet_sky130_rc 432 s on 2 cores, 26.6 minutes for the three
+       against the two core configurations' 40.
      - none
    * - 27
      - Pairs 1 and 3 are mirror images as devices but not as wiring: every

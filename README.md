@@ -174,7 +174,7 @@ The placement record lists every strap, trunk and via2 array with its current, w
 
 The last `make core KIT=sky130` drew a block of 375.7 um by 299.9 um, 112 649 um2 (signoff's area figure), with 1426 MOS fingers (1054 pair and neutraliser fingers, 143 mirror and 143 cascode fingers in the tails, 86 dummies), 1 bias resistor and 2 MIM plates, 1429 devices in the extracted netlist, where the 10 um tail fingers had given 1856 MOS fingers in 375.2 um by 331.5 um. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1427 device shapes inside, 348 tap strips apart)`.
 
-`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` runs every row with RC outside CI; it was last run on the layout with 10 um tail fingers, where it met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners, and it was not run on this layout. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.854 mV at k = 7 against 2.0, on this layout). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. On this layout the layout took 0.5 to 1.7 dB of the tuning (13.04 dB at ff_hot_low with capacitance only), and I2 at code 0 reads +1.29 % with capacitance only and +1.42 % with RC (both at ff_hot_low).
+`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` runs every row with RC outside CI; it was last run on the layout with 10 um tail fingers, where it met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners, and it was not run on this layout. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.854 mV at k = 7 against 2.0, on this layout). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. On this layout the layout took 0.5 to 1.7 dB of the tuning (13.04 dB at ff_hot_low with capacitance only), and I2 at code 0 reads +1.29 % with capacitance only and +1.43 % with RC (both at ff_hot_low).
 
 ## Sign-off
 
@@ -192,33 +192,33 @@ signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, an
 
 CI must end within 60 minutes on 2 cores. The plan gives the two core configurations after extraction 40 minutes of it and `make test` 10. A configuration is counted as its runs times the time per run, over 2 cores.
 
-The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They do not: one RC run at tt took 373 to 1638 s for the two-tone bench against 125 s with capacitance only, 617 to 691 s for the laser bench against 154 s, and the ramp did not end within signoff's 30 minutes against 58 s (`doc/benches.md`, "One tt run of each bench, RC beside C"). The 10 two-tone runs of triplet_sky130 alone would count about 1.4 hours with RC.
+The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They did not on the layout with 10 um tail fingers: one RC run at tt took 373 to 1638 s for the two-tone bench against 125 s with capacitance only, 617 to 691 s for the laser bench against 154 s, and the ramp did not end within signoff's 30 minutes against 58 s (`doc/benches.md`, "One tt run of each bench, RC beside C"). Those benches were not run with RC on the present layout. Its dc runs take 7.5 times as long with RC as with capacitance only (133.5 against 17.8 s, below); at that ratio the 10 two-tone runs of triplet_sky130 and its fault inner_uncrossed would count about 41 minutes with RC on their own, which is an estimate by the ratio and not a measurement.
 
-The time per run below is the ngspice time of one run with its own core. The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` on the layout of this commit (1856 MOS fingers) and with `make signoff-rc KIT=sky130`, with other jobs on other cores. Every run folder of triplet_sky130's benches was then run again with ngspice and signoff's start-up file, three at a time on three cores of their own, and timed (one-off script, not in the repository; 66 runs, none failed), and the five dc run folders of the RC run one at a time on one core. The dc bench of triplet_sky130_rc is the RC run's dc bench, with the same deck, options and limits. The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 32 s for its build and extraction. DRC, LVS and extraction are the times that signoff printed. triplet_sg13g2 is counted at the wall time of its whole `signoff run`, pinned to one core (778 s), because its benches changed in this issue and were not timed one by one. The post scripts add 0.3 s a run.
+The time per run below is the ngspice time of one run with a core of its own, on the layout of this commit (1426 MOS fingers). The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sky130_rc.toml`. Every run folder of triplet_sky130's benches was then run again with ngspice and signoff's start-up file, six at a time on six cores of their own, and timed (one-off script, not in the repository; 66 runs, none failed); the five dc folders were timed again, five at a time, after the top code's wide sweep became conditional, and so were the five dc folders of the RC run. The dc bench of triplet_sky130_rc is the RC run's dc bench, with the same deck, options and limits. The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 4 s for its build (`make core`, timed) and the extraction time that signoff printed. DRC, LVS and extraction are the times that signoff printed. triplet_sg13g2 is counted at the wall time of its whole `signoff run`, pinned to one core (573 s), because it has no layout yet; that run swept the top code's wide sweep at every corner, which the conditional sweep now skips, so it counts high. The post scripts add 0.3 s a run.
 
 | Configuration | Bench, step or fault | Runs | Time per run | Runs times time, on 2 cores |
 |---|---|---|---|---|
 | primitives_sky130, primitives_sg13g2 | DRC, LVS and extraction of 28 cells a kit, pair, mirror and MIM benches at 5 corners, 2 layout faults a kit | 2 | | in `make test` (below) |
-| triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 82 s, 39 s, 39 s | 80 s |
-| triplet_sky130 | dc, 5 corners | 5 | 33.0 s | 83 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 51.3 s | 129 s |
-| triplet_sky130 | ac, 5 corners | 5 | 6.5 s | 17 s |
-| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 103.6 s | 260 s |
-| triplet_sky130 | laser, tt | 1 | 117.7 s | 59 s |
-| triplet_sky130 | noise, 5 corners | 5 | 8.3 s | 22 s |
-| triplet_sky130 | offset, 40 samples at tt | 40 | 5.0 s | 106 s |
-| triplet_sky130 | faults outer_ratio_one, inner_uncrossed_expansion, tail_finger_current and tail_output_finger (each build, extraction, dc at 5 corners) | 4 x (1 + 5) | 32 s + 33.0 s | 4 x 99 s |
-| triplet_sky130 | fault inner_uncrossed (build, extraction, twotone at 5 corners) | 1 + 5 | 32 s + 103.6 s | 276 s |
-| triplet_sky130 | fault tail_finger_lvs (build, lvs) | 1 | 32 s | 16 s |
-| triplet_sky130 | fault ring_open (build, `make check-layout` on the patched and on a clean copy) | 1 | 4 s + 2 x 6.4 s | 9 s |
-| triplet_sky130_rc | DRC, LVS and RC extraction | 3 | 80 s, 39 s, 167 s | 143 s |
-| triplet_sky130_rc | dc with RC, 5 corners | 5 | 177.8 s | 445 s |
-| triplet_sg13g2 | every bench and its 3 faults at schematic level | 1 | 778 s | 389 s |
+| triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 70 s, 24 s, 22 s | 58 s |
+| triplet_sky130 | dc, 5 corners | 5 | 17.8 s | 44 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 31.4 s | 79 s |
+| triplet_sky130 | ac, 5 corners | 5 | 2.5 s | 6 s |
+| triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 65.9 s | 165 s |
+| triplet_sky130 | laser, tt | 1 | 73.9 s | 37 s |
+| triplet_sky130 | noise, 5 corners | 5 | 2.9 s | 7 s |
+| triplet_sky130 | offset, 40 samples at tt | 40 | 2.4 s | 48 s |
+| triplet_sky130 | faults outer_ratio_one, inner_uncrossed_expansion, tail_finger_current and tail_output_finger (each build, extraction, dc at 5 corners) | 4 x (1 + 5) | 26 s + 17.8 s | 4 x 58 s |
+| triplet_sky130 | fault inner_uncrossed (build, extraction, twotone at 5 corners) | 1 + 5 | 26 s + 65.9 s | 178 s |
+| triplet_sky130 | fault tail_finger_lvs (build, lvs) | 1 | 4 s + 24 s | 14 s |
+| triplet_sky130 | fault ring_open (build, `make check-layout` on the patched and on a clean copy) | 1 | 4 s + 2 x 6.8 s | 9 s |
+| triplet_sky130_rc | DRC, LVS and RC extraction | 3 | 64 s, 26 s, 106 s | 98 s |
+| triplet_sky130_rc | dc with RC, 5 corners | 5 | 133.5 s | 334 s |
+| triplet_sg13g2 | every bench and its 3 faults at schematic level | 1 | 573 s | 287 s |
 
-Counted this way, triplet_sky130 takes 1453 s and triplet_sg13g2 389 s: 1842 s, 30.7 minutes for the two core configurations against their 40. triplet_sky130_rc adds 588 s, which brings the three to 2430 s, 40.5 minutes, and `make test` (below) about 8 minutes more. The dc runs with RC grew from 116.3 s to 177.8 s with the operating point at every code that the I2 row now needs (271 s at ss_cold_low). The two-tone runs with capacitance only went from 130.0 s to 103.6 s; the records that ngspice now writes at its own time points cost less than `linearize`.
+Counted this way, triplet_sky130 takes 877 s and triplet_sg13g2 287 s: 1164 s, 19.4 minutes for the two core configurations against their 40. triplet_sky130_rc adds 432 s, which brings the three to 1596 s, 26.6 minutes, and `make test` (below) about 5.5 minutes more. The 25 um tail fingers took the C-extracted core from 1856 to 1426 MOS fingers, and its runs got faster with it: the two-tone runs from 103.6 to 65.9 s, the dc runs from 33.0 to 17.8 s and the offset samples from 5.0 to 2.4 s. The dc runs with RC read 59.5 to 250.8 s over the corners (ss_cold_low the slowest), against 177.8 s a run on the former layout. They depend on the extraction as well as on the layout: the ff_cold_high folder took 82 s on one RC extraction of this layout and 193 s on another, with the same deck, because the second took dynamic gmin stepping 36 times against 4 (one-off runs, "The I2 tail at code 0" in `doc/benches.md`).
 
-One setting moved the RC count: the RC configurations take branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
+One setting moved the RC count: the RC configurations take branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run on the former layout (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
 
-`make test` runs its files as two pytest processes at once, one per core, each line of their output prefixed with its group (`[first]`, `[second]`), and fails when either group fails, collects nothing or crashes. The first group holds the two primitive sign-offs, the start-up benches and the other slow files that the Makefile names; the second runs every other file, so a new test file falls into it. Two runs of `make test` in clean clones, pinned to 2 cores with `taskset -c 0,1` and an empty HOME while other jobs ran on the other cores, took 450 and 491 s (823 passed, 3 expected failures, before this issue's new tests), against 625 s for one pytest process in the same conditions. Tests that run two workers of their own now share the cores, so the saving is less than half.
+`make test` runs its files as two pytest processes at once, one per core, each line of their output prefixed with its group (`[first]`, `[second]`), and fails when either group fails, collects nothing or crashes. The first group holds the two primitive sign-offs, the start-up benches and the other slow files that the Makefile names; the second runs every other file, so a new test file falls into it. A run of `make test` in a clean clone of this commit, pinned to 2 cores with `taskset -c 0,1` and an empty HOME while other jobs ran on the other cores, took 328 s (935 passed, 3 expected failures); before this issue two such runs took 450 and 491 s (823 passed), against 625 s for one pytest process in the same conditions. Tests that run two workers of their own now share the cores, so the saving is less than half.
 
 A `.ci/run` of the commit before this issue, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 3078 s (51.3 minutes) of wall time, with `make test` at 648 s (823 passed, 3 expected failures, one pytest process) and the three core configurations, run at once on the same 2 cores, at 2338 s (triplet_sky130), 1645 s (triplet_sky130_rc) and 1225 s (triplet_sg13g2).

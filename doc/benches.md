@@ -147,7 +147,7 @@ The layout is the one with 25 um tail fingers and the I2 cascodes biased from IB
 | offset_systematic (mV) | -1 to 1 | below 1e-7 | below 1e-6 at every corner | -0.095 (ss_cold_low) | |
 | offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.151 (ss_cold_low) | |
 | tail13_error (%) | -5 to 5 | -0.57 (ff_cold_high) | -0.32 (ff_cold_high) | +0.74 (ss_cold_low) | |
-| tail2_error (%), every code | -5 to 5 | +1.15 (ss_hot_low, code 0) | +1.29 (ff_hot_low, code 0) | +1.42 (ff_hot_low, code 0) | |
+| tail2_error (%), every code | -5 to 5 | +1.15 (ss_hot_low, code 0) | +1.29 (ff_hot_low, code 0) | +1.43 (ff_hot_low, code 0) | |
 | gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ss_hot_low), missed | 3.81 (ss_hot_low), missed | 3.85 (ss_hot_low), missed | |
 | laser_cancellation (dB), stretch, tt only | min 10 | 9.64 at code 1, missed | 3.33, missed | not run | |
 
@@ -181,7 +181,7 @@ The tails' source wiring shows only with RC. On this layout it moves the systema
 
 ### The I2 tail at code 0
 
-The tail2 row judges I2 at every code, and the worst is at code 0 (I2 = 5 uA) at every corner but one. Before this sizing point the I2 cascode took its gate from an IR drop in the I2 reference branch, which scaled with the code, and at code 0 it left the I2 mirror near triode: +4.73 % on the schematic, and on the RC netlist at ff_cold_high -5.05 % with signoff's start-up file against +1.86 % without it, so that the reading moved by 7 % with the model's evaluation. The I2 cascodes now take their gate from the IB13 branch, whose bias does not follow the code (doc/sizing.md, "Results"), and I2 at code 0 reads +1.15 % on the schematic (ss_hot_low), +1.29 % with capacitance only and +1.42 % with RC (both ff_hot_low), from the runs of the table above.
+The tail2 row judges I2 at every code, and the worst is at code 0 (I2 = 5 uA) at every corner but one. Before this sizing point the I2 cascode took its gate from an IR drop in the I2 reference branch, which scaled with the code, and at code 0 it left the I2 mirror near triode: +4.73 % on the schematic, and on the RC netlist at ff_cold_high -5.05 % with signoff's start-up file against +1.86 % without it, so that the reading moved by 7 % with the model's evaluation. The I2 cascodes now take their gate from the IB13 branch, whose bias does not follow the code (doc/sizing.md, "Results"), and I2 at code 0 reads +1.15 % on the schematic (ss_hot_low), +1.29 % with capacitance only and +1.43 % with RC (both ff_hot_low), from the runs of the table above.
 
 The RC dc run folder at ff_cold_high of `signoff run signoff/triplet_sky130_rc.toml` was run again twice with ngspice, each on a core of its own (one-off, not in the repository): once with signoff's start-up file (`SPICE_USERINIT_DIR` at the run's `spice/` folder) and once with an empty start-up folder. I2 at code 0 read +0.169 % with the file and +0.149 % without it, 0.02 points apart against the 0.5 % that the issue allowed, and the other dc figures moved by less than 0.02 % (gm(0) 9.937 against 9.939 mS, I1 + I3 +0.519 against +0.532 %). The run took 82 s with the file and 119 s without it.
 
