@@ -743,6 +743,100 @@ def test_ramp_too_sparse_fails(tmp_path, count, gap, where):
         post.ramp_figures(tmp_path)
 
 
+# A tanh pair with a cubic beside it, whose expansion at 40 mV is known in closed form
+TANH_I0 = 1.2e-3
+TANH_V0 = 0.15
+TANH_C3 = 0.41
+
+
+def tanh_cubic_gm(v):
+    return TANH_I0 / TANH_V0 / np.cosh(v / TANH_V0) ** 2 + 3 * TANH_C3 * v**2
+
+
+def write_tanh_ramp(folder, span, step, drop=None, repeat_at=None):
+    """A ramp of tanh plus cubic from -span to +span in equal input steps, written as the bench writes it."""
+    v = np.linspace(-span, span, round(2 * span / step) + 1)
+    time = np.linspace(0, 6e-6 * span / 0.06, len(v))
+    i = TANH_I0 * np.tanh(v / TANH_V0) + TANH_C3 * v**3
+    if repeat_at is not None:
+        k = int(np.argmin(np.abs(v - repeat_at)))
+        time, v, i = np.insert(time, k, time[k]), np.insert(v, k, v[k]), np.insert(i, k, i[k])
+    columns = [("time", time), ("vpin", v), ("iout", i)]
+    write_wrdata(folder / "ramp", [column for column in columns if column[0] != drop])
+
+
+@pytest.mark.parametrize("span, step", [(0.06, 0.4e-3), (0.1, 0.1e-3)], ids=["new_step", "old_step"])
+def test_ramp_expansion_of_tanh_plus_cubic(tmp_path, span, step):
+    print(f"checking the ramp's expansion of tanh plus cubic over +-{span * 1e3:g} mV in {step * 1e3:g} mV steps")
+    write_tanh_ramp(tmp_path, span, step)
+    figures = post.ramp_figures(tmp_path)
+    expansion = tanh_cubic_gm(0.04) / tanh_cubic_gm(0.0)
+    print(f"  expansion_p40 = {figures['expansion_p40']:.6f}, m40 = {figures['expansion_m40']:.6f}, "
+          f"closed form {expansion:.6f}")
+    assert expansion == pytest.approx(1.18, abs=0.01)
+    assert figures["gm0_ms"] == pytest.approx(tanh_cubic_gm(0.0) * 1e3, rel=1e-3)
+    assert figures["expansion_p40"] == pytest.approx(expansion, rel=1e-3)
+    assert figures["expansion_m40"] == pytest.approx(expansion, rel=1e-3)
+
+
+@pytest.mark.parametrize("span", [0.04, 0.0405])
+def test_ramp_short_of_the_expansion_points_fails(tmp_path, span):
+    print(f"checking that a ramp of +-{span * 1e3:g} mV, short of 40 mV and its fit window, is refused")
+    write_tanh_ramp(tmp_path, span, 0.1e-3)
+    with pytest.raises(PostError, match=r"does not reach \+-0\.041 V"):
+        post.ramp_figures(tmp_path)
+
+
+@pytest.mark.parametrize("drop", ["time", "vpin", "iout"])
+def test_ramp_without_a_column_fails(tmp_path, drop):
+    print(f"checking that a ramp record without {drop} is refused")
+    write_tanh_ramp(tmp_path, 0.06, 0.4e-3, drop=drop)
+    with pytest.raises(PostError, match=rf"ramp: no vector {drop}"):
+        post.ramp_figures(tmp_path)
+
+
+def test_ramp_with_a_repeated_time_point_fails(tmp_path):
+    print("checking that a ramp record with a repeated time point is refused")
+    write_tanh_ramp(tmp_path, 0.06, 0.4e-3, repeat_at=0.02)
+    with pytest.raises(PostError, match=r"time points repeat or run back"):
+        post.ramp_figures(tmp_path)
+
+
+def ramp_deck_step(text):
+    """The ramp deck's span and input step in V, from its source and its transient line."""
+    ramp = re.search(r"^vdif\s+dif\s+0\s+pwl\(0\s+(\S+)\s+(\S+)\s+(\S+)\)", text, re.M)
+    tran = re.search(r"^tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", text, re.M)
+    if not ramp or not tran:
+        raise ValueError("the ramp deck has no pwl ramp or no transient line of the form that this test reads")
+    start, stop = float(ramp.group(1)), float(ramp.group(3))
+    seconds = float(ramp.group(2).rstrip("u")) * 1e-6
+    tmax = float(tran.group(3).rstrip("n")) * 1e-9
+    return start, stop, (stop - start) * tmax / seconds
+
+
+def test_ramp_deck_keeps_five_points_in_every_fit_window():
+    print("checking that benches/ramp.sp spans +-60 mV and leaves five points in every window of the fit")
+    text = (ROOT / "benches" / "ramp.sp").read_text()
+    start, stop, step = ramp_deck_step(text)
+    print(f"  ramp {start * 1e3:g} to {stop * 1e3:g} mV, {step * 1e3:.4g} mV a step")
+    assert start <= -0.06 and stop >= 0.06
+    assert math.floor(2 * post.HALF_WINDOW_V / step + 1e-9) >= 5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vdif dif 0 pwl(0 -0.06 6u 0.06)\ntran 24n 6u 0 24n\n", None),
+    ("vdif dif 0 dc 0\ntran 20n 6u 0 20n\n", "no pwl ramp"),
+], ids=["step_past_the_fit", "no_ramp"])
+def test_ramp_deck_reader_cases(text, message):
+    print("checking the ramp deck reader on a step just past the fit's need and on a deck without a ramp")
+    if message:
+        with pytest.raises(ValueError, match=message):
+            ramp_deck_step(text)
+        return
+    _, _, step = ramp_deck_step(text)
+    assert math.floor(2 * post.HALF_WINDOW_V / step + 1e-9) < 5
+
+
 # band_edge and ac_figures
 
 def test_band_edge_single_pole_fall(tmp_path):

@@ -278,7 +278,18 @@ def dc_figures(folder):
 def ramp_figures(folder):
     """Figures of the ramp bench: gm from the ramp's derivative."""
     path = Path(folder) / "ramp"
-    vpin, iout = need(read_table(path, 10), path, "vpin", "iout")
+    time, vpin, iout = need(read_table(path, 10), path, "time", "vpin", "iout")
+
+    # Refuse a record whose time points repeat or run back, and one that stops short of the expansion points
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        where = int(np.argmax(steps <= 0))
+        raise PostError(f"{path.name}: the time point {time[where + 1]:g} s follows {time[where]:g} s, "
+                        "so the ramp's time points repeat or run back")
+    reach = EXPANSION_V + HALF_WINDOW_V
+    if vpin.min() > -reach + 1e-9 or vpin.max() < reach - 1e-9:
+        raise PostError(f"{path.name}: the ramp spans {vpin.min():g} to {vpin.max():g} V and does not reach "
+                        f"+-{reach:g} V")
     gm0 = fitted_slope(vpin, iout, 0.0)
     if gm0 <= 0:
         raise PostError(f"gm(0) of {gm0:g} S from the ramp is not positive")
