@@ -87,8 +87,8 @@ def test_ideal_tails_take_mirror2_ratio_from_the_parameter_file():
     design = {**DESIGN, "tails": {"i2_fingers": 57, "diode2_fingers": 2, "mirror2_ratio": 30}}
     assert "FT2 S2 VSS VT2 30\n" in ideal_tails(design)(NETLIST)
 
-    # Refuse a parameter file without it, or with one that is not a positive number
-    for ratio in (None, 0, -28.5, "28.5", True):
+    # Refuse a parameter file without it, or with one that is not a positive finite number
+    for ratio in (None, 0, -28.5, "28.5", True, float("nan"), float("inf")):
         print(f"  refusing mirror2_ratio = {ratio!r}")
         tails = {"i2_fingers": 57, "diode2_fingers": 2}
         if ratio is not None:

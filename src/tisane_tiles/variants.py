@@ -1,6 +1,7 @@
 # Band and tail trade-off of the core schematic
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -66,9 +67,10 @@ def ideal_tails(design):
     """
     i1 = design["currents"]["i1_ma"] * 1e-3
     ratio2 = design["tails"].get("mirror2_ratio")
-    if isinstance(ratio2, bool) or not isinstance(ratio2, (int, float)) or not ratio2 > 0:
+    number = isinstance(ratio2, (int, float)) and not isinstance(ratio2, bool)
+    if not (number and math.isfinite(ratio2) and ratio2 > 0):
         raise SchematicError(f"the parameter file's [tails] table gives mirror2_ratio = {ratio2!r}, "
-                             "not a positive number")
+                             "not a positive finite number")
 
     def change(text):
         sinks = (f"IT1 S1 VSS {i1:g}\nIT3 S3 VSS {i1:g}\nVT2 IB2 VSS 0\nFT2 S2 VSS VT2 {ratio2:g}\n"
