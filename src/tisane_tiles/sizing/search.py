@@ -232,8 +232,8 @@ def run_search(functionals, tail, reference_a, ratio=8, crossed=True, block=2000
 
     functionals maps corner name to Functionals (tt first); tail is the relative sigma of one tail finger
     and its unit current in A, as (sigma, unit); needs maps each corner to what the tails need, as judge()
-    takes it; finger_w is the pair finger in um that the grid divides. The chosen point is the smallest met one, the larger margin first on a tie, or the best one
-    when none is met.
+    takes it; finger_w is the pair finger in um that the grid divides. The chosen point is the smallest met
+    one, the larger margin first on a tie, or the best one when none is met.
     """
     targets = targets or TARGETS
     wu, w2, i1, i2, steps = grid(finger_w)
