@@ -241,3 +241,90 @@ def test_failed_candidate_is_no_tuning_miss():
     from tisane_tiles.sizing.study import tuning_missed
     print("checking that a candidate that never ran is not taken for a tuning miss")
     assert not tuning_missed({"failed": "ngspice stopped", "bench": {}})
+
+
+def bench_item(tuning, drop=0.3, tag="a1_l0.25"):
+    """A candidate judged from hand-made bench figures at two corners, every figure met but the tuning."""
+    from tisane_tiles.sizing import candidates
+    corners = ("tt", "ss_hot_low")
+    dc = {c: {"gm0_ms": 7.0, "expansion_p40": 1.15, "expansion_m40": 1.15, "supply_ma": 3.5,
+              "tail13_error_pct": 1.0, "tail2_error_pct": 0.5} for c in corners}
+    figures = {"dc": dc, "twotone": {c: {"imd3_tuning_db": t} for c, t in zip(corners, tuning)},
+               "ac": {c: {"gm_bw_ghz": 3.0} for c in corners}}
+    rows, least = candidates.judge(figures, "sky130")
+    return {"tag": tag, "entry": {"l": 0.25, "drop": drop}, "bench": rows, "least_margin": least}
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+@pytest.mark.parametrize("offset, missed", [(-0.01, True), (0.01, False)])
+def test_tuning_missed_just_past_and_just_inside_the_budget(offset, missed, order):
+    from tisane_tiles.sizing.candidates import BENCH_TARGETS
+    from tisane_tiles.sizing.study import tuning_missed
+    sense, budget = BENCH_TARGETS["imd3_tuning_db"]
+    assert sense == "min"
+    tuning = (budget + offset, budget + 1.0)
+    if order == "worst last":
+        tuning = tuning[::-1]
+    print(f"judging a tuning of {tuning} dB against the {budget:g} dB budget, {order}")
+    assert tuning_missed(bench_item(tuning)) is missed
+
+
+@pytest.mark.parametrize("damage", ["no bench", "no tuning row", "no margin", "margin None", "margin text",
+                                    "margin bool", "margin nan", "margin inf"])
+def test_tuning_missed_refuses_a_missing_or_garbled_margin(damage):
+    from tisane_tiles.sizing.study import tuning_missed
+    print(f"checking that a candidate with {damage} is refused")
+    item = bench_item((13.0, 13.5))
+    row = item["bench"]["imd3_tuning_db"]
+    if damage == "no bench":
+        del item["bench"]
+    elif damage == "no tuning row":
+        del item["bench"]["imd3_tuning_db"]
+    elif damage == "no margin":
+        del row["margin"]
+    else:
+        row["margin"] = {"margin None": None, "margin text": "-0.1", "margin bool": True,
+                         "margin nan": float("nan"), "margin inf": float("inf")}[damage]
+    with pytest.raises(StudyError, match="tuning margin"):
+        tuning_missed(item)
+
+
+@pytest.mark.parametrize("figure", [float("nan"), float("inf"), "13.0", None])
+@pytest.mark.parametrize("corner", [0, 1])
+def test_garbled_tuning_figure_at_either_corner_fails(figure, corner):
+    print(f"checking that a tuning figure of {figure!r} at corner {corner} is refused")
+    tuning = [13.0, 13.0]
+    tuning[corner] = figure
+    with pytest.raises(StudyError, match="imd3_tuning_db"):
+        bench_item(tuning)
+
+
+def test_retry_takes_only_tuning_misses_at_lowered_outputs():
+    from tisane_tiles.sizing.candidates import BENCH_TARGETS
+    from tisane_tiles.sizing.study import lowered_misses
+    drops = study_kit("sky130").drop_candidates()
+    lowest, raised = min(drops), sorted(drops)[1]
+    budget = BENCH_TARGETS["imd3_tuning_db"][1]
+    print(f"picking the candidates to retry at a {lowest} V drop from misses and passes at {raised} and {lowest} V")
+    missed_raised = bench_item((budget - 0.01, budget + 1.0), raised, "missed at the raised drop")
+    met_raised = bench_item((budget + 0.01, budget + 1.0), raised, "met at the raised drop")
+    missed_lowest = bench_item((budget - 0.01, budget + 1.0), lowest, "missed at the lowest drop")
+    failed = {"tag": "failed", "entry": {"l": 0.25, "drop": raised}, "failed": "ngspice stopped",
+              "least_margin": -np.inf, "bench": {}}
+    confirmed = [met_raised, missed_lowest, missed_raised, failed]
+    assert lowered_misses(confirmed, lowest) == [missed_raised]
+    assert lowered_misses(confirmed[::-1], lowest) == [missed_raised]
+    assert lowered_misses([met_raised, missed_lowest, failed], lowest) == []
+
+
+@pytest.mark.parametrize("drop", [None, "0.3", float("nan"), 0.1])
+def test_retry_refuses_a_missing_or_garbled_drop(drop):
+    from tisane_tiles.sizing.study import lowered_misses
+    print(f"checking that a tuning miss with an output drop of {drop!r} is refused")
+    item = bench_item((11.0, 13.0))
+    if drop is None:
+        del item["entry"]["drop"]
+    else:
+        item["entry"]["drop"] = drop
+    with pytest.raises(StudyError, match="output drop"):
+        lowered_misses([item], min(study_kit("sky130").drop_candidates()))

@@ -1,6 +1,7 @@
 # Bench runs of the sizing study's candidates
 
 import hashlib
+import math
 import re
 from pathlib import Path
 
@@ -116,6 +117,14 @@ def judge(figures, kit_name):
             if name not in values:
                 raise StudyError(f"the {sources[name]} bench printed no {name} at {corner}")
             value = values[name]
+
+            # Refuse a figure that is not a finite number, because a later nan would never be taken for the worst
+            try:
+                finite = not isinstance(value, bool) and math.isfinite(value)
+            except TypeError:
+                finite = False
+            if not finite:
+                raise StudyError(f"the {sources[name]} bench gave {name} = {value!r} at {corner}, not a finite number")
             if sense == "min":
                 margin = (value - bound) / abs(bound)
             elif sense == "max":

@@ -298,7 +298,7 @@ def size(kit_name, build="build", resweep=False, workers=None):
 
         # Put a point whose lowered outputs missed the tuning on the benches again with its outputs at their highest
         if not passing:
-            for item in [item for item in confirmed if tuning_missed(item) and item["entry"]["drop"] > min(kit.drop_candidates())]:
+            for item in lowered_misses(confirmed, min(kit.drop_candidates())):
                 raised = at_highest_outputs(parts, item["entry"], targets)
                 confirmed.append(confirm_or_fail(parts, raised, f"a{attempt}_l{raised['l']:g}_high"))
             passing = [item for item in confirmed if item["least_margin"] >= 0]
@@ -362,9 +362,39 @@ def check(kit_name, text, build="build", resweep=False):
     return parts
 
 
+def finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def tuning_missed(item):
-    """A candidate that ran on the benches and missed the tuning at 700 MHz."""
-    return "failed" not in item and item["bench"]["imd3_tuning_db"]["margin"] < 0
+    """A candidate that ran on the benches and missed the tuning at 700 MHz; one without a tuning margin is refused."""
+    if "failed" in item:
+        return False
+    bench = item.get("bench")
+    row = bench.get("imd3_tuning_db") if isinstance(bench, dict) else None
+    margin = row.get("margin") if isinstance(row, dict) else None
+    if not finite_number(margin):
+        raise StudyError(f"candidate {item.get('tag', '(untagged)')} has no finite tuning margin on the benches "
+                         f"(imd3_tuning_db row {row!r})")
+    return margin < 0
+
+
+def lowered_misses(confirmed, lowest_drop):
+    """The candidates that missed the tuning with their outputs below the highest, to be retried at the highest."""
+    retried = []
+    for item in confirmed:
+        if not tuning_missed(item):
+            continue
+
+        # Refuse a drop that no window gives, so that a garbled entry is not taken for one at the highest outputs
+        entry = item.get("entry")
+        drop = entry.get("drop") if isinstance(entry, dict) else None
+        if not finite_number(drop) or drop < lowest_drop - 1e-9:
+            raise StudyError(f"candidate {item.get('tag', '(untagged)')} has an output drop of {drop!r}, "
+                             f"not a number from {lowest_drop} V up")
+        if drop > lowest_drop:
+            retried.append(item)
+    return retried
 
 
 def at_highest_outputs(parts, entry, targets):
