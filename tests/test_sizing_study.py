@@ -328,3 +328,23 @@ def test_retry_refuses_a_missing_or_garbled_drop(drop):
         item["entry"]["drop"] = drop
     with pytest.raises(StudyError, match="output drop"):
         lowered_misses([item], min(study_kit("sky130").drop_candidates()))
+
+
+@pytest.mark.parametrize("log, message", [
+    ("gm0_ms = 8.5\nexpansion_p40 = e\n", r"expansion_p40 = e, which is not a number"),
+    ("gm0_ms = 8.5\ngm0_ms = 8.6\n", r"printed gm0_ms twice"),
+], ids=["not_a_number", "twice"])
+def test_printed_figures_refuse_a_garbled_line(log, message):
+    from tisane_tiles.sizing.candidates import printed_figures
+
+    print(f"checking that a deck's printed figures are refused: {message}")
+    with pytest.raises(StudyError, match=message):
+        printed_figures(log)
+
+
+def test_printed_figures_read_each_number():
+    from tisane_tiles.sizing.candidates import printed_figures
+
+    print("checking that a deck's printed figures are read once each, as numbers")
+    assert printed_figures("gm0_ms = 8.5\n  expansion_p40 = 1.18e0\nnote = text\n") == {"gm0_ms": 8.5,
+                                                                                        "expansion_p40": 1.18}

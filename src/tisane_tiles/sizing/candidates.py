@@ -83,7 +83,10 @@ def printed_figures(log):
     for name, value in re.findall(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         if name in found:
             raise StudyError(f"the deck printed {name} twice")
-        found[name] = float(value)
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise StudyError(f"the deck printed {name} = {value}, which is not a number") from None
     return found
 
 
