@@ -67,6 +67,13 @@ def test_via_column_needs_cuts_for_its_current(cuts, failed):
     assert bool(over) == failed
 
 
+def test_zero_current_is_a_load_of_zero():
+    print("one strap that carries 0 mA, as an int and as a float")
+    for current in (0, 0.0):
+        worst, over = check_straps(record(("VSS", 1.0, current, 1.0)))
+        assert worst[0] == 0.0 and over == []
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda r: r.update(vias={"VSS": 1}), "not a list"),
     (lambda r: r.update(vias=[{"net": "VSS", "layer": "via1", "current_ma": 0.1, "limit_ma_per_cut": 0.08}]),
@@ -78,6 +85,12 @@ def test_via_column_needs_cuts_for_its_current(cuts, failed):
     (lambda r: r["straps"][0].update(width_um=0), "not a positive number"),
     (lambda r: r["straps"][0].update(limit_ma_per_um="2.8"), "not a positive number"),
     (lambda r: r["straps"][0].update(current_ma=math.nan), "not a positive number"),
+    (lambda r: r["straps"][0].update(current_ma=False), r"current_ma = False, not a positive number"),
+    (lambda r: r["straps"][0].update(current_ma=True), r"current_ma = True, not a positive number"),
+    (lambda r: r["straps"][0].update(current_ma=-0.1), r"current_ma = -0.1, not a positive number"),
+    (lambda r: r.update(vias=[{"net": "VSS", "layer": "via1", "cuts": 2, "current_ma": False,
+                               "limit_ma_per_cut": 0.08}]), r"via 1 gives current_ma = False"),
+    (lambda r: r["straps"][0].update(width_um=True), r"width_um = True, not a positive number"),
 ])
 def test_missing_or_garbled_record_fails(damage, message):
     garbled = copy.deepcopy(record(("VSS", 1.0, 0.1, 1.0)))
