@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from tisane_tiles.checks import check_cell, run_check
+from tisane_tiles.checks.__main__ import main as check_main
 from tisane_tiles.core import core_cells
 from tisane_tiles.kits import KitError, get_kit
 from tisane_tiles.primitives import library
@@ -491,6 +492,19 @@ def test_command_exit_codes(built, tmp_path):
     # Refuse a kit that is not on this machine and a cell that is not in the library
     assert command("--kit", "nokit", "--build", str(built)).returncode == 2
     assert command("--kit", "sky130", "--build", str(built), "--cells", "pair_r9_tiny").returncode == 2
+
+
+def test_run_with_no_passing_check_fails(built, tmp_path, capsys):
+    print("check-layout on mim_small alone, whose only outcome is N/A")
+    assert check_main(["--kit", "sky130", "--build", str(tmp_path), "--cells", "mim_small"]) == 1
+    out = capsys.readouterr().out
+    assert "check-layout: none mim_small N/A (" in out
+    assert out.splitlines()[-1] == "check-layout: sky130 1 cells, 0 passed, 0 failed, 1 not applicable: FAIL"
+
+    print("check-layout on mim_small and guard_ring_small, one N/A and one pass")
+    assert check_main(["--kit", "sky130", "--build", str(built), "--cells", "mim_small", "guard_ring_small"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == "check-layout: sky130 2 cells, 1 passed, 0 failed, 2 not applicable: PASS"
 
 
 # Planted faults
