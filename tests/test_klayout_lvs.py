@@ -133,6 +133,29 @@ def test_deck_that_cannot_start_fails(sg13g2, built_pair, monkeypatch, tmp_path)
     assert not ok and "exited with" in line
 
 
+def test_command_exits_0_on_a_passing_cell_and_1_on_a_failing_one(built_pair, tmp_path, capsys):
+    _, pair = built_pair
+    gds = tmp_path / "sg13g2" / "gds" / f"{pair.name}.gds"
+    gds.parent.mkdir(parents=True)
+    shutil.copyfile(built_pair[0] / "sg13g2" / "gds" / f"{pair.name}.gds", gds)
+    print(f"calling klayout-lvs on {pair.name}, which is built")
+    assert klayout_lvs.main(["--kit", "sg13g2", "--build", str(tmp_path), "--cells", pair.name]) == 0
+    out = capsys.readouterr().out
+    assert "klayout-lvs: pair_r8_small PASS (3 devices and 6 nets matched)" in out
+    assert out.splitlines()[-1] == "klayout-lvs: sg13g2 1 cells, 1 passed, 0 failed: PASS"
+
+    print(f"calling klayout-lvs on {pair.name} and mim_small, which has no GDS")
+    assert klayout_lvs.main(["--kit", "sg13g2", "--build", str(tmp_path), "--jobs", "2",
+                             "--cells", pair.name, "mim_small"]) == 1
+    out = capsys.readouterr().out
+    assert "klayout-lvs: pair_r8_small PASS" in out and "klayout-lvs: mim_small FAIL (no GDS at" in out
+    assert out.splitlines()[-1] == "klayout-lvs: sg13g2 2 cells, 1 passed, 1 failed: FAIL"
+
+    print("calling klayout-lvs on mim_small alone")
+    assert klayout_lvs.main(["--kit", "sg13g2", "--build", str(tmp_path), "--cells", "mim_small"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "klayout-lvs: sg13g2 1 cells, 0 passed, 1 failed: FAIL"
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--kit", "nokit"], "nokit"),
     (["--kit", "sky130"], "no KLayout LVS deck"),
