@@ -2,10 +2,11 @@
 
 import shutil
 
+import klayout.db as db
 import pytest
 
 from tisane_tiles import klayout_lvs
-from tisane_tiles.klayout_lvs import LvsError, cdl, judge, run_deck, verdict
+from tisane_tiles.klayout_lvs import LvsError, cdl, judge, judge_xref, run_deck, verdict
 from tisane_tiles.primitives import MimCap, RatioedPair
 
 
@@ -109,6 +110,73 @@ def test_log_that_does_not_say_match_fails(passed_run):
     with pytest.raises(LvsError, match="log does not say"):
         verdict(work / "pair_r8_small.lvsdb", "Congratulations! Netlists match.\nERROR : Netlists don't match",
                 "pair_r8_small")
+
+
+def bridge(branches):
+    """A netlist of one circuit QUAD with pins A and B and a resistor on each (net, net, ohms) branch."""
+    netlist = db.Netlist()
+    resistor = db.DeviceClassResistor()
+    resistor.name = "RES"
+    netlist.add(resistor)
+    circuit = db.Circuit()
+    circuit.name = "QUAD"
+    netlist.add(circuit)
+    nets = {}
+    for name in ("A", "B"):
+        nets[name] = circuit.create_net(name)
+        circuit.connect_pin(circuit.create_pin(name), nets[name])
+    for number, (first, second, ohms) in enumerate(branches, start=1):
+        device = circuit.create_device(resistor, f"R{number}")
+        device.set_parameter("R", ohms)
+        for terminal, name in (("A", first), ("B", second)):
+            if name not in nets:
+                nets[name] = circuit.create_net(name)
+            device.connect_terminal(terminal, nets[name])
+    return netlist
+
+
+def compared(layout_ohms, schematic_ohms):
+    """Compare two four-resistor bridges from A to B, over inner nets N1 and N2 in the layout and X and Y in the
+    schematic, and return the cross-reference and the two netlists."""
+    layout = bridge(zip(("A", "N1", "A", "N2"), ("N1", "B", "N2", "B"), layout_ohms))
+    schematic = bridge(zip(("A", "X", "A", "Y"), ("X", "B", "Y", "B"), schematic_ohms))
+    xref = db.NetlistCrossReference()
+    db.NetlistComparer().compare(layout, schematic, xref)
+
+    # Hand the netlists back as well, because the cross-reference refuses to be read once they are freed
+    return xref, layout, schematic
+
+
+def net_statuses(xref):
+    pair = next(iter(xref.each_circuit_pair()))
+    return {net.first().name: str(net.status()) for net in xref.each_net_pair(pair)}
+
+
+MATCHED_LOG = "Congratulations! Netlists match.\n"
+
+
+def test_bridge_of_unequal_resistors_passes():
+    print("comparing a bridge of 1, 2, 3 and 4 kohm with itself")
+    xref, *netlists = compared((1e3, 2e3, 3e3, 4e3), (1e3, 2e3, 3e3, 4e3))
+    assert net_statuses(xref) == {"A": "Match", "B": "Match", "N1": "Match", "N2": "Match"}
+    assert judge_xref(xref, MATCHED_LOG, "QUAD") == "4 devices and 4 nets matched"
+
+
+def test_bridge_with_a_swapped_pair_fails():
+    print("comparing a bridge whose 2 and 4 kohm resistors are swapped in the layout")
+    xref, *netlists = compared((1e3, 4e3, 3e3, 2e3), (1e3, 2e3, 3e3, 4e3))
+    with pytest.raises(LvsError, match="netlists differ: 2 nets, 0 devices and 0 pins unmatched"):
+        judge_xref(xref, MATCHED_LOG, "QUAD")
+
+
+def test_symmetric_nets_matched_with_a_warning_fail():
+    print("comparing a bridge of four equal 1 kohm resistors, whose inner nets KLayout cannot tell apart")
+    xref, *netlists = compared((1e3,) * 4, (1e3,) * 4)
+    statuses = net_statuses(xref)
+    print(f"  net statuses {statuses}")
+    assert statuses == {"A": "Match", "B": "Match", "N1": "MatchWithWarning", "N2": "MatchWithWarning"}
+    with pytest.raises(LvsError, match="match only ambiguously: 2 nets, 0 devices and 0 pins matched with a warning"):
+        judge_xref(xref, MATCHED_LOG, "QUAD")
 
 
 def test_failed_exit_after_a_match_fails(built_pair, passed_run):

@@ -66,16 +66,23 @@ def judge_xref(xref, log_text, cell_name):
 
     # Count what did not match, so a failure says where to look; Circuit.each_net on a read database corrupts
     # KLayout 0.30.8's heap, so the pairs are counted instead
-    match = db.NetlistCrossReference.Match
+    match, warning = db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning
     net_pairs = [net.status() for net in xref.each_net_pair(pair)]
     device_pairs = [device.status() for device in xref.each_device_pair(pair)]
-    pins = sum(1 for pin in xref.each_pin_pair(pair) if pin.status() != match)
-    nets = sum(1 for status in net_pairs if status != match)
-    devices = sum(1 for status in device_pairs if status != match)
-    matched = pair.status() == match
+    pin_pairs = [pin.status() for pin in xref.each_pin_pair(pair)]
+    pins, nets, devices = (sum(1 for status in statuses if status not in (match, warning))
+                           for statuses in (pin_pairs, net_pairs, device_pairs))
+    matched = pair.status() in (match, warning)
     counts = (len(device_pairs), len(net_pairs))
     if not matched or nets or devices or pins:
         raise LvsError(f"netlists differ: {nets} nets, {devices} devices and {pins} pins unmatched")
+
+    # Refuse a match with warning as well. KLayout gives it to symmetric nets that it paired by an arbitrary
+    # choice, so the deck could not tell the two nets apart and a layout with them swapped would pass too.
+    pins, nets, devices = (statuses.count(warning) for statuses in (pin_pairs, net_pairs, device_pairs))
+    if pair.status() == warning or nets or devices or pins:
+        raise LvsError(f"netlists match only ambiguously: {nets} nets, {devices} devices and {pins} pins "
+                       f"matched with a warning")
     if "Netlists don't match" in log_text or "Congratulations! Netlists match." not in log_text:
         raise LvsError("the cross-reference matches but the deck's log does not say that the netlists match")
     return f"{counts[0]} device{'s' if counts[0] != 1 else ''} and {counts[1]} nets matched"
