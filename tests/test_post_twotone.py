@@ -203,6 +203,53 @@ def test_longer_record_is_read_over_its_last_window(tmp_path):
     assert figures["imd3_k7_dbc"] == pytest.approx(short["imd3_k7_dbc"], abs=1e-6)
 
 
+# Coverage of the window's ends
+
+END = START + 200e-9
+GRID = END - 200e-9 + STEP * np.arange(post.WINDOW_SAMPLES)
+
+
+def gapped_times(start_gap=1.0, end_gap=1.0):
+    """Time points off the window's grid at most a step apart, but for a step of start_gap steps centred on the
+    window's first sample and one of end_gap steps that ends on the record's last point."""
+    before = GRID[0] - STEP * (0.5 * start_gap + np.arange(4)[::-1])
+    first, last = GRID[0] + 0.5 * start_gap * STEP, END - end_gap * STEP
+    middle = np.linspace(first, last, math.ceil((last - first) / STEP) + 1)
+    return np.concatenate([before, middle, [END]])
+
+
+def unit_cosine(time):
+    return np.cos(2 * math.pi * F1 * time)
+
+
+@pytest.mark.parametrize("start_gap, end_gap", [(1.0, 1.0), (1.0, 0.5), (0.5, 1.0)])
+def test_steps_of_one_window_step_across_its_ends_pass(start_gap, end_gap):
+    print(f"resampling a unit cosine with steps of {start_gap} and {end_gap} window steps across the window's ends")
+    time = gapped_times(start_gap, end_gap)
+    window = post.coherent_window(time, unit_cosine(time), F1, F2)
+    error = np.max(np.abs(window - unit_cosine(GRID)))
+    print(f"  worst error {error:.3g}")
+    assert error < 1e-3
+
+
+@pytest.mark.parametrize("start_gap, end_gap, widest", [
+    (1.001, 1.0, 1.001), (1.0, 1.001, 1.001), (20.0, 1.0, 20.0), (1.0, 20.0, 20.0), (1.5, 3.0, 3.0), (3.0, 1.5, 3.0)])
+def test_gap_across_either_end_of_the_window_fails(start_gap, end_gap, widest):
+    print(f"resampling a record with steps of {start_gap} and {end_gap} window steps across the window's ends")
+    time = gapped_times(start_gap, end_gap)
+    with pytest.raises(PostError, match=rf"time step reaches {1e12 * widest * STEP:.4g} ps") as error:
+        post.coherent_window(time, unit_cosine(time), F1, F2)
+    print(f"  {error.value}")
+
+
+def test_record_with_two_points_in_its_window_fails():
+    print("resampling a record of fine points up to the window and two points at its end")
+    time = np.concatenate([GRID[0] - 2 * STEP - STEP * np.arange(8)[::-1], [END - STEP / 2, END]])
+    with pytest.raises(PostError, match="time step reaches") as error:
+        post.coherent_window(time, unit_cosine(time), F1, F2)
+    print(f"  {error.value}")
+
+
 def test_tones_disagree(tmp_path):
     print("checking that tones of 700 and 710 MHz are refused against a 700 and 705 MHz record", flush=True)
     write_folder(tmp_path, {0: A3, 7: 3 * A3}, tones=(700e6, 710e6))

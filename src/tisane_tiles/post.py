@@ -390,8 +390,14 @@ def coherent_window(time, signal, f1, f2, samples=WINDOW_SAMPLES):
     if time[0] > grid[0] + 1e-6 * step:
         raise PostError(f"the record covers {1e9 * (time[-1] - time[0]):.4g} ns, the window needs "
                         f"{1e9 * span:.4g} ns")
-    inside = time >= grid[0] - step
-    widest = np.max(np.diff(time[inside])) if np.count_nonzero(inside) > 1 else np.inf
+
+    # Measure every step from the last point at or before the window's first sample, or from a step before that
+    # sample if it is earlier, to the record's end. A gap across the window's start must count, and since the
+    # window ends a step before the last point, the gap across its end is among these steps as well.
+    first = min(np.searchsorted(time, grid[0] + 1e-6 * step, side="right") - 1,
+                np.searchsorted(time, grid[0] - step, side="left"))
+    covering = time[first:]
+    widest = np.max(np.diff(covering)) if len(covering) > 1 else np.inf
     if widest > step * (1 + 1e-6):
         raise PostError(f"the record's time step reaches {1e12 * widest:.4g} ps, over the window's "
                         f"{1e12 * step:.4g} ps")
