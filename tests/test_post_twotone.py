@@ -242,6 +242,17 @@ def test_gap_across_either_end_of_the_window_fails(start_gap, end_gap, widest):
     print(f"  {error.value}")
 
 
+def test_coarse_points_that_the_first_sample_is_interpolated_from_fail():
+    print("resampling a record whose points before the window, which the first sample leans on, are 40 steps apart")
+    time = gapped_times()
+    before = time[time < GRID[0]]
+    coarse = before[-1] - 40 * STEP * np.arange(1, 4)[::-1]
+    time = np.concatenate([coarse, time[time >= before[-1]]])
+    with pytest.raises(PostError, match=rf"time step reaches {1e12 * 40 * STEP:.4g} ps") as error:
+        post.coherent_window(time, unit_cosine(time), F1, F2)
+    print(f"  {error.value}")
+
+
 def test_record_with_two_points_in_its_window_fails():
     print("resampling a record of fine points up to the window and two points at its end")
     time = np.concatenate([GRID[0] - 2 * STEP - STEP * np.arange(8)[::-1], [END - STEP / 2, END]])

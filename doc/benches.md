@@ -45,7 +45,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 | Bench | Analysis | Figures |
 |---|---|---|
 | dc | sweep of -200 to 200 mV in 4 mV steps at the default code, +-5 mV at every code, +-50 mV in 5 mV steps at k = 7, operating points at -40, 0 and +40 mV, and one at zero input for every code | gm0_ms, gm0_k0_ms to gm0_k7_ms, expansion_p40, expansion_m40, offset_mv, offset_k7_mv, supply_ma, tail13_error_pct, tail2_error_pct, tail2_error_code, tail2_error_k0_pct to tail2_error_k7_pct, source_min_v, a1_ms, a3 |
-| ramp | transient ramp from -100 to 100 mV in 10 us, 5 ns steps, default code | gm0_ms, expansion_p40, expansion_m40 |
+| ramp | transient ramp from -60 to 60 mV in 6 us, 20 ns steps (0.4 mV of input), default code | gm0_ms, expansion_p40, expansion_m40 |
 | ac | 10 MHz to 50 GHz, 50 points a decade, default code | gm_10mhz_ms, gm_bw_ghz, gm_bw_rise, cin_ff |
 | offset | a servo loop that drives the input until the output current difference is zero, one operating point at the default code and one at k = 7 | offset_mv, offset_k7_mv |
 | twotone | two tones at 700 and 705 MHz, 20 mV peak each, 20 ns settling and a 200 ns window, at k = 0 and k = 7 | imd3_k0_dbc, imd3_k7_dbc, imd3_tuning_db, the phase of each product at both codes |
@@ -55,6 +55,16 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
 The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. The IB2 pin is the top of the IB2 diode, and at a small reference MD2's gate lies below the cascode gate that IB13 sets, so MR2 runs in its linear region with a few millivolts across it and MD2's drain sits at its own gate voltage, while the output cascode holds MT2's drain higher. On the SKY130 schematic MR2 keeps 1.5 to 2.7 mV at code 0 at the hot corners, MD2's gate is 0.34 V or more, and I2 reads at most +1.15 % (ss_hot_low, code 0); I1 + I3 stays within -0.57 to +0.09 % over the five corners. On the SG13G2 schematic the 25 um I2 finger carries 1.4 uA at code 0 at a gate voltage of 0.05 to 0.23 V, MR2 keeps 1 to 7 mV, and MT2's drain sits 0.1 to 0.35 V above MD2's, which the kit's lv NMOS at L = 4 um turns into about 10 % of drain current: I2 reads +3.72 to +9.64 % at code 0 over the corners, and I1 + I3 up to +4.67 % (ff_hot_low). The errors come from the schematic runs of "Results at schematic level"; the node voltages were read with one-off operating points of the dc bench's netlist that are not in the repository (doc/sizing.md, "Results").
+
+The ramp is the second path to the expansion, so it runs on every netlist that is signed off, and its time points set its cost, which on the RC netlist is about 2 s a step. It runs from -60 to +60 mV at 20 mV/us, with a step of 0.4 mV of input. That is the widest step that still leaves five points in every +-1 mV window of the post script's line fit, so no ramp with fewer points could be read, and `tests/test_post.py` holds the deck to it. The post script refuses a record whose time points repeat or run back, and one that does not reach +-41 mV. The table compares the ramp with one of four times as many points (5 ns steps) on the same netlist, each a one-off ngspice run of a signoff run folder with the ramp's two lines changed (not in the repository), on the C-extracted SKY130 core of `signoff run signoff/triplet_sky130.toml` and on the SG13G2 schematic of `signoff run signoff/triplet_sg13g2.toml`:
+
+| Netlist and corner | 300 steps, +40 / -40 mV | 1200 steps, +40 / -40 mV | difference (%) | time, 300 and 1200 steps (s) |
+|---|---|---|---|---|
+| SKY130, C-extracted, tt | 1.18807 / 1.18636 | 1.18699 / 1.18744 | +0.091 / -0.091 | 6.7, 18.6 |
+| SKY130, C-extracted, ss_hot_low | 1.13186 / 1.13060 | 1.13107 / 1.13140 | +0.070 / -0.071 | 6.6, 17.6 |
+| SG13G2, schematic, tt | 1.25011 / 1.24788 | 1.24878 / 1.24921 | +0.107 / -0.106 | 2.9, 7.3 |
+
+Every difference is within the 0.2 % that the bench allows. The two sides move by the same amount in opposite senses, because the coarser grid places the ends of the fit windows differently at +40 and -40 mV. The ramp still tells a wrong design apart: `signoff sim signoff/triplet_sky130.toml ramp` on a copy with the patch of the fault outer_ratio_one (A = 1), laid out and extracted, read expansion_ramp_pos at 0.896 to 0.944 and expansion_ramp_neg at 0.897 to 0.945 over the five corners, against the row's 1.1.
 
 Note that offset_mv of the dc bench is the systematic offset. It is the zero crossing of the default-code sweep, and offset_k7_mv is that of the +-5 mV sweep at k = 7, or of the +-50 mV sweep in 5 mV steps at k = 7 where the fine one does not cross zero. The offset bench gives the same figures with mismatch on, once for each of the 40 samples that signoff draws. A current-controlled source sets the input to -10 Mohm times the output current difference, so that with gm near 6 mS the loop gain is about 6e4 and each code takes one operating point instead of a sweep. The bench also prints what is left of the output current difference (servo_residual_ua, servo_residual_k7_ua), which no row judges. `tests/test_offset_servo.py` runs it on one mismatch sample (seed 3) at tt of both kits beside the former bench, a sweep of +-20 mV in 0.5 mV steps and its zero crossing (`tests/cases/offset_sweep.sp`), and holds the two within 5 uV at both codes on a sample whose offsets lie well above that, so that a factor of 2 or a wrong sign would fail. In its runs on the committed parameter files the two paths agreed within 0.1 uV (SKY130 +0.3424 and +0.6431 mV, SG13G2 +0.4230 and +0.9585 mV at the default code and k = 7).
 
