@@ -380,19 +380,14 @@ the run that covers it now.
        k = 7 (ss_cold_low), where capacitance only reads below 1e-6 mV, and
        I1 + I3 reads 0.74 % high at ss_cold_low (``doc/benches.md``, "The
        extracted core"), on the layout with 25 um tail fingers. Run:
-       ``make signoff-rc KIT=sky130`` (outside CI, SIGNOFF OPEN), on the
-       layout with 10 um tail fingers and not run on the present one: 13 of
-       15 rows met with RC at every corner, the tuning at 11.44 dB
-       (ff_hot_low), the band at 1.91 GHz (ss_hot_low), the offsets and
-       tails as the RC dc configuration reads them. The ramp rows are open,
-       because 4 of 5 RC ramp runs did not end within 90 minutes
-       (``doc/benches.md``, "The extracted core"). The two-tone records are
-       now resampled from ngspice's time points, which took the spread of
-       two extractions at tt from 11.32 against 3.94 dB to 12.17 against
-       11.76 dB. The SG13G2 core is not laid out yet.
-     - ``triplet_sky130-rc:spec:expansion_ramp_pos``,
-       ``triplet_sky130-rc:spec:expansion_ramp_neg``, ``triplet_sg13g2:*``
-       (no layout)
+       ``make signoff-rc KIT=sky130`` (outside CI) with the ramp of 300
+       steps, on the same layout: every binding row met with RC at every
+       corner, the ramp rows at 1.131 (ss_hot_low), the tuning at 11.89 dB
+       (ff_hot_low) and the band at 2.00 GHz (ss_hot_low); each RC ramp run
+       took 139 to 363 s (``doc/benches.md``, "The extracted core"). On the
+       former layout the 2000-step ramp outran 90 minutes at four corners.
+       The SG13G2 core is not laid out yet.
+     - ``triplet_sg13g2:*`` (no layout)
    * - 20
      - The kits' current limits hold for 90 C, while the specification runs
        to 125 C, and SKY130 gives no limit for li1 and licon.
@@ -503,9 +498,11 @@ the run that covers it now.
        Run: ``make core KIT=sky130``: the core falls from 1856 to 1426 MOS
        fingers (286 tail fingers against 680) and from 1860 to 1429
        extracted devices. The CI count in the README ("CI time") is renewed
-       from this issue's runs: triplet_sky130 877 s, triplet_sg13g2 287 s
-       and triplet_sky130_rc 432 s on 2 cores, 26.6 minutes for the three
-       against the two core configurations' 40.
+       from the runs on the 25 um tails: triplet_sky130 877 s, triplet_sg13g2
+       287 s and triplet_sky130_rc 432 s on 2 cores, 26.6 minutes for the
+       three against the two core configurations' 40; with the ramp of 300
+       steps that followed, triplet_sky130 counts 815 s and the three 25.6
+       minutes.
      - none
    * - 27
      - Pairs 1 and 3 are mirror images as devices but not as wiring: every

@@ -174,7 +174,7 @@ The placement record lists every strap, trunk and via2 array with its current, w
 
 The last `make core KIT=sky130` drew a block of 375.7 um by 299.9 um, 112 649 um2 (signoff's area figure), with 1426 MOS fingers (1054 pair and neutraliser fingers, 143 mirror and 143 cascode fingers in the tails, 86 dummies), 1 bias resistor and 2 MIM plates, 1429 devices in the extracted netlist, where the 10 um tail fingers had given 1856 MOS fingers in 375.2 um by 331.5 um. `make check-layout KIT=sky130` gave `centroid triplet_core PASS (worst 0.000 um, M1A/M1B, limit 0.005 um)` and `guard_ring triplet_core PASS (2 rings with one hole, 1427 device shapes inside, 348 tap strips apart)`.
 
-`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` runs every row with RC outside CI; it was last run on the layout with 10 um tail fingers, where it met every other row with RC at every corner and left the two ramp rows open, because the RC ramp outran 90 minutes at four corners, and it was not run on this layout. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.854 mV at k = 7 against 2.0, on this layout). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. On this layout the layout took 0.5 to 1.7 dB of the tuning (13.04 dB at ff_hot_low with capacitance only), and I2 at code 0 reads +1.29 % with capacitance only and +1.43 % with RC (both at ff_hot_low).
+`signoff run signoff/triplet_sky130.toml` extracts the core with capacitance only and runs every bench on it. Its last run ended in SIGNOFF PASS, with DRC (the KLayout deck and Magic's full rules), LVS and every binding row met at every corner and all seven faults caught: outer_ratio_one, inner_uncrossed, inner_uncrossed_expansion, tail_finger_lvs, tail_finger_current, tail_output_finger and ring_open. `signoff run signoff/triplet_sky130_rc.toml` judges the dc bench's rows on the RC netlist in CI. `make signoff-rc KIT=sky130` runs every row with RC outside CI. With the ramp of 300 steps it met every binding row with RC at every corner on this layout, the ramp rows among them (1.131 at ss_hot_low), where the 2000-step ramp had outrun 90 minutes at four corners on the former layout. `make offset-mc KIT=sky130` gives the offset sigma with the kit's per-bin mismatch library on the extracted core (1.854 mV at k = 7 against 2.0, on this layout). `doc/benches.md` ("The extracted core") puts the schematic, extracted and Monte Carlo figures side by side and shows where the layout costs margin. On this layout the layout took 0.5 to 1.7 dB of the tuning (13.04 dB at ff_hot_low with capacitance only, 11.89 dB with RC), and I2 at code 0 reads +1.29 % with capacitance only and +1.43 % with RC (both at ff_hot_low).
 
 ## Sign-off
 
@@ -201,7 +201,7 @@ The time per run below is the ngspice time of one run with a core of its own, on
 | primitives_sky130, primitives_sg13g2 | DRC, LVS and extraction of 28 cells a kit, pair, mirror and MIM benches at 5 corners, 2 layout faults a kit | 2 | | in `make test` (below) |
 | triplet_sky130 | DRC, LVS and extraction with capacitance only | 3 | 70 s, 24 s, 22 s | 58 s |
 | triplet_sky130 | dc, 5 corners | 5 | 17.8 s | 44 s |
-| triplet_sky130 | ramp, 5 corners | 5 | 31.4 s | 79 s |
+| triplet_sky130 | ramp, 5 corners | 5 | 6.8 s | 17 s |
 | triplet_sky130 | ac, 5 corners | 5 | 2.5 s | 6 s |
 | triplet_sky130 | twotone, codes 0 and 7, 5 corners | 5 | 65.9 s | 165 s |
 | triplet_sky130 | laser, tt | 1 | 73.9 s | 37 s |
@@ -215,7 +215,7 @@ The time per run below is the ngspice time of one run with a core of its own, on
 | triplet_sky130_rc | dc with RC, 5 corners | 5 | 133.5 s | 334 s |
 | triplet_sg13g2 | every bench and its 3 faults at schematic level | 1 | 573 s | 287 s |
 
-Counted this way, triplet_sky130 takes 877 s and triplet_sg13g2 287 s: 1164 s, 19.4 minutes for the two core configurations against their 40. triplet_sky130_rc adds 432 s, which brings the three to 1596 s, 26.6 minutes, and `make test` (below) about 5.5 minutes more. The 25 um tail fingers took the C-extracted core from 1856 to 1426 MOS fingers, and its runs got faster with it: the two-tone runs from 103.6 to 65.9 s, the dc runs from 33.0 to 17.8 s and the offset samples from 5.0 to 2.4 s. The dc runs with RC read 59.5 to 250.8 s over the corners (ss_cold_low the slowest), against 177.8 s a run on the former layout. They depend on the extraction as well as on the layout: the ff_cold_high folder took 82 s on one RC extraction of this layout and 193 s on another, with the same deck, because the second took dynamic gmin stepping 36 times against 4 (one-off runs, "The I2 tail at code 0" in `doc/benches.md`).
+Counted this way, triplet_sky130 takes 815 s and triplet_sg13g2 287 s: 1102 s, 18.4 minutes for the two core configurations against their 40. triplet_sky130_rc adds 432 s, which brings the three to 1534 s, 25.6 minutes, and `make test` (below) about 5.5 minutes more. The ramp runs over +-60 mV in 300 steps since the RC ramp rows were taken up (`doc/benches.md`, "Benches"); its five run folders with capacitance only, rewritten to the new ramp and timed one at a time on one core (one-off), took 6.55 to 7.05 s a run against 31.4 s for the 2000-step ramp, and the SG13G2 run of `signoff run` above still ran the old ramp, so it counts high. The 25 um tail fingers took the C-extracted core from 1856 to 1426 MOS fingers, and its runs got faster with it: the two-tone runs from 103.6 to 65.9 s, the dc runs from 33.0 to 17.8 s and the offset samples from 5.0 to 2.4 s. The dc runs with RC read 59.5 to 250.8 s over the corners (ss_cold_low the slowest), against 177.8 s a run on the former layout. They depend on the extraction as well as on the layout: the ff_cold_high folder took 82 s on one RC extraction of this layout and 193 s on another, with the same deck, because the second took dynamic gmin stepping 36 times against 4 (one-off runs, "The I2 tail at code 0" in `doc/benches.md`).
 
 One setting moved the RC count: the RC configurations take branch currents as converged within 100 pA (`abstol=1e-10`) in place of 1 pA. Without it the dc runs with RC took 247 to 710 s a run on the former layout (1972 s for the five), with dynamic gmin stepping at most points of the +-200 mV sweep at the cold corners; the figures did not move (`doc/benches.md`, "The extracted core").
 

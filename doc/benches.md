@@ -139,39 +139,41 @@ The layout is the one with 25 um tail fingers and the I2 cascodes biased from IB
 |---|---|
 | Schematic | `signoff sim signoff/triplet_sky130.toml dc ramp ac twotone laser noise offset --schematic` ("Results at schematic level") |
 | Extracted, C | `signoff run signoff/triplet_sky130.toml`: SIGNOFF PASS, drc, lvs and pex passed, 15 of 15 spec items, 7 of 7 faults caught |
-| Extracted, RC, dc rows | `signoff run signoff/triplet_sky130_rc.toml`: SIGNOFF PASS, 9 of 9 spec items |
+| Extracted, RC | `make signoff-rc KIT=sky130`, the configuration `triplet_sky130-rc`, with the ramp of 300 steps: every row with RC at every corner, 15 of 15 binding spec items met (its verdict was FAIL only because the two ramp rows still stood on `signoff/pending`, which this run then cleared); the dc rows also in `signoff run signoff/triplet_sky130_rc.toml` (SIGNOFF PASS, 9 of 9), with the same figures within 0.01 % |
 | Per-bin Monte Carlo | `make offset-mc KIT=sky130 CELLS=...` on the C-extracted core of the `signoff run` above (its offset run folder at tt), 40 samples, seeds 1 to 40, with the per-bin library (`tt_mm`) |
 
-`make signoff-rc KIT=sky130`, which runs every row on the RC netlist, was not run on this layout. Its last run was on the layout with 10 um tail fingers, where it met 13 of 15 spec items with RC and left the two ramp rows open because 4 of 5 ramp runs did not end within 90 minutes; its tuning was 11.44 dB at ff_hot_low and its band 1.91 GHz at ss_hot_low. The rows that only that run judges with RC have no RC figure on this layout below.
+`make signoff-rc KIT=sky130` runs every row on the RC netlist. On the layout with 10 um tail fingers and the 2000-step ramp it left the two ramp rows open, because 4 of 5 ramp runs did not end within 90 minutes. With the ramp of 300 steps ("Benches") every ramp run ended, and every binding row is met with RC at every corner.
 
 | Row | Limit | Schematic | Extracted, C | Extracted, RC | Per-bin Monte Carlo |
 |---|---|---|---|---|---|
 | supply_current (mA) | max 4.0 | 3.454 (ss_cold_low) | 3.450 (ff_hot_low) | 3.471 (ss_cold_low) | |
 | gm_zero (mS) | min 5.0 | 6.978 (ss_hot_low) | 6.973 (ss_hot_low) | 7.002 (ss_hot_low) | |
 | expansion_pos, expansion_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.129 (ss_hot_low) | |
-| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | not run | |
-| tuning (dB) | min 10 | 13.88 (ss_hot_low) | 13.04 (ff_hot_low) | not run | |
-| gm_bandwidth (GHz) | min 1.0 | 1.882 (ff_hot_low) | 2.418 (ff_hot_low) | not run | |
-| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.423 | 0.461 | not run | 0.843 |
-| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.962 | 0.955 | not run | 1.854 |
+| expansion_ramp_pos, expansion_ramp_neg | min 1.1 | 1.130 (ss_hot_low) | 1.131 (ss_hot_low) | 1.131 (ss_hot_low, -40 mV) | |
+| tuning (dB) | min 10 | 13.88 (ss_hot_low) | 13.04 (ff_hot_low) | 11.89 (ff_hot_low) | |
+| gm_bandwidth (GHz) | min 1.0 | 1.882 (ff_hot_low) | 2.418 (ff_hot_low) | 2.002 (ss_hot_low) | |
+| offset_sigma (mV), 40 samples at tt | max 2.0 | 0.423 | 0.461 | 0.460 | 0.843 |
+| offset_sigma_top_code (mV), 40 samples at tt | max 2.0 | 0.962 | 0.955 | 0.944 | 1.854 |
 | offset_systematic (mV) | -1 to 1 | below 1e-7 | below 1e-6 at every corner | -0.095 (ss_cold_low) | |
 | offset_systematic_top_code (mV) | -1 to 1 | below 1e-7 | 0 at every corner | -0.151 (ss_cold_low) | |
 | tail13_error (%) | -5 to 5 | -0.57 (ff_cold_high) | -0.32 (ff_cold_high) | +0.74 (ss_cold_low) | |
 | tail2_error (%), every code | -5 to 5 | +1.15 (ss_hot_low, code 0) | +1.29 (ff_hot_low, code 0) | +1.43 (ff_hot_low, code 0) | |
 | gm_zero_top_code (mS), stretch | min 5.0 | 3.82 (ss_hot_low), missed | 3.81 (ss_hot_low), missed | 3.85 (ss_hot_low), missed | |
-| laser_cancellation (dB), stretch, tt only | min 10 | 9.64 at code 1, missed | 3.33, missed | not run | |
+| laser_cancellation (dB), stretch, tt only | min 10 | 9.64 at code 1, missed | 3.33, missed | 2.34, missed | |
 
-Every binding row holds on the schematic, with capacitance only and, for the dc rows, with RC at every corner. The layout costs 0.5 to 1.7 dB of tuning against the schematic, to 13.04 dB at ff_hot_low, still above the 12 dB that the budget keeps at schematic level, and the band gains 0.5 GHz. The laser trim was chosen on the schematic (code 1, `make codes`), and at the same code and current gain the C-extracted core cancels 3.33 dB; the stretch row stays missed until the trim is chosen on the extracted netlist.
+Every binding row holds on the schematic, with capacitance only and with RC at every corner. The layout costs 0.5 to 1.7 dB of tuning against the schematic with capacitance only, to 13.04 dB at ff_hot_low, and the RC wiring a further 0.8 to 1.3 dB, to 11.89 dB, still within the row's 10 dB but under the 12 dB that the budget keeps at schematic level. The band gains 0.5 GHz with capacitance only and keeps 2.00 GHz with RC. The laser trim was chosen on the schematic (code 1, `make codes`), and at the same code and current gain the extracted core cancels 3.33 dB (C) and 2.34 dB (RC); the stretch row stays missed until the trim is chosen on the extracted netlist.
 
-The tuning at each corner, schematic and C, from the runs above:
+The tuning and the ramp's expansion at +40 mV at each corner, schematic, C and RC, from the runs above:
 
-| Corner | Schematic (dB) | C (dB) |
-|---|---|---|
-| tt | 14.99 | 13.50 |
-| ss_hot_low | 13.88 | 13.17 |
-| ff_cold_high | 14.94 | 13.37 |
-| ss_cold_low | 15.65 | 13.91 |
-| ff_hot_low | 13.89 | 13.04 |
+| Corner | tuning, schematic (dB) | tuning, C (dB) | tuning, RC (dB) | ramp +40 mV, C | ramp +40 mV, RC |
+|---|---|---|---|---|---|
+| tt | 14.99 | 13.50 | 12.40 | 1.187 | 1.182 |
+| ss_hot_low | 13.88 | 13.17 | 11.91 | 1.131 | 1.134 |
+| ff_cold_high | 14.94 | 13.37 | 12.40 | 1.244 | 1.238 |
+| ss_cold_low | 15.65 | 13.91 | 13.15 | 1.236 | 1.232 |
+| ff_hot_low | 13.89 | 13.04 | 11.89 | 1.135 | 1.134 |
+
+The C column of the ramp is that of `signoff run signoff/triplet_sky130.toml` with the 2000-step ramp, and the RC column that of `make signoff-rc` with the ramp of 300 steps.
 
 ### Where the layout costs margin
 
@@ -203,7 +205,7 @@ signoff draws SKY130 mismatch from the combined library, which varies the thresh
 
 The RC configurations set `abstol=1e-10` in their `[spice]` options. The figures of this subsection were read on the layout with 10 um tail fingers and were not read again on this one. With the default 1 pA, the dc bench's +-200 mV sweep on the RC netlist fell back to dynamic gmin stepping at 74 of its 101 points at ff_cold_high and took 307 s; with 100 pA it took 28 s without gmin stepping, and its output current moved by at most 31 nA of 2.3 mA (one-off ngspice runs of the signoff run folder, each pinned to one core). Both whole runs of the dc configuration, before and after the option, met every row with the same worst figures within 0.001 mV of offset and 0.01 % of tail error.
 
-A time step of the RC netlist costs about 2 s against 0.1 s with capacitance only: a 250 ns slice of the ramp bench at tt took 105 s with RC (193 s with `method=gear`) and 5.7 s with capacitance only, model load included (one-off runs on one core each). The ramp's 2000 steps then take over an hour a corner, which is why `make signoff-rc` gives signoff three times its time-outs.
+A time step of the RC netlist costs about 2 s against 0.1 s with capacitance only: a 250 ns slice of the former ramp bench at tt took 105 s with RC (193 s with `method=gear`) and 5.7 s with capacitance only, model load included (one-off runs on one core each, on the layout with 10 um tail fingers). The former ramp's 2000 steps took over an hour a corner. The ramp of 300 steps took 139 to 363 s a corner with RC on the present layout (the run folders of `make signoff-rc`, timed again one to a core, one-off), and `make signoff-rc` still gives signoff three times its time-outs.
 
 ## The gm band, the tails and Cx
 
