@@ -192,7 +192,7 @@ signoff's LVS check (Magic's extraction and Netgen) signs off both libraries, an
 
 CI must end within 60 minutes on 2 cores. The plan gives the two core configurations after extraction 40 minutes of it and `make test` 10. A configuration is counted as its runs times the time per run, over 2 cores.
 
-The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They did not on the layout with 10 um tail fingers: one RC run at tt took 373 to 1638 s for the two-tone bench against 125 s with capacitance only, 617 to 691 s for the laser bench against 154 s, and the ramp did not end within signoff's 30 minutes against 58 s (`doc/benches.md`, "One tt run of each bench, RC beside C"). Those benches were not run with RC on the present layout. Its dc runs take 7.5 times as long with RC as with capacitance only (133.5 against 17.8 s, below); at that ratio the 10 two-tone runs of triplet_sky130 and its fault inner_uncrossed would count about 41 minutes with RC on their own, which is an estimate by the ratio and not a measurement.
+The SKY130 core is signed off on its extracted netlist with capacitance only, and the dc bench's rows again on the RC netlist in `signoff/triplet_sky130_rc.toml`; `make signoff-rc KIT=sky130` runs every row with RC outside CI. By the plan's rule RC would be taken where the two core configurations count 40 minutes or less with it. They do not. The run folders of `make signoff-rc KIT=sky130` on this layout, with the ramp of 300 steps, were timed again with signoff's start-up file, one run to a core (one-off, not in the repository): with RC a dc run took 133.5 s on average, a ramp run 250.0 s (139 to 363 s), a two-tone run 289.1 s (188 to 472 s), the laser run 383.9 s, an ac run 8.5 s, a noise run 6.5 s and an offset sample 4.5 s, and RC extraction took 89 s. Counted as in the table below, with each fault's bench on its own RC netlist, triplet_sky130 would take 4396 s with RC, 73 minutes on 2 cores on its own, against 815 s with capacitance only.
 
 The time per run below is the ngspice time of one run with a core of its own, on the layout of this commit (1426 MOS fingers). The SKY130 configurations ran with `signoff run signoff/triplet_sky130.toml` and `signoff run signoff/triplet_sky130_rc.toml`. Every run folder of triplet_sky130's benches was then run again with ngspice and signoff's start-up file, six at a time on six cores of their own, and timed (one-off script, not in the repository; 66 runs, none failed); the five dc folders were timed again, five at a time, after the top code's wide sweep became conditional, and so were the five dc folders of the RC run. The dc bench of triplet_sky130_rc is the RC run's dc bench, with the same deck, options and limits. The faults' run folders include the patched copies, which signoff removes, so each fault is counted at the time of the bench that it runs plus 4 s for its build (`make core`, timed) and the extraction time that signoff printed. DRC, LVS and extraction are the times that signoff printed. triplet_sg13g2 is counted at the wall time of its whole `signoff run`, pinned to one core (573 s), because it has no layout yet; that run swept the top code's wide sweep at every corner, which the conditional sweep now skips, so it counts high. The post scripts add 0.3 s a run.
 

@@ -167,13 +167,13 @@ The tuning and the ramp's expansion at +40 mV at each corner, schematic, C and R
 
 | Corner | tuning, schematic (dB) | tuning, C (dB) | tuning, RC (dB) | ramp +40 mV, C | ramp +40 mV, RC |
 |---|---|---|---|---|---|
-| tt | 14.99 | 13.50 | 12.40 | 1.187 | 1.182 |
-| ss_hot_low | 13.88 | 13.17 | 11.91 | 1.131 | 1.134 |
-| ff_cold_high | 14.94 | 13.37 | 12.40 | 1.244 | 1.238 |
-| ss_cold_low | 15.65 | 13.91 | 13.15 | 1.236 | 1.232 |
-| ff_hot_low | 13.89 | 13.04 | 11.89 | 1.135 | 1.134 |
+| tt | 14.99 | 13.50 | 12.40 | 1.188 | 1.182 |
+| ss_hot_low | 13.88 | 13.17 | 11.91 | 1.132 | 1.134 |
+| ff_cold_high | 14.94 | 13.37 | 12.40 | 1.245 | 1.238 |
+| ss_cold_low | 15.65 | 13.91 | 13.15 | 1.237 | 1.232 |
+| ff_hot_low | 13.89 | 13.04 | 11.89 | 1.136 | 1.134 |
 
-The C column of the ramp is that of `signoff run signoff/triplet_sky130.toml` with the 2000-step ramp, and the RC column that of `make signoff-rc` with the ramp of 300 steps.
+Both ramp columns come from the ramp of 300 steps, the C column from a `signoff run signoff/triplet_sky130.toml` made after the ramp changed, whose other figures were those of the table above.
 
 ### Where the layout costs margin
 
