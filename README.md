@@ -221,4 +221,4 @@ One setting moved the RC count: the RC configurations take branch currents as co
 
 `make test` runs its files as two pytest processes at once, one per core, each line of their output prefixed with its group (`[first]`, `[second]`), and fails when either group fails, collects nothing or crashes. The first group holds the two primitive sign-offs, the start-up benches and the other slow files that the Makefile names; the second runs every other file, so a new test file falls into it. A run of `make test` in a clean clone of this commit, pinned to 2 cores with `taskset -c 0,1` and an empty HOME while other jobs ran on the other cores, took 328 s (935 passed, 3 expected failures); before this issue two such runs took 450 and 491 s (823 passed), against 625 s for one pytest process in the same conditions. Tests that run two workers of their own now share the cores, so the saving is less than half.
 
-A `.ci/run` of the commit before this issue, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 3078 s (51.3 minutes) of wall time, with `make test` at 648 s (823 passed, 3 expected failures, one pytest process) and the three core configurations, run at once on the same 2 cores, at 2338 s (triplet_sky130), 1645 s (triplet_sky130_rc) and 1225 s (triplet_sg13g2).
+A `.ci/run` of commit 36003bc, on a clean clone with an empty HOME and pinned to 2 cores with `taskset -c 0,1 .ci/run`, took 2350 s (39.2 minutes) of wall time, with `make test` at about 305 s (998 passed, 3 expected failures) and the three core configurations, run at once on the same 2 cores, at 1975 s (triplet_sky130), 1242 s (triplet_sky130_rc) and 1038 s (triplet_sg13g2). The run before the 25 um tail fingers took 3078 s.
