@@ -68,7 +68,7 @@ end
 
 * Sweep +-50 mV in 5 mV steps at the top code, still set, where its fine sweep ends on one side of zero, so that
 * an offset past the fine sweep reads as a figure; on the RC netlist every wide point takes gmin stepping
-let ends = iout[0] * iout[10]
+let ends = iout[0] * iout[length(iout) - 1]
 if ends > 0
   dc vdif -0.05 0.05 0.005
   let vpin = v(inp) - v(inn)

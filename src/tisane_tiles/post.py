@@ -391,13 +391,12 @@ def coherent_window(time, signal, f1, f2, samples=WINDOW_SAMPLES):
         raise PostError(f"the record covers {1e9 * (time[-1] - time[0]):.4g} ns, the window needs "
                         f"{1e9 * span:.4g} ns")
 
-    # Measure every step from the first point that the window's first sample is interpolated from, or from the
-    # last point at or before that sample, or from a step before it, whichever is earliest, to the record's end.
-    # A gap across the window's start must count, and since the window ends a step before the last point, the gap
-    # across its end is among these steps as well.
+    # Measure every step from the first point that the window's first sample is interpolated from, or from a step
+    # before that sample if it is earlier, to the record's end. The stencil reaches back past the last point before
+    # the window, so a gap across the window's start counts, and since the window ends a step before the last
+    # point, the gap across its end is among these steps as well.
     stencil = np.searchsorted(time, grid[0], side="right") - RESAMPLE_POINTS // 2
-    first = max(0, min(np.searchsorted(time, grid[0] + 1e-6 * step, side="right") - 1,
-                       np.searchsorted(time, grid[0] - step, side="left"), stencil))
+    first = max(0, min(stencil, np.searchsorted(time, grid[0] - step, side="left")))
     covering = time[first:]
     widest = np.max(np.diff(covering)) if len(covering) > 1 else np.inf
     if widest > step * (1 + 1e-6):

@@ -77,6 +77,11 @@ def check_log(log, folder):
     return log
 
 
+def finite_number(value):
+    """True for an int or float that is finite; a bool is no number here."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def printed_figures(log):
     """Every 'name = number' line that a deck echoed; a name printed twice is refused."""
     found = {}
@@ -122,11 +127,7 @@ def judge(figures, kit_name):
             value = values[name]
 
             # Refuse a figure that is not a finite number, because a later nan would never be taken for the worst
-            try:
-                finite = not isinstance(value, bool) and math.isfinite(value)
-            except TypeError:
-                finite = False
-            if not finite:
+            if not finite_number(value):
                 raise StudyError(f"the {sources[name]} bench gave {name} = {value!r} at {corner}, not a finite number")
             if sense == "min":
                 margin = (value - bound) / abs(bound)

@@ -362,10 +362,6 @@ def check(kit_name, text, build="build", resweep=False):
     return parts
 
 
-def finite_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def tuning_missed(item):
     """A candidate that ran on the benches and missed the tuning at 700 MHz; one without a tuning margin is refused."""
     if "failed" in item:
@@ -373,7 +369,7 @@ def tuning_missed(item):
     bench = item.get("bench")
     row = bench.get("imd3_tuning_db") if isinstance(bench, dict) else None
     margin = row.get("margin") if isinstance(row, dict) else None
-    if not finite_number(margin):
+    if not candidates.finite_number(margin):
         raise StudyError(f"candidate {item.get('tag', '(untagged)')} has no finite tuning margin on the benches "
                          f"(imd3_tuning_db row {row!r})")
     return margin < 0
@@ -389,7 +385,7 @@ def lowered_misses(confirmed, lowest_drop):
         # Refuse a drop that no window gives, so that a garbled entry is not taken for one at the highest outputs
         entry = item.get("entry")
         drop = entry.get("drop") if isinstance(entry, dict) else None
-        if not finite_number(drop) or drop < lowest_drop - 1e-9:
+        if not candidates.finite_number(drop) or drop < lowest_drop - 1e-9:
             raise StudyError(f"candidate {item.get('tag', '(untagged)')} has an output drop of {drop!r}, "
                              f"not a number from {lowest_drop} V up")
         if drop > lowest_drop:
