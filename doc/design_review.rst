@@ -28,10 +28,11 @@ Only these parts of the plan exist today:
   ``make netlists KIT=...``
 * the start-up bench of the tail bias, run at every corner of both kits by
   ``tests/test_startup.py``
-* the dc, ramp, ac, offset, twotone and laser benches, judged at schematic
-  level by ``signoff run signoff/triplet_sky130.toml`` and
-  ``signoff run signoff/triplet_sg13g2.toml`` in CI (guide:
-  ``doc/benches.md``), and the faults outer_ratio_one and inner_uncrossed
+* the dc, ramp, ac, offset, twotone and laser benches, judged on the
+  extracted SKY130 core by ``signoff run signoff/triplet_sky130.toml`` and at
+  schematic level by ``signoff run signoff/triplet_sg13g2.toml`` in CI
+  (guide: ``doc/benches.md``), and the faults outer_ratio_one and
+  inner_uncrossed
 * the noise bench, printed by signoff at every corner as the stretch row
   input_noise and checked against a hand estimate by ``tests/test_noise.py``
 * the search over the eight I2 codes and the laser trim, ``make codes
@@ -39,8 +40,9 @@ Only these parts of the plan exist today:
 * the corner crossings of the dc and ac benches, ``make crossings KIT=...``
   (tables in ``doc/benches.md``)
 
-The core has no layout yet, so every row of the core is judged on the
-schematic only. A row whose test or run is not built yet, or that misses,
+The SKY130 core is laid out (``make core KIT=sky130``) and judged on its
+extracted netlist; the SG13G2 core has no layout yet, so its rows are judged
+on the schematic only. A row whose test or run is not built yet, or that misses,
 names its key in ``signoff/pending``.
 
 Findings of the design review
@@ -512,9 +514,10 @@ the run that covers it now.
      - medium
      - Matched nets see matched wiring within 5 %, the two-tone bench prints
        imd2_dbc, and the stretch row even_order holds it to -80 dBc.
-     - Not built yet: the SKY130 core's re-layout with matched wiring and
-       the imbalance script are the next layout issue; the SG13G2 core gets
-       them when it is laid out.
+     - Not built yet: the re-layout with matched wiring, the imbalance
+       script and imd2_dbc. The extracted SKY130 core fails the row: f1 + f2
+       at -57.6 dBc, code 7, tt (``signoff run``, its records read once by
+       FFT).
      - ``stretch:triplet_sky130:even_order``,
        ``stretch:triplet_sg13g2:even_order``
 
