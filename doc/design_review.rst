@@ -515,9 +515,8 @@ the run that covers it now.
      - Matched nets see matched wiring within 5 %, the two-tone bench prints
        imd2_dbc, and the stretch row even_order holds it to -80 dBc.
      - Not built yet: the re-layout with matched wiring, the imbalance
-       script and imd2_dbc. The extracted SKY130 core fails the row: f1 + f2
-       at -57.6 dBc, code 7, tt (``signoff run``, its records read once by
-       FFT).
+       script and imd2_dbc. The extracted SKY130 core fails the row (figures
+       in its pending row).
      - ``stretch:triplet_sky130:even_order``,
        ``stretch:triplet_sg13g2:even_order``
 

@@ -2,7 +2,7 @@
 
 This report gives the two-tone IMD3 of the core, the phase of its third-order products and gm(0) at each of the eight I2 codes, at tt on both kits. It also gives the IMD3 of the laser model behind the core at each code, and the cancellation against a linear transconductor of the same small-signal gm. You make it with `make codes KIT=sky130` and `make codes KIT=sg13g2`, which run outside CI and keep their runs in build/codes/KIT. The same run picks the best code and writes the [laser] table of design/triplet_KIT.toml, which the laser bench of CI reads.
 
-Every figure in this report is of the schematic netlist, because `make codes` builds the core from its schematic, on SKY130 too. On the C-extracted SKY130 core IMD3 at tt is lower: `signoff run signoff/triplet_sky130.toml` gives imd3_k0_dbc = -62.1 dBc and imd3_k7_dbc = -48.6 dBc, against -57.0 and -42.0 dBc in the table below.
+Every table here is of the schematic netlist: `make codes` builds the core from its schematic, on SKY130 too, from the committed parameter files. On the C-extracted SKY130 core IMD3 at tt is lower: `signoff run signoff/triplet_sky130.toml` gives imd3_k0_dbc = -62.1 dBc and imd3_k7_dbc = -48.6 dBc, against -57.0 and -42.0 dBc in the table below.
 
 | Column | Source |
 |---|---|
@@ -16,7 +16,7 @@ A phase of 0 deg means that the product is in phase with 2 phi1 - phi2 (695 MHz)
 
 On both kits IMD3 rises steadily with I2 and gm(0) falls, as sized. The products lag the expansive phase by 25 to 50 deg on SKY130 and by 7 to 12 deg on SG13G2, against 69 to 79 deg and about 37 deg for the first core with its simple tails. The cascode tails and Cx leave the source nodes S1 and S3 far less of the current that made the lag (doc/benches.md). On SKY130 the lag still grows with the code.
 
-The best code is 1 on both kits. On the schematic it improves the laser's IMD3 by 9.6 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.5 dB on SG13G2. On the C-extracted SKY130 core the same code and current gain improve it by 3.33 dB (the same signoff run, and signoff/pending). The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2. All figures here come from `make codes KIT=sky130` and `make codes KIT=sg13g2` on the committed parameter files.
+The best code is 1 on both kits. On the schematic it improves the laser's IMD3 by 9.6 dB on SKY130, just short of the stretch row laser_cancellation (10 dB at tt), and by 13.5 dB on SG13G2. On the C-extracted SKY130 core the same code and current gain improve it by 3.33 dB (the same signoff run). The laser carrier behind the SKY130 core is 1.1 to 2.0 dB below that behind the linear transconductor, and within 0.2 dB of it on SG13G2.
 
 ## SKY130 at tt
 
