@@ -1,5 +1,6 @@
 # Bench figures against a second path
 
+import re
 from pathlib import Path
 
 import pytest
@@ -161,3 +162,55 @@ def test_committed_i2_tail_holds_the_study_limit_at_every_code(bench_runs, kit_n
         assert abs(dc["tail2_error_pct"]) > bound, f"the listed miss of {kit_name} has closed"
         pytest.xfail(TAIL2_CODE_MISS[kit_name])
     assert bound == 4.0 and all(abs(error) <= bound for error in errors)
+
+
+def dc_deck_tail_reltol(text):
+    """The relative tolerance that the dc deck sets before it first reads the tail currents at the codes."""
+    start = text.find("let {$codeplot}.total[$k]")
+    if start < 0:
+        raise ValueError("the dc deck reads no tail current at the codes")
+    settings = re.findall(r"^option\s+reltol=(\S+)\s*$", text[:start], re.M)
+    if not settings:
+        raise ValueError("the dc deck sets no reltol before its tail readings")
+    return float(settings[-1])
+
+
+def tail_wander_pct(reltol, total, tail):
+    """Widest error in percent of a tail read as the difference of two currents, each converged to reltol."""
+    return 100 * 2 * reltol * total / tail
+
+
+def test_tail_wander_against_the_hand_number():
+    print("checking the tail wander against 2 x 1e-3 x 2.74 mA over 5 uA = 109.6 %")
+    assert tail_wander_pct(1e-3, 2.74e-3, 5e-6) == pytest.approx(109.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_dc_deck_reads_i2_at_code_0_within_a_tenth_of_the_study_limit(bench_runs, kit_name):
+    from tisane_tiles import post
+    from tisane_tiles.sizing.candidates import BENCH_TARGETS
+
+    path = bench_runs(kit_name)["folder"] / "dc" / "dc_tail2_codes"
+    code, total, iref2, ratio2 = post.need(post.read_table(path, 8), path, "code", "total", "iref2", "ratio2")
+    reltol = dc_deck_tail_reltol((ROOT / "benches" / "dc.sp").read_text())
+    row = list(code).index(0)
+    wander = tail_wander_pct(reltol, total[row], ratio2[row] * iref2[row])
+    _, bound = BENCH_TARGETS["tail2_error_pct"]
+    print(f"{kit_name} tt: reltol {reltol:g} lets I2 at code 0 ({1e6 * ratio2[row] * iref2[row]:.2f} uA of "
+          f"{1e3 * total[row]:.3f} mA) wander {wander:.3f} %, against a tenth of {bound:g} %")
+    assert wander <= bound / 10
+
+
+@pytest.mark.parametrize("text, message", [
+    ("option reltol=4e-6\nsetplot new\nlet {$codeplot}.total[$k] = i(vap) + i(van)\n", None),
+    ("setplot new\nlet {$codeplot}.total[$k] = i(vap) + i(van)\noption reltol=1e-6\n", "sets no reltol"),
+    ("option reltol=1e-6x\nlet {$codeplot}.total[$k] = i(vap) + i(van)\n", "could not convert"),
+    ("option reltol=1e-6\n", "reads no tail current"),
+], ids=["just_past_the_bound", "set_after_the_readings", "garbled", "no_readings"])
+def test_dc_deck_reltol_reader_cases(text, message):
+    print("checking the dc deck's reltol reader on a tolerance just past the bound and on broken decks")
+    if message:
+        with pytest.raises(ValueError, match=message):
+            dc_deck_tail_reltol(text)
+        return
+    assert tail_wander_pct(dc_deck_tail_reltol(text), 2.74e-3, 5e-6) > 0.4
