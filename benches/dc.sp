@@ -91,9 +91,8 @@ alter iib2 dc = ib2
 dc vdif -0.04 0.04 0.04
 wrdata dc_sources_default v(xdut.s1) v(xdut.s2) v(xdut.s3)
 
-* Solve the tail readings to a relative 1e-6. Each reads a tail as the difference of two output currents of about
-* 2.7 mA, and I2 at code 0 on SKY130 is 5 uA, so the default 1e-3 lets it wander by tens of percent: two RC
-* extractions of one layout read it as +0.21 and -9.92 % at ff_cold_high, and +0.14 and +0.15 % at 1e-6
+* Solve the tail readings to a relative 1e-6: each is the difference of two output currents of about 2.7 mA, and
+* I2 at code 0 on SKY130 is 5 uA (doc/benches.md, "Benches")
 option reltol=1e-6
 
 * Take one operating point at zero input for every code with both references on, into a plot of its own whose

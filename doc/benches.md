@@ -54,7 +54,7 @@ The benches are plain ngspice decks under benches/. signoff supplies the models,
 
 The decks write their sweeps with wrdata into the run folder. The post script, `python3 -m tisane_tiles.post dc|ramp|ac|twotone|laser`, turns them into figures. gm is the central difference over +-1 mV in the dc bench, read from the 4 mV sweep by linear interpolation, and a straight-line fit over +-1 mV in the ramp bench. The odd fit takes a1 and a3 of (I(v) - I(-v)) / 2 over |v| <= 50 mV, with a1 in mS and a3 in A/V^3. gm_bw_ghz is the lowest frequency where |gm| leaves +-3 dB of its 10 MHz value, interpolated in log frequency, and gm_bw_rise is 1 when the band ends by a rise. cin_ff is the capacitance of the INP pin under differential drive, from the imaginary part of its admittance at 10 MHz. A sweep that is missing, garbled or too short stops the post script with an error, so the run fails.
 
-The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. The lowest code is the hardest. The IB2 pin is the top of the IB2 diode, and at a small reference MD2's gate lies below the cascode gate that IB13 sets, so MR2 runs in its linear region with a few millivolts across it and MD2's drain sits at its own gate voltage, while the output cascode holds MT2's drain higher. On the SKY130 schematic MR2 keeps 1.5 to 2.7 mV at code 0 at the hot corners, MD2's gate is 0.34 V or more, and I2 reads at most +1.15 % (ss_hot_low, code 0); I1 + I3 stays within -0.57 to +0.09 % over the five corners. On the SG13G2 schematic the 25 um I2 finger carries 1.4 uA at code 0 at a gate voltage of 0.05 to 0.23 V, MR2 keeps 1 to 7 mV, and MT2's drain sits 0.1 to 0.35 V above MD2's, which the kit's lv NMOS at L = 4 um turns into about 10 % of drain current: I2 reads +3.72 to +9.64 % at code 0 over the corners, and I1 + I3 up to +4.67 % (ff_hot_low). The errors come from the schematic runs of "Results at schematic level"; the node voltages were read with one-off operating points of the dc bench's netlist that are not in the repository (doc/sizing.md, "Results").
+The dc bench reads both tails at -40, 0 and +40 mV, once with both references on and once with IB2 turned off. I2 is the drop in output current that turning IB2 off gives, and I1 + I3 is the output current that is left, each against the schematic's mirror ratio times its own reference current. The worst of the three inputs, with its sign, is the figure. IB13 stays on, because the I2 cascodes (MR2 and MC2) take their gates from the IB13 branch, so if you turned IB13 off, I2 would go with it. What the I2 mirror still leaks with IB2 off is counted in I1 + I3. It is 13 uA (0.55 % of I1 + I3) on SG13G2 at ff_hot_low and 0.01 uA on SKY130. I2 is also measured at zero input at every code, one operating point a code with both references on and one with IB2 off, and tail2_error_pct is the worst of the three inputs at the default code and the eight codes, with the code of the worst in tail2_error_code. Each tail is the difference of two output currents of about 2.7 mA, so the bench solves these readings to a relative 1e-6 in place of ngspice's 1e-3: I2 at code 0 on SKY130 is 5 uA, and at 1e-3 two RC extractions of one layout read it as +0.21 and -9.92 % at ff_cold_high (one-off reruns of two `.ci/run` run folders), against +0.14 and +0.15 % at 1e-6. `tests/test_benches.py` holds the widest wander that the deck's tolerance allows I2 at code 0 to a tenth of the study's 4 % on both kits. The lowest code is the hardest. The IB2 pin is the top of the IB2 diode, and at a small reference MD2's gate lies below the cascode gate that IB13 sets, so MR2 runs in its linear region with a few millivolts across it and MD2's drain sits at its own gate voltage, while the output cascode holds MT2's drain higher. On the SKY130 schematic MR2 keeps 1.5 to 2.7 mV at code 0 at the hot corners, MD2's gate is 0.34 V or more, and I2 reads at most +1.15 % (ss_hot_low, code 0); I1 + I3 stays within -0.57 to +0.09 % over the five corners. On the SG13G2 schematic the 25 um I2 finger carries 1.4 uA at code 0 at a gate voltage of 0.05 to 0.23 V, MR2 keeps 1 to 7 mV, and MT2's drain sits 0.1 to 0.35 V above MD2's, which the kit's lv NMOS at L = 4 um turns into about 10 % of drain current: I2 reads +3.72 to +9.64 % at code 0 over the corners, and I1 + I3 up to +4.67 % (ff_hot_low). The errors come from the schematic runs of "Results at schematic level"; the node voltages were read with one-off operating points of the dc bench's netlist that are not in the repository (doc/sizing.md, "Results").
 
 The ramp is the second path to the expansion, so it runs on every netlist that is signed off, and its time points set its cost, which on the RC netlist is about 2 s a step. It runs from -60 to +60 mV at 20 mV/us, with a step of 0.4 mV of input. That is the widest step that still leaves five points in every +-1 mV window of the post script's line fit, so no ramp with fewer points could be read, and `tests/test_post.py` holds the deck to it. The post script refuses a record whose time points repeat or run back, and one that does not reach +-41 mV. The table compares the ramp with one of four times as many points (5 ns steps) on the same netlist, each a one-off ngspice run of a signoff run folder with the ramp's two lines changed (not in the repository), on the C-extracted SKY130 core of `signoff run signoff/triplet_sky130.toml` and on the SG13G2 schematic of `signoff run signoff/triplet_sg13g2.toml`:
 
